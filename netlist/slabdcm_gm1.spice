@@ -19,7 +19,8 @@ xb4 OUTP VG1 S1 INN sky130_fd_pr__pfet_01v8 w=400 l=0.35 nf=40 as=58 ad=60.9 ps=
 xb5 OUTP VG1 S1 INN sky130_fd_pr__pfet_01v8 w=400 l=0.35 nf=40 as=58 ad=60.9 ps=411.6 pd=432.18
 
 * INPUT TAIL
-* Tail unit TU: pfet_01v8_lvt 4/8 at 2 nA, 2.4 nS for 10 nA at VSD = 0.14 V (ss_cold)
+* Tail unit TU: pfet_01v8_lvt 4/8 at 2 nA, about 2.8 nS for 12 nA at VSD = 0.14 V (ss_cold). Six TU rather than the
+* five that GM2 at 20 nA asks for, to make up the output node conductance.
 xt1 S1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; six TU, 12 nA
 xt2 S1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xt3 S1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -49,7 +50,7 @@ xu5 S2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 p
 xu6 S2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * ACTIVE LOADS
-* Load unit LU: nfet_01v8_lvt 15/20. Ten a side for the 20 nA that the pairs and GM2 bring (3000 um2 for flicker).
+* Load unit LU: nfet_01v8_lvt 15/20. Eleven a side for the 22 nA that the pairs and GM2 bring (3300 um2 for flicker).
 * Gates on VOCM, the diode of the load replica in the bias block, so the loads balance the pfets at VOCM.
 xlp1 OUTP VOCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=20 as=4.35 ad=4.35 ps=30.58 pd=30.58
 xlp2 OUTP VOCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=20 as=4.35 ad=4.35 ps=30.58 pd=30.58

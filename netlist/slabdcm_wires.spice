@@ -24,15 +24,15 @@ cve VE VSS 0.05p
 cvc VC VSS 0.2p
 .ends
 
-.subckt slabdcm_gm2_wires VSS SP SN OUTP OUTN VOCM
+.subckt slabdcm_gm2_wires VSS SP SN OUTP OUTN VOCR
 csp SP VSS 0.5p
 csn SN VSS 0.5p
 coutp OUTP VSS 0.8p
 coutn OUTN VSS 0.8p
-cvocm VOCM VSS 0.8p
+cvocr VOCR VSS 0.8p
 .ends
 
-.subckt slabdcm_bias_wires VSS VBP VBPC VG1 VG2 VR1 VR2 VOCM VCQ
+.subckt slabdcm_bias_wires VSS VBP VBPC VG1 VG2 VR1 VR2 VOCM VOCR VCQ
 cvbp VBP VSS 0.1p
 cvbpc VBPC VSS 0.05p
 cvg1 VG1 VSS 0.05p
@@ -40,10 +40,11 @@ cvg2 VG2 VSS 0.05p
 cvr1 VR1 VSS 0.2p
 cvr2 VR2 VSS 0.2p
 cvocm VOCM VSS 0.1p
+cvocr VOCR VSS 0.1p
 cvcq VCQ VSS 0.1p
 .ends
 
-.subckt slabdcm_filter_wires VSS INP INN OUTP OUTN VC VG1 VG2 VBP VBPC VOCM VCQ
+.subckt slabdcm_filter_wires VSS INP INN OUTP OUTN VC VG1 VG2 VBP VBPC VOCM VOCR VCQ
 cinp INP VSS 0.1p
 cinn INN VSS 0.1p
 coutp OUTP VSS 0.2p
@@ -54,6 +55,7 @@ cvg2 VG2 VSS 0.2p
 cvbp VBP VSS 0.3p
 cvbpc VBPC VSS 0.1p
 cvocm VOCM VSS 0.2p
+cvocr VOCR VSS 0.2p
 cvcq VCQ VSS 0.1p
 .ends
 

@@ -1,0 +1,62 @@
+* slabdcm ocmshift: output CM shift caused by the test-mode block with its pins low
+.include ../netlist/slabdcm.spice
+
+.param tm_open=0 tm_obs=0
+vdd VDD 0 {vdd}
+vcm CM 0 0.22
+vopen OPEN 0 pwl(0 0 1u {vtm*tm_open})
+vobs OBS 0 pwl(0 0 1u {vtm*tm_obs})
+
+* ATP1 AND ATP2 AT 0 V
+iref1 0 IREF1 5n
+rp1 CM INP1 51k
+cp1 CM INP1 47n
+rn1 CM INN1 102k
+cn1 CM INN1 23.5n
+ropen1 OPEN TM_OPEN1 1k
+robs1 OBS TM_OBS1 1k
+clp1 OUTP1 0 1p
+cln1 OUTN1 0 1p
+x1 VDD 0 INP1 INN1 OUTP1 OUTN1 IREF1 TM_OPEN1 TM_OBS1 0 0 slabdcm
+
+* ATP1 AND ATP2 AT VDD
+iref2 0 IREF2 5n
+rp2 CM INP2 51k
+cp2 CM INP2 47n
+rn2 CM INN2 102k
+cn2 CM INN2 23.5n
+ropen2 OPEN TM_OPEN2 1k
+robs2 OBS TM_OBS2 1k
+clp2 OUTP2 0 1p
+cln2 OUTN2 0 1p
+x2 VDD 0 INP2 INN2 OUTP2 OUTN2 IREF2 TM_OPEN2 TM_OBS2 VDD VDD slabdcm
+
+* NO TEST-MODE BLOCK
+iref3 0 IREF3 5n
+rp3 CM INP3 51k
+cp3 CM INP3 47n
+rn3 CM INN3 102k
+cn3 CM INN3 23.5n
+clp3 OUTP3 0 1p
+cln3 OUTN3 0 1p
+x3 VDD 0 INP3 INN3 OUTP3 OUTN3 IREF3 VC3 VCQ3 VBP3 VBPC3 slabdcm_filter
+
+.control
+save outp1 outn1 outp2 outn2 outp3 outn3
+tran 1m 150m 0 1m
+let ocm1 = (v(outp1) + v(outn1))/2
+let ocm2 = (v(outp2) + v(outn2))/2
+let ocm3 = (v(outp3) + v(outn3))/2
+meas tran ocm_atp0 avg ocm1 from=130m to=150m
+meas tran ocm_atpvdd avg ocm2 from=130m to=150m
+meas tran ocm_filter avg ocm3 from=130m to=150m
+let shift0_mv = 1000*abs(ocm_atp0 - ocm_filter)
+let shiftvdd_mv = 1000*abs(ocm_atpvdd - ocm_filter)
+if shift0_mv > shiftvdd_mv
+  let ocm_shift_mv = shift0_mv
+else
+  let ocm_shift_mv = shiftvdd_mv
+end
+print shift0_mv shiftvdd_mv ocm_shift_mv
+.endc
+.end

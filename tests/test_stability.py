@@ -1,0 +1,163 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import stability, testmode  # noqa: E402
+from measure.waves import MeasureError  # noqa: E402
+
+from test_measure import fails, write  # noqa: E402
+
+DAMPING = 0.5
+OMEGA = 2 * math.pi * 200
+STEP_OVERSHOOT = 100 * math.exp(-math.pi * DAMPING / math.sqrt(1 - DAMPING ** 2))
+
+
+def second_order_step(t, start, size):
+    after = np.clip(t - start, 0, None)
+    ringing = OMEGA * math.sqrt(1 - DAMPING ** 2) * after
+    response = 1 - np.exp(-DAMPING * OMEGA * after) * (
+        np.cos(ringing) + DAMPING / math.sqrt(1 - DAMPING ** 2) * np.sin(ringing))
+    return size * response
+
+
+def second_order_impulse(t, start, size):
+    after = np.clip(t - start, 0, None)
+    ringing = OMEGA * math.sqrt(1 - DAMPING ** 2) * after
+    return size * np.exp(-DAMPING * OMEGA * after) * np.sin(ringing) * (t >= start)
+
+
+def impulse_rebound_pct():
+    # the first minimum of e^(-a t) sin(w t) against its first maximum, half a period later
+    ratio = math.exp(-math.pi * DAMPING / math.sqrt(1 - DAMPING ** 2))
+    return 100 * ratio
+
+
+TIME = np.arange(0, 0.31, 20e-6)
+
+
+# STEPS
+
+@pytest.mark.parametrize("size", [4e-3, -7e-3])
+def test_step_overshoot_both_directions(size):
+    v = 0.25 + second_order_step(TIME, 0.1, size)
+    assert stability.step_overshoot_pct(TIME, v, 0.1) == pytest.approx(STEP_OVERSHOOT, rel=2e-3)
+
+
+def test_step_window_ignores_other_steps():
+    v = 0.25 + second_order_step(TIME, 0.1, 5e-3) + second_order_step(TIME, 0.18, 50e-3)
+    assert stability.step_overshoot_pct(TIME, v, 0.1) == pytest.approx(STEP_OVERSHOOT, rel=2e-3)
+
+
+def test_step_without_ringing_is_zero():
+    v = 0.1 + 2e-3 * (1 - np.exp(-np.clip(TIME - 0.1, 0, None) / 1e-3))
+    assert stability.step_overshoot_pct(TIME, v, 0.1) == pytest.approx(0, abs=1e-6)
+
+
+def test_step_too_small_fails():
+    v = 0.1 + 1e-9 * (TIME > 0.1)
+    with pytest.raises(MeasureError, match="floor"):
+        stability.step_overshoot_pct(TIME, v, 0.1)
+
+
+def test_step_outside_record_fails():
+    with pytest.raises(MeasureError, match="does not cover"):
+        stability.step_overshoot_pct(TIME, np.zeros_like(TIME), 0.29)
+
+
+# CHARGE STEPS
+
+@pytest.mark.parametrize("size", [10e-3, -10e-3])
+def test_impulse_rebound_both_directions(size):
+    v = 0.2 + second_order_impulse(TIME, 0.06, size)
+    assert stability.impulse_overshoot_pct(TIME, v, 0.06) == pytest.approx(impulse_rebound_pct(), rel=1e-2)
+
+
+def test_impulse_decay_is_zero():
+    v = 0.2 + 10e-3 * np.exp(-np.clip(TIME - 0.06, 0, None) / 1e-3) * (TIME >= 0.06)
+    assert stability.impulse_overshoot_pct(TIME, v, 0.06) == pytest.approx(0, abs=1e-9)
+
+
+def test_impulse_too_small_fails():
+    with pytest.raises(MeasureError, match="moved the node"):
+        stability.impulse_overshoot_pct(TIME, np.full_like(TIME, 0.2), 0.06)
+
+
+# BENCH FILE
+
+def steps_file(path, ringing_node=None):
+    columns = {"vod": second_order_step(TIME, 0.02, 10e-3),
+               "ocm": 0.23 + np.exp(-np.clip(TIME - 0.06, 0, None) / 1e-3) * 10e-3 * (TIME >= 0.06)}
+    for servo, (nodes, start) in stability.SERVO_STEPS.items():
+        for node in nodes:
+            shape = second_order_step if node == ringing_node else None
+            if shape:
+                columns[node] = 0.3 + shape(TIME, start, 2e-3)
+            else:
+                columns[node] = 0.3 + 2e-3 * (1 - np.exp(-np.clip(TIME - start, 0, None) / 1e-3))
+    return write(path, ["time", *columns], TIME, *columns.values())
+
+
+@pytest.mark.parametrize("ringing_node", ["vr1", "vocr"])
+def test_cli_reports_worst_servo(tmp_path, capsys, ringing_node):
+    steps_file(tmp_path / "steps.txt", ringing_node)
+    stability.main(["--dir", str(tmp_path)])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(figures["dm_overshoot_pct"]) == pytest.approx(STEP_OVERSHOOT, rel=2e-3)
+    assert float(figures["cm_overshoot_pct"]) == pytest.approx(0, abs=1e-6)
+    assert float(figures["servo_overshoot_pct"]) == pytest.approx(STEP_OVERSHOOT, rel=2e-3)
+    assert float(figures[f"{'gate1' if ringing_node == 'vr1' else 'well'}_{ringing_node}_overshoot_pct"]) \
+        == pytest.approx(STEP_OVERSHOOT, rel=2e-3)
+
+
+def test_cli_missing_node_fails(tmp_path, capsys):
+    path = steps_file(tmp_path / "steps.txt")
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    drop = header.index("ve")
+    path.write_text("\n".join(" ".join(f for i, f in enumerate(line.split()) if i != drop)
+                              for line in lines) + "\n")
+    fails(stability.main, ["--dir", str(tmp_path)], capsys, "no column 've'")
+
+
+def test_cli_missing_file_fails(tmp_path, capsys):
+    fails(stability.main, ["--dir", str(tmp_path)], capsys, "file not found")
+
+
+# TEST MODE
+
+def test_rise_db_sign():
+    assert testmode.rise_db(0.001, 0.01) == pytest.approx(20)
+    assert testmode.rise_db(0.01, 0.001) == pytest.approx(-20)
+
+
+def cm_file(path, output, gain, with_vocm=False):
+    t = np.arange(0, 0.1, 50e-6)
+    drive = 20e-3 * np.sin(2 * math.pi * 50 * t)
+    names, columns = ["time", output, "vic"], [t, 0.2 + gain * drive, drive]
+    if with_vocm:
+        names.append("vocm")
+        columns.append(0.25 + 1e-6 * drive)
+    write(path, names, *columns)
+
+
+def test_testmode_cli(tmp_path, capsys):
+    cm_file(tmp_path / "closed.txt", "ocm", 0.001, with_vocm=True)
+    cm_file(tmp_path / "open.txt", "ocm", 0.01)
+    cm_file(tmp_path / "closed_atp2.txt", "atp2", 0.002)
+    cm_file(tmp_path / "open_atp2.txt", "atp2", 0.05)
+    testmode.main(["--f", "50", "--dir", str(tmp_path)])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(figures["ocm_gain_rise_out_db"]) == pytest.approx(20, abs=1e-3)
+    assert float(figures["ocm_gain_rise_db"]) == pytest.approx(20 * math.log10(25), abs=1e-3)
+    assert float(figures["vocm_cm_gain_db"]) == pytest.approx(-120, abs=1e-2)
+
+
+def test_testmode_missing_run_fails(tmp_path, capsys):
+    cm_file(tmp_path / "closed.txt", "ocm", 0.001, with_vocm=True)
+    cm_file(tmp_path / "open.txt", "ocm", 0.01)
+    fails(testmode.main, ["--f", "50", "--dir", str(tmp_path)], capsys, "closed_atp2.txt")
