@@ -7,38 +7,31 @@ vcm CM 0 0.22
 vopen OPEN 0 pwl(0 0 1u {vtm*tm_open})
 vobs OBS 0 pwl(0 0 1u {vtm*tm_obs})
 
+* ELECTRODES, REFERENCE AND OUTPUT LOADS OF ONE CHANNEL
+.subckt channel_fixture CM INP INN OUTP OUTN IREF
+iref 0 IREF 5n
+rp CM INP 51k
+cp CM INP 47n
+rn CM INN 102k
+cn CM INN 23.5n
+clp OUTP 0 1p
+cln OUTN 0 1p
+.ends
+
 * ATP1 AND ATP2 AT 0 V
-iref1 0 IREF1 5n
-rp1 CM INP1 51k
-cp1 CM INP1 47n
-rn1 CM INN1 102k
-cn1 CM INN1 23.5n
+xf1 CM INP1 INN1 OUTP1 OUTN1 IREF1 channel_fixture
 ropen1 OPEN TM_OPEN1 1k
 robs1 OBS TM_OBS1 1k
-clp1 OUTP1 0 1p
-cln1 OUTN1 0 1p
 x1 VDD 0 INP1 INN1 OUTP1 OUTN1 IREF1 TM_OPEN1 TM_OBS1 0 0 slabdcm
 
 * ATP1 AND ATP2 AT VDD
-iref2 0 IREF2 5n
-rp2 CM INP2 51k
-cp2 CM INP2 47n
-rn2 CM INN2 102k
-cn2 CM INN2 23.5n
+xf2 CM INP2 INN2 OUTP2 OUTN2 IREF2 channel_fixture
 ropen2 OPEN TM_OPEN2 1k
 robs2 OBS TM_OBS2 1k
-clp2 OUTP2 0 1p
-cln2 OUTN2 0 1p
 x2 VDD 0 INP2 INN2 OUTP2 OUTN2 IREF2 TM_OPEN2 TM_OBS2 VDD VDD slabdcm
 
 * NO TEST-MODE BLOCK
-iref3 0 IREF3 5n
-rp3 CM INP3 51k
-cp3 CM INP3 47n
-rn3 CM INN3 102k
-cn3 CM INN3 23.5n
-clp3 OUTP3 0 1p
-cln3 OUTN3 0 1p
+xf3 CM INP3 INN3 OUTP3 OUTN3 IREF3 channel_fixture
 x3 VDD 0 INP3 INN3 OUTP3 OUTN3 IREF3 VC3 VCQ3 VBP3 VBPC3 slabdcm_filter
 
 .control

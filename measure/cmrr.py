@@ -2,7 +2,7 @@ import argparse
 import math
 
 from measure.waves import (
-    MeasureError, add_dir_argument, column, failures, read_wrdata, report, run_dir,
+    MeasureError, add_dir_argument, column, failures, prefixed, read_wrdata, report, run_dir,
     sine_fit)
 
 MIN_INPUT_AMPLITUDE = 1e-9  # volts
@@ -21,11 +21,9 @@ def gain(t, output, drive, f, cycles=None):
 
 def file_gain(path, output, drive, f, cycles=None):
     columns = read_wrdata(path)
-    try:
+    with prefixed(path):
         time = column(columns, "time")
         return gain(time, column(columns, output), column(columns, drive), f, cycles)
-    except MeasureError as error:
-        raise MeasureError(f"{path}: {error}") from None
 
 
 def main(argv=None):

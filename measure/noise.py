@@ -12,7 +12,7 @@ import math
 import numpy as np
 
 from measure.waves import (
-    MeasureError, add_dir_argument, column, failures, read_wrdata, report, run_dir)
+    MeasureError, add_dir_argument, column, failures, prefixed, read_wrdata, report, run_dir)
 
 SUM_TOLERANCE = 1e-3
 
@@ -135,15 +135,13 @@ def main(argv=None):
             raise MeasureError("--groups is empty")
         if len(set(groups)) != len(groups) or "other" in groups:
             raise MeasureError(f"group list {args.groups!r} repeats a name or uses 'other'")
-        try:
+        with prefixed(path):
             freq = column(columns, "frequency")
             noise = band_rms(freq, column(columns, "inoise_spectrum"), args.lo, args.hi)
             figures = {"noise_uvrms": 1e6 * noise}
             if groups:
                 shares = group_shares(columns, groups, args.lo, args.hi)
                 figures.update({f"share_{group}_pct": share for group, share in shares.items()})
-        except MeasureError as error:
-            raise MeasureError(f"{path}: {error}") from None
         report(figures)
 
 

@@ -4,7 +4,7 @@ import math
 import numpy as np
 
 from measure.waves import (
-    MeasureError, add_dir_argument, check_record, column, failures, read_wrdata, report,
+    MeasureError, add_dir_argument, check_record, column, failures, prefixed, read_wrdata, report,
     run_dir)
 
 FINAL_FRACTION = 0.05
@@ -90,7 +90,7 @@ def main(argv=None):
     with failures("step"):
         path = run_dir(args.dir) / args.file
         columns = read_wrdata(path)
-        try:
+        with prefixed(path):
             time = column(columns, "time")
             if args.command == "overshoot":
                 value = overshoot_pct(time, column(columns, args.vector), args.t_step,
@@ -101,13 +101,9 @@ def main(argv=None):
                     raise MeasureError("--vectors is empty")
                 times = []
                 for name in vectors:
-                    try:
+                    with prefixed(name):
                         times.append(settle_time(time, column(columns, name), args.tol))
-                    except MeasureError as error:
-                        raise MeasureError(f"{name}: {error}") from None
                 value = args.scale * max(times)
-        except MeasureError as error:
-            raise MeasureError(f"{path}: {error}") from None
         report({args.name: value})
 
 

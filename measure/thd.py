@@ -4,7 +4,7 @@ import math
 import numpy as np
 
 from measure.waves import (
-    MeasureError, add_dir_argument, column, failures, read_wrdata, report, run_dir,
+    MeasureError, add_dir_argument, column, failures, prefixed, read_wrdata, report, run_dir,
     whole_cycles)
 
 
@@ -49,12 +49,10 @@ def main(argv=None):
     with failures("thd"):
         path = run_dir(args.dir) / args.file
         columns = read_wrdata(path)
-        try:
+        with prefixed(f"{path}: {args.vector}"):
             time = column(columns, "time")
             signal = column(columns, args.vector)
             thd, vpp = distortion(time, signal, args.f0, args.harmonics, args.cycles)
-        except MeasureError as error:
-            raise MeasureError(f"{path}: {args.vector}: {error}") from None
         report({"thd_pct": thd, "fund_vpp": vpp})
 
 

@@ -180,6 +180,15 @@ def report(figures):
 
 
 @contextlib.contextmanager
+def prefixed(prefix):
+    """Name the file, vector or step in front of any measurement error raised inside."""
+    try:
+        yield
+    except MeasureError as error:
+        raise MeasureError(f"{prefix}: {error}") from None
+
+
+@contextlib.contextmanager
 def failures(tool):
     try:
         yield
