@@ -4,7 +4,7 @@
 .include fixture.sp
 
 * INPUT
-vcm CM 0 0.22
+vcm CM 0 {vicm}
 vsp SP CM dc 0 ac 0.5
 vsn SN CM dc 0 ac -0.5
 

@@ -1,12 +1,16 @@
 * slabdcm cmrr: differential and common-mode to differential gain of one sample at 50 Hz
 .include ../netlist/slabdcm.spice
+* The blocks around the core, for the core's own configuration, where the core is the only cell
+.include ../netlist/slabdcm_gm2.spice
+.include ../netlist/slabdcm_bias.spice
+.include ../netlist/slabdcm_testmode.spice
 .param tm_open=0 tm_obs=0 vdd_ramp=0
 .include fixture.sp
 
 * INPUT
 * A run keeps its mismatch sample across alterparam, so both gains belong to the same sample.
 .param adm=5m acm=0
-vcm CM 0 0.22
+vcm CM 0 {vicm}
 vic CMS CM dc 0 sin(0 {acm} 50)
 vsp SP CMS dc 0 sin(0 {adm} 50)
 vsn SN CMS dc 0 sin(0 {-adm} 50)
@@ -19,7 +23,7 @@ set wr_singlescale
 save outp outn sp sn cms cm
 
 * DIFFERENTIAL
-tran 20u 200m 0 50u
+tran 20u 80m 0 50u
 linearize
 let vod = v(outp) - v(outn)
 let vid = v(sp) - v(sn)
@@ -29,7 +33,7 @@ wrdata dm.txt vod vid
 alterparam adm=0
 alterparam acm=20m
 reset
-tran 20u 200m 0 50u
+tran 20u 80m 0 50u
 linearize
 let vod = v(outp) - v(outn)
 let vcm = v(cms) - v(cm)

@@ -1,4 +1,6 @@
 * SUPPLY AND REFERENCE
+* Nominal input CM of the electrodes; the channel accepts 0.22 to 0.32 V
+.param vicm=0.27
 vdd VDD 0 pwl(0 {vdd*(1-vdd_ramp)} 100u {vdd})
 iref 0 IREF 5n
 

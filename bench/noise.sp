@@ -4,7 +4,7 @@
 .include fixture.sp
 
 * INPUT
-vcm CM 0 0.22
+vcm CM 0 {vicm}
 vsn SN CM 0
 vin SP SN dc 0 ac 1
 

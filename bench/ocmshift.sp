@@ -1,9 +1,9 @@
 * slabdcm ocmshift: output CM shift caused by the test-mode block with its pins low
 .include ../netlist/slabdcm.spice
 
-.param tm_open=0 tm_obs=0
+.param tm_open=0 tm_obs=0 vicm=0.27
 vdd VDD 0 {vdd}
-vcm CM 0 0.22
+vcm CM 0 {vicm}
 vopen OPEN 0 pwl(0 0 1u {vtm*tm_open})
 vobs OBS 0 pwl(0 0 1u {vtm*tm_obs})
 

@@ -4,7 +4,7 @@
 .include fixture.sp
 
 * INPUT
-vcm CM 0 0.22
+vcm CM 0 {vicm}
 vsp SP CM 0
 vsn SN CM 0
 

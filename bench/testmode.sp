@@ -4,7 +4,7 @@
 .include fixture.sp
 
 * INPUT
-vcm CM 0 0.22
+vcm CM 0 {vicm}
 vic CMS CM dc 0 sin(0 20m 50)
 vsp SP CMS 0
 vsn SN CMS 0

@@ -5,7 +5,7 @@
 
 * INPUT
 .param vidpp=0.05
-vcm CM 0 0.22
+vcm CM 0 {vicm}
 vsp SP CM dc 0 sin(0 {vidpp/4} 50)
 vsn SN CM dc 0 sin(0 {-vidpp/4} 50)
 

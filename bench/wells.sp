@@ -1,29 +1,47 @@
-* slabdcm wells: input capacitance at 50 Hz and the bandwidth of the common-mode compensation loop
+* slabdcm wells: input admittance at 50 Hz, and the gain, bandwidth and loop gain of the CM compensation
 .include ../netlist/slabdcm.spice
 .param tm_open=0 tm_obs=0 vdd_ramp=0
 .include fixture.sp
 
 * INPUT
 .param acp=1 acn=0
-vcm CM 0 0.22
+vcm CM 0 {vicm}
 vsp SP CM dc 0 ac {acp}
 vsn SN CM dc 0 ac {acn}
 
+.include probes.sp
+
 .control
 save sp inp xdut.vc
+
+* INPUT ADMITTANCE
 ac lin 1 50 50
 let yinp = (v(sp) - v(inp))*(1/51e3 + j(2*pi*frequency*47e-9))/v(inp)
 let cinp_pf = imag(yinp)/(2*pi*frequency)*1e12
-print cinp_pf
+let ginp_ns = real(yinp)*1e9
+print cinp_pf ginp_ns
 
+* VC AGAINST THE INPUT CM
 alterparam acn=1
 reset
 ac dec 50 1 100k
 let vc_gain = mag(v(xdut.vc))
-meas ac vc_lf find vc_gain at=2
-let vc_edge = vc_lf/sqrt(2)
-let vc_cm_gain = vc_lf
-print vc_cm_gain
+meas ac vc_cm_gain find vc_gain at=2
+let vc_edge = vc_cm_gain/sqrt(2)
 meas ac vc_pole_hz when vc_gain=vc_edge fall=1
+
+* LOOP GAIN AT 2 HZ
+alterparam acp=0
+alterparam acn=0
+alterparam acm=1
+reset
+ac lin 1 2 2
+let z = mag(v(xdut.vc))
+set zfree = "$&z"
+alterparam holdcm=1
+reset
+ac lin 1 2 2
+let cm_loop_gain = mag(v(xdut.vc))/$zfree - 1
+print cm_loop_gain
 .endc
 .end

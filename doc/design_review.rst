@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan went through one round of review before any design work, and a second reading of the plan raised three
-more cases. The table keeps each failing case, its severity, what was done about it and the run that covers it.
-Every run named here is a bench of ``signoff/slabdcm.toml``, on the schematic with estimated wire loads. Rows
+more cases. A review of the channel as first built, from the operating point of every device at the corners, found
+five more (R4 to R8), which the corner redesign answers. The table keeps each failing case, its severity, what was done about it and the run that covers it.
+Every run named here is a bench of ``signoff/slabdcm.toml``, which simulates the extracted core inside the
+channel, unless the entry says otherwise. Rows
 marked *project* are rows of our own configuration, not of the specification.
 
 .. list-table::
@@ -90,3 +92,46 @@ marked *project* are rows of our own configuration, not of the specification.
      - The stability bench steps 100 pA into VG1, VG2, VC, VOCM and VOCR in turn and reads the overshoot at each
        node and at its sensed node (VR1, VR2, VE).
      - *project* row servo_overshoot (at most 10 %), at every corner
+   * - R4
+     - The forward well-to-source junctions of the control pair and the feedback device load VC with about 18 nS
+       at ff_hot, against 1.8 nS of device conductance, so the CM loop gain falls to about 1.5.
+     - serious
+     - The input CM moved to 0.27 V and the pair units to 40 um fingers with sources between gates, which cuts
+       the junction area per nA. The junction share of the bulk-driven devices is under 0.6 % at every corner
+       and temperature. The loop gain at ff_hot is limited by the split of R5, not by junctions.
+     - *project* rows junction_share and vc_cm_gain (op and wells benches, 0, 27 and 70 C); the loop gain
+       ``wells.cm_loop_gain`` is printed beside vc_cm_gain
+   * - R5
+     - VC's DC level sets the current split between the extractor and the feedback device, and it hangs on VCQ,
+       a diode level, against a fixed input CM.
+     - serious
+     - Not fixed. VCQ now sits at the input CM at tt, which puts VC within a few mV of it there. Over
+       temperature and process the split still moves, because the chip holds no level that tracks the external
+       input CM at DC without also following it at 2 Hz. The three attempts are in the design notes.
+     - *project* row vc_cm_gain (listed as open); row test_open_gain
+   * - R6
+     - GM2's output device has its well on the output with 0.176 V of forward bias, and its junction adds 16.8 nS
+       to each output at ff_hot, which moves the gain with temperature and input CM.
+     - serious
+     - GM2 is built of pfet_01v8_lvt 48/4 units, whose junction is small at the same current, and whose gmb/I
+       tracks the pair unit's within 2 % over the corners. The passband gain spans 1.1 dB over the corners.
+       The other conductance on each output (pair and load output conductance) is still about 40 % of GM2's
+       bulk transconductance, against the 10 % aimed at; it tracks over the corners.
+     - rows function, function_typical, bandwidth; *project* row output_node_budget (listed as open); the
+       crossings in ``make crossings``
+   * - R7
+     - The gate servos rail at ss_cold and tt (VG1 at 26 mV), where the sense device is in triode and the tail
+       VSD falls to 0.135 V.
+     - serious
+     - Pair units at L = 0.21 um carry several times the current of L = 0.35 um, so VG1 is 0.116 V at ss_cold
+       and the sense device is saturated. GM2's servo drives lvt units and sits at 0.125 V.
+     - *project* rows servo_gate_margin and saturation_margin (op bench, 0, 27 and 70 C)
+   * - R8
+     - cm_loop_bandwidth measures an edge relative to a gain that may have collapsed, servo_overshoot cannot fail
+       while the servos are railed, and input_well_cap reads only the imaginary part of the input admittance.
+     - minor
+     - The wells bench prints the loop gain at 2 Hz beside |VC/VCM|, the op and stability benches measure each
+       servo's loop gain, and servo_overshoot counts only servos whose loop gain is above 1. The wells bench also
+       prints the input conductance at 50 Hz.
+     - *project* rows vc_cm_gain, servo_overshoot, input_well_cap; ``wells.ginp_ns``, ``op.gate1_loop_gain``,
+       ``op.gate2_loop_gain``, ``op.cmamp_loop_gain``

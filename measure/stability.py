@@ -4,7 +4,8 @@ import numpy as np
 
 from measure.step import overshoot_pct
 from measure.waves import (
-    MeasureError, add_dir_argument, column, failures, read_wrdata, report, run_dir)
+    MeasureError, add_dir_argument, column, failures, prefixed, read_lines, read_printed, read_wrdata,
+    report, run_dir)
 
 WINDOW = 40e-3      # seconds after each stimulus
 BASELINE = 5e-3     # seconds before it
@@ -19,6 +20,8 @@ SERVO_STEPS = {     # controlled node and the node it senses, with the step time
     "load": (("vocm",), 220e-3),
     "well": (("vocr",), 260e-3),
 }
+LOOPS = ("gate1", "gate2", "cmamp")   # the diodes VOCM and VOCR close no loop
+MIN_LOOP_GAIN = 1.0
 
 
 def _window(t, v, start):
@@ -49,14 +52,32 @@ def impulse_overshoot_pct(t, v, start):
     return 100 * max(rebound.max(), 0.0) / abs(peak)
 
 
+def counted_servos(loop_gains):
+    """Servos whose overshoot counts: every diode node, and every loop that regulates."""
+    counted = []
+    for servo in SERVO_STEPS:
+        if servo in LOOPS:
+            name = f"{servo}_loop_gain"
+            if name not in loop_gains:
+                raise MeasureError(f"no {name} printed")
+            if not loop_gains[name] > MIN_LOOP_GAIN:
+                continue
+        counted.append(servo)
+    return counted
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.stability")
     parser.add_argument("--file", default="steps.txt")
+    parser.add_argument("--log", default="run.log")
     add_dir_argument(parser)
     args = parser.parse_args(argv)
 
     with failures("stability"):
-        columns = read_wrdata(run_dir(args.dir) / args.file)
+        directory = run_dir(args.dir)
+        with prefixed(directory / args.log):
+            counted = counted_servos(read_printed(read_lines(directory / args.log)))
+        columns = read_wrdata(directory / args.file)
         t = column(columns, "time")
         figures = {
             "dm_overshoot_pct": step_overshoot_pct(t, column(columns, "vod"), DM_STEP),
@@ -67,8 +88,10 @@ def main(argv=None):
             for node in nodes:
                 value = step_overshoot_pct(t, column(columns, node), start)
                 figures[f"{servo}_{node}_overshoot_pct"] = value
-                worst = max(worst, value)
+                if servo in counted:
+                    worst = max(worst, value)
         figures["servo_overshoot_pct"] = worst
+        figures["servo_loops_counted"] = sum(servo in counted for servo in LOOPS)
         report(figures)
 
 

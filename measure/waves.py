@@ -1,6 +1,7 @@
 import contextlib
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -71,6 +72,32 @@ def read_wrdata(path):
             continue
         columns[name] = column
     return columns
+
+
+PRINTED = re.compile(r"^\s*([A-Za-z_][\w.()#\[\]]*)\s*=\s*(\S+)\s*$")
+
+
+def read_printed(lines):
+    """Values that ngspice printed as name = number, the last one of each name."""
+    values = {}
+    for line in lines:
+        match = PRINTED.match(line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return values
+
+
+def read_lines(path):
+    path = Path(path)
+    try:
+        return path.read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
 
 
 def column(columns, name):

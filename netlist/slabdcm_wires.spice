@@ -1,28 +1,7 @@
 * slabdcm_wires
-* Estimated wire and n-well-to-substrate capacitance of each block, to VSS. The kit's MOS models carry no
-* well-to-substrate junction, so the wells of the bulk-driven devices are counted here too
-* (0.1 fF/um2 of well and 0.5 fF/um of well edge). A drawn block drops its own instance.
-
-.subckt slabdcm_gm1_wires VSS S1 S2 INP INN VC OUTP OUTN
-cs1 S1 VSS 0.3p
-cs2 S2 VSS 0.3p
-cinp INP VSS 0.4p
-cinn INN VSS 0.4p
-cvc VC VSS 0.8p
-coutp OUTP VSS 0.3p
-coutn OUTN VSS 0.3p
-.ends
-
-.subckt slabdcm_extractor_wires VSS INP INN VE
-cinp INP VSS 0.1p
-cinn INN VSS 0.1p
-cve VE VSS 0.1p
-.ends
-
-.subckt slabdcm_cmamp_wires VSS VE VC
-cve VE VSS 0.05p
-cvc VC VSS 0.2p
-.ends
+* Estimated wire and n-well-to-substrate capacitance of the blocks that are not drawn, to VSS. The kit's
+* MOS models carry no well-to-substrate junction, so the wells of the bulk-driven devices are counted here
+* too (0.1 fF/um2 of well and 0.5 fF/um of well edge). The core is drawn and extracted instead.
 
 .subckt slabdcm_gm2_wires VSS SP SN OUTP OUTN VOCR
 csp SP VSS 0.5p

@@ -89,6 +89,12 @@ def test_impulse_too_small_fails():
 
 # BENCH FILE
 
+def loop_log(directory, gains=(45.0, 56.0, 9.4)):
+    names = [f"{servo}_loop_gain" for servo in stability.LOOPS]
+    (directory / "run.log").write_text(
+        "".join(f"{name} = {gain:e}\n" for name, gain in zip(names, gains)))
+
+
 def steps_file(path, ringing_node=None):
     columns = {"vod": second_order_step(TIME, 0.02, 10e-3),
                "ocm": 0.23 + np.exp(-np.clip(TIME - 0.06, 0, None) / 1e-3) * 10e-3 * (TIME >= 0.06)}
@@ -105,6 +111,7 @@ def steps_file(path, ringing_node=None):
 @pytest.mark.parametrize("ringing_node", ["vr1", "vocr"])
 def test_cli_reports_worst_servo(tmp_path, capsys, ringing_node):
     steps_file(tmp_path / "steps.txt", ringing_node)
+    loop_log(tmp_path)
     stability.main(["--dir", str(tmp_path)])
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     assert float(figures["dm_overshoot_pct"]) == pytest.approx(STEP_OVERSHOOT, rel=2e-3)
@@ -114,7 +121,29 @@ def test_cli_reports_worst_servo(tmp_path, capsys, ringing_node):
         == pytest.approx(STEP_OVERSHOOT, rel=2e-3)
 
 
+def test_cli_skips_a_loop_that_does_not_regulate(tmp_path, capsys):
+    steps_file(tmp_path / "steps.txt", "ve")
+    loop_log(tmp_path, gains=(45.0, 56.0, 0.8))
+    stability.main(["--dir", str(tmp_path)])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(figures["cmamp_ve_overshoot_pct"]) == pytest.approx(STEP_OVERSHOOT, rel=2e-3)
+    assert float(figures["servo_overshoot_pct"]) == pytest.approx(0, abs=1e-6)
+    assert float(figures["servo_loops_counted"]) == 2
+
+
+def test_counted_servos():
+    gains = {"gate1_loop_gain": 1.5, "gate2_loop_gain": 0.5, "cmamp_loop_gain": 1.0}
+    assert stability.counted_servos(gains) == ["gate1", "load", "well"]
+
+
+def test_cli_missing_loop_gain_fails(tmp_path, capsys):
+    steps_file(tmp_path / "steps.txt")
+    (tmp_path / "run.log").write_text("gate1_loop_gain = 4.5e+01\ngate2_loop_gain = 5.6e+01\n")
+    fails(stability.main, ["--dir", str(tmp_path)], capsys, "no cmamp_loop_gain printed")
+
+
 def test_cli_missing_node_fails(tmp_path, capsys):
+    loop_log(tmp_path)
     path = steps_file(tmp_path / "steps.txt")
     lines = path.read_text().splitlines()
     header = lines[0].split()
@@ -125,7 +154,13 @@ def test_cli_missing_node_fails(tmp_path, capsys):
 
 
 def test_cli_missing_file_fails(tmp_path, capsys):
-    fails(stability.main, ["--dir", str(tmp_path)], capsys, "file not found")
+    loop_log(tmp_path)
+    fails(stability.main, ["--dir", str(tmp_path)], capsys, "steps.txt: file not found")
+
+
+def test_cli_missing_log_fails(tmp_path, capsys):
+    steps_file(tmp_path / "steps.txt")
+    fails(stability.main, ["--dir", str(tmp_path)], capsys, "run.log: file not found")
 
 
 # TEST MODE
