@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
@@ -23,6 +24,10 @@ signoff: deps layout
 	@for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
 	done
+	@# signoff's models report calls every figure schematic; check that the channel ran the extraction
+	@head -1 build/signoff/slabdcm/netlists/slabdcm_core.spice | grep -q "extracted by Magic" || { \
+		echo "signoff: the channel's run did not simulate the extracted slabdcm_core" >&2; exit 1; }
+	@echo "The channel's run simulated slabdcm_core from its extraction (build/signoff/slabdcm/netlists)."
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 
@@ -39,19 +44,28 @@ picture: layout
 
 # RUNS OUTSIDE CI
 # Crossings of the specification's ranges that the sign-off corners leave out: slow silicon at the high
-# supply and cold, fast silicon at the low supply and hot, and both ends of the input CM range.
+# supply and cold, fast silicon at the low supply and hot, and both ends of the input CM range
+# (CMRR from ten mismatch samples at each).
 crossings: deps layout
-	$(SIM) function op wells --corner ss_cold --at vdd=0.7 -j $(JOBS) --out build/crossings/ss_0v70
-	$(SIM) function op wells --corner ff_hot --at vdd=0.6 -j $(JOBS) --out build/crossings/ff_0v60
-	$(SIM) function op cmrr --corner tt,ss_cold,ff_hot --at vicm=0.22 -j $(JOBS) --out build/crossings/vicm_0v22
-	$(SIM) function op cmrr --corner tt,ss_cold,ff_hot --at vicm=0.32 -j $(JOBS) --out build/crossings/vicm_0v32
+	@mkdir -p build/crossings; failed=""; \
+	run() { name=$$1; shift; \
+		$(SIM) "$$@" -j $(JOBS) --out build/crossings/$$name 2>&1 | tee build/crossings/$$name.log; \
+		test $${PIPESTATUS[0]} -eq 0 || failed="$$failed $$name"; }; \
+	run ss_0v70 function op wells --corner ss_cold --at vdd=0.7; \
+	run ff_0v60 function op wells --corner ff_hot --at vdd=0.6; \
+	run vicm_0v22 function op cmrr --corner tt,ss_cold,ff_hot --at vicm=0.22 --samples 10; \
+	run vicm_0v32 function op cmrr --corner tt,ss_cold,ff_hot --at vicm=0.32 --samples 10; \
+	test -z "$$failed" || { echo "crossings with a missed row or a failed run:$$failed" >&2; exit 1; }
 
 # 100 fixed-seed mismatch samples of CMRR at each corner
 mismatch: deps layout
-	@for corner in $(CORNERS); do \
-		$(SIM) cmrr --corner $$corner --samples 100 -j $(JOBS) --out build/mismatch/$$corner \
-			| grep -v '^Not a sign-off' || exit 1; \
-	done
+	@mkdir -p build/mismatch; failed=""; \
+	for corner in $(CORNERS); do \
+		$(SIM) cmrr --corner $$corner --samples 100 -j $(JOBS) --out build/mismatch/$$corner 2>&1 \
+			| tee build/mismatch/$$corner.log; \
+		test $${PIPESTATUS[0]} -eq 0 || failed="$$failed $$corner"; \
+	done; \
+	test -z "$$failed" || { echo "mismatch runs with a missed row or a failed run:$$failed" >&2; exit 1; }
 
 characterize:
 	$(PYTHON) tools/characterize.py

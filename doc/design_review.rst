@@ -21,27 +21,28 @@ marked *project* are rows of our own configuration, not of the specification.
      - GM2 half-pairs at the input devices' 5 nA return gmb/2 per volt of one output, so the gain is +6 dB and the
        pole falls to 86 Hz.
      - blocking
-     - Each GM2 half-pair runs on 20 nA (ten TU in two groups of five). The GM1 tails carry 12 nA to make up
-       the output node conductance.
-     - rows function_typical, function, bandwidth; the fault ``tests/faults/gm2_one_unit.patch`` (one group of
-       five TU) must fail function_typical
+     - Each GM2 half-pair runs on 24 nA (twelve TU) against the GM1 tails' 12 nA, which makes up for the
+       output node's own conductance.
+     - rows function_typical, function, bandwidth; the fault ``tests/faults/gm2_one_unit.patch`` (six of the
+       twelve TU in each GM2 tail) must fail function_typical
    * - 2
      - pfet_01v8 has a threshold near 1 V, so a 5 nA bulk-driven device needs W/L in the thousands at ss_cold,
        and a fixed gate bias moves the source by 0.2 V over the corners.
      - blocking
-     - PU of 400/0.35 in 40 fingers, five per pair device. Input CM 0.22 V. VG1 and VG2 come from gate servos
-       that hold a replica source at an nfet VGS. Tails are long pfet_01v8_lvt.
+     - PU of 400/0.21 in ten fingers, six per pair device, at 1 nA each. Input CM 0.27 V. VG1 and VG2 come from
+       gate servos that hold a replica source at an nfet VGS. Tails are long pfet_01v8_lvt.
      - ``make characterize`` (``doc/devices.md``); every row at ss_cold and ff_hot
    * - 3
      - Each tail's CM current splits by its own pair's mismatch, so CMRR is near 55 dB with small devices and
        10 nS tails.
      - serious
-     - Separate tails of six TU (about 2.8 nS at ss_cold), pair devices of 700 um² of gate each.
-     - row cmrr (10 samples at each corner), row test_open_gain
+     - Separate tails of six TU, pair devices of six PU (504 um² of gate each), common-centroid in one row.
+     - row cmrr (10 samples at each corner), *project* row cmrr_30 (30 samples), ``make mismatch`` (100
+       samples), row test_open_gain
    * - 4
      - The noise budget left out the loads and assumed n = 1.4.
      - serious
-     - Loads of eleven LU (3300 um²) a side, GM1 at 1.2 times the planned current.
+     - Loads of twelve LU (3600 um²) a side, GM1 at 1.2 times the planned current.
      - row noise, with each block's share printed
    * - 5
      - The output CM rests on the open-loop balance of PMOS currents and fixed-gate loads.
@@ -57,15 +58,15 @@ marked *project* are rows of our own configuration, not of the specification.
    * - 7
      - Forward well-to-source current at 70 C shunts GM2 and pushes current into VOCM.
      - serious
-     - Multi-finger devices with shared sources. The GM2 reference wells moved to a diode of their own (VOCR)
-       after they lifted VOCM at 70 C. The junction share is 4.5 % at ff_hot, above the 1 % aimed at.
-     - rows function and bandwidth at ff_hot; junction share printed by the power bench; row function is open
-       at ff_hot
+     - Multi-finger devices with every source column between two gates, GM2 on pfet_01v8_lvt, and the GM2
+       reference wells on a diode of their own (VOCR). The junction share is at most 0.4 %.
+     - rows function and bandwidth at ff_hot; *project* row junction_share (op bench, 0, 27 and 70 C)
    * - 8
      - GM2's output device has VSD equal to its own well forward bias.
      - minor
-     - GM2 is pfet_01v8 like GM1, on its own gate servo (VG2).
-     - rows function and bandwidth
+     - GM2's output device keeps its well on its drain, on its own gate servo (VG2). On pfet_01v8_lvt its
+       junction current is under 0.1 nS of conductance on the output.
+     - rows function and bandwidth; *project* row output_node_budget
    * - 9
      - The CM-to-differential current at 55 dB is about 2 pA, below ngspice's default abstol.
      - minor
@@ -75,15 +76,14 @@ marked *project* are rows of our own configuration, not of the specification.
      - Input devices sized at L = 1 um for ss_cold put about 240 pF on each input and on VC, which costs CMRR
        through the doubled lead and slows the CM loop.
      - serious
-     - L = 0.35 um. Each input carries 4.8 pF at 50 Hz (tt) and the VC loop's edge is 512 Hz. At ff_hot the loop
-       gain is low and its edge is not found (open).
+     - L = 0.21 um. Each input carries at most 5.0 pF at 50 Hz. The VC loop's edge moves with the split of R5
+       (open).
      - *project* rows input_well_cap (at most 60 pF) and cm_loop_bandwidth (at least 300 Hz), wells bench
    * - R2
      - Referring VOCM to the pair's own source lets the output CM follow the input CM and bypasses the
        compensation.
      - serious
-     - Not used. VOCM, VCQ and VOCR are diodes fed from the mirror tree. VOCM moves by -125 dB of the input CM at
-       tt.
+     - Not used. VOCM, VCQ and VOCR are diodes fed from the mirror tree.
      - *project* row vocm_follows_input (at most -40 dB); row test_open_gain
    * - R3
      - The input step and the output charge step never excite the gate servos or the load diode, so a servo with
@@ -114,7 +114,7 @@ marked *project* are rows of our own configuration, not of the specification.
        to each output at ff_hot, which moves the gain with temperature and input CM.
      - serious
      - GM2 is built of pfet_01v8_lvt 48/4 units, whose junction is small at the same current, and whose gmb/I
-       tracks the pair unit's within 2 % over the corners. The passband gain spans 1.1 dB over the corners.
+       tracks the pair unit's within 2 % over the corners. The passband gain spans 1.0 dB over the corners.
        The other conductance on each output (pair and load output conductance) is still about 40 % of GM2's
        bulk transconductance, against the 10 % aimed at; it tracks over the corners.
      - rows function, function_typical, bandwidth; *project* row output_node_budget (listed as open); the

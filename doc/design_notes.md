@@ -8,67 +8,137 @@ common-mode control of the ultra-low-voltage, ultra-low-power CMOS symmetric dif
 Federal University of Itajubá, 2019, sections 2.2 and 3.6). GM2 is a pair of half-pairs, one per output, that
 sets the DC gain and the output CM. The filter capacitor is four cap_mim_m3_1 of 60 x 60 um between the outputs.
 
-All figures below are from the schematic with the estimated wire loads, from `signoff sim` runs at the named
-corner, unless stated.
+GM1, the extractor and the CM amplifier form the drawn cell slabdcm_core (`layout/README.md`). Figures marked
+*extracted* come from runs of `signoff/slabdcm.toml`, which simulate the Magic extraction of that cell (devices
+and wiring capacitance) inside the channel, with the other blocks as schematics with estimated wire loads.
+Figures marked *schematic* come from the same benches with `--schematic`.
 
 ## Units
 
-We build every block from a few written-out units so that mirrors ratio by count:
+Every block is built from a few written-out units so that mirrors ratio by count:
 
 | Unit | Device | Use |
 |---|---|---|
-| PU | pfet_01v8 400/0.35, 40 fingers | bulk-driven devices (pairs, extractor, replicas, GM2) |
+| PU | pfet_01v8 400/0.21, 10 fingers of 40 um, drains at both ends | pairs, extractor, CM feedback device, GM1 servo replica |
+| GM2 unit | pfet_01v8_lvt 48/4, 6 fingers | GM2 half-pairs (the servo replica is one 8/4 finger) |
 | TU | pfet_01v8_lvt 4/8 | tails and mirror outputs, 2 nA each |
 | LU | nfet_01v8_lvt 15/20 | output loads and the VOCM, VCQ and VOCR diodes, 2 nA each |
-| SU | nfet_01v8_lvt 0.42/20 | servo sense devices and the CM-amplifier gain device |
+| SU | nfet_01v8_lvt 0.42/20 | servo sense devices and the CM-amplifier gain device, 2 nA each |
 | NU | nfet_01v8_lvt 2/8 | reference mirror, 1 nA each |
 
-The PU length comes from `doc/devices.md`. At ss_cold, with the gate at VSS, a source at 0.46 V and 0.24 V of
-forward bias, a 0.35 um device needs W/L near 3000 for 5 nA, which five PU give. At L = 1 um the same current
-needs about 25 times the gate area and 100 pF of well per device.
+Each GM1 device is six PU on a tail of six TU (12 nA), and each output carries twelve LU. The PU runs at 1 nA,
+with the input CM at 0.27 V. L = 0.21 um lies inside the kit's 0.18 to 0.25 um bin, which carries three to five
+times the current of L = 0.25 um at about the same gds (`doc/devices.md`), so the gate servo stays 0.116 V above
+VSS at ss_cold. The ten fingers with drains at both ends put every source column between two gates, which cuts
+the forward-biased source junction per nA. The junction current is at most 0.4 % of the drain current of the
+bulk-driven devices at every corner and temperature (row junction_share, extracted).
 
 ## Deviations from the plan
 
-- **Gate servos, not source-referred VOCM.** Each bulk-driven gate line (VG1, VG2) comes from a servo that holds a
-  two-PU replica's source at the VGS of one SU at 2 nA. This follows the tail headroom over the corners. VOCM and
-  VCQ are plain diodes (one TU into one LU) and never see the pair's source, so the compensation cannot be
-  bypassed (second review, case 2).
-- **Closed-loop CM amplifier.** The plan's open-loop chain (extractor gain times -n/(n-1)) depends on the ratio of
-  an nfet gm to a pfet gmb. We close a loop instead. A feedback device of two PU shares the extractor's source
-  node VE with its well on VC, and the SU gain device holds VE at its own VGS. The four devices on VE then keep
-  their current, so VC moves by exactly minus the input CM while the feedback device carries the extractor's
-  current. The current boost (three TU) sets the gain device's current.
-- **GM1 tails at 12 nA, GM2 half-pairs at 20 nA.** GM2 at twice the GM1 tail gives 0 dB only with ideal loads.
-  The output node's own conductance (load DIBL, pair gds) cost 1.8 dB, so the GM1 tails carry six TU.
+- **Gate servos, not source-referred VOCM.** Each bulk-driven gate line comes from a servo that holds a replica's
+  source at the VGS of one SU at 2 nA. VG1's replica is two PU with their wells on VCQ. VG2's replica is one
+  finger of the GM2 unit with its well on VOCR. VOCM, VCQ and VOCR are diodes that never see the pair's source,
+  so the compensation cannot be bypassed.
+- **Closed-loop CM amplifier.** A feedback device of two PU shares the extractor's source node VE with its well on
+  VC, and the gain device (six SU) holds VE at the servo's source level. The four PU on VE then keep their
+  current, so VC moves by minus the input CM as long as the four carry equal currents. The current boost is six
+  TU (12 nA).
+- **GM2 on pfet_01v8_lvt.** The GM2 unit's gmb/I stays within about 2 % of the PU's over the corners, so the gain
+  tracks, and its source junction is small enough that its well on the output no longer shunts the output (the
+  first design's pfet_01v8 half-pairs put 16.8 nS on each output at ff_hot).
 - **VOCR.** GM2's reference wells sit on a diode of their own (two TU into two LU), not on VOCM.
+- **VCQ.** Five TU into two LU, which puts VCQ at the nominal input CM (0.27 V) at tt. It is both the GM1 servo
+  replica's well and the level that TM_OPEN forces on VC.
+
+## Input common mode
+
+The bench sets the input CM. The channel is designed for 0.27 V and accepts 0.22 to 0.32 V. Function and CMRR
+were run at both ends (`make crossings`, below). The limit that sets the range is the CM loop's split (R5 of
+the review), not headroom.
 
 ## Failures met on the way
 
-- **Width effect in the CM-amplifier gain device.** One 1.26/20 nfet sat 26 mV below three 0.42/20 units at the
-  same current, which put VE 15 mV under its target and VC 50 mV below the input CM. Fix: the gain device is three
-  SU written out.
-- **Width effect in the current boost.** One 12/8 pfet_01v8_lvt gave 4.8 nA where three TU give 6 nA. The feedback
-  device then carried 2.5 nA against 0.76 nA in each extractor device, so VC moved by only -0.5 times the input
-  CM (wells bench, tt). Fix: three TU written out. VC now sits 15 mV above the input CM and moves by -1.05 times it.
-- **Gain 1.8 dB low.** With GM1 at 10 nA and GM2 at 20 nA the function bench gave -1.78 dB at tt. The output
-  node conductance is about a quarter of GM2's. Fix: six TU in each GM1 tail and eleven LU a side (-0.36 dB).
-- **Output CM 120 mV low at 70 C.** GM2's ten reference wells on VOCM injected 0.6 nA of forward junction current
-  into the 2 nA load diode at tt, 70 C. VOCM rose, the loads sank more, and the outputs fell to 96 mV. Fix: the
-  VOCR diode for the wells. The outputs now sit at 189 mV at tt, 70 C (ocmshift bench).
-- **Kit junction parameters.** The pfet_01v8 model uses permod = 1, so ps and pd include the gate edges and the
-  model takes them out again. A ps at or below W gives no sidewall junction at all. Every device enters its ps and
-  pd with the gate edges, and `doc/devices.md` shows that the gate edges themselves carry no junction current in
-  these models. The pfet_01v8 models also bin by total width (wmax about 1010 um), so no instance is wider than
-  800 um.
-- **Noise bench.** `.noise` gives per-device vectors only with a points-per-summary of 1, and a sweep that stops at
-  150 Hz ends at 149.3 Hz. The bench sweeps 0.4 to 200 Hz with a summary point each frequency.
+- **Width effect in the CM-amplifier gain device and the current boost.** One 1.26/20 nfet sat 26 mV below three
+  0.42/20 units at the same current, and one 12/8 pfet_01v8_lvt gave 4.8 nA where three TU give 6 nA. Both moved
+  the split on VE. Fix: both written out as units.
+- **Gain 1.8 dB low.** The output node's own conductance (load DIBL, pair output conductance) is a large part of
+  GM2's transconductance. Fix: GM1 tails of six TU against GM2 tails of twelve TU.
+- **Output CM 120 mV low at 70 C.** GM2's reference wells on VOCM injected 0.6 nA of forward junction current into
+  the load diode. Fix: the VOCR diode.
+- **Kit junction parameters.** The pfet_01v8 model uses permod = 1, so ps and pd include the gate edges. A ps at or
+  below W gives no sidewall junction at all. Every device enters its ps and pd with the gate edges. The
+  pfet_01v8 models also bin by total width (wmax about 1010 um), so no instance is wider than 800 um.
+- **Junctions load VC when hot (R4).** With L = 0.35 um units and an input CM of 0.22 V, the forward junctions of
+  the control pair loaded VC with about 18 nS at ff_hot. Fix: PU at L = 0.21 um, which carries its current at a
+  lower well forward bias, the source columns between gates, and the input CM at 0.27 V.
+- **Gate servos railed (R7).** At L = 0.35 um, VG1 was 26 mV at ss_cold with the sense device in triode. Fix: the
+  shorter PU. VG1 is now 0.116 V at ss_cold and 0 C, the sense device is saturated and every stacked device has
+  at least 15.9 mV of saturation margin (op bench).
+- **Model bin edge.** A trial at L = 0.25 um sits on the boundary between two bins of the pfet_01v8 models, so the
+  device takes either bin's parameters. We set 0.21 um, inside one bin.
+- **Replica wells on the inputs.** Putting the GM1 servo replica's wells on INP and INN makes VG1 follow the input
+  CM. The pair is then compensated at its gate, and VC moved by +0.61 of the input CM at tt instead of -1.
+  Reverted to VCQ.
+- **Output-node budget.** Three attempts, listed under open items, left the parasitic conductance at 31 to 46 %
+  of G2.
+- **Noise groups.** After GM1, the extractor and the CM amplifier became one cell, the noise bench's per-block
+  groups still named the old instances, and the core's share went unreported. The groups are now the core, GM2
+  and the bias block.
+- **Extracted run time.** Magic extracts each PU as ten finger devices (362 devices in the core), and the
+  extracted channel runs about five times slower than the schematic. CI keeps ten samples a corner for the
+  locked cmrr row and thirty for cmrr_30.
 
-## Open at the corners
+## Crossings
 
-- **Function at ff_hot.** The gain is -1.62 dB (limit -1.5), with the output CM at 177 mV. The node conductance
-  grows with the junction current and the load DIBL when hot.
-- **CM loop at ff_hot.** VC moves by only -0.45 times the input CM, and its response stays within 3 dB up to
-  100 kHz, so the wells bench finds no edge. The gain device's VGS and the pfet source level on VE do not track,
-  and each millivolt of difference moves VC by about 7 mV and the current split by 8 %. test_open_gain is still
-  11.2 dB there. The next step is to refer the gain device to the servo replica's source instead of VSS.
-- **Junction share at ff_hot.** 4.5 % of the bulk-driven drain currents, against the 1 % aimed at in the plan.
+`make crossings` runs the channel with the extracted core at two supply and temperature crossings (function, op
+and wells benches) and at both ends of the input CM range (function, op, and cmrr with ten samples a corner).
+Results of the run on 2026-12-25:
+
+| Case | Passband gain | CMRR, worst of 10 | Project rows missed |
+|---|---|---|---|
+| ss_cold at 0.70 V, 0 C | +0.30 dB | not run | vc_cm_gain, cm_loop_bandwidth, output_node_budget |
+| ff_hot at 0.60 V, 70 C | -0.84 dB | not run | vc_cm_gain, output_node_budget; cm_loop_bandwidth finds no edge at 70 C |
+| input CM 0.22 V, tt / ss_cold / ff_hot | +0.21 / +0.64 / -0.55 dB | 63.0 / 58.1 / 65.6 dB | output_node_budget, saturation_margin |
+| input CM 0.32 V, tt / ss_cold / ff_hot | -0.47 / -0.16 / -1.10 dB | 72.9 / 75.0 / 62.7 dB | output_node_budget |
+
+Every specification row that these benches carry is met at every crossing. The row function_typical holds
+only at tt, and its misses at the other corners, which `--corner` brings in, are left out of the table. At an input CM of 0.22 V and ss_cold,
+0 C, VC climbs to 0.548 V of the 0.60 V supply, the CM amplifier's boost devices leave saturation (margin
+-42 mV) and the CM loop gain falls to 0.03. CMRR still meets its limit there on the tails' output resistance
+alone. This is the split of R5 again, and it sets the low end of the input CM range. `make crossings` exits
+non-zero while a project row is missed, and so it does now.
+
+## Mismatch
+
+`make mismatch` runs the cmrr bench with 100 fixed-seed samples at each corner (signoff's default seed, so the
+first ten and thirty are CI's samples), with the extracted core. Results of the run on 2026-12-25, each corner
+at its own temperature:
+
+| Corner | Worst | Mean | Sigma | Under 55 dB | Under 65 dB |
+|---|---|---|---|---|---|
+| tt | 67.8 dB | 78.1 dB | 6.8 dB | 0 | 0 |
+| ss_cold | 58.2 dB | 71.3 dB | 7.0 dB | 0 | 21 |
+| ff_hot | 58.0 dB | 75.3 dB | 8.2 dB | 0 | 6 |
+
+Every sample meets the specification's 55 dB. The aim of 65 dB at the worst of ten samples was met on the
+schematic at tt (66.0 dB) and ff_hot (67.3 dB) but not at ss_cold (64.0 dB), and the extracted core gives
+62.7 dB at ff_hot in CI's ten samples. The spread comes from the pair's gmb mismatch acting on the CM current of
+each tail, as planned. The sigma is a plain standard deviation of the dB values, whose distribution has a long
+upper tail.
+
+## Open items
+
+- **vc_cm_gain and cm_loop_bandwidth (R5).** |VC/VCM| is 1.05 at tt and 27 C, but 0.44 to 2.76 at the other corner
+  and temperature points. The split between the extractor and the feedback device on VE needs VC to sit within
+  about 10 mV of the input CM at DC. VC settles near 2 VCQ - VCM, and VCQ is a diode level that moves about
+  100 mV over 0 to 70 C, while the bench holds the input CM fixed. Attempts: (1) the servo replica's wells on the
+  inputs (above); (2) matched sense and gain units with VCQ centred on the input CM at tt, met at tt and 27 C
+  only; (3) the CM amplifier's gain and boost doubled, which raised its loop gain to 6 to 10 but cannot move the
+  split. A level that tracks the input CM at DC but not at 2 Hz needs a time constant of seconds, so nF or pA in
+  this current range. CMRR still holds its limit at every corner, because the tails' output conductance is small. The same split
+sets the low end of the input CM range (see Crossings).
+- **output_node_budget (R6).** The parasitic conductance on each output is 36 to 46 % of G2 against 10 %. It is
+  mostly the pairs' DIBL at L = 0.21 um and the loads' output conductance. It tracks over the corners, so the
+  gain stays within -0.84 to +0.30 dB. Attempts: (1) GM2 on pfet_01v8_lvt (junction share taken off the
+  outputs); (2) pair units at L = 0.5 um, 23 to 30 %, but VG1 fell to 7 to 74 mV and railed the servo at every
+  corner; (3) each load as two LU in series, 31 to 40 %, with the lower device in triode.

@@ -93,7 +93,7 @@ and a met1 strap. A device without a ring of its own is placed in an island by `
 
 | Call in the core | Model | Unit |
 |---|---|---|
-| `pfet(layout, 40, 0.22, 10, tracks=11)` | pfet_01v8 | PU, ten fingers of 40 um |
+| `pfet(layout, 40, 0.21, 10, tracks=11)` | pfet_01v8 | PU, ten fingers of 40 um |
 | `pfet(layout, 4, 8, lvt=True, tracks=5, drain_ends=False)` | pfet_01v8_lvt | TU |
 | `nfet(layout, 15, 20, tracks=5)` | nfet_01v8_lvt | LU |
 | `nfet(layout, 0.42, 20, tracks=2)` | nfet_01v8_lvt | SU |
@@ -140,33 +140,19 @@ Texts on 70/16 and 70/20 are read as well. A text on 70/0 is not.
 
 ## Checking
 
-The core is checked by `signoff` in a project outside the repository, made from the files in `check/`:
-
-```
-mkdir -p /tmp/core_check/{signoff,netlist,bench,layout,build/gds}
-cp netlist/*.spice /tmp/core_check/netlist/
-cp layout/slabdcm_core.py /tmp/core_check/layout/
-cp layout/check/core.toml /tmp/core_check/signoff/
-cp layout/check/op.sp /tmp/core_check/bench/
-cd /tmp/core_check
-$PYTHON_EXE layout/slabdcm_core.py build/gds/slabdcm_core.gds --png build/slabdcm_core.png
-signoff run signoff/core.toml -j 2
-signoff extract signoff/core.toml slabdcm_core -j 2
-```
-
-The configuration has the channel's three corners (tt, ss_cold, ff_hot) and one bench, `op.sp`, which holds
-every port and prints the supply current and the voltages of VE, S1 and S2 from the extracted netlist.
+`signoff run signoff/slabdcm_core.toml` checks the cell: Magic's DRC and the kit's KLayout deck on one thread,
+LVS with netgen against `netlist/slabdcm_core.spice`, extraction of the wiring capacitance, and the row
+core_cmrr, which simulates the extracted core inside the channel. `signoff/slabdcm.toml` uses the same
+extraction for every row of the channel. During drawing the cell was also checked in a scratch project with an
+op bench that held every port; the figures below come from those runs.
 
 | Check | Result |
 |---|---|
 | drc | no violation in the kit's KLayout deck (one thread) or in Magic's full rules |
 | lvs | 78 devices and 11 ports match |
-| pex | 5,472 fF of wiring capacitance, no resistors (parasitics "c") |
-| spec | the op bench runs at all three corners |
+| pex | about 5,460 fF of wiring capacitance, no resistors (parasitics "c") |
 
-A whole run took 58 s of wall time with `-j 2` on a shared machine. Its logs show 17 s for the KLayout deck and
-56 s for Magic's DRC, and the report gives 25 s for lvs and 24 s for pex. `signoff extract` alone took 19 s.
-Magic's DRC time grows with the contact count, so the long columns have a 1 um contact pitch. On the earlier
+Magic's DRC time grows with the contact count, so the long columns have a 1 um contact pitch. On an earlier
 trial cell that cut Magic's time by 2.4 to 3.4 times, at the cost of a few hundred ohms more diffusion in each
 column.
 
@@ -185,12 +171,5 @@ The input pair units give the same figures, averaged over each group of six.
 
 `tests/faults/layout_well_slip.patch` draws the extractor unit xa with its n-well on INN instead of INP, a
 one-word slip in the unit table. The script still runs and the layout still passes DRC, but LVS fails, since
-the layout then has two VE-to-VSS units in INN wells and none in an INP well. Planted by signoff's own faults
-check in the scratch project, with the entry below, it is caught by lvs:
-
-```
-[[fault]]
-patch = "tests/faults/layout_well_slip.patch"
-build = "python3 layout/slabdcm_core.py build/gds/slabdcm_core.gds"
-fails = "lvs"
-```
+the layout then has two VE-to-VSS units in INN wells and none in an INP well. `signoff/slabdcm_core.toml`
+plants it with `build = "make layout"` and expects lvs to fail.
