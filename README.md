@@ -23,13 +23,13 @@ through. The headline figure is CMRR at 50 Hz.
   TM_OPEN, TM_OBS -> slabdcm_testmode: VC to VCQ and CM amplifier off; followers to ATP1 (VC), ATP2 (output CM)
 ```
 
-`slabdcm_core` holds GM1, the extractor and the CM amplifier. `slabdcm_filter` adds GM2, the bias block and the
-filter capacitors, and `slabdcm` adds the test-mode block.
+`slabdcm_core` holds GM1, the extractor and the CM amplifier, and is drawn (`layout/`, 264.85 x 123.32 um).
+`slabdcm_filter` adds GM2, the bias block and the filter capacitors, and `slabdcm` adds the test-mode block.
 
 | Pin | Kind | Use |
 |---|---|---|
 | VDD, VSS | supply | 0.60 to 0.70 V, 0.65 V typical |
-| INP, INN | input | electrode inputs (n-wells of the input pair and the extractor), CM about 0.22 V from the electrodes |
+| INP, INN | input | electrode inputs (n-wells of the input pair and the extractor), CM 0.27 V nominal, 0.22 to 0.32 V |
 | OUTP, OUTN | output | filter outputs, each loaded by 1 pF of the next stage |
 | IREF | input | 5 nA reference current into an nfet diode |
 | TM_OPEN, TM_OBS | input | test pins, 0 V or 1.8 V from the production tester |
@@ -37,63 +37,90 @@ filter capacitors, and `slabdcm` adds the test-mode block.
 
 ## Results
 
-Figures are from the schematic with estimated wire loads and kit junction areas. The typical column is printed by
-`make` (one `signoff sim` per bench at tt, with no mismatch), except CMRR, which is the worst of ten mismatch
-samples at tt. The worst column and the CMRR samples come from `signoff run signoff/slabdcm.toml` (tt, ss_cold
-and ff_hot, ten mismatch samples a corner for CMRR). No layout is extracted yet.
+The extracted columns come from `signoff run signoff/slabdcm.toml` in CI on a clean clone (2026-12-25), which
+simulates the Magic extraction of slabdcm_core (devices and wiring capacitance) inside the channel, with the
+other blocks as schematics with estimated wire loads. Corners are tt (0.65 V, 27 C), ss_cold (0.60 V, 0 C) and ff_hot (0.70 V, 70 C), and CMRR
+is the worst of ten mismatch samples at each corner. The schematic column is the same benches with
+`--schematic` (run `build/schematic`, ten samples a corner), at tt for the rows held at typical. Typical figures without mismatch are printed by
+`make`.
 
-| Row | Limit | Typical (tt) | Worst over corners | Status |
-|---|---|---|---|---|
-| Passband gain at 10 Hz, typical | -0.5 to 0.5 dB | -0.36 dB | | met |
-| Passband gain at 10 Hz | -1.5 to 1.5 dB | -0.36 dB | -1.62 dB (ff_hot) | open |
-| CMRR at 50 Hz, worst of 10 samples | at least 55 dB | 72.5 dB | 60.4 dB (ff_hot) | met |
-| Output CM gain rise with TM_OPEN high, read at ATP2 | at least 10 dB | 20.9 dB | | met |
-| THD at 50 mVpp, 50 Hz | at most 1 % | 0.090 % | 0.107 % (ff_hot) | met |
-| Input-referred noise, 0.5 to 150 Hz | at most 50 uV | 38.3 uV | | met |
-| -3 dB bandwidth | 90 to 300 Hz | 159 Hz | 138 Hz (ss_cold), 196 Hz (ff_hot) | met |
-| Output CM shift from the test-mode block, 70 C | at most 5 mV | 0.0003 mV | 0.001 mV (ss_cold) | met |
-| Supply power | at most 85 nW | 61.9 nW | | met |
-| Overshoot after a 10 mV differential step | at most 10 % | 0.0000 % | 0.0002 % | met |
-| Overshoot after a charge step into both outputs | at most 10 % | 0.0001 % | 0.0003 % | met |
-| Start-up after a 100 us VDD ramp | at most 50 ms | 5.4 ms | 6.0 ms (ss_cold) | met |
-| Model THD against the extracted value | within 25 % | | | open, no model yet |
-| CMRR, typical (stretch) | at least 70 dB | 72.5 dB | | met |
-| THD at 80 mVpp (stretch) | at most 1 % | 0.23 % | | met |
+| Row | Limit | Extracted, tt | Extracted, worst corner | Schematic, worst corner | Status |
+|---|---|---|---|---|---|
+| Passband gain at 10 Hz, typical | -0.5 to 0.5 dB | -0.14 dB | | -0.11 dB | met |
+| Passband gain at 10 Hz | -1.5 to 1.5 dB | | -0.80 dB (ff_hot), +0.23 dB (ss_cold) | -0.78 dB (ff_hot) | met |
+| CMRR at 50 Hz, worst of 10 samples | at least 55 dB | 70.4 dB | 62.7 dB (ff_hot) | 64.0 dB (ss_cold) | met |
+| Output CM gain rise with TM_OPEN high, read at ATP2 | at least 10 dB | 28.3 dB | | | met |
+| THD at 50 mVpp, 50 Hz | at most 1 % | 0.078 % | 0.088 % (ss_cold) | 0.089 % (ss_cold) | met |
+| Input-referred noise, 0.5 to 150 Hz | at most 50 uV | 43.0 uV | | | met |
+| -3 dB bandwidth | 90 to 300 Hz | 154.1 Hz | 132.8 Hz (ss_cold), 181.7 Hz (ff_hot) | 134.9 Hz (ss_cold), 185.5 Hz (ff_hot) | met |
+| Output CM shift from the test-mode block, 70 C | at most 5 mV | 0.0003 mV | 0.0004 mV (ff_hot) | | met |
+| Supply power | at most 85 nW | 76.4 nW | | | met |
+| Overshoot after a 10 mV differential step | at most 10 % | 0.00001 % | 0.0003 % (ff_hot) | | met |
+| Overshoot after a charge step into both outputs | at most 10 % | 0.001 % | 0.002 % (ss_cold) | | met |
+| Start-up after a 100 us VDD ramp | at most 50 ms | 5.7 ms | 6.6 ms (ss_cold) | | met |
+| Model THD against the extracted value | within 25 % | | | | open, no model yet |
+| CMRR, typical (stretch) | at least 70 dB | 70.4 dB | | 66.0 dB | met on the extracted core |
+| THD at 80 mVpp (stretch) | at most 1 % | 0.20 % | | 0.20 % | met |
+| Core alone: CMRR of the extracted core (`signoff/slabdcm_core.toml`) | at least 55 dB | 70.4 dB | | | met |
 
-Rows of our own, from the design review:
+Rows of our own, from the design reviews, on the extracted core at each corner and at 0, 27 and 70 C:
 
-| Row | Limit | Typical (tt) | Worst over corners | Status |
-|---|---|---|---|---|
-| Capacitance at INP, 50 Hz | at most 60 pF | 4.8 pF | 5.0 pF (ss_cold) | met |
-| Edge of the VC response to the input CM | at least 300 Hz | 512 Hz | not found at ff_hot | open |
-| Gain from input CM to VOCM | at most -40 dB | -125 dB | -93 dB (ff_hot) | met |
-| Overshoot of each servo after a 100 pA step | at most 10 % | 0.001 % | 9.4 % (ff_hot, VE) | met |
+| Row | Limit | Worst | Status |
+|---|---|---|---|
+| Capacitance at INP, 50 Hz | at most 60 pF | 4.97 pF (ss_cold, 0 C) | met |
+| \|VC / input CM\| at 2 Hz | 0.9 to 1.1 | 1.05 at tt, 27 C; 0.44 (ff_hot, 70 C) to 2.76 (ss_cold, 0 C) | open |
+| Edge of the VC response to the input CM | at least 300 Hz | 123 Hz (ss_cold, 0 C); no edge at tt and ff_hot, 70 C | open |
+| Conductance on each output beside GM2's, in % of GM2's | at most 10 % | 35.6 to 45.6 % (ff_hot, 0 C) | open |
+| Least saturation margin of any conducting device | at least 0 mV | 16.9 mV (ff_hot, 70 C) | met |
+| Gate servos' distance from their rails | at least 0.1 V | 0.116 V (ss_cold, 0 C) | met |
+| Well junction current of the bulk-driven devices | at most 1 % of drain current | 0.40 % (ss_cold, 70 C) | met |
+| CMRR, worst of 30 samples | at least 55 dB | 58.2 dB (ss_cold) | met |
+| Gain from input CM to VOCM | at most -40 dB | -81.9 dB (ss_cold) | met |
+| Overshoot of each servo with loop gain above 1 after a 100 pA step | at most 10 % | 0.010 % (ss_cold) | met |
 
-Open items, with their reasons, are listed in `signoff/pending`, and the design notes in `doc/design_notes.md`
-explain them.
+The drawn core is 264.85 by 123.32 um (32,661 um² of bounding box; signoff reports 32,291 um²). It has zero DRC
+errors in Magic and in the kit's KLayout deck, and LVS matches (`signoff run signoff/slabdcm_core.toml`, SIGNOFF
+PASS). The 100-sample mismatch run and the supply, temperature and input-CM crossings are in
+`doc/design_notes.md`.
+
+![slabdcm_core layout](doc/slabdcm_core.png)
+
+Open items, with their reasons and attempts, are listed in `signoff/pending`, and the design notes explain them.
+The CM loop's gain only reaches its target at tt and 27 C, because VC's operating point hangs on a diode level
+against the bench's fixed input CM (R5 in `doc/design_review.rst`). CMRR meets its limit at every corner
+regardless.
 
 ## Use
 
 ```
-make          # runs every bench on the channel at tt and prints its figures
-make test     # measurement tests, then the whole sign-off run
+make          # draws the core, then runs every bench on the channel at tt and prints its figures
+make test     # measurement tests, then the whole sign-off run of both configurations
 ```
 
-`make characterize` writes `doc/devices.md`, the DC tables of every device unit at the three corners.
+| Target | What it does |
+|---|---|
+| `make layout` | writes `build/gds/slabdcm_core.gds` from `layout/slabdcm_core.py` |
+| `make picture` | writes the GDS and `doc/slabdcm_core.png` |
+| `make crossings` | supply, temperature and input-CM crossings outside the sign-off corners |
+| `make mismatch` | 100 fixed-seed CMRR samples at each corner |
+| `make characterize` | `doc/devices.md`, the DC tables of every device unit at the three corners |
 
-The sign-off tool `signoff` must be on the PATH. It is the project's sign-off: `make test` ends with its verdict,
+The sign-off tool `signoff` must be on the PATH. It is the project's sign-off: `make test` runs it on
+`signoff/slabdcm.toml` (the channel, kind models) and `signoff/slabdcm_core.toml` (the drawn core, kind analog),
 and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list. The other tools are ngspice (45), Python 3 with NumPy, pytest and GNU make. The device models come
-from the SKY130 kit under `$PDK_ROOT`, which signoff includes itself.
+pending list, which `make test` prints. The other tools are ngspice (45), Magic, Netgen, KLayout, a Python with
+the klayout module for the layout script (`$PYTHON_EXE`), Python 3 with NumPy and pytest, and GNU make. The
+device models come from the SKY130 kit under `$PDK_ROOT`, which signoff includes itself.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `netlist/` | one hand-written subcircuit a block, the assemblies and the estimated wire loads |
-| `bench/` | plain ngspice decks, one a bench, with the shared fixture `fixture.sp` |
-| `measure/` | THD, CMRR, band noise, step and test-mode measurements that the benches call after each run |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement code, its inputs and the planted fault |
+| `netlist/` | one hand-written subcircuit a block, the assemblies and the estimated wire loads of the undrawn blocks |
+| `layout/` | the core's layout script and its notes |
+| `bench/` | plain ngspice decks, one a bench, with the shared fixture `fixture.sp` and loop-gain probes `probes.sp` |
+| `measure/` | THD, CMRR, band noise, step, operating-point and test-mode measurements that the benches call |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest tests of the measurement code, their inputs, and the planted faults in `tests/faults/` |
 | `tools/` | the device characterization script |
-| `doc/` | design notes, the review table and the device tables |
+| `doc/` | design notes, the review table, the device tables and the layout picture |
