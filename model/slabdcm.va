@@ -1,0 +1,61 @@
+`include "disciplines.vams"
+`include "constants.vams"
+
+module slabdcm_channel(inp, inn, outp, outn);
+    inout inp, inn, outp, outn;
+    electrical inp, inn, outp, outn;
+
+    // GM1, bulk-driven input pair
+    parameter real i1 = 12e-9 from (0:inf);         // tail current, A
+    parameter real n1 = 1.4 from (1:inf);           // slope factor
+    parameter real vos1 = 0;                        // input offset, V
+    parameter real vicm = 0.27;                     // input CM at which gcm is taken, V
+    parameter real gcm = 0;                         // residual input CM to differential current, S
+
+    // GM2, one half-pair per output
+    parameter real i2 = 24e-9 from (0:inf);         // half-pair tail current, A
+    parameter real n2 = 1.4 from (1:inf);           // slope factor
+    parameter real vocr = 0.3;                      // reference well, V
+    parameter real vos2 = 0;                        // offset of the output well against vocr, V
+    parameter real vocm = 0.3;                      // quiescent output level, V
+
+    // Output node
+    parameter real gpar = 0 from [0:inf);           // conductance on each output beside GM2, S
+    parameter real cd = 28.8e-12 from [0:inf);      // capacitance between the outputs, F
+    parameter real co = 1e-12 from [0:inf);         // capacitance of each output to ground, F
+
+    // Input-referred differential noise
+    parameter real svw = 0 from [0:inf);            // white density, V^2/Hz
+    parameter real kvf = 0 from [0:inf);            // flicker density at 1 Hz, V^2
+
+    real ut, a1, a2, vid, vic, igm1, icm, igm2p, igm2n, igm2q, gm1;
+
+    analog begin
+        ut = $vt;
+        a1 = (n1 - 1)/(n1*2*ut);
+        a2 = (n2 - 1)/(n2*2*ut);
+
+        vid = V(inp, inn) - vos1;
+        vic = (V(inp) + V(inn))/2 - vicm;
+        igm1 = i1*tanh(a1*vid);
+        icm = gcm*vic;
+
+        // each output device has its well on its own output and its partner's on vocr
+        igm2p = i2/2*(1 - tanh(a2*(V(outp) - vocr - vos2)));
+        igm2n = i2/2*(1 - tanh(a2*(V(outn) - vocr - vos2)));
+        igm2q = i2/2*(1 - tanh(a2*(vocm - vocr - vos2)));
+
+        // currents into the outputs
+        I(outp) <+ -(igm1/2 + icm/2 + igm2p - igm2q - gpar*(V(outp) - vocm));
+        I(outn) <+ -(-igm1/2 - icm/2 + igm2n - igm2q - gpar*(V(outn) - vocm));
+
+        I(outp, outn) <+ cd*ddt(V(outp, outn));
+        I(outp) <+ co*ddt(V(outp));
+        I(outn) <+ co*ddt(V(outn));
+
+        // input noise as a differential output current through GM1's small-signal transconductance
+        gm1 = i1*a1;
+        I(outn, outp) <+ white_noise(gm1*gm1/4*svw, "white");
+        I(outn, outp) <+ flicker_noise(gm1*gm1/4*kvf, 1, "flicker");
+    end
+endmodule

@@ -1,7 +1,7 @@
 # slabdcm
 
-slabdcm is a nanowatt input channel for a wearable ECG chip on SKY130. It is a fully differential first-order
-Gm-C low-pass filter with 0 dB passband gain and a pole near 160 Hz, powered from 0.60 to 0.70 V over 0 to 70 C.
+slabdcm is a nanowatt input channel for a wearable ECG chip on SKY130. It is a fully differential first-order Gm-C
+low-pass filter with 0 dB passband gain and a -3 dB edge near 155 Hz, powered from 0.60 to 0.70 V over 0 to 70 C.
 The input transconductor GM1 is a bulk-driven pfet_01v8 pair: the electrodes drive the n-wells, and the gates sit
 on a servoed bias line. A control pair of the same devices, on a tail of its own, has its wells driven with the
 inverted input common mode (substrate-substrate compensation), which cancels the CM current that the tails let
@@ -58,8 +58,8 @@ is the worst of ten mismatch samples at each corner. The schematic column is the
 | Overshoot after a 10 mV differential step | at most 10 % | 0.00001 % | 0.0003 % (ff_hot) | | met |
 | Overshoot after a charge step into both outputs | at most 10 % | 0.001 % | 0.002 % (ss_cold) | | met |
 | Start-up after a 100 us VDD ramp | at most 50 ms | 5.7 ms | 6.6 ms (ss_cold) | | met |
-| Model THD against the extracted value | within 25 % | | | | open, no model yet |
-| CMRR, typical (stretch) | at least 70 dB | 70.4 dB | | 66.0 dB | met on the extracted core |
+| Model THD at 50 mVpp against the extracted value (model bench) | within 25 % | 7.4 % | | | met |
+| CMRR, typical (stretch) | at least 70 dB | 70.4 dB | | 66.0 dB | met by CI's ten samples; 67.8 dB over 100 samples |
 | THD at 80 mVpp (stretch) | at most 1 % | 0.20 % | | 0.20 % | met |
 | Core alone: CMRR of the extracted core (`signoff/slabdcm_core.toml`) | at least 55 dB | 70.4 dB | | | met |
 
@@ -77,6 +77,8 @@ Rows of our own, from the design reviews, on the extracted core at each corner a
 | CMRR, worst of 30 samples | at least 55 dB | 58.2 dB (ss_cold) | met |
 | Gain from input CM to VOCM | at most -40 dB | -81.9 dB (ss_cold) | met |
 | Overshoot of each servo with loop gain above 1 after a 100 pA step | at most 10 % | 0.010 % (ss_cold) | met |
+| Model's 1 % THD amplitude at 50 Hz (model bench, three corners) | at least 50 mVpp | 180.2 mVpp (ss_cold) | met |
+| Production test: eleven tester figures inside their limits, recovery at most 5 ms (`doc/tester.md`) | per figure | recovery 0.39 ms (ss_cold) | met at the three corners only, not at 0 and 70 C beside them |
 
 The drawn core is 264.85 by 123.32 um (32,661 um² of bounding box; signoff reports 32,291 um²). It has zero DRC
 errors in Magic and in the kit's KLayout deck, and LVS matches (`signoff run signoff/slabdcm_core.toml`, SIGNOFF
@@ -84,6 +86,11 @@ PASS). The 100-sample mismatch run and the supply, temperature and input-CM cros
 `doc/design_notes.md`.
 
 ![slabdcm_core layout](doc/slabdcm_core.png)
+
+The datasheet (`doc/datasheet.md`) gives the electrical table with min, typ and max over the corners and the
+mismatch samples, and its plots. The production test of the test pins, with its limits, is in `doc/tester.md`.
+The Verilog-A model (`model/slabdcm.va`) takes its parameters from block benches of the extracted core at each
+corner, and reads 7.4 % below the transistors' THD at 50 mVpp at tt (model bench, extracted core).
 
 Open items, with their reasons and attempts, are listed in `signoff/pending`, and the design notes explain them.
 The CM loop's gain only reaches its target at tt and 27 C, because VC's operating point hangs on a diode level
@@ -103,13 +110,16 @@ make test     # measurement tests, then the whole sign-off run of both configura
 | `make picture` | writes the GDS and `doc/slabdcm_core.png` |
 | `make crossings` | supply, temperature and input-CM crossings outside the sign-off corners |
 | `make mismatch` | 100 fixed-seed CMRR samples at each corner |
+| `make mismatch-tester` | 100 fixed-seed samples of the production test sequence at each corner (also run by `make mismatch`), for the limits in `doc/tester.md` |
+| `make model` | compiles `model/slabdcm.va` with OpenVAF into `build/model/slabdcm.osdi` |
+| `make sweeps` | the model bench at the three corners and at 0 and 70 C, and transistor THD at 20, 80 and 150 mVpp |
 | `make characterize` | `doc/devices.md`, the DC tables of every device unit at the three corners |
 
 The sign-off tool `signoff` must be on the PATH. It is the project's sign-off: `make test` runs it on
 `signoff/slabdcm.toml` (the channel, kind models) and `signoff/slabdcm_core.toml` (the drawn core, kind analog),
 and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list, which `make test` prints. The other tools are ngspice (45), Magic, Netgen, KLayout, a Python with
-the klayout module for the layout script (`$PYTHON_EXE`), Python 3 with NumPy and pytest, and GNU make. The
+pending list, which `make test` prints. The other tools are ngspice (45), OpenVAF, Magic, Netgen, KLayout, a Python
+with the klayout module for the layout script (`$PYTHON_EXE`), Python 3 with NumPy and pytest, and GNU make. The
 device models come from the SKY130 kit under `$PDK_ROOT`, which signoff includes itself.
 
 ## Layout of the repository

@@ -87,8 +87,36 @@ the review), not headroom.
 - **Extracted run time.** Magic extracts each PU as ten finger devices (362 devices in the core), and the
   extracted channel runs about five times slower than the schematic. CI keeps ten samples a corner for the
   locked cmrr row and thirty for cmrr_30.
+- **Datasheet table and corner rows.** `signoff sim --corner` also runs a row that names its corners (such as
+  function_typical) at the others, so the first table of min, typ and max mixed those values in, and a run at
+  ss_cold alone stopped it. Fix: `tools/datasheet.py table` keeps each row to the corners that it names and
+  prints "not run at tt" where it has none.
+- **Rows dropped from values.csv.** When two of the nine wells runs found no edge, the sign-off run's values.csv
+  left out cm_loop_bandwidth altogether. The datasheet takes that row's figures from the seven wells logs.
+- **Source label.** signoff writes "schematic" in every values.csv line of the channel's runs, extracted or not.
+  `tools/datasheet.py` reads the run's `netlists/slabdcm_core.spice` to label a figure instead.
+- **Model GM1 fitted with its outputs held.** GM1's transfer taken with OUTP and OUTN held at their quiescent
+  levels fitted a tanh to within 3e-5 of its amplitude (n1 1.354, i1 12.1 nA at tt), yet the model gave 0.0980 %
+  THD against the transistors' 0.0783 % (25.1 %, all third order). The DC transfers showed the same gap (cubic
+  terms of -8.15 and -6.37 per V²), and the output node's own current was less compressive than the model's, so
+  the gap lay in GM1 with its outputs moving. Fix: GM1 is fitted with its outputs driven at the channel's gain,
+  less the output node's current (7.4 % at tt).
+- **Slope-factor bound.** A single bound of 1.2 to 2.0 rejected GM2's fit (n2 1.14), because the
+  pfet_01v8_lvt unit's gmb/gm is about half the pair unit's. Fix: a bound per block.
+- **OSDI loading.** ngspice 45 does not know `pre_osdi` in `.spiceinit`. The model bench writes `osdi` there.
+- **Transient sweep in one deck.** With `destroy all` after each of twelve transients in one control block,
+  ngspice 45 wrote only the first ten. Without it all of them run.
+- **ATP followers clip at ss_cold.** The pfet followers of the test-mode block lift VC and the output CM by
+  their VSG (about 190 mV at tt). At ss_cold (0.60 V, 0 C) VC is 0.38 to 0.40 V, so ATP1 reads 598.7 mV and
+  ATP2 585.3 mV, with the follower bias in triode (extracted, `doc/tester.md`). Not fixed: the tester limits
+  cover the clipped readings and say that they measure nothing there, and the item stands in the pending list.
+- **Output-CM gain rise as a tester screen.** The rise at ATP2 is 28.3 dB at tt, but -8.1 dB at ss_cold,
+  4.4 dB at ff_hot and down to 1.4 dB in the tt mismatch samples, because the gain with TM_OPEN low follows the
+  CM loop's split (R5) and mismatch. Fix for the production test: TM_OPEN is screened by the fall of the supply
+  current instead (11.1 to 19.6 nA in 300 extracted samples). The rise keeps a limit wide enough for its spread.
 
 ## Crossings
+
 
 `make crossings` runs the channel with the extracted core at two supply and temperature crossings (function, op
 and wells benches) and at both ends of the input CM range (function, op, and cmrr with ten samples a corner).
@@ -102,8 +130,8 @@ Results of the run on 2026-12-25:
 | input CM 0.32 V, tt / ss_cold / ff_hot | -0.47 / -0.16 / -1.10 dB | 72.9 / 75.0 / 62.7 dB | output_node_budget |
 
 Every specification row that these benches carry is met at every crossing. The row function_typical holds
-only at tt, and its misses at the other corners, which `--corner` brings in, are left out of the table. At an input CM of 0.22 V and ss_cold,
-0 C, VC climbs to 0.548 V of the 0.60 V supply, the CM amplifier's boost devices leave saturation (margin
+only at tt, and its misses at the other corners, which `--corner` brings in, are left out of the table. At an
+input CM of 0.22 V and ss_cold, 0 C, VC climbs to 0.548 V of the 0.60 V supply, the CM amplifier's boost devices leave saturation (margin
 -42 mV) and the CM loop gain falls to 0.03. CMRR still meets its limit there on the tails' output resistance
 alone. This is the split of R5 again, and it sets the low end of the input CM range. `make crossings` exits
 non-zero while a project row is missed, and so it does now.
@@ -126,6 +154,39 @@ schematic at tt (66.0 dB) and ff_hot (67.3 dB) but not at ss_cold (64.0 dB), and
 each tail, as planned. The sigma is a plain standard deviation of the dB values, whose distribution has a long
 upper tail.
 
+## Model
+
+`model/slabdcm.va` (module slabdcm_channel) holds GM1's tanh transfer with the bulk-driven argument
+(n1 - 1)/n1 · vid/(2 U_T), the residual CM-to-differential conductance gcm, GM2 as two half-pair tanh terms of
+V(out) - VOCR, the output conductance gpar beside GM2, the filter and load capacitances, and white and flicker
+input noise. The command bench `model` (`measure/model.py`) fits i1 and n1 from a DC transfer of GM1 with its
+outputs driven at the channel's gain, less the output node's own current, and i2 and n2 from GM2's transfer. It
+takes gcm, gpar and the noise density from short runs, then simulates transistor THD and the model's THD at the
+same drive. GM2's i2 is an effective value: its tanh is far from saturation over the sweep, so amplitude and
+slope trade against each other, and the fit keeps the curvature that sets THD.
+
+Results of `make sweeps JOBS=3` on 2026-12-25 (extracted core for every transistor figure and every fit):
+
+| | tt | ss_cold | ff_hot | tt, 0 C | tt, 70 C |
+|---|---|---|---|---|---|
+| i1 (nA) / n1 | 14.03 / 1.292 | 12.84 / 1.288 | 14.52 / 1.325 | 13.89 / 1.271 | 12.80 / 1.371 |
+| i2 (nA) / n2 | 38.7 / 1.144 | 28.5 / 1.178 | 58.4 / 1.108 | 40.5 / 1.125 | 35.7 / 1.178 |
+| gpar (nS, % of GM2's fitted conductance) | 15.2 (32.5) | 13.7 (30.1) | 18.3 (38.4) | 15.8 (33.3) | 15.1 (33.2) |
+| THD at 50 mVpp, model / transistors (%) | 0.0725 / 0.0783 | 0.0802 / 0.0884 | 0.0704 / 0.0736 | 0.0787 / 0.0863 | 0.0792 / 0.0766 |
+| thd_error_pct | 7.4 | 9.3 | 4.4 | 8.8 | 3.3 |
+| 1 % THD amplitude, model (mVpp) | 189.3 | 180.2 | 191.9 | 181.6 | 181.2 |
+| Noise 0.5 to 150 Hz, model / transistors (uVrms) | 42.96 / 43.03 | 40.60 / 40.67 | 46.59 / 46.67 | 40.59 / 40.65 | 46.59 / 46.67 |
+| Dynamic range, model (dB) | 63.9 | 63.9 | 63.3 | 64.0 | 62.8 |
+
+Transistor THD at tt from the thd bench at 20, 80 and 150 mVpp is 0.0125, 0.1996 and 0.6903 %, and the model
+reads 7.2 to 7.6 % low at each of these points. gpar reads lower here than the op bench's gpar_pct (36 to 46 %),
+which divides by the output device's gmbs rather than GM2's fitted conductance. The sweeps run 0 and 70 C at tt
+only, and the model bench was not run with mismatch samples.
+
+The model fault `tests/faults/gm2_half_tail.patch` leaves six of the twelve tail units on GM2's OUTP half-pair.
+Run on a copy at tt, the GM2 fit follows it (i2 from 38.7 to 11.2 nA), transistor THD rises to 2.49 % while the
+symmetric model stays at 0.075 %, and thd_error_pct reads 97.0 %, so model_thd fails.
+
 ## Open items
 
 - **vc_cm_gain and cm_loop_bandwidth (R5).** |VC/VCM| is 1.05 at tt and 27 C, but 0.44 to 2.76 at the other corner
@@ -135,8 +196,8 @@ upper tail.
   inputs (above); (2) matched sense and gain units with VCQ centred on the input CM at tt, met at tt and 27 C
   only; (3) the CM amplifier's gain and boost doubled, which raised its loop gain to 6 to 10 but cannot move the
   split. A level that tracks the input CM at DC but not at 2 Hz needs a time constant of seconds, so nF or pA in
-  this current range. CMRR still holds its limit at every corner, because the tails' output conductance is small. The same split
-sets the low end of the input CM range (see Crossings).
+  this current range. CMRR still holds its limit at every corner, because the tails' output conductance is small. The
+  same split sets the low end of the input CM range (see Crossings).
 - **output_node_budget (R6).** The parasitic conductance on each output is 36 to 46 % of G2 against 10 %. It is
   mostly the pairs' DIBL at L = 0.21 um and the loads' output conductance. It tracks over the corners, so the
   gain stays within -0.84 to +0.30 dB. Attempts: (1) GM2 on pfet_01v8_lvt (junction share taken off the
