@@ -97,6 +97,23 @@ The CM loop's gain only reaches its target at tt and 27 C, because VC's operatin
 against the bench's fixed input CM (R5 in `doc/design_review.rst`). CMRR meets its limit at every corner
 regardless.
 
+## Status
+
+Both configurations were run once with the release bars on 2026-12-25 (`signoff run CONFIG --release -j 8`, in
+the working checkout, extracted core):
+
+| Configuration | Verdict | Open |
+|---|---|---|
+| `signoff/slabdcm.toml` (channel, kind models) | SIGNOFF FAIL, 32 of 35 spec items and 3 of 3 faults passed, lock passed | the project rows vc_cm_gain, cm_loop_bandwidth and output_node_budget |
+| `signoff/slabdcm_core.toml` (drawn core, kind analog) | SIGNOFF PASS | none |
+
+Every row of the specification is met on the extracted core, and the model agrees with the transistors within
+7.4 % at tt. The three open rows are rows of our own from the design review. Each has three recorded attempts
+in `signoff/pending` and `doc/design_notes.md`, and the channel is not released while they stand. The pending
+list also names four findings outside CI: the low end of the input CM range, the test-mode followers' headroom
+at ss_cold, the spread of the TM_OPEN gain rise over the corners and mismatch, and signoff's schematic label
+on extracted figures.
+
 ## Use
 
 ```
@@ -128,6 +145,7 @@ device models come from the SKY130 kit under `$PDK_ROOT`, which signoff includes
 |---|---|
 | `netlist/` | one hand-written subcircuit a block, the assemblies and the estimated wire loads of the undrawn blocks |
 | `layout/` | the core's layout script and its notes |
+| `model/` | the Verilog-A model of the channel |
 | `bench/` | plain ngspice decks, one a bench, with the shared fixture `fixture.sp` and loop-gain probes `probes.sp` |
 | `measure/` | THD, CMRR, band noise, step, operating-point and test-mode measurements that the benches call |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |

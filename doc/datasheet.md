@@ -80,8 +80,9 @@ and labels a figure extracted only when that file is Magic's extraction.
 | sweeps | `make sweeps` (model bench over corners and temperature, THD at 20, 80 and 150 mVpp) | `build/sweeps/<name>/` | extracted |
 | schematic | `signoff sim` of the function, cmrr, thd and bandwidth benches with `--schematic`, ten samples a corner | `build/schematic/spec/values.csv` | schematic |
 
-The sign-off run's verdict was SIGNOFF OPEN, with vc_cm_gain, cm_loop_bandwidth, output_node_budget and
-model_thd (not built at the time of that run) on the pending list. The mismatch runs use signoff's default seed, so their first ten and thirty samples
+The sign-off run (CI on a clean clone, 2026-12-25) gave SIGNOFF OPEN, with vc_cm_gain, cm_loop_bandwidth and
+output_node_budget missed and on the pending list. Its figures are the same as those of the run before the model and
+tester were added, whose table this datasheet first took. The mismatch runs use signoff's default seed, so their first ten and thirty samples
 are the sign-off run's. `python3 tools/datasheet.py table VALUES.CSV...` prints the minimum, typical and maximum
 of every row of the files given.
 
@@ -106,14 +107,14 @@ for the output CM shift it is tt at 70 C. Every figure is from the extracted cor
 | stability_dm | overshoot after a 10 mV differential step | 7.7e-6 % (tt) | 7.7e-6 % | 2.6e-4 % (ff_hot) | at most 10 % | sign-off |
 | stability_cm | overshoot of the output CM loop after a charge step into both outputs | 0.0010 % (tt) | 0.0010 % | 0.0017 % (ss_cold) | at most 10 % | sign-off |
 | startup | settling of both outputs to 1 mV after a 100 us VDD ramp | 4.9 ms (ff_hot) | 5.7 ms | 6.6 ms (ss_cold) | at most 50 ms | sign-off |
-| model_thd | model THD at 50 mVpp against the extracted value, tt | 3.3 % (tt, 70 C) | 7.4 % | 9.3 % (ss_cold) | within 25 % | sweeps |
+| model_thd | model THD at 50 mVpp against the extracted value, tt | 3.3 % (tt, 70 C) | 7.4 % | 9.3 % (ss_cold) | within 25 % | sign-off (tt), sweeps |
 | cmrr_typical_stretch | CMRR at 50 Hz, tt, worst of ten samples (stretch) | 70.4 dB (sample 9) | 82.3 dB | 86.3 dB | at least 70 dB | sign-off |
 | cmrr_typical_stretch | the same over 100 samples (stretch) | 67.8 dB (sample 17) | 76.7 dB | 94.6 dB | at least 70 dB | mismatch |
 | thd_80mvpp_stretch | THD at 80 mVpp differential, 50 Hz, tt (stretch) | | 0.20 % | | at most 1 % | sign-off |
 
 The row model_thd compares the model's THD with the transistor THD of the extracted core in the same run of the
 model bench. Its typ is from the sweeps run at tt, and its min and max span the sweeps run's five cases (three
-corners, and tt at 0 and 70 C); the sign-off run holds it at tt only.
+corners, and tt at 0 and 70 C). The sign-off run holds it at tt only, where it reads 7.43 %.
 
 The stretch aim of 70 dB CMRR at tt holds for the sign-off run's ten samples but not over 100 samples, where 9 of
 the 100 tt samples lie below 70 dB. The output CM shift comes in steps of 0.1 uV, the resolution of the bench's
