@@ -152,7 +152,8 @@ Every sample meets the specification's 55 dB. The aim of 65 dB at the worst of t
 schematic at tt (66.0 dB) and ff_hot (67.3 dB) but not at ss_cold (64.0 dB), and the extracted core gives
 62.7 dB at ff_hot in CI's ten samples. The spread comes from the pair's gmb mismatch acting on the CM current of
 each tail, as planned. The sigma is a plain standard deviation of the dB values, whose distribution has a long
-upper tail.
+upper tail. `make mismatch` also runs the production test sequence with 100 samples a corner,
+whose spread sets the tester limits in `doc/tester.md`.
 
 ## Model
 
