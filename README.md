@@ -108,7 +108,7 @@ the working checkout, extracted core):
 | `signoff/slabdcm_core.toml` (drawn core, kind analog) | SIGNOFF PASS | none |
 
 CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 7 min 45 s and ended with SIGNOFF OPEN for the
-channel and SIGNOFF PASS for the core. Every row of the specification is met on the extracted core, and the model
+channel and SIGNOFF PASS for the core. Every binding row of the specification is met on the extracted core, and the model
 agrees with the transistors within 7.4 % at tt. The three open rows are rows of our own from the design review.
 Each has three recorded attempts in `signoff/pending` and `doc/design_notes.md`, and the channel is not released
 while they stand. The pending list also names four findings outside CI: the low end of the input CM range, the
