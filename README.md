@@ -107,13 +107,13 @@ the working checkout, extracted core):
 | `signoff/slabdcm.toml` (channel, kind models) | SIGNOFF FAIL, 32 of 35 spec items and 3 of 3 faults passed, lock passed | the project rows vc_cm_gain, cm_loop_bandwidth and output_node_budget |
 | `signoff/slabdcm_core.toml` (drawn core, kind analog) | SIGNOFF PASS | none |
 
-CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 7 min 45 s and ended with SIGNOFF OPEN for the
-channel and SIGNOFF PASS for the core. Every binding row of the specification is met on the extracted core, and the model
-agrees with the transistors within 7.4 % at tt. The three open rows are rows of our own from the design review.
-Each has three recorded attempts in `signoff/pending` and `doc/design_notes.md`, and the channel is not released
-while they stand. The pending list also names four findings outside CI: the low end of the input CM range, the
-test-mode followers' headroom at ss_cold, the spread of the TM_OPEN gain rise over the corners and mismatch, and
-signoff's schematic label on extracted figures.
+CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 7 min 45 s and 8 min 32 s in two runs, each ending
+with SIGNOFF OPEN for the channel and SIGNOFF PASS for the core. Every binding row of the specification is met on
+the extracted core, and the model agrees with the transistors within 7.4 % at tt. The three open rows are rows of
+our own from the design review. Each has three recorded attempts in `signoff/pending` and `doc/design_notes.md`,
+and the channel is not released while they stand. The pending list also names four findings outside CI: the low end
+of the input CM range, the test-mode followers' headroom at ss_cold, the spread of the TM_OPEN gain rise over the
+corners and mismatch, and signoff's schematic label on extracted figures.
 
 ## Use
 
