@@ -2,17 +2,10 @@ import math
 
 import numpy as np
 
-from measure.waves import MeasureError, column, prefixed, read_wrdata
+from measure.waves import MeasureError, column, prefixed, read_wrdata, thermal_voltage
 
-BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
 MAX_RESIDUAL = 0.03             # rms fit residual over the tanh amplitude
 MIN_POINTS = 9
-
-
-def thermal_voltage(temp_c):
-    if not math.isfinite(temp_c) or temp_c < -273.15:
-        raise MeasureError(f"temperature {temp_c} C is not physical")
-    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
 
 
 # TANH FIT

@@ -10,9 +10,9 @@ import os
 import sys
 
 from measure.waves import (
-    MeasureError, add_dir_argument, failures, prefixed, read_lines, read_printed, report, run_dir)
+    MeasureError, add_dir_argument, failures, prefixed, read_lines, read_printed, report, run_dir,
+    thermal_voltage)
 
-BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
 PARAMETERS = ("vds", "vdsat", "vbs", "id", "ibs")
 MIN_CURRENT = 10e-12   # amperes; below it a device counts as off
 MIN_WELL_BIAS = 1e-3   # volts of forward bias from source to well
@@ -66,12 +66,6 @@ def read_show(lines):
 
 
 # FIGURES
-
-def thermal_voltage(temp_c):
-    if not math.isfinite(temp_c) or temp_c < -273.15:
-        raise MeasureError(f"temperature {temp_c} C is not physical")
-    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
-
 
 def saturation_margin(devices, temp_c):
     """Least |VDS| - max(|VDSAT|, 4 kT/q) over the conducting devices, and that device."""

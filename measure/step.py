@@ -51,10 +51,15 @@ def settle_time(t, v, tol, v_final=None):
     if v_final is None:
         v_final = float(np.mean(tail))
 
-    error = v - v_final
+    entry = band_entry(t, v - v_final, tol)
+    return float(t[0]) if entry is None else entry
+
+
+def band_entry(t, error, tol):
+    """Time after which |error| stays within tol, or None when it never leaves the band."""
     outside = np.flatnonzero(np.abs(error) > tol)
     if len(outside) == 0:
-        return float(t[0])
+        return None
     last = outside[-1]
     if last == len(t) - 1:
         raise MeasureError("last sample is outside the tolerance band")

@@ -4,6 +4,7 @@ import math
 import numpy as np
 
 from measure.cmrr import gain
+from measure.step import band_entry
 from measure.testmode import rise_db
 from measure.waves import (
     MeasureError, add_dir_argument, check_record, column, failures, prefixed, read_wrdata, report,
@@ -90,18 +91,12 @@ def recovery_time(t, v, start, reference, tol, hold):
     if not after.any():
         raise MeasureError(f"record ends before the release at {start:.6g} s")
     t, error = t[after], v[after] - reference
-    outside = np.flatnonzero(np.abs(error) > tol)
-    if len(outside) == 0:
-        return 0.0
-    last = outside[-1]
-    if last == len(t) - 1:
+    if abs(error[-1]) > tol:
         raise MeasureError(
             f"still {1e3 * error[-1]:.3g} mV from the normal-mode level at the end of the record")
-
-    # band crossing between the last sample outside and the next one
-    edge = math.copysign(tol, error[last])
-    fraction = (error[last] - edge) / (error[last] - error[last + 1])
-    settled = float(t[last] + fraction * (t[last + 1] - t[last]))
+    settled = band_entry(t, error, tol)
+    if settled is None:
+        return 0.0
     if t[-1] - settled < hold:
         raise MeasureError(
             f"inside the band for only {1e3 * (t[-1] - settled):.3g} ms at the end of the record, "

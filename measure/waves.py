@@ -74,6 +74,15 @@ def read_wrdata(path):
     return columns
 
 
+BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
+
+
+def thermal_voltage(temp_c):
+    if not math.isfinite(temp_c) or temp_c < -273.15:
+        raise MeasureError(f"temperature {temp_c} C is not physical")
+    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
+
+
 PRINTED = re.compile(r"^\s*([A-Za-z_][\w.()#\[\]]*)\s*=\s*(\S+)\s*$")
 
 
