@@ -8,22 +8,37 @@
 xs1 VC TM_OPEN VCQ VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xs2 VBPC TM_OPEN VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
+* FOLLOWER BIAS ON TM_OBS
+* The follower bias sources sit on the TM_OBS pin, not on VDD. A follower lifts its input by a VSG that spans
+* 0.31 V over the corners (0.33 V at ss_cold, 0.02 V at ff_hot), and under a 0.60 V VDD that left no headroom
+* for VC near 0.4 V. Only the 2 nA reference comes from VDD, and every current stops when TM_OBS is low.
+xr VBR VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; one TU, 2 nA
+xrs VBR TM_OBS VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42   ; opens the reference with TM_OBS low
+xn1a VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; diode of two NU
+xn1b VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xn2a VBT VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; two NU, 2.3 to 3.1 nA with TM_OBS across them
+xn2b VBT VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xp VBT VBT TM_OBS TM_OBS sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; TU diode, well on TM_OBS
+
 * VC FOLLOWER TO ATP1
-* pfet_01v8_lvt follower with its well on its source (gain near 1), five TU of bias. The bias only flows
-* through the TM_OBS switch at the drain, so the follower draws nothing while TM_OBS is low.
-xi1 F1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xf1 D1 VC F1 F1 sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xe1 D1 TM_OBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* pfet_01v8_lvt follower with its well on its source (gain near 1) on three TU from TM_OBS, 7 to 10 nA with
+* 1 V or more across the TU. Its VSD stays above 0.2 V for VC down to 0.2 V at ff_hot, and at ss_cold ATP1
+* sits above VDD (0.71 V). With TM_OBS low the bias sources pull its source to VSS and it is off.
+xi1a F1 VBT TM_OBS TM_OBS sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xi1b F1 VBT TM_OBS TM_OBS sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xi1c F1 VBT TM_OBS TM_OBS sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xf1 VSS VC F1 F1 sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58   ; L = 1 um keeps DIBL off the gain, W/L = 20 keeps VSD at 0.2 V at ff_hot
 xa1 F1 TM_OBS ATP1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * OUTPUT CM FOLLOWER TO ATP2
-* Two followers on OUTP and OUTN share a source, which follows the mean of the outputs
-xi2 F2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xf2 D2 OUTP F2 F2 sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xf3 D2 OUTN F2 F2 sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xe2 D2 TM_OBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Two halves of the VC follower on OUTP and OUTN share a source, which follows the mean of the outputs
+xi2a F2 VBT TM_OBS TM_OBS sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xi2b F2 VBT TM_OBS TM_OBS sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xi2c F2 VBT TM_OBS TM_OBS sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xf2 VSS OUTP F2 F2 sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58   ; half of xf1 at half its current, same VSG
+xf3 VSS OUTN F2 F2 sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xa2 F2 TM_OBS ATP2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * ESTIMATED WIRE LOADS
-xwires VSS F1 F2 ATP1 ATP2 slabdcm_testmode_wires
+xwires VSS VBN VBT F1 F2 ATP1 ATP2 slabdcm_testmode_wires
 .ends

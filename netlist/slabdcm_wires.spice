@@ -38,7 +38,9 @@ cvocr VOCR VSS 0.2p
 cvcq VCQ VSS 0.1p
 .ends
 
-.subckt slabdcm_testmode_wires VSS F1 F2 ATP1 ATP2
+.subckt slabdcm_testmode_wires VSS VBN VBT F1 F2 ATP1 ATP2
+cvbn VBN VSS 0.02p
+cvbt VBT VSS 0.02p
 cf1 F1 VSS 0.05p
 cf2 F2 VSS 0.05p
 catp1 ATP1 VSS 0.1p

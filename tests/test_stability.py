@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import stability, testmode  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
 
-from test_measure import fails, write  # noqa: E402
+from test_measure import fails, uneven_time, write  # noqa: E402
 
 DAMPING = 0.5
 OMEGA = 2 * math.pi * 200
@@ -180,19 +180,103 @@ def cm_file(path, output, gain, with_vocm=False):
     write(path, names, *columns)
 
 
+FOLLOWER_LAG = math.radians(8)
+
+
+def observe_file(path, atp2_cm_gain, atp1_gain=0.95, atp2_gain=0.9, vc_cm_gain=-1.0):
+    """A TM_OBS run: ATP2 moves by atp2_cm_gain of the CM tone, each follower lags its input."""
+    t = np.arange(0, 0.1, 50e-6)
+    angle = 2 * math.pi * 50 * t
+    tone = 20e-3 * np.sin(angle)
+    ocm_amplitude = atp2_cm_gain * 20e-3 / abs(atp2_gain)
+    columns = {
+        "atp1": 0.47 + atp1_gain * vc_cm_gain * 20e-3 * np.sin(angle - FOLLOWER_LAG),
+        "atp2": 0.43 + atp2_gain * ocm_amplitude * np.sin(angle - FOLLOWER_LAG),
+        "vc": 0.28 + vc_cm_gain * tone,
+        "ocm": 0.24 + ocm_amplitude * np.sin(angle),
+        "vic": tone,
+    }
+    return write(path, ["time", *columns], t, *columns.values())
+
+
+def write_testmode_files(directory, atp1_gain=0.95, atp2_gain=0.9):
+    cm_file(directory / "closed.txt", "ocm", 0.001, with_vocm=True)
+    cm_file(directory / "open.txt", "ocm", 0.01)
+    observe_file(directory / "observe_closed.txt", 0.002, atp1_gain, atp2_gain)
+    observe_file(directory / "observe_open.txt", 0.05, atp1_gain, atp2_gain, vc_cm_gain=0.0)
+
+
+def run_testmode(directory, capsys):
+    testmode.main(["--f", "50", "--dir", str(directory)])
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
+
+
 def test_testmode_cli(tmp_path, capsys):
-    cm_file(tmp_path / "closed.txt", "ocm", 0.001, with_vocm=True)
-    cm_file(tmp_path / "open.txt", "ocm", 0.01)
-    cm_file(tmp_path / "closed_atp2.txt", "atp2", 0.002)
-    cm_file(tmp_path / "open_atp2.txt", "atp2", 0.05)
-    testmode.main(["--f", "50", "--dir", str(tmp_path)])
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
-    assert float(figures["ocm_gain_rise_out_db"]) == pytest.approx(20, abs=1e-3)
-    assert float(figures["ocm_gain_rise_db"]) == pytest.approx(20 * math.log10(25), abs=1e-3)
-    assert float(figures["vocm_cm_gain_db"]) == pytest.approx(-120, abs=1e-2)
+    write_testmode_files(tmp_path)
+    figures = run_testmode(tmp_path, capsys)
+    assert figures["ocm_gain_rise_out_db"] == pytest.approx(20, abs=1e-3)
+    assert figures["ocm_gain_rise_db"] == pytest.approx(20 * math.log10(25), abs=1e-3)
+    assert figures["vocm_cm_gain_db"] == pytest.approx(-120, abs=1e-2)
+    assert figures["atp1_gain"] == pytest.approx(0.95 * math.cos(FOLLOWER_LAG), abs=1e-4)
+    assert figures["atp2_gain"] == pytest.approx(0.9 * math.cos(FOLLOWER_LAG), abs=1e-4)
+    assert figures["obs_follower_gain"] == figures["atp2_gain"]
+
+
+def test_testmode_inverting_follower_reads_negative(tmp_path, capsys):
+    write_testmode_files(tmp_path, atp1_gain=-0.95)
+    figures = run_testmode(tmp_path, capsys)
+    assert figures["atp1_gain"] == pytest.approx(-0.95 * math.cos(FOLLOWER_LAG), abs=1e-4)
+    assert figures["obs_follower_gain"] == figures["atp1_gain"]
+
+
+@pytest.mark.parametrize("gain, phase_deg, expected", [
+    (0.9, 0, 0.9),
+    (0.45, 0, 0.45),
+    (0.9, -30, 0.9 * math.cos(math.radians(30))),
+    (0.9, 180, -0.9),
+    (0.9, 90, 0.0),
+])
+def test_in_phase_gain(gain, phase_deg, expected):
+    t = uneven_time(0.1, 4000)
+    angle = 2 * math.pi * 50 * t
+    drive = 0.3 + 5e-3 * np.sin(angle + 0.4)
+    output = 0.5 + gain * 5e-3 * np.sin(angle + 0.4 + math.radians(phase_deg))
+    assert testmode.in_phase_gain(t, output, drive, 50, 4) == pytest.approx(expected, abs=1e-3)
+
+
+def test_in_phase_gain_still_input_fails():
+    t = np.arange(0, 0.1, 50e-6)
+    drive = 0.3 + 10e-6 * np.sin(2 * math.pi * 50 * t)
+    with pytest.raises(MeasureError, match="input moves"):
+        testmode.in_phase_gain(t, 0.5 + 0.9 * (drive - 0.3), drive, 50)
+
+
+def test_testmode_still_output_cm_fails(tmp_path, capsys):
+    write_testmode_files(tmp_path)
+    observe_file(tmp_path / "observe_open.txt", 1e-3, vc_cm_gain=0.0)
+    fails(testmode.main, ["--f", "50", "--dir", str(tmp_path)], capsys, "input moves")
 
 
 def test_testmode_missing_run_fails(tmp_path, capsys):
-    cm_file(tmp_path / "closed.txt", "ocm", 0.001, with_vocm=True)
-    cm_file(tmp_path / "open.txt", "ocm", 0.01)
-    fails(testmode.main, ["--f", "50", "--dir", str(tmp_path)], capsys, "closed_atp2.txt")
+    write_testmode_files(tmp_path)
+    (tmp_path / "observe_closed.txt").unlink()
+    fails(testmode.main, ["--f", "50", "--dir", str(tmp_path)], capsys, "observe_closed.txt: file not found")
+
+
+def test_testmode_garbled_file_fails(tmp_path, capsys):
+    write_testmode_files(tmp_path)
+    path = tmp_path / "observe_open.txt"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    fails(testmode.main, ["--f", "50", "--dir", str(tmp_path)], capsys, "observe_open.txt:41: not a number")
+
+
+def test_testmode_missing_vc_fails(tmp_path, capsys):
+    write_testmode_files(tmp_path)
+    path = tmp_path / "observe_closed.txt"
+    rows = [line.split() for line in path.read_text().splitlines()]
+    drop = rows[0].index("vc")
+    path.write_text("\n".join(" ".join(f for i, f in enumerate(row) if i != drop) for row in rows) + "\n")
+    fails(testmode.main, ["--f", "50", "--dir", str(tmp_path)], capsys, "no column 'vc'")
