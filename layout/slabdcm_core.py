@@ -24,20 +24,7 @@ VIA1 = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
-LABEL = 5  # signoff and Magic read texts of this purpose on a metal as net names (68/5 is Magic's MET1TXT)
-
-METALS = {"li": LI, "met1": MET1, "met2": MET2, "met3": MET3}
-STACK = ["li", "met1", "met2", "met3"]
-
-# CUTS
-# (cut layer, size, space, enclosure below, enclosure above); enclosures are taken on all four sides
-CUTS = {
-    "li": (MCON, 170, 190, 80, 60),
-    "met1": (VIA1, 150, 170, 85, 85),
-    "met2": (VIA2, 200, 200, 85, 65),
-}
-MIN_PAD = {"li": 330, "met1": 290, "met2": 270, "met3": 490}  # squares that meet the minimum areas
-MIN_WIDTH = {"li": 170, "met1": 140, "met2": 140, "met3": 300}
+MET3_LABEL = (70, 5)  # signoff and Magic read texts of purpose 5 on a metal as net names
 
 # DEVICE RULES (nm)
 GRID = 5
@@ -55,6 +42,9 @@ GATE_METAL = (175, 475) # gate met1 strap, above the diffusion
 TRACK = 320             # met2 track width
 TRACK_PITCH = 600
 GATE_VIA_SPACE = 850
+VIA2_CUT = 200
+VIA2_MET2 = 370         # met2 pad, 85 around the cut
+VIA2_MET3 = 490         # met3 pad, a square of the minimum area
 
 # RING RULES (nm)
 RING_GAP = 300          # device shapes to the inner edge of the tap ring
@@ -64,6 +54,7 @@ IMPLANT = 125           # implant beyond diffusion and tap
 WELL = 180              # n-well beyond diffusion and tap
 UNIT_GAP = 400          # diffusion to diffusion between units in one island
 ISLAND_GAP = 1630       # ring to ring between islands, for 1.27 um of n-well spacing
+TIE_GAP = (ISLAND_GAP - 2 * WELL - RING) // 2  # n-well to a p-tap stripe in the middle between islands
 
 MODELS = {
     ("p", False): "sky130_fd_pr__pfet_01v8",
@@ -99,9 +90,13 @@ def box(cell, layer, left, bottom, right, top):
     return shape
 
 
+def square(cell, layer, x, y, size):
+    half = size // 2
+    box(cell, layer, x - half, y - half, x + half, y + half)
+
+
 @dataclasses.dataclass
 class Ring:
-    inner: db.Box
     outer: db.Box
     sides: list          # the left and right met1 sides, where wells meet their tracks
 
@@ -110,88 +105,44 @@ class Ring:
 class Device:
     cell: db.Cell
     kind: str            # "p" or "n"
-    model: str
     w: int
-    l: int
-    nf: int
     columns: list        # (x centre, "s" or "d") of each source and drain strip
     gate: db.Box         # the gate's met1 strap
     tracks: list         # y centre of each met2 track over the strips, top first
     gate_track: int      # y centre of the met2 track over the gate strap
-    core: db.Box         # every shape but the ring
+    core: db.Box         # every shape of the device
     diffusion: db.Box
     lvt: bool
-    ring: Ring = None
-
-
-# HELPERS
-def via_stack(cell, x, y, bottom, top, rows=1, columns=1):
-    """Cuts centred on (x, y) in um from metal bottom up to metal top, with a pad on each level."""
-    x, y = nm(x), nm(y)
-    levels = STACK[STACK.index(bottom):STACK.index(top) + 1]
-    need = {metal: 0 for metal in levels}
-    for lower, upper in zip(levels, levels[1:]):
-        layer, size, space, below, above = CUTS[lower]
-        across, up = columns * (size + space) - space, rows * (size + space) - space
-        left, base = snap(x - across // 2), snap(y - up // 2)
-        for row in range(rows):
-            for column in range(columns):
-                step = size + space
-                box(cell, layer, left + column * step, base + row * step, left + column * step + size, base + row * step + size)
-        need[lower] = max(need[lower], max(across, up) + 2 * below)
-        need[upper] = max(need[upper], max(across, up) + 2 * above)
-    for metal in levels:
-        half = snap((max(need[metal], MIN_PAD[metal]) + GRID) // 2)
-        box(cell, METALS[metal], x - half, y - half, x + half, y + half)
-
-
-def wire(cell, metal, points, width):
-    """A rectilinear wire in um through points, with square ends reaching half the width past the end points."""
-    half = snap(max(nm(width), MIN_WIDTH[metal]) // 2)
-    points = [(nm(x), nm(y)) for x, y in points]
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        if x1 != x2 and y1 != y2:
-            raise ValueError(f"wire segment ({x1}, {y1}) to ({x2}, {y2}) is not rectilinear")
-        box(cell, METALS[metal], min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-
-
-def label(cell, metal, text, x, y):
-    """A net name on the metal's label purpose, at a point in um that lies on that metal."""
-    layer = METALS[metal]
-    shapes(cell, (layer[0], LABEL)).insert(db.Text(text, db.Trans(nm(x), nm(y))))
 
 
 # DEVICES
-def _mos(layout, kind, w, l, nf, lvt, tracks, drain_ends, ring, contact_pitch):
+def _mos(layout, kind, w, l, nf, lvt, tracks, drain_ends, contact_pitch):
     w, l = nm(w), nm(l)
     pitch = nm(contact_pitch) if contact_pitch else 0
     licon_space, mcon_space = max(CONTACT_SPACE, pitch - CONTACT), max(MCON_SPACE, pitch - CONTACT)
     if nf < 1 or w < 420 or l < 150:
         raise ValueError(f"no sky130 device has w = {w} nm, l = {l} nm and nf = {nf}")
     model = MODELS[kind, lvt]
-    name = f"slabdcm_{model.split('__')[1]}_w{w}_l{l}_nf{nf}_t{tracks}{'_d' if drain_ends else '_s'}{f'_c{pitch}' if pitch else ''}{'_ring' if ring else ''}"
-    drawn = layout.has_cell(name)
-    cell = layout.cell(name) if drawn else layout.create_cell(name)
+    cell = layout.create_cell(f"slabdcm_{model.split('__')[1]}_w{w}_l{l}_nf{nf}_t{tracks}{'_d' if drain_ends else '_s'}{f'_c{pitch}' if pitch else ''}")
     finger, length = l + SD, nf * l + (nf + 1) * SD
     top = w + STRIP_TOP
-    diffusion = db.Box(0, 0, length, w)
-    put = (lambda *args: db.Box(*args[1:])) if drawn else (lambda layer, *args: box(cell, layer, *args))
 
     # DIFFUSION AND GATES
-    core = db.Box(put(DIFF, 0, 0, length, w))
-    strap = put(POLY, SD - 100, w + STRAP_GAP, length - SD + 100, w + STRAP_GAP + STRAP)
+    diffusion = box(cell, DIFF, 0, 0, length, w)
+    core = db.Box(diffusion)
+    strap = box(cell, POLY, SD - 100, w + STRAP_GAP, length - SD + 100, w + STRAP_GAP + STRAP)
     for index in range(nf):
         left = index * finger + SD
-        core += put(POLY, left, -POLY_END, left + l, strap.top)
+        core += box(cell, POLY, left, -POLY_END, left + l, strap.top)
     contacts = spread(strap.left + 50, strap.right - 50, CONTACT, CONTACT_SPACE)
     low = w + STRAP_GAP + 80
     for x in contacts:
-        put(LICON, x, low, x + CONTACT, low + CONTACT)
-    core += put(NPC, contacts[0] - 100, low - 100, contacts[-1] + CONTACT + 100, low + CONTACT + 100)
-    gate_li = put(LI, contacts[0] - 80, low, contacts[-1] + CONTACT + 80, low + CONTACT)
+        box(cell, LICON, x, low, x + CONTACT, low + CONTACT)
+    core += box(cell, NPC, contacts[0] - 100, low - 100, contacts[-1] + CONTACT + 100, low + CONTACT + 100)
+    gate_li = box(cell, LI, contacts[0] - 80, low, contacts[-1] + CONTACT + 80, low + CONTACT)
     for x in spread(gate_li.left + 60, gate_li.right - 60, CONTACT, MCON_SPACE):
-        put(MCON, x, low, x + CONTACT, low + CONTACT)
-    gate = put(MET1, gate_li.left, w + GATE_METAL[0], gate_li.right, w + GATE_METAL[1])
+        box(cell, MCON, x, low, x + CONTACT, low + CONTACT)
+    gate = box(cell, MET1, gate_li.left, w + GATE_METAL[0], gate_li.right, w + GATE_METAL[1])
     core += gate
 
     # SOURCE AND DRAIN STRIPS
@@ -202,60 +153,65 @@ def _mos(layout, kind, w, l, nf, lvt, tracks, drain_ends, ring, contact_pitch):
         left = column * finger
         inset = left + (SD - CONTACT) // 2
         for y in rows:
-            put(LICON, inset, y, inset + CONTACT, y + CONTACT)
+            box(cell, LICON, inset, y, inset + CONTACT, y + CONTACT)
         li_low, li_high = rows[0] - 80, rows[-1] + CONTACT + 80
         li_low = min(li_low, li_high - 350)  # li.6 wants 0.0561 um2
-        core += put(LI, inset, li_low, inset + CONTACT, li_high)
+        core += box(cell, LI, inset, li_low, inset + CONTACT, li_high)
         cuts = spread(li_low, min(li_high, top - 60), CONTACT, mcon_space)
         for y in cuts:
-            put(MCON, inset, y, inset + CONTACT, y + CONTACT)
+            box(cell, MCON, inset, y, inset + CONTACT, y + CONTACT)
         strip_low = min(strip_low, cuts[0] - 60)
         columns.append((left + SD // 2, "d" if (column % 2 == 0) == drain_ends else "s"))
     for x, _ in columns:
-        core += put(MET1, x - STRIP // 2, strip_low, x + STRIP // 2, top)
+        core += box(cell, MET1, x - STRIP // 2, strip_low, x + STRIP // 2, top)
 
     track_rows = [top - TRACK_PITCH // 2 - TRACK_PITCH * index for index in range(tracks)]
-    device = Device(cell, kind, model, w, l, nf, columns, gate, track_rows, w + sum(GATE_METAL) // 2, core, diffusion, lvt)
-    if ring:
-        device.ring = island(cell, core, kind, [diffusion] if lvt else [], drawn)
-    return device
+    return Device(cell, kind, w, columns, gate, track_rows, w + sum(GATE_METAL) // 2, core, diffusion, lvt)
 
 
-def pfet(layout, w, l, nf=1, lvt=False, tracks=3, drain_ends=True, ring=True, contact_pitch=None):
+def pfet(layout, w, l, nf=1, lvt=False, tracks=3, drain_ends=True, contact_pitch=None):
     """pfet_01v8 (or _lvt) of nf fingers of w by l um, drains at both ends unless drain_ends is False.
 
     Source and drain strips on met1 run under the row's met2 tracks, and the gates' poly strap is on met1
-    above the diffusion. With ring, the device sits in its own n-well inside an n-tap ring. contact_pitch
-    (um) spaces the contacts along each source and drain column, by default as close as the rules allow.
+    above the diffusion. contact_pitch (um) spaces the contacts along each source and drain column, by
+    default as close as the rules allow.
     """
-    return _mos(layout, "p", w, l, nf, lvt, tracks, drain_ends, ring, contact_pitch)
+    return _mos(layout, "p", w, l, nf, lvt, tracks, drain_ends, contact_pitch)
 
 
-def nfet(layout, w, l, nf=1, lvt=True, tracks=3, drain_ends=False, ring=True, contact_pitch=None):
-    """nfet_01v8_lvt (or plain with lvt False) in the p-substrate, inside a p-tap ring when ring is set."""
-    return _mos(layout, "n", w, l, nf, lvt, tracks, drain_ends, ring, contact_pitch)
+def nfet(layout, w, l, nf=1, lvt=True, tracks=3, drain_ends=False, contact_pitch=None):
+    """nfet_01v8_lvt (or plain with lvt False) in the p-substrate."""
+    return _mos(layout, "n", w, l, nf, lvt, tracks, drain_ends, contact_pitch)
 
 
-def island(cell, core, kind, lvt=(), drawn=False):
+# TAPS
+def tap_contacts(cell, inner, sides="lrtb"):
+    """licon and mcon rows along the middle of the given sides of a tap ring, whose inner edge is inner."""
+    middle = RING // 2 - CONTACT // 2
+    for layer, space in ((LICON, CONTACT_SPACE), (MCON, MCON_SPACE)):
+        for x in spread(inner.left + RING_CORNER, inner.right - RING_CORNER, CONTACT, space):
+            if "t" in sides:
+                box(cell, layer, x, inner.top + middle, x + CONTACT, inner.top + middle + CONTACT)
+            if "b" in sides:
+                box(cell, layer, x, inner.bottom - middle - CONTACT, x + CONTACT, inner.bottom - middle)
+        for y in spread(inner.bottom + RING_CORNER, inner.top - RING_CORNER, CONTACT, space):
+            if "l" in sides:
+                box(cell, layer, inner.left - middle - CONTACT, y, inner.left - middle, y + CONTACT)
+            if "r" in sides:
+                box(cell, layer, inner.right + middle, y, inner.right + middle + CONTACT, y + CONTACT)
+
+
+def island(cell, core, kind, lvt=()):
     """A tap ring around core (nm), with its implants, its n-well for kind "p", and lvtn over the diffusions in lvt."""
     inner = core.enlarged(RING_GAP, RING_GAP)
     outer = inner.enlarged(RING, RING)
     sides = [db.Box(outer.left + 10, outer.bottom + 10, inner.left - 10, outer.top - 10),
              db.Box(inner.right + 10, outer.bottom + 10, outer.right - 10, outer.top - 10)]
-    if drawn:
-        return Ring(inner, outer, sides)
     ring = db.Region(outer) - db.Region(inner)
     shapes(cell, TAP).insert(ring)
     shapes(cell, LI).insert(db.Region(outer.enlarged(-5, -5)) - db.Region(inner.enlarged(5, 5)))
     shapes(cell, MET1).insert(db.Region(outer.enlarged(-10, -10)) - db.Region(inner.enlarged(10, 10)))
-    middle = RING // 2 - CONTACT // 2
-    for layer, space in ((LICON, CONTACT_SPACE), (MCON, MCON_SPACE)):
-        for x in spread(inner.left + RING_CORNER, inner.right - RING_CORNER, CONTACT, space):
-            box(cell, layer, x, inner.top + middle, x + CONTACT, inner.top + middle + CONTACT)
-            box(cell, layer, x, inner.bottom - middle - CONTACT, x + CONTACT, inner.bottom - middle)
-        for y in spread(inner.bottom + RING_CORNER, inner.top - RING_CORNER, CONTACT, space):
-            box(cell, layer, inner.left - middle - CONTACT, y, inner.left - middle, y + CONTACT)
-            box(cell, layer, inner.right + middle, y, inner.right + middle + CONTACT, y + CONTACT)
+    tap_contacts(cell, inner)
     device_implant, ring_implant = (PSDM, NSDM) if kind == "p" else (NSDM, PSDM)
     shapes(cell, ring_implant).insert(db.Region(outer.enlarged(IMPLANT, IMPLANT)) - db.Region(inner.enlarged(-IMPLANT, -IMPLANT)))
     shapes(cell, device_implant).insert(inner.enlarged(-IMPLANT, -IMPLANT))
@@ -263,7 +219,25 @@ def island(cell, core, kind, lvt=(), drawn=False):
         shapes(cell, NWELL).insert(outer.enlarged(WELL, WELL))
     if lvt:
         shapes(cell, LVTN).insert(sum((db.Region(one) for one in lvt), db.Region()).bbox().enlarged(180, 180))
-    return Ring(inner, outer, sides)
+    return Ring(outer, sides)
+
+
+def substrate(cell, made, net):
+    """A p-tap ring around a row's islands with a stripe between each two, on met1 to the row's tracks of net."""
+    holes = [one.enlarged(TIE_GAP, TIE_GAP) for one in made.islands]
+    inner = sum(holes, db.Box())
+    outer = inner.enlarged(RING, RING)
+    tap = db.Region(outer) - db.Region(holes)
+    shapes(cell, TAP).insert(tap)
+    shapes(cell, LI).insert(tap.sized(-5))
+    shapes(cell, MET1).insert(tap.sized(-10))
+    shapes(cell, PSDM).insert(tap.sized(IMPLANT))
+    for index, hole in enumerate(holes):
+        tap_contacts(cell, hole, "rtb" + ("l" if index == 0 else ""))
+    for x in [inner.left - RING // 2] + [hole.right + RING // 2 for hole in holes]:
+        for y in made.tracks[net]:
+            _via1(cell, x, y)
+    return Row(outer.enlarged(IMPLANT, IMPLANT), made.tracks, outer.left, outer.right, made.centres, made.islands)
 
 
 # ROWS
@@ -274,10 +248,12 @@ class Row:
     left: int
     right: int
     centres: list        # x centre of each device's diffusion, in slot order
+    islands: list        # each island's ring with its n-well margin
 
     def moved(self, dx, dy):
         return Row(self.box.moved(dx, dy), {net: [y + dy for y in ys] for net, ys in self.tracks.items()},
-                   self.left + dx, self.right + dx, [x + dx for x in self.centres])
+                   self.left + dx, self.right + dx, [x + dx for x in self.centres],
+                   [one.moved(dx, dy) for one in self.islands])
 
     def reach(self, cell, spines, ends=None):
         """Run each track from the row's left end to its net's met3 spine at x (nm), with a via2 there.
@@ -288,7 +264,9 @@ class Row:
             end = max(self.right, spines[net] + 300, (ends or {}).get(net, 0))
             for y in ys:
                 box(cell, MET2, self.left, y - TRACK // 2, end, y + TRACK // 2)
-                via_stack(cell, spines[net] / 1000, y / 1000, "met2", "met3")
+                box(cell, VIA2, spines[net] - VIA2_CUT // 2, y - VIA2_CUT // 2, spines[net] + VIA2_CUT // 2, y + VIA2_CUT // 2)
+                square(cell, MET2, spines[net], y, VIA2_MET2)
+                square(cell, MET3, spines[net], y, VIA2_MET3)
 
 
 def _via1(cell, x, y):
@@ -303,16 +281,16 @@ def _tie_gate(cell, device, offset, y):
     box(cell, MET1, min(x - STRIP // 2, strap.left), strap.bottom, max(x + STRIP // 2, strap.right), strap.top)
 
 
-def row(cell, x, y, slots, tracks, gate):
-    """Place devices left to right, the row's rings starting at (x, y) in um, each slot a (Device, nets) or None.
+def row(cell, slots, tracks, gate):
+    """Place devices left to right, the row's rings starting at the origin, each slot a (Device, nets) or None.
 
-    nets maps "source", "drain", "gate" and "well" to net names. Devices without a ring of their own share one
-    island while their wells are on one net, and a None slot starts a new island. tracks names the met2 tracks
-    over the strips, top first, and a net may have several. The track over the gate straps carries gate. A slot
-    with every terminal on one net is a dummy, whose gate strap is tied to one of its own strips.
+    nets maps "source", "drain", "gate" and "well" to net names. Devices share one island while their wells
+    are on one net, and a None slot starts a new island. tracks names the met2 tracks over the strips, top
+    first, and a net may have several. The track over the gate straps carries gate. A slot with every
+    terminal on one net is a dummy, whose gate strap is tied to one of its own strips.
     """
     first = next(slot for slot in slots if slot)[0]
-    x, y = nm(x), nm(y) - (first.ring.outer.bottom if first.ring else first.core.bottom - RING_GAP - RING)
+    y = RING + RING_GAP - first.core.bottom
     if any((one.tracks, one.gate_track) != (first.tracks, first.gate_track) or len(one.tracks) != len(tracks) for one, _ in filter(None, slots)):
         raise ValueError("the devices of a row must share their track rows")
     islands, fresh = [], True
@@ -320,8 +298,7 @@ def row(cell, x, y, slots, tracks, gate):
         if slot is None:
             fresh = True
             continue
-        device, nets = slot
-        if fresh or device.ring or islands[-1][0][0].ring or islands[-1][0][1]["well"] != nets["well"]:
+        if fresh or islands[-1][0][1]["well"] != slot[1]["well"]:
             islands.append([])
         islands[-1].append(slot)
         fresh = False
@@ -329,26 +306,19 @@ def row(cell, x, y, slots, tracks, gate):
     track_y = {}
     for net, offset in zip(tracks, first.tracks):
         track_y.setdefault(net, []).append(y + offset)
-    placed, extent, cursor = [], db.Box(), x
+    placed, extents, cursor = [], [], 0
     for members in islands:
-        device = members[0][0]
-        if device.ring:
-            shift = cursor - device.ring.outer.left
-            ring = Ring(*(part.moved(shift, y) for part in (device.ring.inner, device.ring.outer)),
-                        [side.moved(shift, y) for side in device.ring.sides])
-            offsets = [shift]
-        else:
-            offsets, core, start = [], db.Box(), cursor + RING + RING_GAP
-            for one, _ in members:
-                offsets.append(start - one.core.left)
-                core += one.core.moved(offsets[-1], y)
-                start = offsets[-1] + one.diffusion.right + UNIT_GAP
-            lvt = [one.diffusion.moved(offset, y) for (one, _), offset in zip(members, offsets) if one.lvt]
-            ring = island(cell, core, device.kind, lvt)
+        offsets, core, start = [], db.Box(), cursor + RING + RING_GAP
+        for one, _ in members:
+            offsets.append(start - one.core.left)
+            core += one.core.moved(offsets[-1], y)
+            start = offsets[-1] + one.diffusion.right + UNIT_GAP
+        lvt = [one.diffusion.moved(offset, y) for (one, _), offset in zip(members, offsets) if one.lvt]
+        ring = island(cell, core, members[0][0].kind, lvt)
         for (one, nets), offset in zip(members, offsets):
             cell.insert(db.CellInstArray(one.cell.cell_index(), db.Trans(offset, y)))
             placed.append((one, nets, offset, ring))
-        extent += ring.outer.enlarged(WELL, WELL)
+        extents.append(ring.outer.enlarged(WELL, WELL))
         cursor = ring.outer.right + ISLAND_GAP
 
     # VIAS
@@ -378,14 +348,16 @@ def row(cell, x, y, slots, tracks, gate):
     found = {net: list(ys) for net, ys in track_y.items()}
     found.setdefault(gate, []).append(y + first.gate_track)
     centres = [offset + device.diffusion.center().x for device, _, offset, _ in placed]
-    return Row(extent, found, extent.left + WELL, extent.right - WELL, centres)
+    extent = sum(extents, db.Box())
+    return Row(extent, found, extent.left + WELL, extent.right - WELL, centres, extents)
 
 
-def unit_row(layout, name, unit, order, units, tracks, gate, alone=None):
+def unit_row(layout, name, unit, order, units, tracks, gate, alone=None, ties=None):
     """A row of one unit in its own cell, from an order string of unit letters.
 
     units maps each letter to the unit's source, drain and well nets. A space starts a new island, and "-" is a
-    dummy unit with every terminal on its island's well net, or on alone in an island of its own.
+    dummy unit with every terminal on its island's well net, or on alone in an island of its own. ties names
+    the net of a p-tap ring around the islands and between them.
     """
     cell = layout.create_cell(name)
     slots, letters = [], []
@@ -399,7 +371,9 @@ def unit_row(layout, name, unit, order, units, tracks, gate, alone=None):
             nets = dict.fromkeys(("source", "drain", "gate", "well"), well) if letter == "-" else {**units[letter], "gate": gate}
             slots.append((unit, nets))
             letters.append(letter)
-    made = row(cell, 0, 0, slots, tracks, gate)
+    made = row(cell, slots, tracks, gate)
+    if ties:
+        made = substrate(cell, made, ties)
     return cell, made, letters
 
 
@@ -424,9 +398,10 @@ def spines(cell, rows, order, matched=(), texts=None, gap=2.0, pitch=1.0, width=
     for one in rows:
         one.reach(cell, places, ends)
     ceiling = max(one.box.top for one in rows) + 1000
+    half = nm(width) // 2
     for net, x in places.items():
-        wire(cell, "met3", [(x / 1000, bottom[net] / 1000), (x / 1000, ceiling / 1000)], width)
-        label(cell, "met3", (texts or {}).get(net, net), x / 1000, ceiling / 1000)
+        box(cell, MET3, x - half, bottom[net] - half, x + half, ceiling + half)
+        shapes(cell, MET3_LABEL).insert(db.Text((texts or {}).get(net, net), db.Trans(x, ceiling)))
     return places
 
 
@@ -449,11 +424,11 @@ COUNTS = {
 
 # PAIR ROW
 # A and B are the input pair, C and D the control pair, a and b the extractor and f the CM amplifier's
-# feedback device. Every group is mirrored about the row's middle, so all centroids meet there. Each PU has
-# an n-well island of its own, so every unit has the same surroundings and INP and INN get equal wells.
-# In the repeated C A B D D B A C every A lies between C and B and every B between A and D, so the two
-# inputs see the same neighbours with OUTP and OUTN exchanged.
-PAIR_ORDER = "- a f C A B D D B A C C A B D D B A C C A B D D B A C f b -"
+# feedback device. Each PU has an n-well island of its own with a VSS p-tap stripe on each side, and every
+# A and B has one VC well and one well of the other input beside it. The extractor sits in f a D b f near
+# the middle. On thirty slots the INP wells (A and a) can share their centroid with the INN wells (B and b)
+# only off the middle, so A and B stand 1.37 um either side of it to bring both sets onto one point.
+PAIR_ORDER = "- C A B D B A C D C D B A f a D b f B A C D B A C C A B D -"
 PAIR_UNITS = {
     "A": {"source": "S1", "drain": "OUTN", "well": "INP"},   # xgm1 xa1-6
     "B": {"source": "S1", "drain": "OUTP", "well": "INN"},   # xgm1 xb1-6
@@ -464,6 +439,19 @@ PAIR_UNITS = {
     "f": {"source": "VE", "drain": "VSS", "well": "VC"},     # xcma xf1, xf2
 }
 PAIR_DUMMY_NET = "VDD"    # the dummies at the row ends have islands of their own
+PAIR_TIES = "VSS"
+
+# Largest distance in um between the centroids of two groups of the pair row; "" is the row's middle
+PAIR_CENTROIDS = {
+    ("Aa", "Bb"): 1.0,    # INP wells and INN wells
+    ("a", "b"): 16.5,     # one unit between them
+    ("f", "ab"): 0.005,
+    ("ab", ""): 4.2,      # half a unit
+    ("A", ""): 1.5,
+    ("B", ""): 1.5,
+    ("C", ""): 1.5,
+    ("D", ""): 1.5,
+}
 
 # Tracks are listed top first. The input and output tracks are mirrored about S1 between two VSS
 # shields, so INP and INN (and OUTP and OUTN) have like neighbours.
@@ -489,7 +477,8 @@ LOAD_UNITS = {
     "P": {"source": "VSS", "drain": "OUTP", "well": "VSS"},  # xgm1 xlp1-12
     "N": {"source": "VSS", "drain": "OUTN", "well": "VSS"},  # xgm1 xln1-12
 }
-LOAD_TRACKS = ["VSS", "OUTP", "VSS", "OUTN", "VSS"]
+# OUTP takes the track next to the gate's in load1 and load3, OUTN in load2, whose units are exchanged too
+LOAD_TRACKS = [["VSS", "OUTP", "VSS", "OUTN", "VSS"], ["VSS", "OUTN", "VSS", "OUTP", "VSS"], ["VSS", "OUTP", "VSS", "OUTN", "VSS"]]
 GAIN_ORDER = "-GGGGGG-"
 GAIN_UNITS = {"G": {"source": "VSS", "drain": "VC", "well": "VSS"}}  # xcma xg1-6
 GAIN_TRACKS = ["VC", "VSS"]
@@ -510,6 +499,23 @@ def _counted(kind, orders):
         raise ValueError(f"the {kind} orders hold {counts}, not {COUNTS[kind]}")
 
 
+def centroids(made, letters, pairs):
+    """Distance in um between the centroids of each pair of letter groups of a row; "" is the row's middle."""
+    def centre(group):
+        xs = [x for x, letter in zip(made.centres, letters) if letter in group] if group else [made.box.center().x]
+        return sum(xs) / len(xs)
+
+    return {pair: abs(centre(pair[0]) - centre(pair[1])) / 1000 for pair in pairs}
+
+
+def _neighbours(letters):
+    wells = [PAIR_UNITS[letter]["well"] if letter in PAIR_UNITS else PAIR_DUMMY_NET for letter in letters]
+    other = {"INP": "INN", "INN": "INP"}
+    for index, letter in enumerate(letters):
+        if letter in "AB" and sorted(wells[index - 1:index + 2:2]) != sorted(["VC", other[wells[index]]]):
+            raise ValueError(f"the {letter} in slot {index} of the pair row lies between the wells {wells[index - 1:index + 2:2]}")
+
+
 def core(layout, name):
     """The slabdcm core: GM1, the extractor and the CM amplifier, rows stacked and wired to met3 spines on the right."""
     top = layout.create_cell(name)
@@ -521,15 +527,15 @@ def core(layout, name):
 
     # UNITS
     width, length, fingers = PU
-    pair_unit = pfet(layout, width, length, fingers, tracks=len(PAIR_TRACKS), ring=False, contact_pitch=CONTACT_PITCH)
-    tail = pfet(layout, *TU, lvt=True, tracks=len(TAIL_TRACKS), drain_ends=False, ring=False, contact_pitch=CONTACT_PITCH)
-    load = nfet(layout, *LU, tracks=len(LOAD_TRACKS), ring=False, contact_pitch=CONTACT_PITCH)
-    gain = nfet(layout, *SU, tracks=len(GAIN_TRACKS), ring=False)
+    pair_unit = pfet(layout, width, length, fingers, tracks=len(PAIR_TRACKS), contact_pitch=CONTACT_PITCH)
+    tail = pfet(layout, *TU, lvt=True, tracks=len(TAIL_TRACKS), drain_ends=False, contact_pitch=CONTACT_PITCH)
+    load = nfet(layout, *LU, tracks=len(LOAD_TRACKS[0]), contact_pitch=CONTACT_PITCH)
+    gain = nfet(layout, *SU, tracks=len(GAIN_TRACKS))
 
     # ROWS, BOTTOM UP
     specs = [(f"{name}_gain", gain, GAIN_ORDER, GAIN_UNITS, GAIN_TRACKS, "VE")]
-    specs += [(f"{name}_load{index + 1}", load, order, LOAD_UNITS, LOAD_TRACKS, "VOCM") for index, order in enumerate(LOAD_ORDERS)]
-    specs += [(f"{name}_pair", pair_unit, PAIR_ORDER, PAIR_UNITS, PAIR_TRACKS, "VG1", PAIR_DUMMY_NET),
+    specs += [(f"{name}_load{index + 1}", load, order, LOAD_UNITS, tracks, "VOCM") for index, (order, tracks) in enumerate(zip(LOAD_ORDERS, LOAD_TRACKS))]
+    specs += [(f"{name}_pair", pair_unit, PAIR_ORDER, PAIR_UNITS, PAIR_TRACKS, "VG1", PAIR_DUMMY_NET, PAIR_TIES),
               (f"{name}_boost", tail, BOOST_ORDER, BOOST_UNITS, BOOST_TRACKS, "VBPC"),
               (f"{name}_tail", tail, TAIL_ORDER, TAIL_UNITS, TAIL_TRACKS, "VBP")]
     built = [unit_row(layout, *spec) for spec in specs]
@@ -541,14 +547,14 @@ def core(layout, name):
         rows[cell.name] = (made.moved(dx, dy), letters)
         y = rows[cell.name][0].box.top + nm(ROW_GAP)
 
-    # CENTROIDS
-    # The pair row's groups must share one centroid, which a hand edit of the order can break.
+    # MATCHING
+    # A hand edit of the pair order can break these.
     pair_row, letters = rows[f"{name}_pair"]
-    for group in ("A", "B", "C", "D", "ab", "f"):
-        xs = [x for x, letter in zip(pair_row.centres, letters) if letter in group]
-        off = sum(xs) / len(xs) - pair_row.box.center().x
-        if abs(off) > 5:
-            raise ValueError(f"the centroid of {group} is {off:.0f} nm off the pair row's middle")
+    _neighbours(letters)
+    for (group, other), distance in centroids(pair_row, letters, PAIR_CENTROIDS).items():
+        if distance > PAIR_CENTROIDS[group, other]:
+            raise ValueError(f"the centroids of {group} and {other or 'the pair row'} are {distance:.3f} um apart, "
+                             f"more than {PAIR_CENTROIDS[group, other]} um")
 
     spines(top, [made for made, _ in rows.values()], SPINE_ORDER, MATCHED_SPINES, SPINE_TEXTS)
     return top

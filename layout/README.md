@@ -14,58 +14,111 @@ PNG. The script takes about a second.
 
 ## Floorplan
 
-The cell is 264.85 um wide and 123.32 um high (32,661 um²). Seven rows of units are stacked and centred on one
-axis, nfets at the bottom. Right of the rows, every net has a vertical met3 spine, and each row's horizontal met2
-tracks run to the spines of their nets.
+The cell is 263.765 um wide and 125.18 um high, as measured on the GDS (the top cell's bounding box in
+klayout.db runs from (0, 0.055) to (263.765, 125.235)). That is 33,018 um², the area that signoff reports
+too. Seven rows of units are stacked and centred on one axis, nfets at the bottom.
 
 | Row (bottom up) | Units | Order, left to right | Gate |
 |---|---|---|---|
 | gain | 6 SU, drains on VC | `-GGGGGG-` | VE |
 | load1, load2, load3 | 24 LU, 12 on OUTP (P) and 12 on OUTN (N) | `-PNNPPNNP-`, `-NPPNNPPN-`, `-PNNPPNNP-` | VOCM |
-| pair | 28 PU | `- a f C A B D D B A C C A B D D B A C C A B D D B A C f b -` | VG1 |
+| pair | 28 PU | `- C A B D B A C D C D B A f a D b f B A C D B A C C A B D -` | VG1 |
 | boost | 6 TU on VC (C), 2 extractor tail TU on VE (E) | `-CCCEECCC-` | VBPC |
 | tail | 6 TU on S1 (1), 6 on S2 (2) | `-122112211221-` | VBP |
 
 In the pair row, A and B are the input pair (wells INP and INN), C and D the control pair (wells VC, drains OUTP
 and OUTN), a and b the extractor units (wells INP and INN) and f the two units of the CM amplifier's feedback
 device (well VC). A `-` is a dummy unit with its four terminals on one net, which LVS drops. The unit counts,
-sizes and orders are parameters at the top of the script's core section, and the script refuses orders that do
-not hold the counts given there.
+sizes, orders and track lists are parameters at the top of the script's core section, and the script refuses
+orders that do not hold the counts given there.
+
+Each row's met2 tracks run horizontally across all of its units. Right of the rows, every net has a vertical
+met3 spine, 0.5 um wide on a 1 um pitch, starting 2 um right of the widest row (the pair row with its tap ring).
+Each track runs on to the spine of its net and is joined to it by a via2, so the spines are where the rows'
+nets meet and where the ports are labelled.
 
 ## Matching
 
-- Every group of the pair row is mirrored about the row's middle, so the centroids of A, B, C, D, f and the
-  extractor pair all lie there. The script checks this and stops if an edited order moves one by more than 5 nm.
-- Each PU sits alone in an n-well island with its own tap ring, on its own well net. All 28 islands have the
-  same size and the same 1.63 um ring-to-ring spacing, so every unit has the same surroundings, and INP and INN
-  each have seven wells of equal size.
-- In the repeated `C A B D D B A C`, every A lies between a C and a B and every B between an A and a D. The two
-  inputs therefore see the same neighbours with OUTP and OUTN exchanged.
-- The extractor units and the feedback units are the same unit, in the same orientation, each in an island of
-  its own at the same pitch, placed at the row's ends: `a f` on the left mirrors `f b` on the right.
+The pair row is built for the input pair and its replica:
+
+- The INP wells (the six A and a) and the INN wells (the six B and b) share one centroid, 0.59 um right of
+  the row's middle.
+- Every A and every B has one VC well (C, D or f) and one well of the other input beside it. Five of the six A
+  lie between C and B and five of the six B between A and D, so the inputs see the same neighbours with OUTP
+  and OUTN exchanged. The sixth A and the sixth B each stand beside a feedback unit.
+- The extractor sits in `f a D b f` next to the middle. The feedback units flank a and b, so f shares their
+  centroid exactly.
+- The two input units (A and B together) have their centroid on the middle, and the OUTN drains (A and D) do
+  too. The OUTP drains (B and C) lie 1.37 um from it.
+
+The inputs cannot share their centroid in the middle. Because every A and B has exactly one neighbour of the
+other input, they form six adjacent A B pairs, and each pair moves the INP centroid against the INN centroid
+by one island pitch over seven (8.2 / 7 = 1.17 um). Six pairs give an even multiple of that, so a and b, placed
+side by side, would leave the two sets 1.17 um apart. With one unit between a and b the difference can be
+cancelled, which puts A 1.37 um right and B 1.37 um left of the middle. C and D then lie 1.37 um left of it.
+
+The script checks the order and stops if an edit breaks any of these:
+
+| Centroids compared | Limit | This order |
+|---|---|---|
+| INP wells (A, a) and INN wells (B, b) | 1.0 um | 0.000 um |
+| a and b | 16.5 um | 16.4 um |
+| f and the extractor (a, b) | 5 nm | 0 |
+| the extractor and the row's middle | 4.2 um | 4.1 um |
+| A, B, C and D, each with the row's middle | 1.5 um | 1.367 um |
+
+It also checks that every A and B has one VC well and one well of the other input beside it. The groups are
+taken by unit letter. With the old order (`a f` at the left end, `f b` at the right) the first check stops the
+script at 31.629 um.
+
+Wells and taps follow the same rule for every unit:
+
+- Each PU sits alone in an n-well island with its own n-tap ring, on its own well net. All 30 islands have the
+  same size and the same 1.63 um ring-to-ring spacing (1.27 um of n-well spacing).
+- A VSS p-tap stripe, 0.34 um wide, runs down the middle of every gap between islands, 0.465 um from both
+  wells. The stripes are joined by a p-tap ring of the same width around the whole pair row, 0.465 um outside
+  the wells, so the row has a tap above and below as well. Every stripe and both sides of the ring are joined
+  by via1 to the row's two VSS tracks. Each input well therefore has a VSS tap on each side, and neighbouring
+  wells do not face each other across bare substrate.
 - A full-size dummy PU on VDD closes each end of the pair row. The other rows end in a dummy unit tied to the
   island's well net (VDD or VSS).
 - The tails of S1 and S2 are interleaved in one row. The loads form a two-dimensional common centroid over
   three rows, whose middle row has P and N exchanged.
 
-Routing follows the same symmetry. Tracks cross every unit of their row. In the pair row they are, top first,
-VSS, INP, OUTN, S1, OUTP, INN, VSS, VE, S2, VC and VDD, so the inputs and outputs are mirrored about S1 between
-two VSS shields. The load rows carry VSS, OUTP, VSS, OUTN and VSS, and the tail rows VDD, S1 (or VC), VDD, S2
-(or VE) and VDD. The spines of INP, OUTN, OUTP and INN are in that mirrored order, with an empty place on each
-side, and each matched pair starts at one height with its tracks ending at the farther spine of the two.
+Routing follows the same symmetry. In the pair row the tracks are, top first, VSS, INP, OUTN, S1, OUTP, INN, VSS,
+VE, S2, VC and VDD, so the inputs and outputs are mirrored about S1 between two VSS shields. The tail rows carry
+VDD, S1 (or VC), VDD, S2 (or VE) and VDD. The load rows carry VSS, OUTP, VSS, OUTN and VSS in load1 and load3,
+and VSS, OUTN, VSS, OUTP and VSS in load2. The track next to the gate track thus goes to OUTP in two rows and to
+OUTN in one, and load2 is load1 with OUTP and OUTN exchanged in its units and its tracks alike. An exact balance
+would need an even number of load rows. The spines of INP, OUTN, OUTP and INN are in that mirrored order, with an
+empty place on each side, and each matched pair starts at one height with its tracks ending at the farther
+spine of the two.
 
-The extracted wiring capacitance (signoff extract, in fF) shows what is left:
+The wiring capacitance below (in fF) was read from the netlist that `signoff run signoff/slabdcm_core.toml -j 3`
+extracted from the layout drawn by this script.
 
 | Net | To VSS | To S1 | To VC | To VE | To VG1 | To VOCM | Total |
 |---|---|---|---|---|---|---|---|
-| INP | 310.0 | 6.84 | 15.48 | 2.30 | 16.54 | 1.20 | 476.3 |
-| INN | 311.1 | 6.79 | 15.46 | 2.30 | 16.22 | 0.42 | 475.9 |
-| OUTP | 165.7 | 378.0 | 75.60 | 3.91 | 89.36 | 25.34 | 1218.3 |
-| OUTN | 163.2 | 378.1 | 75.65 | 3.91 | 89.47 | 25.71 | 1216.4 |
+| INP | 351.3 | 6.67 | 2.48 | 2.21 | 16.23 | 1.18 | 490.0 |
+| INN | 352.2 | 6.62 | 2.46 | 2.21 | 15.90 | 0.27 | 489.5 |
+| OUTP | 167.1 | 385.0 | 75.35 | 3.87 | 85.83 | 24.75 | 1229.1 |
+| OUTN | 164.8 | 385.1 | 75.40 | 3.88 | 85.95 | 26.25 | 1228.6 |
 
-INP to OUTN is 99.03 fF and INN to OUTP 98.97 fF. The largest residual is the 2.5 fF between OUTP and OUTN to
-VSS. It follows whichever of the two spines lies farther right, as we saw by exchanging them (OUTN then had
-1.7 fF more).
+INP to OUTN is 98.83 fF and INN to OUTP 98.78 fF. The largest differences between the two sides are 2.3 fF to
+VSS (OUTP has more) and 1.5 fF to VOCM (OUTN has more), about 0.2% of either output's total. We traced them with
+`signoff extract` on variants of the script in a scratch copy of the project:
+
+- Giving the inner load track to one output in all three rows, and then to the other, moves the VOCM
+  difference by 1.1 fF per row. The inner track couples more to VOCM, so the order drawn gives OUTP 0.55 fF
+  more, and the 2.05 fF that OUTN has more comes from elsewhere.
+- Below the pair row the INP and INN spines are absent, so the OUTN spine faces the VOCM spine and the OUTP
+  spine the VSS spine across an empty place. Extending the input spines down to the load rows brought the
+  outputs within 0.6 fF of each other, but added 12 fF to each input and left INP 4 fF more than INN to VOCM.
+  The spines therefore stay as they are, since the inputs matter more.
+
+`signoff extract` on the previous script (p-tap only in the load rows' rings) gave INP 15.48 fF to VC and
+12.84 fF to INN. With the stripes between the wells these are 2.48 fF and 1.73 fF, and INP has 45 fF more to
+VSS, so its total rose from 471.7 to 490.0 fF (INN from 471.3 to 489.5 fF).
 
 ## Ports and labels
 
@@ -81,15 +134,14 @@ The inner nets are labelled as well, and LVS still matches:
 | S2 of xgm1 | `xgm1/S2` | `xgm1_s2` |
 
 With a bare `S1`, signoff names the net `xgm1_s1` while LVS matches but `s1` when it fails, and a bench probing
-`v(xdut.xgm1.S1)` then stops. The labels carry the schematic path to avoid this, and we saw the probes work on a
-layout that fails LVS.
+`v(xdut.xgm1.S1)` then stops. The labels carry the schematic path to avoid this.
 
 ## Devices
 
 `pfet()` and `nfet()` draw a multi-finger transistor in a cell of its own. Source and drain columns alternate
 along the diffusion, with drains at both ends of a pfet by default. Each column has a licon and mcon column and
 a met1 strip. The gates run up to one poly strap above the diffusion, and the strap's contacts are joined on li
-and a met1 strap. A device without a ring of its own is placed in an island by `row()`.
+and a met1 strap. `row()` places every device in an island with a tap ring.
 
 | Call in the core | Model | Unit |
 |---|---|---|
@@ -106,12 +158,15 @@ columns 1 um apart (see Checking).
 
 `unit_row()` turns an order string into a row cell. A space starts a new island, and a dummy takes its island's
 well net, or the given net when it is alone. `row()` places the devices, draws the islands and puts a via1 from
-each strip to every track of its net. An island's met1 ring is joined to its well net's tracks at both sides.
-A dummy's gate strap is tied on met1 to the strip nearest its middle, so a dummy may sit anywhere in an island. Islands on
-different nets are 1.63 um apart, ring to ring, for the 1.27 um n-well spacing.
+each strip to every track of its net. An island's met1 ring is joined to its well net's tracks at both sides. A
+dummy's gate strap is tied on met1 to the strip nearest its middle, so a dummy may sit anywhere in an island.
+Islands on different nets are 1.63 um apart, ring to ring, for the 1.27 um n-well spacing.
 
-`spines()` runs one met3 spine per net right of the rows, joins every track of that net with a via2, and labels
-the spine at its top.
+`substrate()` draws the pair row's p-tap stripes and ring on tap, li and met1, with contacts like those of an
+island's ring, and joins them to the VSS tracks. The row's tracks then start at the ring's left side.
+
+`spines()` runs one met3 spine per net right of the rows, runs every track of that net to it with a via2, and
+labels the spine at its top.
 
 ## Layers
 
@@ -121,7 +176,7 @@ the spine at its top.
 | poly, licon, npc | 66/20, 66/44, 95/20 |
 | nsdm, psdm, lvtn | 93/44, 94/20, 125/44 |
 | li, mcon, met1, via, met2, via2, met3 | 67/20, 67/44, 68/20, 68/44, 69/20, 69/44, 70/20 |
-| labels | text on the metal's purpose 5 (70/5 on the spines) |
+| labels | 70/5 on the spines |
 
 Texts on 70/16 and 70/20 are read as well. A text on 70/0 is not.
 
@@ -137,39 +192,51 @@ Texts on 70/16 and 70/20 are read as well. A text on 70/0 is not.
   that fails met3 spacing. The spines are 0.5 um wide.
 - nsdm and psdm abut at the ring's inner edge, which both decks accept.
 - The met1 gate strap sits 0.15 um above the strips, which end 0.025 um above the diffusion.
+- A p-tap needs only 0.13 um to an n-well, so a 0.34 um stripe fits the 1.27 um well gap with 0.465 um on each
+  side. Its psdm ends 0.395 um from the nsdm of the n-tap rings.
 
 ## Checking
 
 `signoff run signoff/slabdcm_core.toml` checks the cell: Magic's DRC and the kit's KLayout deck on one thread,
-LVS with netgen against `netlist/slabdcm_core.spice`, extraction of the wiring capacitance, and the row
-core_cmrr, which simulates the extracted core inside the channel. `signoff/slabdcm.toml` uses the same
-extraction for every row of the channel. During drawing the cell was also checked in a scratch project with an
-op bench that held every port; the figures below come from those runs.
+LVS with netgen against `netlist/slabdcm_core.spice`, extraction of the wiring capacitance, the row core_cmrr,
+which simulates the extracted core inside the channel, and the layout fault below. `signoff/slabdcm.toml` uses
+the same extraction for every row of the channel. The figures below come from one full run,
+`make layout && signoff run signoff/slabdcm_core.toml -j 3`, on the layout of this script, which ended with
+SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
-| drc | no violation in the kit's KLayout deck (one thread) or in Magic's full rules |
+| drc | no violation in the kit's KLayout deck or in Magic's full rules |
 | lvs | 78 devices and 11 ports match |
-| pex | about 5,460 fF of wiring capacitance, no resistors (parasitics "c") |
+| pex | 5,627 fF of wiring capacitance, no resistors (parasitics "c") |
+| spec core_cmrr | 68.57 to 88.52 dB over ten mismatch samples at tt, limit 55 dB |
+| faults | layout_well_slip caught by lvs |
+
+Signoff runs the mismatch samples of core_cmrr at tt only. We ran the other two corners twice with
+`signoff sim signoff/slabdcm_core.toml core --corner ss_cold,ff_hot --samples 10 -j 3` on the same extraction,
+and every sample met 55 dB. The worst over both runs were 61.05 dB at ss_cold and 64.98 dB at ff_hot. The
+bench simulates the rest of the channel from its schematics, which were being edited at the time, so these
+figures will move with them.
 
 Magic's DRC time grows with the contact count, so the long columns have a 1 um contact pitch. On an earlier
 trial cell that cut Magic's time by 2.4 to 3.4 times, at the cost of a few hundred ohms more diffusion in each
 column.
 
 The extraction splits each PU into its ten fingers and shares each inner column between two of them. Summed
-over the ten fingers of the extractor unit xext xa, which is the only PU with its drain on VSS and its well on
-INP, it agrees with the schematic:
+over the ten fingers of the extractor unit xext xa, which is the only PU with its source on VE, its drain on
+VSS and its well on INP, it agrees with the schematic:
 
 | PU | as (um²) | ad (um²) | ps (um) | pd (um) |
 |---|---|---|---|---|
 | schematic | 58 | 70 | 403 | 484 |
 | extracted xa | 58.00 | 69.60 | 402.90 | 483.48 |
 
-The input pair units give the same figures, averaged over each group of six.
+Every other active PU gives the same figures, averaged over the units of its group.
 
 ## Layout fault
 
 `tests/faults/layout_well_slip.patch` draws the extractor unit xa with its n-well on INN instead of INP, a
-one-word slip in the unit table. The script still runs and the layout still passes DRC, but LVS fails, since
-the layout then has two VE-to-VSS units in INN wells and none in an INP well. `signoff/slabdcm_core.toml`
-plants it with `build = "make layout"` and expects lvs to fail.
+one-word slip in the unit table. The script still runs, because its checks go by unit letters, and the layout
+still passes DRC. LVS fails, since the layout then has two VE-to-VSS units in INN wells and none in an INP
+well. `signoff/slabdcm_core.toml` plants it with `build = "make layout"` and expects lvs to fail. In the run
+above, lvs reported "pfet_01v8: 6 in the layout, 7 in the schematic (parallel ones as one)".
