@@ -22,10 +22,14 @@ let ginp_ns = real(yinp)*1e9
 print cinp_pf ginp_ns
 
 * VC AGAINST THE INPUT CM
+* The ratio is read as a signed real part, so a VC that follows the input CM reads positive
 alterparam acn=1
 reset
 ac dec 50 1 100k
 let vc_gain = mag(v(xdut.vc))
+let vc_real = real(v(xdut.vc))
+meas ac vc_cm_ratio find vc_real at=2
+meas ac vc_cm_ratio_50 find vc_real at=50
 meas ac vc_cm_gain find vc_gain at=2
 let vc_edge = vc_cm_gain/sqrt(2)
 meas ac vc_pole_hz when vc_gain=vc_edge fall=1

@@ -4,7 +4,7 @@
 .subckt slabdcm_filter VDD VSS INP INN OUTP OUTN IREF VC VCQ VBP VBPC
 xcore VDD VSS INP INN VG1 VBP VBPC VOCM VC OUTP OUTN slabdcm_core
 xgm2 VDD VSS OUTP OUTN VOCR VG2 VBP slabdcm_gm2
-xbias VDD VSS IREF VBP VBPC VG1 VG2 VOCM VOCR VCQ slabdcm_bias
+xbias VDD VSS IREF VBP VBPC VG1 VG2 VOCM VOCR VCQ INP INN VC slabdcm_bias
 
 * FILTER CAPACITORS
 * C_D = 4 x 7.2 pF between the outputs. With G2 near 60 nS a side this puts the pole near 170 Hz.
