@@ -148,7 +148,8 @@ def gm2_deck(env, outp, outn):
 .include {ROOT}/netlist/slabdcm_bias.spice
 vdd VDD 0 {{vdd}}
 iref 0 IREF 5n
-xbias VDD 0 IREF VBP VBPC VG1 VG2 VOCM VOCR VCQ slabdcm_bias
+* The control-well servo's inputs sit on VCQ, where it rests; GM2 sees none of it.
+xbias VDD 0 IREF VBP VBPC VG1 VG2 VOCM VOCR VCQ VCQ VCQ VCQ slabdcm_bias
 xgm2 VDD 0 OUTP OUTN VOCR VG2 VBP slabdcm_gm2
 vhp OUTP 0 {outp:.6g}
 vhn OUTN 0 {outn:.6g}
