@@ -3,7 +3,8 @@ Design review
 
 The plan went through one round of review before any design work, and a second reading of the plan raised three
 more cases. A review of the channel as first built, from the operating point of every device at the corners, found
-five more (R4 to R8), which the corner redesign answers. The table keeps each failing case, its severity, what was done about it and the run that covers it.
+five more (R4 to R8), which the corner redesign answers. A third review, of the drawn and extracted channel, found
+six more (R9 to R14), which the control-well servo and the redrawn core answer. The table keeps each failing case, its severity, what was done about it and the run that covers it.
 Every run named here is a bench of ``signoff/slabdcm.toml``, which simulates the extracted core inside the
 channel, unless the entry says otherwise. Rows
 marked *project* are rows of our own configuration, not of the specification.
@@ -105,10 +106,8 @@ marked *project* are rows of our own configuration, not of the specification.
      - VC's DC level sets the current split between the extractor and the feedback device, and it hangs on VCQ,
        a diode level, against a fixed input CM.
      - serious
-     - Not fixed. VCQ now sits at the input CM at tt, which puts VC within a few mV of it there. Over
-       temperature and process the split still moves, because the chip holds no level that tracks the external
-       input CM at DC without also following it at 2 Hz. The three attempts are in the design notes.
-     - *project* row vc_cm_gain (listed as open); row test_open_gain
+     - Fixed by the control-well servo of R9.
+     - *project* rows vc_cm_gain and vc_cm_ratio_mismatch; row test_open_gain
    * - R6
      - GM2's output device has its well on the output with 0.176 V of forward bias, and its junction adds 16.8 nS
        to each output at ff_hot, which moves the gain with temperature and input CM.
@@ -130,8 +129,56 @@ marked *project* are rows of our own configuration, not of the specification.
      - cm_loop_bandwidth measures an edge relative to a gain that may have collapsed, servo_overshoot cannot fail
        while the servos are railed, and input_well_cap reads only the imaginary part of the input admittance.
      - minor
-     - The wells bench prints the loop gain at 2 Hz beside |VC/VCM|, the op and stability benches measure each
+     - The wells bench prints the loop gain at 2 Hz beside the magnitude of VC/VCM, the op and stability benches measure each
        servo's loop gain, and servo_overshoot counts only servos whose loop gain is above 1. The wells bench also
        prints the input conductance at 50 Hz.
      - *project* rows vc_cm_gain, servo_overshoot, input_well_cap; ``wells.ginp_ns``, ``op.gate1_loop_gain``,
        ``op.gate2_loop_gain``, ``op.cmamp_loop_gain``
+   * - R9
+     - The split between the extractor and the feedback device on VE is set by DC levels, VCQ - VCM (9.2 per volt)
+       and VE - VR1 (39 per volt). VC moved by 0.44 to 2.76 times the input CM over the corners and 0 to 70 C,
+       0.80 to 2.09 times over 30 samples at tt, and the TM_OPEN rise was -8.1 dB at ss_cold.
+     - serious
+     - A servo in the bias block integrates VC minus the input CM onto VCR, the gate servo's replica wells,
+       through pseudo-resistors and 20 pF capacitors, with a fast-settling window at power-up. 13 against 10 input
+       fingers set I_e/I_f near 1.08, which makes up for the fast loop's finite gain. The hand analysis and the
+       directions weighed are in the design notes.
+     - *project* rows vc_cm_gain (real part at 2 Hz, every corner at 0, 27 and 70 C), vc_cm_ratio_mismatch (30
+       samples at tt) and test_open_gain_corners (30 samples at each corner); the fault
+       ``tests/faults/boost_off.patch`` must fail vc_cm_gain; ``make mismatch`` (wells, 100 samples at each
+       corner) and ``make crossings`` (wells and testmode at both ends of the input CM range)
+   * - R10
+     - vc_cm_gain read the magnitude of VC/VCM, so a VC that followed the input CM would have read as a small gain error.
+     - serious
+     - The wells bench prints vc_cm_ratio, the signed real part of VC/VCM, at 2 Hz and 50 Hz beside its
+       magnitude, and the row holds the real part between -1.1 and -0.9.
+     - *project* row vc_cm_gain on ``wells.vc_cm_ratio``
+   * - R11
+     - The extractor's units sat at the two ends of the pair row, so the INP-well and INN-well centroids were
+       31.6 um apart, and the script's check took a and b as one group, so it could not fail.
+     - serious
+     - The extractor sits inside the row (``f a D b f``), the INP and INN sets share a centroid, and the script
+       compares a with b and the INP set with the INN set, and stops on a miss.
+     - the script's centroid checks (``make layout``); ``signoff run signoff/slabdcm_core.toml`` (DRC, LVS,
+       core_cmrr, and the fault ``tests/faults/layout_well_slip.patch`` caught by LVS)
+   * - R12
+     - The 30 input wells had no substrate tie between or above them, and OUTP took the same track in all three
+       load rows.
+     - serious
+     - VSS p-tap stripes between the wells, joined into a ring around the pair row; the middle load row has OUTP
+       and OUTN exchanged in its units and its tracks.
+     - ``signoff run signoff/slabdcm_core.toml`` (DRC, LVS); the extracted wiring capacitance in
+       ``layout/README.md``
+   * - R13
+     - A pending row marked ``tool:`` claimed that signoff mislabelled extracted figures, where its report names
+       the undrawn cells as it says it will, and ``make signoff`` checked the extraction again.
+     - minor
+     - The row and the check are removed, and figures are named extracted core, with GM2, bias and test-mode
+       schematics.
+     - ``make test`` (CI)
+   * - R14
+     - The test-mode followers clipped at ss_cold (ATP1 598.7 mV of 600 mV), so TM_OBS showed neither VC nor the
+       output CM there.
+     - serious
+     - The followers and their bias run from the TM_OBS pin, with 1 V of room.
+     - *project* row obs_follower_gain (at least 0.8 at every corner, testmode bench); the tester bench

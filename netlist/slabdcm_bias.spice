@@ -100,18 +100,18 @@ xrn5 XP RN2 RN2 RN2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.
 xrn6 RN2 XP XP XP sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * FAST SETTLING AT POWER-UP
-* The pseudo-resistors would take minutes to bring XP to the input CM after power-up, so for the first 20 ms
-* or so XP is tied to INP and INN and XN to VC, and the servo then compares VC with the input CM directly.
-* SET starts at VSS and a few tens of pA lift it to VDD, which closes the window after 30 to 120 ms. The switches keep their wells on the driven side,
+* The pseudo-resistors would take minutes to bring XP to the input CM after power-up, so for a window after
+* power-up XP is tied to INP and INN and XN to VC, and the servo then compares VC with the input CM directly.
+* SET starts at VSS and a few tens of pA lift it to VDD, which closes the window after 50 to 170 ms. The switches keep their wells on the driven side,
 * so their off junctions sit at zero bias on XP and XN.
 xset1 SET VBP SET1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42   ; four in series, tens of pA
 xset2 SET1 VBP SET2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xset3 SET2 VBP SET3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xset4 SET3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcset VSS SET VSS VSS sky130_fd_pr__pfet_01v8_lvt w=80 l=20 as=23.2 ad=23.2 ps=160.58 pd=160.58   ; MOS capacitor in accumulation, about 14 pF
-xsa XN SET VC VC sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xsp XP SET INP INP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xsn XP SET INN INN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xcset VSS SET VSS VSS sky130_fd_pr__pfet_01v8_lvt w=480 l=20 nf=6 as=139 ad=139 ps=962 pd=962   ; MOS capacitor in accumulation, about 80 pF
+xsa XN SET VC VC sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsp XP SET INP INP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsn XP SET INN INN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * ESTIMATED WIRE LOADS
 xwires VSS VBP VBPC VG1 VG2 VR1 VR2 VOCM VOCR VCQ VCR XP XN SET slabdcm_bias_wires

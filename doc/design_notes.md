@@ -5,13 +5,16 @@ gates sit on a servoed line VG1, with a control pair of the same units on a tail
 CM amplifier drive the control wells (VC) with the inverted input CM, which cancels the CM current that each tail's
 output conductance lets through (substrate-substrate compensation, after A. del Risco Sánchez, "Strategies for
 common-mode control of the ultra-low-voltage, ultra-low-power CMOS symmetric differential pair", doctoral thesis,
-Federal University of Itajubá, 2019, sections 2.2 and 3.6). GM2 is a pair of half-pairs, one per output, that
-sets the DC gain and the output CM. The filter capacitor is four cap_mim_m3_1 of 60 x 60 um between the outputs.
+Federal University of Itajubá, 2019, sections 2.2 and 3.6). A slow servo in the bias block holds VC at the input
+CM at DC, so that the extractor and the feedback device split their tail by their widths. GM2 is a pair of
+half-pairs, one per output, that sets the DC gain and the output CM. The filter capacitor is four cap_mim_m3_1 of
+60 x 60 um between the outputs.
 
 GM1, the extractor and the CM amplifier form the drawn cell slabdcm_core (`layout/README.md`). Figures marked
 *extracted* come from runs of `signoff/slabdcm.toml`, which simulate the Magic extraction of that cell (devices
-and wiring capacitance) inside the channel, with the other blocks as schematics with estimated wire loads.
-Figures marked *schematic* come from the same benches with `--schematic`.
+and wiring capacitance) inside the channel, with GM2, the bias block and the test-mode block as schematics with
+estimated wire loads: extracted core, with GM2, bias and test-mode schematics. Figures marked *schematic* come
+from the same benches with `--schematic`.
 
 ## Units
 
@@ -36,25 +39,148 @@ bulk-driven devices at every corner and temperature (row junction_share, extract
 ## Deviations from the plan
 
 - **Gate servos, not source-referred VOCM.** Each bulk-driven gate line comes from a servo that holds a replica's
-  source at the VGS of one SU at 2 nA. VG1's replica is two PU with their wells on VCQ. VG2's replica is one
-  finger of the GM2 unit with its well on VOCR. VOCM, VCQ and VOCR are diodes that never see the pair's source,
-  so the compensation cannot be bypassed.
+  source at the VGS of one SU at 2 nA. VG1's replica is two PU with their wells on VCR, the output of the
+  control-well servo. VG2's replica is one finger of the GM2 unit with its well on VOCR. VOCM, VCQ and VOCR are
+  diodes that never see the pair's source, so the compensation cannot be bypassed.
 - **Closed-loop CM amplifier.** A feedback device of two PU shares the extractor's source node VE with its well on
   VC, and the gain device (six SU) holds VE at the servo's source level. The four PU on VE then keep their
   current, so VC moves by minus the input CM as long as the four carry equal currents. The current boost is six
   TU (12 nA).
+- **Control-well servo.** The equal split of the four PU on VE is enforced at DC by a servo, not by the DC levels
+  of VCQ and the input CM (below, under CM compensation).
 - **GM2 on pfet_01v8_lvt.** The GM2 unit's gmb/I stays within about 2 % of the PU's over the corners, so the gain
   tracks, and its source junction is small enough that its well on the output no longer shunts the output (the
   first design's pfet_01v8 half-pairs put 16.8 nS on each output at ff_hot).
 - **VOCR.** GM2's reference wells sit on a diode of their own (two TU into two LU), not on VOCM.
-- **VCQ.** Five TU into two LU, which puts VCQ at the nominal input CM (0.27 V) at tt. It is both the GM1 servo
-  replica's well and the level that TM_OPEN forces on VC.
+- **VCQ.** Five TU into two LU, near the nominal input CM (0.27 V) at tt. It is the level that TM_OPEN forces on
+  VC and the quiet end of the servo's input filter. It no longer sets any ratio.
+- **Test-mode followers on TM_OBS.** The ATP followers and their bias sources are supplied from the TM_OBS pin,
+  not from VDD (below, under Failures).
+
+## CM compensation
+
+### Hand analysis of the loop as first built
+
+The gain device holds VE at the VGS of an SU at I_B/6 (12 nA of boost over six units). The gate servo holds its
+replica's source VR1 at the VGS of an SU at 2 nA and sets VG1 so that a PU there, with its well on VCQ, carries
+1 nA. The tail on VE carries I_T = 4 nA, shared by the extractor (wells on INP and INN) and the feedback device
+(well on VC). In weak inversion a PU's current moves as dI/I = dV_S/U_T - dV_G/(n U_T) - kappa_b dV_W/U_T with
+kappa_b = (n - 1)/n. With VE held, the extractor carries
+
+    I_e = 2 nA x,  x = exp[kappa_b (VCQ - VCM)/U_T + (VE - VR1)/U_T]
+
+the feedback device carries the rest, I_f = I_T - I_e, and VC settles where that current flows:
+
+    VC = VCQ - (U_T/kappa_b) ln(2 - x),  about 2 VCQ - VCM
+
+The fast loop makes gmb_e vcm + gmb_f vc = 0, and gmb is kappa_b I/U_T for each group, so
+
+    vc/vcm = -(I_e/I_f) L/(1 + L) = -x/(2 - x) L/(1 + L)
+
+where L is the loop gain at VC (6 to 10). The ratio therefore depends on two DC differences: VCQ - VCM, with a
+weight kappa_b/U_T of 9.2 per volt at 27 C, and VE - VR1, with 39 per volt. VCQ is a diode level and VCM is set
+outside, so the first term moves with process, temperature and the input CM. VE and VR1 come from different SU
+and TU, so the second term carries their mismatch. E = |vc/vcm + 1| stays under 0.1 only while
+|VCQ - VCM| < 5 mV and |VE - VR1| < 1.2 mV.
+
+Figures for the loop as first built, from the DC levels of an operating point (schematic, n = 1.31):
+
+| Point | VCM (V) | VCQ - VCM (mV) | VE - VR1 (mV) | I_e/I_f, hand | I_e/I_f, simulated | VC, 2 VCQ - VCM | VC, simulated |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C | 0.27 | +11.7 | -1.2 | 1.13 | 1.15 | 0.293 | 0.284 |
+| tt, 0 C | 0.27 | +37.7 | -3.0 | 1.80 | 1.91 | 0.345 | 0.332 |
+| tt, 70 C | 0.27 | -29.3 | +1.4 | 0.71 | 0.66 | 0.211 | 0.226 |
+| ss_cold (0 C) | 0.27 | +54.3 | -3.9 | 2.72 | 3.29 | 0.379 | 0.381 |
+| ff_hot (70 C) | 0.27 | -45.6 | +1.7 | 0.58 | 0.54 | 0.179 | 0.202 |
+| tt, 27 C | 0.22 | +61.7 | -2.7 | 3.81 | 5.55 | 0.343 | 0.394 |
+| tt, 27 C | 0.32 | -38.3 | -0.8 | 0.52 | 0.50 | 0.243 | 0.250 |
+| ss_cold (0 C) | 0.22 | +104.3 | -11.2 | 7.8 | 29.4 | 0.429 | 0.549 |
+| ss_cold (0 C) | 0.32 | +4.3 | -2.8 | 0.86 | 0.87 | 0.329 | 0.307 |
+| ff_hot (70 C) | 0.22 | +4.4 | +0.9 | 1.15 | 1.16 | 0.229 | 0.236 |
+| ff_hot (70 C) | 0.32 | -95.6 | +2.2 | 0.33 | 0.30 | 0.129 | 0.186 |
+
+The hand figures hold wherever x stays below about 1.5. Mismatch enters through the same two terms: the SU
+(0.42 x 20 um, 1.9 mV of VT sigma) and TU (4 x 8 um pfet_01v8_lvt, 5.7 % of current sigma) that set VE and
+VR1, and the tail's two TU against the replica's one, give a sigma of E near 27 %. Thirty samples of the wells
+bench at tt put |VC/VCM| between 0.80 and 2.09 (sigma 0.34).
+
+### Directions weighed
+
+- **(a) A DC-only correction.** An open low-pass of the input CM onto VCQ (pseudo-resistor into a MIM capacitor
+  on a gate, then a buffer to the replica wells) removes the VCQ - VCM term at every corner, temperature and input
+  CM, but it leaves the VE - VR1 term and the tail-against-replica ratio, so E keeps its 27 % sigma. A closed
+  servo that integrates VC - VCM itself leaves only its own offset and the PU mismatch between the extractor and
+  the feedback device: about 2 % of sigma. Its time constant must come from a pseudo-resistor. The kit's minimum
+  pfet_01v8 drain junction at zero bias is 5.4e11 ohm at 70 C, 5.5e13 ohm at 27 C and 2e15 ohm at 0 C, so the loop
+  is fastest hot and very slow cold, and it needs help at power-up.
+- **(b) A CM reference pin.** With the input CM held at a buffered VCQ, VC - VCM = 2 (VCQ - VCM), so the system's
+  right-leg drive would have to hold the input CM within 5 mV of the pin for E < 0.1. The mismatch term stays
+  (27 % sigma), and the IP gains a pin and a buffer.
+- **(c) A ratio of slope factors.** nfet_01v8_lvt inputs gated by the input CM into one pfet_01v8_lvt diode carry
+  one current, so the gain is -n_p/n_n whatever the DC levels and the VT mismatch. A schematic of it gave -1.13 to
+  -1.19 at the three corners and 0 and 70 C, and -1.05 to -1.19 at the input CM ends, with its current moving from
+  0.01 to 4.8 nA and its output from 0.30 to 0.58 V. It replaces the replica-pair extractor and the
+  three-transistor CM amplifier of the specification's block list, and n_p/n_n misses 1 by more than 10 %.
+
+We chose (a) as a closed servo, because only a loop that compares VC with the input CM directly removes the
+mismatch term, and it keeps the specification's blocks.
+
+### The control-well servo
+
+The servo lives in the bias block. Its integrator drives VCR, the wells of the gate servo's replica, instead of
+VCQ. Raising VCR weakens the replica, the gate servo lowers VG1, and the CM loop then raises VC by about twice as
+much (k = dVC/dVCR = 2). The integrator compares VC with the input CM:
+
+- **Inputs.** VC reaches the summing node XN through a pseudo-resistor, and INP and INN reach XP through two
+  more. XP carries a 20 pF MIM capacitor to VCQ, so it holds the input CM at DC and is quiet at 2 Hz and above.
+  Each pseudo-resistor is three sections of two anti-parallel drain junctions of pfet_01v8.
+- **Integrator.** A 20 pF MIM capacitor C_M from XN to VCR closes the integrator, whose unity frequency is
+  1/(2 pi R C_M). The loop crosses over at k/(2 pi R C_M), 0.05 to 0.2 Hz at 70 C. Every junction on XP and XN sits
+  at zero bias, so the kit's junction leakage does not shift them.
+- **Amplifier.** A single stage with nfet_01v8 inputs whose sources sit on VSS (pseudo-differential), into a
+  pfet_01v8_lvt mirror. A tail would leave no room under an input CM of 0.22 V at ss_cold, where the inputs need
+  up to 0.2 V of VGS. The input devices are 13 and 10 fingers of 2/5 um. That ratio puts VC n_n U_T ln(1.3),
+  about 9 mV, above the input CM, which makes I_e/I_f = 1.3^(kappa_b n_n), about 1.08, a ratio of widths and
+  slope factors. It makes up for the fast loop's L/(1 + L) of 0.86 to 0.92, so the real part of VC/VCM at 2 Hz
+  lies near -1 at every corner.
+- **Fast settling.** The pseudo-resistors would take minutes at 27 C to charge XP after power-up. For the first
+  50 ms (ff_hot) to 170 ms (ss_cold) a node SET, charged from VSS by a few tens of pA into an 80 pF MOS
+  capacitor, keeps 0.42/2 um pfet_01v8_lvt switches on from INP and INN to XP and from VC to XN. The amplifier
+  then compares VC with the input CM directly and sets VCR. During the window VC follows the input CM instead of
+  opposing it. The switches keep their wells on the driven side, so their off junctions add no leakage to XP and
+  XN. Their channel still leaks when off at ff_hot, which is why they are 2 um long.
+
+Hand figures: with the servo settled, I_e/I_f = (13/10)^(kappa_b n_n) = 1.08 at every corner, temperature and
+input CM, and the sigma of E is the PU mismatch between the extractor and the feedback device (0.64 mV of VT
+over n U_T, 1.9 %) and the amplifier's offset (about 1 mV, 0.9 %), together 2.1 %. The servo's loop is a single
+integrator, so at f above the crossover f_x it turns vc/vcm into -(1 + j f_x/f)/(1 - j f_x/f), an all-pass whose
+real part is -(1 - a^2)/(1 + a^2) with a = f_x/f: 0.5 % off at 2 Hz for f_x = 0.1 Hz, and nothing at 50 Hz.
+
+### Checks of the servo
+
+- **Over corners and temperature.** The wells bench (schematic) gives the real part of VC/VCM at 2 Hz from -1.021
+  to -0.965 at the three corners and at 0, 27 and 70 C. Thirty mismatch samples at each corner give -1.056 to
+  -0.956 (sigma 0.020 to 0.022). Before, thirty samples at tt gave |VC/VCM| from 0.80 to 2.09.
+- **Leakage at 70 C.** The operating point at 70 C puts VC 12 to 14 mV above the input CM at the three corners,
+  against the designed 9 mV (schematic, op bench). The kit models no well-to-substrate junction. By hand, an
+  n-well of about 3 um2 leaks of the order of 0.03 pA at 70 C, which through the 8e11 ohm of a pseudo-resistor
+  is 24 mV. XN carries one such well behind one pseudo-resistor and XP two behind two in parallel, so at DC VC
+  sits I_w R above XN and the input CM I_w R above XP, and the two shifts cancel to their mismatch, a few mV.
+- **Power-up.** With a 100 us VDD ramp (startup bench lengthened to 0.6 s, schematic), VC sits 150 ms after
+  power-up 10.6 mV above the input CM at tt (settled 10.5), 8.4 mV at ss_cold (settled about 8, still moving by
+  0.5 mV over the next 350 ms) and 13.2 mV at ff_hot (settled). The outputs are unaffected, and the row startup
+  is met (4.7 to 6.1 ms).
+- **Slowness when cold.** In silicon the pseudo-resistors reach 1e14 ohm at 27 C and more below, so after the
+  fast-settling window the servo follows a slow change of the input CM with a time constant of minutes at 27 C and
+  hours at 0 C. ngspice adds its gmin of 1e-12 S across each junction, so the simulated servo is faster than
+  silicon below about 50 C. Until it has followed, the compensation carries the error of that change, and CMRR
+  rests on the tails as in the first design.
 
 ## Input common mode
 
-The bench sets the input CM. The channel is designed for 0.27 V and accepts 0.22 to 0.32 V. Function and CMRR
-were run at both ends (`make crossings`, below). The limit that sets the range is the CM loop's split (R5 of
-the review), not headroom.
+The bench sets the input CM. The channel is designed for 0.27 V and accepts 0.22 to 0.32 V. Function, the CM
+compensation, the TM_OPEN rise and CMRR were run at both ends (`make crossings`, below). The servo makes the CM
+loop's split independent of the input CM, so the range is now set by headroom.
 
 ## Failures met on the way
 
@@ -93,8 +219,10 @@ the review), not headroom.
   prints "not run at tt" where it has none.
 - **Rows dropped from values.csv.** When two of the nine wells runs found no edge, the sign-off run's values.csv
   left out cm_loop_bandwidth altogether. The datasheet takes that row's figures from the seven wells logs.
-- **Source label.** signoff writes "schematic" in every values.csv line of the channel's runs, extracted or not.
-  `tools/datasheet.py` reads the run's `netlists/slabdcm_core.spice` to label a figure instead.
+- **Source label.** signoff writes "schematic" in every values.csv line of the channel's runs while any cell of a
+  bench is undrawn, and its report names those cells (GM2, bias, test mode). That is right: such a figure is
+  extracted core with the other blocks as schematics. `tools/datasheet.py` reads the run's
+  `netlists/slabdcm_core.spice` to tell it from a run with `--schematic`.
 - **Model GM1 fitted with its outputs held.** GM1's transfer taken with OUTP and OUTN held at their quiescent
   levels fitted a tanh to within 3e-5 of its amplitude (n1 1.354, i1 12.1 nA at tt), yet the model gave 0.0980 %
   THD against the transistors' 0.0783 % (25.1 %, all third order). The DC transfers showed the same gap (cubic
@@ -107,13 +235,43 @@ the review), not headroom.
 - **Transient sweep in one deck.** With `destroy all` after each of twelve transients in one control block,
   ngspice 45 wrote only the first ten. Without it all of them run.
 - **ATP followers clip at ss_cold.** The pfet followers of the test-mode block lift VC and the output CM by
-  their VSG (about 190 mV at tt). At ss_cold (0.60 V, 0 C) VC is 0.38 to 0.40 V, so ATP1 reads 598.7 mV and
-  ATP2 585.3 mV, with the follower bias in triode (extracted, `doc/tester.md`). Not fixed: the tester limits
-  cover the clipped readings and say that they measure nothing there, and the item stands in the pending list.
-- **Output-CM gain rise as a tester screen.** The rise at ATP2 is 28.3 dB at tt, but -8.1 dB at ss_cold,
-  4.4 dB at ff_hot and down to 1.4 dB in the tt mismatch samples, because the gain with TM_OPEN low follows the
-  CM loop's split (R5) and mismatch. Fix for the production test: TM_OPEN is screened by the fall of the supply
-  current instead (11.1 to 19.6 nA in 300 extracted samples). The rise keeps a limit wide enough for its spread.
+  their VSG, which spans 0.31 V over the corners (0.33 V at ss_cold, 0.02 V at ff_hot). At ss_cold (0.60 V, 0 C)
+  VC was 0.38 to 0.40 V, so ATP1 read 598.7 mV and ATP2 585.3 mV with the follower bias in triode. No follower
+  size fits that spread under 0.60 V. Fix: the followers and their bias sources run from the TM_OBS pin (1.62 to
+  1.98 V), so they keep 1 V of room. ATP1 then sits up to 0.72 V at ss_cold, above VDD, and the TM_OBS driver
+  sources about 20 nA. The row obs_follower_gain holds both followers' 50 Hz gain at 0.8 or more.
+- **Output-CM gain rise as a tester screen.** The rise at ATP2 was 28.3 dB at tt, but -8.1 dB at ss_cold,
+  4.4 dB at ff_hot and down to 1.4 dB in the tt mismatch samples, because the gain with TM_OPEN low followed the
+  CM loop's split (R5) and mismatch. With the control-well servo the rise is at least 13.2 dB in 30 samples at
+  each corner (row test_open_gain_corners, extracted).
+- **A servo that latched.** The first integrator had its capacitor on the amplifier's non-inverting input, and
+  the operating point found VC and VCR both at the supply. Fix: the summing node on the inverting input, checked
+  by the sign of the loop (VC up must pull VCR down).
+- **No room for a tail.** An nfet_01v8_lvt input pair with a 0.1 nA tail left its source 0.06 V above VSS at
+  ss_cold with the input CM at 0.22 V, and at ff_hot the pfet_01v8_lvt loads passed their bias current at VSG = 0,
+  which left 57 mV of offset. A pfet input pair ran out of room at the other end. Fix: nfet_01v8 inputs with
+  their sources on VSS, whose current rises and falls with the corner like the loads' leakage, and loads long
+  enough (16/20) to stay in control.
+- **Ratio 0.9 at 50 Hz.** With the split exactly equal, VC moved by only 0.88 to 0.94 of the input CM, the fast
+  loop's L/(1 + L). Fix: 13 against 10 input fingers, so the servo sets I_e/I_f near 1.08. A stacked gain device
+  (two 0.84/20 in series) raised L by a third, but it would have changed the drawn core, and the ratio alone put
+  every corner within 0.035 of -1.
+- **Switches in parallel with the pseudo-resistors.** The first fast-settling switches were 2/1 um, and their
+  drain junctions cut the resistance at 70 C so far that the servo crossed over at 0.5 Hz and the real part at
+  2 Hz fell to -0.92 at ff_hot. With 0.42/0.5 um switches, three junction sections and 20 pF capacitors the
+  crossings run still found mismatch samples at ff_hot and an input CM of 0.32 V down to -0.68, because the
+  short switches' channels leak when off at ff_hot, by an amount that their VT mismatch (24 mV sigma) scales.
+  Fix: 0.42/2 um switches (-0.97 to -1.04 in 30 samples there), with the SET capacitor tripled so that the
+  weaker switches still settle XP at ss_cold.
+- **Stuck after power-up.** Without the switches, VC stayed 150 mV below the input CM for seconds after power-up,
+  because the pseudo-resistors charge XP only through a junction's forward current. With the switches but XP's
+  capacitor on VSS, ss_cold still ended 140 mV off, the switches being too weak to charge 20 pF from zero in the
+  window. Fix: XP's capacitor on VCQ, so XP starts within the corner spread of VCQ, 50 mV of the input CM.
+- **A capacitor that held SET high.** A MOS capacitor from SET to VDD coupled SET up with the VDD ramp, so the
+  window never opened. Fix: an accumulation capacitor to VSS (a pfet_01v8_lvt with its well on VSS).
+- **Extractor beside the pair.** With the six A and six B each beside one unit of the other input, a and b side
+  by side leave the INP and INN sets 1.17 um apart, over the 1 um aimed at. The layout puts one unit between them,
+  which moves A and B 1.37 um either side of the middle (`layout/README.md`).
 
 ## Crossings
 
