@@ -47,48 +47,46 @@ build/model/slabdcm.osdi: model/slabdcm.va
 	openvaf $< -o $@
 
 # RUNS OUTSIDE CI
+# Each target runs signoff sim into build/<target>/<name>, keeps going past a missed row or a failed run,
+# and fails at the end if there was one.
+define RUNS
+mkdir -p build/$(1); failed=""; \
+run() { name=$$1; shift; \
+	$(SIM) "$$@" -j $(JOBS) --out build/$(1)/$$name 2>&1 | tee build/$(1)/$$name.log; \
+	test $${PIPESTATUS[0]} -eq 0 || failed="$$failed $$name"; }
+endef
+define RUNS_DONE
+test -z "$$failed" || { echo "$(1) runs with a missed row or a failed run:$$failed" >&2; exit 1; }
+endef
+
 # Crossings of the specification's ranges that the sign-off corners leave out: slow silicon at the high
 # supply and cold, fast silicon at the low supply and hot, and both ends of the input CM range
 # (ten mismatch samples at each).
 crossings: deps layout
-	@mkdir -p build/crossings; failed=""; \
-	run() { name=$$1; shift; \
-		$(SIM) "$$@" -j $(JOBS) --out build/crossings/$$name 2>&1 | tee build/crossings/$$name.log; \
-		test $${PIPESTATUS[0]} -eq 0 || failed="$$failed $$name"; }; \
+	@$(call RUNS,crossings); \
 	run ss_0v70 function op wells --corner ss_cold --at vdd=0.7; \
 	run ff_0v60 function op wells --corner ff_hot --at vdd=0.6; \
 	run vicm_0v22 function op wells testmode cmrr --corner tt,ss_cold,ff_hot --at vicm=0.22 --samples 10; \
 	run vicm_0v32 function op wells testmode cmrr --corner tt,ss_cold,ff_hot --at vicm=0.32 --samples 10; \
-	test -z "$$failed" || { echo "crossings with a missed row or a failed run:$$failed" >&2; exit 1; }
+	$(call RUNS_DONE,crossings)
 
-# 100 fixed-seed mismatch samples of CMRR at each corner, and of the CM compensation (wells bench) at each
-# corner's own temperature
-mismatch: deps layout
-	@mkdir -p build/mismatch; failed=""; \
-	for corner in $(CORNERS); do \
-		$(SIM) cmrr --corner $$corner --samples 100 -j $(JOBS) --out build/mismatch/$$corner 2>&1 \
-			| tee build/mismatch/$$corner.log; \
-		test $${PIPESTATUS[0]} -eq 0 || failed="$$failed $$corner"; \
-	done; \
-	for point in tt:27 ss_cold:0 ff_hot:70; do \
-		corner=$${point%:*}; \
-		$(SIM) wells --corner $$corner --at temp=$${point#*:} --samples 100 -j $(JOBS) \
-			--out build/mismatch/wells_$$corner 2>&1 | tee build/mismatch/wells_$$corner.log; \
-		test $${PIPESTATUS[0]} -eq 0 || failed="$$failed wells_$$corner"; \
-	done; \
-	test -z "$$failed" || { echo "mismatch runs with a missed row or a failed run:$$failed" >&2; exit 1; }
-
-# 100 fixed-seed mismatch samples of the production test sequence at each corner
+# 100 fixed-seed mismatch samples at each corner: CMRR, the CM compensation (wells bench, at the corner's
+# own temperature) and the production test sequence
 .PHONY: mismatch-tester
-mismatch: mismatch-tester
+mismatch: deps layout
+	@$(call RUNS,mismatch); \
+	for corner in $(CORNERS); do run $$corner cmrr --corner $$corner --samples 100; done; \
+	run wells_tt wells --corner tt --at temp=27 --samples 100; \
+	run wells_ss_cold wells --corner ss_cold --at temp=0 --samples 100; \
+	run wells_ff_hot wells --corner ff_hot --at temp=70 --samples 100; \
+	for corner in $(CORNERS); do run tester_$$corner tester --corner $$corner --samples 100; done; \
+	$(call RUNS_DONE,mismatch)
+
+# The production test sequence alone, for the limits in doc/tester.md
 mismatch-tester: deps layout
-	@mkdir -p build/mismatch; failed=""; \
-	for corner in $(CORNERS); do \
-		$(SIM) tester --corner $$corner --samples 100 -j $(JOBS) --out build/mismatch/tester_$$corner 2>&1 \
-			| tee build/mismatch/tester_$$corner.log; \
-		test $${PIPESTATUS[0]} -eq 0 || failed="$$failed $$corner"; \
-	done; \
-	test -z "$$failed" || { echo "tester mismatch runs with a missed row or a failed run:$$failed" >&2; exit 1; }
+	@$(call RUNS,mismatch); \
+	for corner in $(CORNERS); do run tester_$$corner tester --corner $$corner --samples 100; done; \
+	$(call RUNS_DONE,mismatch)
 
 # DATASHEET
 # The plots also read the runs of make mismatch and make sweeps, which take too long to repeat here.
@@ -96,27 +94,21 @@ mismatch-tester: deps layout
 .PHONY: datasheet
 datasheet: deps layout picture model
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	@mkdir -p build/datasheet; failed=""; \
-	run() { name=$$1; shift; \
-		$(SIM) "$$@" -j $(JOBS) --out build/datasheet/$$name 2>&1 | tee build/datasheet/$$name.log; \
-		test $${PIPESTATUS[0]} -eq 0 || failed="$$failed $$name"; }; \
+	@$(call RUNS,datasheet); \
 	run bandwidth bandwidth --corner tt,ss_cold,ff_hot; \
 	run noise noise --corner tt; \
 	run model model --corner tt; \
 	$(PYTHON) tools/datasheet.py plot || exit 1; \
-	test -z "$$failed" || { echo "datasheet runs with a missed row or a failed run:$$failed" >&2; exit 1; }
+	$(call RUNS_DONE,datasheet)
 
 # The model bench at the three corners and at tt, 0 and 70 C, and the transistor THD at three
 # amplitudes at tt
 sweeps: deps layout model
-	@mkdir -p build/sweeps; failed=""; \
-	run() { name=$$1; shift; \
-		$(SIM) "$$@" -j $(JOBS) --out build/sweeps/$$name 2>&1 | tee build/sweeps/$$name.log; \
-		test $${PIPESTATUS[0]} -eq 0 || failed="$$failed $$name"; }; \
+	@$(call RUNS,sweeps); \
 	run model model --corner tt,ss_cold,ff_hot; \
 	run model_temp model --corner tt --at temp=0,70; \
 	run thd thd --corner tt --at vidpp=0.02,0.08,0.15; \
-	test -z "$$failed" || { echo "sweeps with a missed row or a failed run:$$failed" >&2; exit 1; }
+	$(call RUNS_DONE,sweeps)
 
 characterize:
 	$(PYTHON) tools/characterize.py

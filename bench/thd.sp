@@ -15,7 +15,7 @@ vsn SN CM dc 0 sin(0 {-vidpp/4} 50)
 set wr_vecnames
 set wr_singlescale
 save outp outn
-tran 20u 200m 0 20u
+tran 20u 200m 0 50u
 linearize
 let vod = v(outp) - v(outn)
 wrdata thd.txt vod

@@ -5,7 +5,8 @@ low-pass filter with 0 dB passband gain and a -3 dB edge near 155 Hz, powered fr
 The input transconductor GM1 is a bulk-driven pfet_01v8 pair: the electrodes drive the n-wells, and the gates sit
 on a servoed bias line. A control pair of the same devices, on a tail of its own, has its wells driven with the
 inverted input common mode (substrate-substrate compensation), which cancels the CM current that the tails let
-through. The headline figure is CMRR at 50 Hz.
+through. A slow servo holds the control wells at the input CM at DC, so the compensation is set by device
+ratios at every corner, temperature and input CM. The headline figure is CMRR at 50 Hz.
 
 ## Block diagram
 
@@ -19,11 +20,13 @@ through. The headline figure is CMRR at 50 Hz.
                          |  slabdcm_extractor  VE |  slabdcm_cmamp | VC    (two half-pairs,
                          |  (wells on INP, INN)   +--------------> +       output CM to VOCR)
                                                                           |
-  IREF 5 nA -> slabdcm_bias: mirror tree VBP/VBPC, gate servos VG1/VG2, diodes VOCM, VOCR, VCQ
-  TM_OPEN, TM_OBS -> slabdcm_testmode: VC to VCQ and CM amplifier off; followers to ATP1 (VC), ATP2 (output CM)
+  IREF 5 nA -> slabdcm_bias: mirror tree VBP/VBPC, gate servos VG1/VG2, diodes VOCM, VOCR, VCQ,
+               control-well servo (VC against (INP + INN)/2 at DC, onto the VG1 servo's replica wells VCR)
+  TM_OPEN, TM_OBS -> slabdcm_testmode: VC to VCQ and CM amplifier off; followers on TM_OBS to ATP1 (VC), ATP2 (output CM)
 ```
 
-`slabdcm_core` holds GM1, the extractor and the CM amplifier, and is drawn (`layout/`, 264.85 x 123.32 um).
+`slabdcm_core` holds GM1, the extractor and the CM amplifier, and is drawn (`layout/`, 263.765 x 125.18 um as
+measured on the GDS).
 `slabdcm_filter` adds GM2, the bias block and the filter capacitors, and `slabdcm` adds the test-mode block.
 
 | Pin | Kind | Use |
@@ -33,7 +36,7 @@ through. The headline figure is CMRR at 50 Hz.
 | OUTP, OUTN | output | filter outputs, each loaded by 1 pF of the next stage |
 | IREF | input | 5 nA reference current into an nfet diode |
 | TM_OPEN, TM_OBS | input | test pins, 0 V or 1.8 V from the production tester |
-| ATP1, ATP2 | analog | buffered VC and buffered output CM while TM_OBS is high |
+| ATP1, ATP2 | analog | buffered VC and buffered output CM while TM_OBS is high; the followers run from TM_OBS, so ATP1 can sit above VDD (up to 0.67 V at ss_cold) |
 
 ## Results
 
