@@ -143,7 +143,8 @@ marked *project* are rows of our own configuration, not of the specification.
        through pseudo-resistors and 20 pF capacitors, with a fast-settling window at power-up. 13 against 10 input
        fingers set I_e/I_f near 1.08, which makes up for the fast loop's finite gain. The hand analysis and the
        directions weighed are in the design notes.
-     - *project* rows vc_cm_gain (real part at 2 Hz, every corner at 0, 27 and 70 C), vc_cm_ratio_mismatch (30
+     - *project* rows vc_cm_gain (real part at 2 Hz, every corner at 0, 27 and 70 C), servo_crossover and
+       servo_phase_margin (the servo's own loop, wells bench), vc_cm_ratio_mismatch (30
        samples at tt) and test_open_gain_corners (30 samples at each corner); the fault
        ``tests/faults/boost_off.patch`` must fail vc_cm_gain; ``make mismatch`` (wells, 100 samples at each
        corner) and ``make crossings`` (wells and testmode at both ends of the input CM range)

@@ -161,6 +161,10 @@ real part is -(1 - a^2)/(1 + a^2) with a = f_x/f: 0.5 % off at 2 Hz for f_x = 0.
 - **Over corners and temperature.** The wells bench (schematic) gives the real part of VC/VCM at 2 Hz from -1.021
   to -0.965 at the three corners and at 0, 27 and 70 C. Thirty mismatch samples at each corner give -1.056 to
   -0.956 (sigma 0.020 to 0.022). Before, thirty samples at tt gave |VC/VCM| from 0.80 to 2.09.
+- **Loop.** The wells bench takes the servo's return ratio at VCR from its impedance with VC free and held. It
+  crosses over at 0.022 to 0.059 Hz over the three corners and 0, 27 and 70 C, with 90 degrees of phase margin,
+  a clean integrator (schematic; rows servo_crossover, at most 0.1 Hz, and servo_phase_margin, at least 45
+  degrees).
 - **Leakage at 70 C.** The operating point at 70 C puts VC 12 to 14 mV above the input CM at the three corners,
   against the designed 9 mV (schematic, op bench). The kit models no well-to-substrate junction. By hand, an
   n-well of about 3 um2 leaks of the order of 0.03 pA at 70 C, which through the 8e11 ohm of a pseudo-resistor
@@ -275,43 +279,45 @@ loop's split independent of the input CM, so the range is now set by headroom.
 
 ## Crossings
 
+`make crossings JOBS=8` (2026-12-25, extracted core, with GM2, bias and test-mode schematics) runs the function, op
+and wells benches at two supply and temperature crossings, and the function, op, wells, testmode and cmrr benches
+with ten mismatch samples at both ends of the input CM range at the three corners:
 
-`make crossings` runs the channel with the extracted core at two supply and temperature crossings (function, op
-and wells benches) and at both ends of the input CM range (function, op, and cmrr with ten samples a corner).
-Results of the run on 2026-12-25:
+| Case | Passband gain | Real part of VC/VCM at 2 Hz, 0/27/70 C and 30 samples | TM_OPEN rise, worst of 10 | CMRR, worst of 10 |
+|---|---|---|---|---|
+| ss_cold at 0.70 V | +0.39 dB | -1.057 to -0.974 | not run | not run |
+| ff_hot at 0.60 V | -0.92 dB | -1.015 to -0.953 | not run | not run |
+| input CM 0.22 V, tt / ss_cold / ff_hot | +0.34 / +0.81 / -0.55 dB | -1.045 to -0.901 (ss_cold, 70 C) | 23.9 / 19.3 / 10.5 dB | 68.0 / 73.8 / 62.9 dB |
+| input CM 0.32 V, tt / ss_cold / ff_hot | -0.58 / -0.18 / -1.26 dB | -1.015 to -0.945 | 19.7 / 22.8 / 18.1 dB | 68.9 / 73.9 / 67.9 dB |
 
-| Case | Passband gain | CMRR, worst of 10 | Project rows missed |
-|---|---|---|---|
-| ss_cold at 0.70 V, 0 C | +0.30 dB | not run | vc_cm_gain, cm_loop_bandwidth, output_node_budget |
-| ff_hot at 0.60 V, 70 C | -0.84 dB | not run | vc_cm_gain, output_node_budget; cm_loop_bandwidth finds no edge at 70 C |
-| input CM 0.22 V, tt / ss_cold / ff_hot | +0.21 / +0.64 / -0.55 dB | 63.0 / 58.1 / 65.6 dB | output_node_budget, saturation_margin |
-| input CM 0.32 V, tt / ss_cold / ff_hot | -0.47 / -0.16 / -1.10 dB | 72.9 / 75.0 / 62.7 dB | output_node_budget |
-
-Every specification row that these benches carry is met at every crossing. The row function_typical holds
-only at tt, and its misses at the other corners, which `--corner` brings in, are left out of the table. At an
-input CM of 0.22 V and ss_cold, 0 C, VC climbs to 0.548 V of the 0.60 V supply, the CM amplifier's boost devices leave saturation (margin
--42 mV) and the CM loop gain falls to 0.03. CMRR still meets its limit there on the tails' output resistance
-alone. This is the split of R5 again, and it sets the low end of the input CM range. `make crossings` exits
-non-zero while a project row is missed, and so it does now.
+Every specification row and every project row of these benches is met at every crossing, except
+output_node_budget (35 to 46 %, open) and function_typical, a tt row that `--corner` brings to the other
+corners. At an input CM of 0.22 V two rows are close to their limits: the real part of VC/VCM is -0.901 at
+ss_cold and 70 C, where the control pair's forward well junctions lower the fast loop's gain most, and the
+TM_OPEN rise is 10.5 dB at ff_hot. The saturation margin is at least 15.9 mV and the gate servos stay at least
+0.110 V from the rails in every case. The first design's boost devices left saturation at 0.22 V and ss_cold;
+with VC held at the input CM they no longer do. `make crossings` exits non-zero while a project row is missed,
+and so it does now.
 
 ## Mismatch
 
-`make mismatch` runs the cmrr bench with 100 fixed-seed samples at each corner (signoff's default seed, so the
-first ten and thirty are CI's samples), with the extracted core. Results of the run on 2026-12-25, each corner
-at its own temperature:
+`make mismatch JOBS=8` (2026-12-25, extracted core, with GM2, bias and test-mode schematics) runs 100 fixed-seed
+samples at each corner of the cmrr bench, of the wells bench at the corner's own temperature, and of the tester
+bench (signoff's default seed, so the first ten and thirty samples are the sign-off run's):
 
-| Corner | Worst | Mean | Sigma | Under 55 dB | Under 65 dB |
-|---|---|---|---|---|---|
-| tt | 67.8 dB | 78.1 dB | 6.8 dB | 0 | 0 |
-| ss_cold | 58.2 dB | 71.3 dB | 7.0 dB | 0 | 21 |
-| ff_hot | 58.0 dB | 75.3 dB | 8.2 dB | 0 | 6 |
+| Corner | CMRR worst | mean | sigma | under 65 dB | under 70 dB | Real part of VC/VCM at 2 Hz | sigma |
+|---|---|---|---|---|---|---|---|
+| tt | 64.3 dB | 78.1 dB | 6.9 dB | 2 | 14 | -1.065 to -0.963 | 0.019 |
+| ss_cold | 68.7 dB | 81.6 dB | 5.7 dB | 0 | 1 | -1.057 to -0.946 | 0.021 |
+| ff_hot | 61.6 dB | 77.0 dB | 8.2 dB | 4 | 24 | -1.053 to -0.965 | 0.017 |
 
-Every sample meets the specification's 55 dB. The aim of 65 dB at the worst of ten samples was met on the
-schematic at tt (66.0 dB) and ff_hot (67.3 dB) but not at ss_cold (64.0 dB), and the extracted core gives
-62.7 dB at ff_hot in CI's ten samples. The spread comes from the pair's gmb mismatch acting on the CM current of
-each tail, as planned. The sigma is a plain standard deviation of the dB values, whose distribution has a long
-upper tail. `make mismatch` also runs the production test sequence with 100 samples a corner,
-whose spread sets the tester limits in `doc/tester.md`.
+Every CMRR sample meets the specification's 55 dB, and every sample of the compensation lies within -1.1 to -0.9.
+Before the servo and the redraw the same run gave CMRR worst of 67.8, 58.2 and 58.0 dB. The redrawn core orders
+its devices differently, so the samples are new draws, and the change of 10.5 dB at ss_cold and 3.6 dB at ff_hot
+is not all the servo's. The CMRR spread still comes from each tail's CM current split by its own pair's
+mismatch, which the compensation does not cancel. The aim of 70 dB at the worst of ten samples at every corner is
+met at ss_cold only (signoff run: 68.6 dB at tt, 73.9 dB at ss_cold, 66.6 dB at ff_hot). The sigma is a plain
+standard deviation of the dB values. The tester samples set the limits in `doc/tester.md`.
 
 ## Model
 
