@@ -77,7 +77,7 @@ def test_read_values_missing(tmp_path):
 
 
 def test_run_source(tmp_path):
-    assert datasheet.run_source(run_folder(tmp_path / "a", ["thd,tt,1,%,schematic"])) == "extracted core"
+    assert datasheet.run_source(run_folder(tmp_path / "a", ["thd,tt,1,%,schematic"])) == datasheet.EXTRACTED
     assert datasheet.run_source(run_folder(tmp_path / "b", ["thd,tt,1,%,schematic"], "* slabdcm_core",
                                            "slabdcm_core.schematic.spice")) == "schematic"
     with pytest.raises(DatasheetError, match="not a Magic extraction"):
@@ -143,7 +143,7 @@ def test_table_worst_side(tmp_path):
                          "cmrr,tt sample 1,70,dB,schematic", "cmrr,tt sample 2,60,dB,schematic"])
     lines = datasheet.table([path]).splitlines()
     assert lines[2].startswith("| bandwidth | at least 90, at most 300 | 132.8 | 154.1 | 181.7 | Hz | 3 "
-                               "| ss_cold / ff_hot | extracted core |")
+                               f"| ss_cold / ff_hot | {datasheet.EXTRACTED} |")
     assert "| thd | at most 1 | 0.0786 | 0.0786 | 0.0886 | % | 2 | ss_cold |" in lines[3]
     assert "| cmrr | at least 55 | 60 | 65 | 70 | dB | 2 | tt sample 2 |" in lines[4]
 

@@ -30,6 +30,7 @@ NOISE_BAND = (0.5, 150.0)          # Hz
 NOISE_LIMIT = 50.0                 # uVrms
 THD_DEFAULT_VIDPP_MV = 50.0        # amplitude of bench/thd.sp without an at= override
 MISMATCH_SAMPLES = 100
+EXTRACTED = "extracted core, with GM2, bias and test-mode schematics"
 
 MAX_PNG_BYTES = 150_000
 DPI = 100
@@ -132,17 +133,17 @@ def select(values, row, corner=None):
 
 
 def run_source(values_path):
-    """'extracted core' or 'schematic', from the core netlist that the run simulated.
+    """EXTRACTED or 'schematic', from the core netlist that the run simulated.
 
-    signoff labels every figure of a models configuration 'schematic' in values.csv, so the
-    run's own netlist folder is read instead.
+    signoff labels a figure 'schematic' in values.csv while any cell of its bench is undrawn, which the
+    extracted core's runs always have, so the run's own netlist folder tells the two apart.
     """
     run = Path(values_path).resolve().parent.parent
     extracted = run / "netlists" / "slabdcm_core.spice"
     if extracted.is_file():
         first = read_lines(extracted)[:1]
         if first and "extracted by Magic" in first[0]:
-            return "extracted core"
+            return EXTRACTED
         raise DatasheetError(f"{extracted}: not a Magic extraction")
     if (run / "netlists" / "slabdcm_core.schematic.spice").is_file():
         return "schematic"

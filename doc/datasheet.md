@@ -20,11 +20,13 @@ output common mode. There is no trim, so every figure below is untrimmed.
                          |  slabdcm_extractor  VE |  slabdcm_cmamp | VC    (two half-pairs,
                          |  (wells on INP, INN)   +--------------> +       output CM to VOCR)
                                                                           |
-  IREF 5 nA -> slabdcm_bias: mirror tree VBP/VBPC, gate servos VG1/VG2, diodes VOCM, VOCR, VCQ
-  TM_OPEN, TM_OBS -> slabdcm_testmode: VC to VCQ and CM amplifier off; followers to ATP1 (VC), ATP2 (output CM)
+  IREF 5 nA -> slabdcm_bias: mirror tree VBP/VBPC, gate servos VG1/VG2, diodes VOCM, VOCR, VCQ,
+               control-well servo (VC against (INP + INN)/2 at DC, onto the VG1 servo's replica wells VCR)
+  TM_OPEN, TM_OBS -> slabdcm_testmode: VC to VCQ and CM amplifier off; followers on TM_OBS to ATP1 (VC), ATP2 (output CM)
 ```
 
-GM1, the extractor and the CM amplifier form the drawn cell slabdcm_core (264.85 x 123.32 um, below). GM2, the
+GM1, the extractor and the CM amplifier form the drawn cell slabdcm_core (263.765 x 125.18 um as measured on the
+GDS, below). GM2, the
 bias block, the test-mode block and the filter capacitors are schematics with estimated wire loads.
 
 ![slabdcm_core layout](slabdcm_core.png)
@@ -39,7 +41,7 @@ bias block, the test-mode block and the filter capacitors are schematics with es
 | IREF | input | 5 nA reference current into an nfet diode |
 | TM_OPEN | input | test pin, high opens the CM compensation (VC forced to VCQ, CM amplifier off) |
 | TM_OBS | input | test pin, high routes buffered VC to ATP1 and buffered output CM to ATP2 |
-| ATP1, ATP2 | analog output | test points, driven only while TM_OBS is high |
+| ATP1, ATP2 | analog output | test points, driven only while TM_OBS is high, from followers supplied by TM_OBS (ATP1 can sit above VDD, up to 0.67 V at ss_cold, so these pads belong to the test pins' supply domain) |
 
 ## Operating conditions
 
@@ -66,18 +68,18 @@ through 1 kOhm and are low in normal operation. Figures are taken at three corne
 ## Runs
 
 Every figure comes from one of these runs. Each simulates the Magic extraction of slabdcm_core (devices and
-wiring capacitance) inside the channel, except the schematic run. Note that signoff's report and values.csv call
-every figure of `signoff/slabdcm.toml` "schematic" even though the core is extracted. This is a tool issue, listed
-as extracted_label in `signoff/pending`. `tools/datasheet.py` reads each run's own `netlists/slabdcm_core.spice`
-and labels a figure extracted only when that file is Magic's extraction.
+wiring capacitance) inside the channel, with GM2, the bias block and the test-mode block as schematics with
+estimated wire loads, except the schematic run. signoff's report calls such a figure "on the schematic" and names
+the undrawn cells, which is right. `tools/datasheet.py` reads each run's own `netlists/slabdcm_core.spice` to tell
+these runs from the schematic run.
 
 | Run | Command | Output | Core |
 |---|---|---|---|
-| sign-off | `signoff run signoff/slabdcm.toml` | `build/signoff/slabdcm/spec/values.csv` | extracted |
-| mismatch | `make mismatch`, 100 fixed-seed samples a corner | `build/mismatch/<corner>/spec/values.csv` | extracted |
-| datasheet | `make datasheet` (bandwidth, noise and model benches) | `build/datasheet/<bench>/` | extracted |
-| crossings | `make crossings` | `build/crossings/<case>/spec/values.csv` | extracted |
-| sweeps | `make sweeps` (model bench over corners and temperature, THD at 20, 80 and 150 mVpp) | `build/sweeps/<name>/` | extracted |
+| sign-off | `signoff run signoff/slabdcm.toml` | `build/signoff/slabdcm/spec/values.csv` | extracted core, with GM2, bias and test-mode schematics |
+| mismatch | `make mismatch`, 100 fixed-seed samples a corner | `build/mismatch/<corner>/spec/values.csv` | extracted core, with GM2, bias and test-mode schematics |
+| datasheet | `make datasheet` (bandwidth, noise and model benches) | `build/datasheet/<bench>/` | extracted core, with GM2, bias and test-mode schematics |
+| crossings | `make crossings` | `build/crossings/<case>/spec/values.csv` | extracted core, with GM2, bias and test-mode schematics |
+| sweeps | `make sweeps` (model bench over corners and temperature, THD at 20, 80 and 150 mVpp) | `build/sweeps/<name>/` | extracted core, with GM2, bias and test-mode schematics |
 | schematic | `signoff sim` of the function, cmrr, thd and bandwidth benches with `--schematic`, ten samples a corner | `build/schematic/spec/values.csv` | schematic |
 
 The sign-off run (CI on a clean clone, 2026-12-25) gave SIGNOFF OPEN, with vc_cm_gain, cm_loop_bandwidth and

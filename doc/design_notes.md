@@ -330,18 +330,19 @@ takes gcm, gpar and the noise density from short runs, then simulates transistor
 same drive. GM2's i2 is an effective value: its tanh is far from saturation over the sweep, so amplitude and
 slope trade against each other, and the fit keeps the curvature that sets THD.
 
-Results of `make sweeps JOBS=3` on 2026-12-25 (extracted core for every transistor figure and every fit):
+Results of `make sweeps JOBS=8` on 2026-12-25 with the control-well servo (extracted core, with GM2, bias and
+test-mode schematics, for every transistor figure and every fit):
 
 | | tt | ss_cold | ff_hot | tt, 0 C | tt, 70 C |
 |---|---|---|---|---|---|
-| i1 (nA) / n1 | 14.03 / 1.292 | 12.84 / 1.288 | 14.52 / 1.325 | 13.89 / 1.271 | 12.80 / 1.371 |
-| i2 (nA) / n2 | 38.7 / 1.144 | 28.5 / 1.178 | 58.4 / 1.108 | 40.5 / 1.125 | 35.7 / 1.178 |
-| gpar (nS, % of GM2's fitted conductance) | 15.2 (32.5) | 13.7 (30.1) | 18.3 (38.4) | 15.8 (33.3) | 15.1 (33.2) |
-| THD at 50 mVpp, model / transistors (%) | 0.0725 / 0.0783 | 0.0802 / 0.0884 | 0.0704 / 0.0736 | 0.0787 / 0.0863 | 0.0792 / 0.0766 |
-| thd_error_pct | 7.4 | 9.3 | 4.4 | 8.8 | 3.3 |
-| 1 % THD amplitude, model (mVpp) | 189.3 | 180.2 | 191.9 | 181.6 | 181.2 |
-| Noise 0.5 to 150 Hz, model / transistors (uVrms) | 42.96 / 43.03 | 40.60 / 40.67 | 46.59 / 46.67 | 40.59 / 40.65 | 46.59 / 46.67 |
-| Dynamic range, model (dB) | 63.9 | 63.9 | 63.3 | 64.0 | 62.8 |
+| i1 (nA) / n1 | 14.17 / 1.288 | 12.69 / 1.296 | 14.70 / 1.315 | 13.90 / 1.273 | 12.84 / 1.367 |
+| i2 (nA) / n2 | 38.7 / 1.144 | 28.5 / 1.177 | 63.8 / 1.099 | 40.4 / 1.125 | 37.9 / 1.165 |
+| gpar (nS, % of GM2's fitted conductance) | 15.2 (32.5) | 13.7 (30.0) | 18.1 (38.2) | 15.8 (33.2) | 15.0 (33.1) |
+| THD at 50 mVpp, model / transistors (%) | 0.0711 / 0.0784 | 0.0836 / 0.0915 | 0.0673 / 0.0701 | 0.0795 / 0.0881 | 0.0779 / 0.0737 |
+| thd_error_pct | 9.3 | 8.6 | 3.9 | 9.8 | 5.7 |
+| 1 % THD amplitude, model (mVpp) | 191.1 | 176.4 | 196.2 | 180.7 | 182.6 |
+| Noise 0.5 to 150 Hz, model / transistors (uVrms) | 42.94 / 43.01 | 40.30 / 40.36 | 47.10 / 47.18 | 40.36 / 40.43 | 46.93 / 47.01 |
+| Dynamic range, model (dB) | 63.9 | 63.8 | 63.4 | 64.0 | 62.8 |
 
 Transistor THD at tt from the thd bench at 20, 80 and 150 mVpp is 0.0125, 0.1996 and 0.6903 %, and the model
 reads 7.2 to 7.6 % low at each of these points. gpar reads lower here than the op bench's gpar_pct (36 to 46 %),
