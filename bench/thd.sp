@@ -9,7 +9,7 @@ vcm CM 0 {vicm}
 vsp SP CM dc 0 sin(0 {vidpp/4} 50)
 vsn SN CM dc 0 sin(0 {-vidpp/4} 50)
 
-.options reltol=1e-5 abstol=1e-15 vntol=1e-9
+.options reltol=1e-5 abstol=1e-15 vntol=1e-8
 
 .control
 set wr_vecnames

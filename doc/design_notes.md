@@ -271,6 +271,11 @@ loop's split independent of the input CM, so the range is now set by headroom.
   because the pseudo-resistors charge XP only through a junction's forward current. With the switches but XP's
   capacitor on VSS, ss_cold still ended 140 mV off, the switches being too weak to charge 20 pF from zero in the
   window. Fix: XP's capacitor on VCQ, so XP starts within the corner spread of VCQ, 50 mV of the input CM.
+- **THD runs of 25 minutes.** With the extracted core and the servo's pseudo-resistor nodes, the thd bench's
+  voltage tolerance of 1 nV made ngspice take about 30 Newton iterations a time point at 4 us steps: 25 minutes
+  for one run at 50 mVpp and 42 minutes at 20 mVpp, against 11 s on the schematic. Fix: vntol = 10 nV, which
+  moved the schematic THD by less than 0.02 % of itself at 20, 50 and 80 mVpp and the extracted THD at the three
+  corners by less than 0.1 %, and brought six extracted runs down to 3 minutes together.
 - **A capacitor that held SET high.** A MOS capacitor from SET to VDD coupled SET up with the VDD ramp, so the
   window never opened. Fix: an accumulation capacitor to VSS (a pfet_01v8_lvt with its well on VSS).
 - **Extractor beside the pair.** With the six A and six B each beside one unit of the other input, a and b side
@@ -344,8 +349,9 @@ test-mode schematics, for every transistor figure and every fit):
 | Noise 0.5 to 150 Hz, model / transistors (uVrms) | 42.94 / 43.01 | 40.30 / 40.36 | 47.10 / 47.18 | 40.36 / 40.43 | 46.93 / 47.01 |
 | Dynamic range, model (dB) | 63.9 | 63.8 | 63.4 | 64.0 | 62.8 |
 
-Transistor THD at tt from the thd bench at 20, 80 and 150 mVpp is 0.0125, 0.1996 and 0.6903 %, and the model
-reads 7.2 to 7.6 % low at each of these points. gpar reads lower here than the op bench's gpar_pct (36 to 46 %),
+Transistor THD at tt from the thd bench at 20, 80 and 150 mVpp is 0.0126, 0.1999 and 0.6912 %, and the model
+reads 9.3 to 9.6 % low at each of these points (sweeps run, taken before the thd bench's vntol was raised to
+10 nV, see Failures). gpar reads lower here than the op bench's gpar_pct (36 to 46 %),
 which divides by the output device's gmbs rather than GM2's fitted conductance. The sweeps run 0 and 70 C at tt
 only, and the model bench was not run with mismatch samples.
 
@@ -355,17 +361,16 @@ symmetric model stays at 0.075 %, and thd_error_pct reads 97.0 %, so model_thd f
 
 ## Open items
 
-- **vc_cm_gain and cm_loop_bandwidth (R5).** |VC/VCM| is 1.05 at tt and 27 C, but 0.44 to 2.76 at the other corner
-  and temperature points. The split between the extractor and the feedback device on VE needs VC to sit within
-  about 10 mV of the input CM at DC. VC settles near 2 VCQ - VCM, and VCQ is a diode level that moves about
-  100 mV over 0 to 70 C, while the bench holds the input CM fixed. Attempts: (1) the servo replica's wells on the
-  inputs (above); (2) matched sense and gain units with VCQ centred on the input CM at tt, met at tt and 27 C
-  only; (3) the CM amplifier's gain and boost doubled, which raised its loop gain to 6 to 10 but cannot move the
-  split. A level that tracks the input CM at DC but not at 2 Hz needs a time constant of seconds, so nF or pA in
-  this current range. CMRR still holds its limit at every corner, because the tails' output conductance is small. The
-  same split sets the low end of the input CM range (see Crossings).
-- **output_node_budget (R6).** The parasitic conductance on each output is 36 to 46 % of G2 against 10 %. It is
+- **vc_cm_gain and cm_loop_bandwidth (R5).** Closed by the control-well servo (CM compensation, above). The three
+  earlier attempts were: the servo replica's wells on the inputs, which compensated the pair at its gate; matched
+  sense and gain units with VCQ centred on the input CM at tt, met at tt and 27 C only; and the CM amplifier's
+  gain and boost doubled, which raised its loop gain but could not move the split.
+- **output_node_budget (R6).** The parasitic conductance on each output is 35 to 46 % of G2 against 10 %. It is
   mostly the pairs' DIBL at L = 0.21 um and the loads' output conductance. It tracks over the corners, so the
-  gain stays within -0.84 to +0.30 dB. Attempts: (1) GM2 on pfet_01v8_lvt (junction share taken off the
+  gain stays within -0.88 to +0.30 dB. Attempts: (1) GM2 on pfet_01v8_lvt (junction share taken off the
   outputs); (2) pair units at L = 0.5 um, 23 to 30 %, but VG1 fell to 7 to 74 mV and railed the servo at every
   corner; (3) each load as two LU in series, 31 to 40 %, with the lower device in triode.
+- **CMRR aim.** The worst of ten samples misses 70 dB at tt and ff_hot (Mismatch, above). Longer tail units
+  would lower the tails' output conductance, but they were not tried, because they redraw the tail row.
+- **Servo when cold.** In silicon the pseudo-resistors make the servo follow a slow change of the input CM with
+  a time constant of minutes at 27 C and hours at 0 C (Checks of the servo, above).
