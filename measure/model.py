@@ -168,8 +168,8 @@ wrdata gm2.txt well iout
 
 
 def thd_deck(env):
-    # Stimulus of bench/thd.sp. The run is half as long with a 50 us step, and the last two of
-    # its five cycles are analysed, to keep the extracted channel within the bench's time budget.
+    # Stimulus and tolerances of bench/thd.sp. The run is half as long with a 50 us step, and the last
+    # two of its five cycles are analysed, to keep the extracted channel within the bench's time budget.
     return f"""* slabdcm model thd: transistor THD of a 50 mVpp differential sine at 50 Hz
 .include {env['header']}
 .include {env['netlist']}
@@ -179,7 +179,7 @@ vcm CM 0 {{vicm}}
 vsp SP CM dc 0 sin(0 {{vidpp/4}} 50)
 vsn SN CM dc 0 sin(0 {{-vidpp/4}} 50)
 
-.options reltol=1e-5 abstol=1e-15 vntol=1e-9
+.options reltol=1e-5 abstol=1e-15 vntol=1e-8
 
 .control
 set wr_vecnames

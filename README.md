@@ -41,82 +41,83 @@ measured on the GDS).
 ## Results
 
 The extracted columns come from `signoff run signoff/slabdcm.toml` in CI on a clean clone (2026-12-25), which
-simulates the Magic extraction of slabdcm_core (devices and wiring capacitance) inside the channel, with the
-other blocks as schematics with estimated wire loads. Corners are tt (0.65 V, 27 C), ss_cold (0.60 V, 0 C) and ff_hot (0.70 V, 70 C), and CMRR
+simulates the Magic extraction of slabdcm_core (devices and wiring capacitance) inside the channel, with GM2, the
+bias block and the test-mode block as schematics with estimated wire loads: extracted core, with GM2, bias and
+test-mode schematics. Corners are tt (0.65 V, 27 C), ss_cold (0.60 V, 0 C) and ff_hot (0.70 V, 70 C), and CMRR
 is the worst of ten mismatch samples at each corner. The schematic column is the same benches with
-`--schematic` (run `build/schematic`, ten samples a corner), at tt for the rows held at typical. Typical figures without mismatch are printed by
-`make`.
+`--schematic` (run `build/schematic`, ten samples a corner), at tt for the rows held at typical. Typical figures
+without mismatch are printed by `make`.
 
 | Row | Limit | Extracted, tt | Extracted, worst corner | Schematic, worst corner | Status |
 |---|---|---|---|---|---|
-| Passband gain at 10 Hz, typical | -0.5 to 0.5 dB | -0.14 dB | | -0.11 dB | met |
-| Passband gain at 10 Hz | -1.5 to 1.5 dB | | -0.80 dB (ff_hot), +0.23 dB (ss_cold) | -0.78 dB (ff_hot) | met |
-| CMRR at 50 Hz, worst of 10 samples | at least 55 dB | 70.4 dB | 62.7 dB (ff_hot) | 64.0 dB (ss_cold) | met |
-| Output CM gain rise with TM_OPEN high, read at ATP2 | at least 10 dB | 28.3 dB | | | met |
-| THD at 50 mVpp, 50 Hz | at most 1 % | 0.078 % | 0.088 % (ss_cold) | 0.089 % (ss_cold) | met |
+| Passband gain at 10 Hz, typical | -0.5 to 0.5 dB | -0.13 dB | | -0.10 dB | met |
+| Passband gain at 10 Hz | -1.5 to 1.5 dB | | -0.88 dB (ff_hot), +0.30 dB (ss_cold) | -0.85 dB (ff_hot), +0.34 dB (ss_cold) | met |
+| CMRR at 50 Hz, worst of 10 samples | at least 55 dB | 68.6 dB | 66.6 dB (ff_hot) | 64.4 dB (ff_hot) | met |
+| Output CM gain rise with TM_OPEN high, read at ATP2 | at least 10 dB | 24.5 dB | | | met |
+| THD at 50 mVpp, 50 Hz | at most 1 % | 0.078 % | 0.092 % (ss_cold) | 0.092 % (ss_cold) | met |
 | Input-referred noise, 0.5 to 150 Hz | at most 50 uV | 43.0 uV | | | met |
-| -3 dB bandwidth | 90 to 300 Hz | 154.1 Hz | 132.8 Hz (ss_cold), 181.7 Hz (ff_hot) | 134.9 Hz (ss_cold), 185.5 Hz (ff_hot) | met |
-| Output CM shift from the test-mode block, 70 C | at most 5 mV | 0.0003 mV | 0.0004 mV (ff_hot) | | met |
-| Supply power | at most 85 nW | 76.4 nW | | | met |
-| Overshoot after a 10 mV differential step | at most 10 % | 0.00001 % | 0.0003 % (ff_hot) | | met |
-| Overshoot after a charge step into both outputs | at most 10 % | 0.001 % | 0.002 % (ss_cold) | | met |
-| Start-up after a 100 us VDD ramp | at most 50 ms | 5.7 ms | 6.6 ms (ss_cold) | | met |
-| Model THD at 50 mVpp against the extracted value (model bench) | within 25 % | 7.4 % | | | met |
-| CMRR, typical (stretch) | at least 70 dB | 70.4 dB | | 66.0 dB | met by CI's ten samples; 67.8 dB over 100 samples |
+| -3 dB bandwidth | 90 to 300 Hz | 154.1 Hz | 132.6 Hz (ss_cold), 181.6 Hz (ff_hot) | 134.8 Hz (ss_cold), 185.3 Hz (ff_hot) | met |
+| Output CM shift from the test-mode block, 70 C | at most 5 mV | 0.1 uV | 0.1 uV at each corner | | met |
+| Supply power | at most 85 nW | 78.1 nW | | | met |
+| Overshoot after a 10 mV differential step | at most 10 % | 0.0004 % | 0.0024 % (ff_hot) | | met |
+| Overshoot after a charge step into both outputs | at most 10 % | 0.0008 % | 0.0024 % (ss_cold) | | met |
+| Start-up after a 100 us VDD ramp | at most 50 ms | 5.3 ms | 6.3 ms (ss_cold) | | met |
+| Model THD at 50 mVpp against the extracted value (model bench) | within 25 % | 9.3 % | | | met |
+| CMRR, typical (stretch) | at least 70 dB | 68.6 dB | | 67.3 dB | missed; 64.3 dB over 100 samples |
 | THD at 80 mVpp (stretch) | at most 1 % | 0.20 % | | 0.20 % | met |
-| Core alone: CMRR of the extracted core (`signoff/slabdcm_core.toml`) | at least 55 dB | 70.4 dB | | | met |
+| Core alone: CMRR of the extracted core (`signoff/slabdcm_core.toml`) | at least 55 dB | 68.6 dB | | | met |
 
-Rows of our own, from the design reviews, on the extracted core at each corner and at 0, 27 and 70 C:
+Rows of our own, from the design reviews (`doc/design_review.rst`), on the extracted core at each corner and,
+where marked, at 0, 27 and 70 C:
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| Capacitance at INP, 50 Hz | at most 60 pF | 4.97 pF (ss_cold, 0 C) | met |
-| \|VC / input CM\| at 2 Hz | 0.9 to 1.1 | 1.05 at tt, 27 C; 0.44 (ff_hot, 70 C) to 2.76 (ss_cold, 0 C) | open |
-| Edge of the VC response to the input CM | at least 300 Hz | 123 Hz (ss_cold, 0 C); no edge at tt and ff_hot, 70 C | open |
-| Conductance on each output beside GM2's, in % of GM2's | at most 10 % | 35.6 to 45.6 % (ff_hot, 0 C) | open |
-| Least saturation margin of any conducting device | at least 0 mV | 16.9 mV (ff_hot, 70 C) | met |
-| Gate servos' distance from their rails | at least 0.1 V | 0.116 V (ss_cold, 0 C) | met |
-| Well junction current of the bulk-driven devices | at most 1 % of drain current | 0.40 % (ss_cold, 70 C) | met |
-| CMRR, worst of 30 samples | at least 55 dB | 58.2 dB (ss_cold) | met |
-| Gain from input CM to VOCM | at most -40 dB | -81.9 dB (ss_cold) | met |
-| Overshoot of each servo with loop gain above 1 after a 100 pA step | at most 10 % | 0.010 % (ss_cold) | met |
-| Model's 1 % THD amplitude at 50 Hz (model bench, three corners) | at least 50 mVpp | 180.2 mVpp (ss_cold) | met |
-| Production test: eleven tester figures inside their limits, recovery at most 5 ms (`doc/tester.md`) | per figure | recovery 0.39 ms (ss_cold) | met at the three corners only, not at 0 and 70 C beside them |
+| Capacitance at INP, 50 Hz; 0, 27, 70 C | at most 60 pF | 4.97 pF (ss_cold, 0 C) | met |
+| Real part of VC / input CM at 2 Hz (vc_cm_gain); 0, 27, 70 C | -0.9 to -1.1 | -1.013 (ff_hot, 27 C) to -0.961 (ss_cold, 70 C) | met |
+| The same, 30 mismatch samples at tt (vc_cm_ratio_mismatch) | -0.9 to -1.1 | -1.048 to -0.981 | met |
+| Crossover of the control-well servo; 0, 27, 70 C | at most 0.1 Hz | 0.058 Hz (ff_hot, 70 C) | met |
+| Phase margin of the control-well servo; 0, 27, 70 C | at least 45 degrees | 90.2 degrees (ff_hot, 0 C) | met |
+| Edge of the VC response to the input CM; 0, 27, 70 C | at least 300 Hz | 4072 Hz (ss_cold, 27 C) | met |
+| CMRR, worst of 30 samples | at least 55 dB | 63.3 dB (ff_hot) | met |
+| Output CM gain rise with TM_OPEN high, worst of 30 samples | at least 10 dB | 13.3 dB (ff_hot) | met |
+| Gain of the ATP1 and ATP2 followers with TM_OBS high | at least 0.8 | 0.945 (ff_hot) | met |
+| Gain from input CM to VOCM | at most -40 dB | -87.9 dB (tt) | met |
+| Overshoot of each servo with loop gain above 1 after a 100 pA step | at most 10 % | 1.09 % (ff_hot) | met |
+| Conductance on each output beside GM2's, in % of GM2's; 0, 27, 70 C | at most 10 % | 35.5 to 45.5 % (ff_hot, 0 C) | open |
+| Least saturation margin of any conducting device; 0, 27, 70 C | at least 0 mV | 16.9 mV (ff_hot, 70 C) | met |
+| Gate servos' distance from their rails; 0, 27, 70 C | at least 0.1 V | 0.125 V (ss_cold, 0 C) | met |
+| Well junction current of the bulk-driven devices; 0, 27, 70 C | at most 1 % of drain current | 0.29 % (ss_cold, 70 C) | met |
+| Model's 1 % THD amplitude at 50 Hz (model bench) | at least 50 mVpp | 176.4 mVpp (ss_cold) | met |
+| Production test: eleven tester figures inside their limits (`doc/tester.md`) | per figure | recovery 1.06 ms (ss_cold), limit 1.5 ms | met at the three corners |
 
-The drawn core is 264.85 by 123.32 um (32,661 um² of bounding box; signoff reports 32,291 um²). It has zero DRC
-errors in Magic and in the kit's KLayout deck, and LVS matches (`signoff run signoff/slabdcm_core.toml`, SIGNOFF
-PASS). The 100-sample mismatch run and the supply, temperature and input-CM crossings are in
-`doc/design_notes.md`.
+The drawn core is 263.765 by 125.18 um as measured on the GDS (signoff reports 33,018 um² of area). It has zero
+DRC errors in Magic and in the kit's KLayout deck, and LVS matches (`signoff run signoff/slabdcm_core.toml`,
+SIGNOFF PASS). The 100-sample mismatch run (CMRR 64.3, 68.7 and 61.6 dB at worst at tt, ss_cold and ff_hot,
+every sample of the compensation ratio within -1.065 to -0.946) and the supply, temperature and input-CM
+crossings are in `doc/design_notes.md`.
 
 ![slabdcm_core layout](doc/slabdcm_core.png)
 
 The datasheet (`doc/datasheet.md`) gives the electrical table with min, typ and max over the corners and the
 mismatch samples, and its plots. The production test of the test pins, with its limits, is in `doc/tester.md`.
 The Verilog-A model (`model/slabdcm.va`) takes its parameters from block benches of the extracted core at each
-corner, and reads 7.4 % below the transistors' THD at 50 mVpp at tt (model bench, extracted core).
+corner, and reads 9.3 % below the transistors' THD at 50 mVpp at tt (model bench, extracted core, with GM2, bias
+and test-mode schematics).
 
-Open items, with their reasons and attempts, are listed in `signoff/pending`, and the design notes explain them.
-The CM loop's gain only reaches its target at tt and 27 C, because VC's operating point hangs on a diode level
-against the bench's fixed input CM (R5 in `doc/design_review.rst`). CMRR meets its limit at every corner
-regardless.
+Open items, with their reasons and attempts, are listed in `signoff/pending`, and the design notes explain them:
+the output node's conductance budget (a row of our own, three attempts recorded), the aim of 70 dB CMRR at every
+corner (missed at tt and ff_hot, and so the stretch row), and the control-well servo's slowness when cold in
+silicon, whose pseudo-resistors give it a time constant of minutes at 27 C and hours at 0 C after the
+fast-settling window.
 
 ## Status
 
-Both configurations were run once with the release bars on 2026-12-25 (`signoff run CONFIG --release -j 8`, in
-the working checkout, extracted core):
-
-| Configuration | Verdict | Open |
-|---|---|---|
-| `signoff/slabdcm.toml` (channel, kind models) | SIGNOFF FAIL, 32 of 35 spec items and 3 of 3 faults passed, lock passed | the project rows vc_cm_gain, cm_loop_bandwidth and output_node_budget |
-| `signoff/slabdcm_core.toml` (drawn core, kind analog) | SIGNOFF PASS | none |
-
-CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 7 min 45 s and 8 min 32 s in two runs, each ending
-with SIGNOFF OPEN for the channel and SIGNOFF PASS for the core. Every binding row of the specification is met on
-the extracted core, and the model agrees with the transistors within 7.4 % at tt. The three open rows are rows of
-our own from the design review. Each has three recorded attempts in `signoff/pending` and `doc/design_notes.md`,
-and the channel is not released while they stand. The pending list also names four findings outside CI: the low end
-of the input CM range, the test-mode followers' headroom at ss_cold, the spread of the TM_OPEN gain rise over the
-corners and mismatch, and signoff's schematic label on extracted figures.
+CI (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took @CI_TIME@ on 2026-12-25
+and ended with SIGNOFF OPEN for the channel and SIGNOFF PASS for the core. The channel's report: 39 of 40 spec
+items and 4 of 4 planted faults passed; the one open item is output_node_budget, a row of our own that is on the
+pending list. Every binding row of the specification is met on the extracted core, with GM2, bias and test-mode
+schematics, and the model agrees with the transistors' THD within 9.3 % at tt. The channel is not released while
+a pending row stands.
 
 ## Use
 
@@ -134,6 +135,7 @@ make test     # measurement tests, then the whole sign-off run of both configura
 | `make mismatch-tester` | 100 fixed-seed samples of the production test sequence at each corner (also run by `make mismatch`), for the limits in `doc/tester.md` |
 | `make model` | compiles `model/slabdcm.va` with OpenVAF into `build/model/slabdcm.osdi` |
 | `make sweeps` | the model bench at the three corners and at 0 and 70 C, and transistor THD at 20, 80 and 150 mVpp |
+| `make datasheet` | the bandwidth, noise and model benches into `build/datasheet/`, then the datasheet's plots in `doc/` (reads the runs of `make mismatch` and `make sweeps`) |
 | `make characterize` | `doc/devices.md`, the DC tables of every device unit at the three corners |
 
 The sign-off tool `signoff` must be on the PATH. It is the project's sign-off: `make test` runs it on
@@ -154,5 +156,5 @@ device models come from the SKY130 kit under `$PDK_ROOT`, which signoff includes
 | `measure/` | THD, CMRR, band noise, step, operating-point and test-mode measurements that the benches call |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, their inputs, and the planted faults in `tests/faults/` |
-| `tools/` | the device characterization script |
-| `doc/` | design notes, the review table, the device tables and the layout picture |
+| `tools/` | the device characterization script and the datasheet's table and plot script |
+| `doc/` | the datasheet and its plots, design notes, the review table, the tester's limits, the device tables and the layout picture |

@@ -276,6 +276,10 @@ loop's split independent of the input CM, so the range is now set by headroom.
   for one run at 50 mVpp and 42 minutes at 20 mVpp, against 11 s on the schematic. Fix: vntol = 10 nV, which
   moved the schematic THD by less than 0.02 % of itself at 20, 50 and 80 mVpp and the extracted THD at the three
   corners by less than 0.1 %, and brought six extracted runs down to 3 minutes together.
+- **A model bench of ten minutes.** The model bench's own transistor THD deck kept the 1 nV tolerance, so the
+  model runs at tt and ss_cold took 9 to 10 minutes each and the last of them ended the CI run at 31.7 minutes.
+  Fix: the same 10 nV as the thd bench. The model run at tt then took 2.5 minutes, and model_thd moved from 9.30
+  to 9.26 % (`signoff sim signoff/slabdcm.toml model --corner tt`).
 - **A capacitor that held SET high.** A MOS capacitor from SET to VDD coupled SET up with the VDD ramp, so the
   window never opened. Fix: an accumulation capacitor to VSS (a pfet_01v8_lvt with its well on VSS).
 - **Extractor beside the pair.** With the six A and six B each beside one unit of the other input, a and b side
