@@ -112,7 +112,7 @@ fast-settling window.
 
 ## Status
 
-CI (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took @CI_TIME@ on 2026-12-25
+CI (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took 16 min 3 s on 2026-12-25 (at e144f4b)
 and ended with SIGNOFF OPEN for the channel and SIGNOFF PASS for the core. The channel's report: 39 of 40 spec
 items and 4 of 4 planted faults passed; the one open item is output_node_budget, a row of our own that is on the
 pending list. Every binding row of the specification is met on the extracted core, with GM2, bias and test-mode
