@@ -4,7 +4,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function cmrr testmode thd noise bandwidth ocmshift power stability startup wells op model tester
+BENCHES := function cmrr testmode thd noise bandwidth ocmshift power offset stability startup wells op pins model tester
 CORNERS := tt ss_cold ff_hot
 SIM = $(SIGNOFF) sim signoff/slabdcm.toml
 
@@ -79,35 +79,48 @@ mismatch: deps layout
 	run wells_tt wells --corner tt --at temp=27 --samples 100; \
 	run wells_ss_cold wells --corner ss_cold --at temp=0 --samples 100; \
 	run wells_ff_hot wells --corner ff_hot --at temp=70 --samples 100; \
-	for corner in $(CORNERS); do run tester_$$corner tester --corner $$corner --samples 100; done; \
+	for corner in $(CORNERS); do run tester_$$corner tester --corner $$corner $(INSERTION) --samples 100; done; \
 	$(call RUNS_DONE,mismatch)
 
-# The production test sequence alone, for the limits in doc/tester.md
+# The production test sequence alone at the tester's insertion, for the limits in doc/tester.md
+INSERTION := --at vdd=0.65 --at temp=27 --at vtm=1.8
 mismatch-tester: deps layout
-	@$(call RUNS,mismatch); \
-	for corner in $(CORNERS); do run tester_$$corner tester --corner $$corner --samples 100; done; \
-	$(call RUNS_DONE,mismatch)
+	@$(call RUNS,tester); \
+	for corner in $(CORNERS); do run tester_$$corner tester --corner $$corner $(INSERTION) --samples 100; done; \
+	$(call RUNS_DONE,tester)
+
+# The limits table of doc/tester.md from the runs of mismatch-tester, checked against the tester rows
+.PHONY: tester-limits
+tester-limits: deps
+	$(PYTHON) tools/tester_limits.py $(foreach corner,$(CORNERS),build/tester/tester_$(corner))
+
+# Each deliberate test bug of tests/faults/tester on a copy of the tree, through the tester bench at tt at the
+# insertion, and the tester rows that reject it
+.PHONY: tester-coverage
+tester-coverage: deps
+	$(PYTHON) tools/tester_coverage.py --out build/tester/coverage $(INSERTION)
 
 # DATASHEET
-# The plots also read the runs of make mismatch and make sweeps, which take too long to repeat here.
-# The plots are drawn even when a run misses a row, and the target then fails.
+# The runs that tools/datasheet.py lists, then the tables and plots from them and from the CMRR runs of make
+# mismatch and the model run of make sweeps. signoff sim exits non-zero for a row missed at another corner or
+# IREF than its own, which these runs do on purpose. Its exit code is therefore not used, and
+# tools/datasheet.py write refuses a run whose log shows a failed simulation or a missing case.
 .PHONY: datasheet
 datasheet: deps layout picture model
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	@$(call RUNS,datasheet); \
-	run bandwidth bandwidth --corner tt,ss_cold,ff_hot; \
-	run noise noise --corner tt; \
-	run model model --corner tt; \
-	$(PYTHON) tools/datasheet.py plot || exit 1; \
-	$(call RUNS_DONE,datasheet)
+	@mkdir -p build/datasheet
+	$(KLAYOUT_PYTHON) tools/datasheet.py size build/gds/slabdcm_core.gds > build/datasheet/core_size.txt
+	@$(PYTHON) tools/datasheet.py runs | while read -r name arguments; do \
+		echo "datasheet: $$name"; \
+		$(SIM) $$arguments -j $(JOBS) --out build/datasheet/$$name < /dev/null > build/datasheet/$$name.log 2>&1 || true; \
+	done
+	$(PYTHON) tools/datasheet.py write
 
-# The model bench at the three corners and at tt, 0 and 70 C, and the transistor THD at three
-# amplitudes at tt
+# The model bench at the three corners and at tt, 0 and 70 C
 sweeps: deps layout model
 	@$(call RUNS,sweeps); \
 	run model model --corner tt,ss_cold,ff_hot; \
 	run model_temp model --corner tt --at temp=0,70; \
-	run thd thd --corner tt --at vidpp=0.02,0.08,0.15; \
 	$(call RUNS_DONE,sweeps)
 
 characterize:

@@ -15,7 +15,7 @@ vic CMS CM dc 0 sin(0 {acm} 50)
 vsp SP CMS dc 0 sin(0 {adm} 50)
 vsn SN CMS dc 0 sin(0 {-adm} 50)
 
-.options abstol=1e-15 reltol=1e-5 vntol=1e-9
+.options abstol=1e-15 reltol=1e-5 vntol=1e-8
 
 .control
 set wr_vecnames

@@ -1,14 +1,10 @@
 * SUPPLY AND REFERENCE
-* Nominal input CM of the electrodes; the channel accepts 0.22 to 0.32 V
-.param vicm=0.27
+.param iref=5n
 vdd VDD 0 pwl(0 {vdd*(1-vdd_ramp)} 100u {vdd})
-iref 0 IREF 5n
+iref 0 IREF {iref}
 
-* ELECTRODES
-rp SP INP 51k
-cp SP INP 47n
-rn SN INN 102k
-cn SN INN 23.5n
+* ELECTRODES AND OUTPUT LOADS
+.include network.sp
 
 * TEST PINS
 vopen OPEN 0 pwl(0 0 1u {vtm*tm_open})
@@ -16,9 +12,7 @@ vobs OBS 0 pwl(0 0 1u {vtm*tm_obs})
 ropen OPEN TM_OPEN 1k
 robs OBS TM_OBS 1k
 
-* LOADS
-clp OUTP 0 1p
-cln OUTN 0 1p
+* ATP LOADS
 ca1 ATP1 0 100p
 ra1 ATP1 0 10G
 ca2 ATP2 0 100p

@@ -1,29 +1,33 @@
-* slabdcm tester: production test sequence of TM_OBS and TM_OPEN in one transient
+* slabdcm tester: production test sequence of the channel and its test pins in one transient
 .include ../netlist/slabdcm.spice
-.param vicm=0.27
+.include network.sp
 
 * SEQUENCE
-* Normal mode, then TM_OBS, then TM_OPEN as well, then both pins low. The CM tone runs from the TM_OBS
-* edge to the release and stops there on a zero crossing, because a second sine of opposite sign cancels it.
-* The transient stops 40 ms after t_release, so move its stop time with the release.
-.param t_obs=40m t_open=100m t_release=160m edge=1u
+* Normal mode with a 10 Hz differential tone, TM_OBS with a 150 Hz differential tone, TM_OPEN as well,
+* then both pins low. The 50 Hz CM tone runs throughout, at 50 mV in normal mode for the CMRR and at 20 mV
+* from t_obs, where the CM loop is read at ATP1 and ATP2 as in the testmode bench. The 10 Hz tone crosses
+* zero 100 ms before t_obs, after its start-up transient has decayed, and again at t_obs. Each tone is
+* stopped or changed at a zero crossing by a second sine. Keep t_obs at a zero crossing of 50 Hz and
+* t_open - t_obs at whole cycles of 150 Hz. The transient stops at 200 ms, 15 ms after t_release.
+.param t_obs=110m t_open=150m t_release=185m edge=1u
+.param acm=50m acm_test=20m adm=10m iref=5n
 
 * SUPPLY AND REFERENCE
 vdd VDD 0 {vdd}
-iref 0 IREF 5n
-
-* ELECTRODES
-rp SP INP 51k
-cp SP INP 47n
-rn SN INN 102k
-cn SN INN 23.5n
+iref 0 IREF {iref}
 
 * CM TONE
 vcm CM 0 {vicm}
-vtone TONE CM dc 0 sin(0 20m 50 {t_obs})
-vstop CMS TONE dc 0 sin(0 -20m 50 {t_release})
-vsp SP CMS 0
-vsn SN CMS 0
+vtone CM1 CM dc 0 sin(0 {acm} 50)
+vtest CMS CM1 dc 0 sin(0 {acm_test-acm} 50 {t_obs} 0 {18000*t_obs})
+
+* DIFFERENTIAL TONES
+v10 D1 0 dc 0 sin(0 {adm} 10 0 0 {-3600*t_obs})
+v10stop D2 D1 dc 0 sin(0 {-adm} 10 {t_obs})
+v150 D3 D2 dc 0 sin(0 {adm} 150 {t_obs})
+v150stop D D3 dc 0 sin(0 {-adm} 150 {t_open})
+esp SP CMS D 0 0.5
+esn SN CMS D 0 -0.5
 
 * TEST PINS
 vobs OBS 0 pwl(0 0 {t_obs} 0 {t_obs+edge} {vtm} {t_release} {vtm} {t_release+edge} 0)
@@ -31,9 +35,7 @@ vopen OPEN 0 pwl(0 0 {t_open} 0 {t_open+edge} {vtm} {t_release} {vtm} {t_release
 robs OBS TM_OBS 1k
 ropen OPEN TM_OPEN 1k
 
-* LOADS
-clp OUTP 0 1p
-cln OUTN 0 1p
+* ATP LOADS
 ca1 ATP1 0 100p
 ra1 ATP1 0 10G
 ca2 ATP2 0 100p
@@ -41,10 +43,11 @@ ra2 ATP2 0 10G
 
 xdut VDD 0 INP INN OUTP OUTN IREF TM_OPEN TM_OBS ATP1 ATP2 slabdcm
 
+
 .control
 set wr_vecnames
 set wr_singlescale
-save outp outn atp1 atp2 tm_obs tm_open cms cm i(vdd)
+save outp outn atp1 atp2 tm_obs tm_open cms cm d i(vdd) i(vobs) i(vopen)
 tran 50u 200m 0 50u
 linearize
 let outp = v(outp)
@@ -54,7 +57,10 @@ let atp2 = v(atp2)
 let tm_obs = v(tm_obs)
 let tm_open = v(tm_open)
 let vic = v(cms) - v(cm)
+let vid = v(d)
 let idd = -i(vdd)
-wrdata tester.txt outp outn atp1 atp2 tm_obs tm_open vic idd
+let itm_obs = -i(vobs)
+let itm_open = -i(vopen)
+wrdata tester.txt outp outn atp1 atp2 tm_obs tm_open vic vid idd itm_obs itm_open
 .endc
 .end

@@ -4,7 +4,8 @@ Design review
 The plan went through one round of review before any design work, and a second reading of the plan raised three
 more cases. A review of the channel as first built, from the operating point of every device at the corners, found
 five more (R4 to R8), which the corner redesign answers. A third review, of the drawn and extracted channel, found
-six more (R9 to R14), which the control-well servo and the redrawn core answer. The table keeps each failing case, its severity, what was done about it and the run that covers it.
+six more (R9 to R14), which the control-well servo and the redrawn core answer. A fourth review, of the model,
+the production test and the datasheet, found nine more (M1 to M5, T1 to T3 and D1). The table keeps each failing case, its severity, what was done about it and the run that covers it.
 Every run named here is a bench of ``signoff/slabdcm.toml``, which simulates the extracted core inside the
 channel, unless the entry says otherwise. Rows
 marked *project* are rows of our own configuration, not of the specification.
@@ -183,3 +184,69 @@ marked *project* are rows of our own configuration, not of the specification.
      - serious
      - The followers and their bias run from the TM_OBS pin, with 1 V of room.
      - *project* row obs_follower_gain (at least 0.8 at every corner, testmode bench); the tester bench
+   * - M1
+     - The model was compared on THD alone, which hardly moves when its gain or its pole is wrong, and a reversed
+       GM1 changed neither THD nor noise.
+     - serious
+     - The model bench runs the function, bandwidth and cmrr benches beside the model and compares gain (with its
+       sign), -3 dB frequency and CMRR.
+     - *project* rows model_gain_error, model_f3db_error and model_cmrr_error (model bench, tt, printed at every
+       corner); ``tests/test_model.py`` (signed gain error)
+   * - M2
+     - The model's inputs drew no current and every model stimulus was differential, so its CM term was never
+       exercised, and its quadrature part was dropped.
+     - serious
+     - The model carries the wells' admittance, taken from the transistors at 50 Hz, and the CM term in phase and
+       in quadrature; the model's CMRR comes from the cmrr bench's stimulus through the doubled lead.
+     - *project* row model_cmrr_error; the Verilog-A known-answer test in ``tests/test_model.py``
+   * - M3
+     - The model fault failed model_thd through the transistors' THD, and GM2 was fitted from the OUTP half only.
+     - serious
+     - GM2 is fitted from both halves, and their transconductances must agree within 5 %. The fault
+       ``tests/faults/gm2_outn_slip.patch`` (one TU missing from the OUTN tail) replaces the old one.
+     - *project* row model_gm2_halves, and the fault on it
+   * - M4
+     - The GM2 fit spanned a nearly straight part of the tanh, so amplitude and slope traded, and i2 read 38.7 nA
+       against a 24 nA tail.
+     - minor
+     - i2 is the tail current read from GM2's own supply, and only n2 and vos2 are fitted; the residual of each
+       half is printed.
+     - model bench (gm2_fit_residual_outp_pct, gm2_fit_residual_outn_pct)
+   * - M5
+     - The model's parameter arithmetic and the Verilog-A had no tests, its decks were f-strings with a fixed input
+       CM, two figures shared the name gpar_pct, and band noise was integrated as straight lines.
+     - minor
+     - ``channel_parameters`` is one pure function with tests, the decks are ``bench/model_*.sp`` on
+       ``bench/network.sp``, the model's figure is fit_gpar_pct, and band noise is integrated as a power law
+       over each segment.
+     - ``tests/test_model.py``, ``tests/test_measure.py`` (power-law band tests)
+   * - T1
+     - Most tester windows could not fail: the output-CM gain rise accepted -1.5 dB, the ATP windows nearly the
+       whole supply, and the supply-current window a missing tail unit. Gain, bandwidth and CMRR were not tested.
+     - serious
+     - The sequence adds the passband gain at 10 Hz, the roll-off at 150 Hz, CMRR from the CM tone, ATP1's tone
+       with the loop closed and forced, ATP1 - ATP2 and the pin currents; every window is set by the procedure of
+       T2 and none accepts the whole supply or a negative rise.
+     - *project* rows tester_* (tester bench at the insertion at each process corner); ``make tester-coverage``
+       (seven planted defects in ``tests/faults/tester/``, each rejected at tt; table in ``doc/tester.md``)
+   * - T2
+     - Each tester limit was the union of three corners at their own supply, temperature and pin level, widened by
+       a guard band.
+     - serious
+     - One insertion (0.65 V, 27 C, pins at 1.8 V); limits from 100 samples at each process corner, cut to the
+       specification and tightened by the stated accuracy.
+     - ``make mismatch-tester`` and ``make tester-limits`` (``tools/tester_limits.py``, which checks the rows'
+       limits), ``tests/test_tester_tools.py``
+   * - T3
+     - TM_OPEN and TM_OBS had no pull-down, so a floating pin in the field could open the CM loop.
+     - serious
+     - Eight nfet_01v8 0.42/15 in series from each pin to VSS, gates on VDD: no current from VDD.
+     - *project* row tm_pin_float (pins bench, every corner); the tester's pin current rows tester_itm_obs and
+       tester_itm_open
+   * - D1
+     - The datasheet gave power at tt only and lacked the output CM level, the offset, PSRR, the IREF tolerance,
+       the area beyond the core and the pads' domains, and its figures came from an earlier run than it cited.
+     - minor
+     - ``make datasheet`` runs every figure it prints, names each run in the datasheet, and adds those lines, a
+       PSRR bench and an offset bench.
+     - ``make datasheet`` (``tools/datasheet.py``, ``tests/test_datasheet.py``, ``tests/test_psrr.py``)

@@ -10,6 +10,18 @@ MIN_POINTS = 9
 
 # TANH FIT
 
+def checked_sweep(x, y):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < MIN_POINTS:
+        raise MeasureError(f"sweep must be 1-D, of equal length and at least {MIN_POINTS} points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("sweep contains NaN or infinite values")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("sweep variable is not increasing")
+    return x, y
+
+
 def _tanh_model(p, x):
     offset, amplitude, slope, centre = p
     return offset + amplitude * np.tanh(slope * (x - centre))
@@ -27,14 +39,7 @@ def fit_tanh(x, y, iterations=200):
 
     Returns (offset, amplitude, slope, centre, residual), the residual as rms over |amplitude|.
     """
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.ndim != 1 or x.shape != y.shape or len(x) < MIN_POINTS:
-        raise MeasureError(f"sweep must be 1-D, of equal length and at least {MIN_POINTS} points")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise MeasureError("sweep contains NaN or infinite values")
-    if np.any(np.diff(x) <= 0):
-        raise MeasureError("sweep variable is not increasing")
+    x, y = checked_sweep(x, y)
     if np.ptp(y) == 0:
         raise MeasureError("swept current does not move")
 
@@ -96,16 +101,62 @@ def pair_fit(x, y, temp_c, sign, n_range):
     if residual > MAX_RESIDUAL:
         raise MeasureError(f"tanh fit residual {100 * residual:.2g} % of the amplitude, "
                            f"limit {100 * MAX_RESIDUAL:g} %")
+    return {"tail": abs(amplitude), "n": slope_factor(slope, temp_c, n_range), "centre": centre,
+            "offset": offset, "residual": residual}
 
-    # slope = (n - 1)/n / (2 UT)
+
+def slope_factor(slope, temp_c, n_range):
+    """Slope factor n of a bulk-driven device from its tanh slope (n - 1)/n / (2 UT)."""
     share = 2 * thermal_voltage(temp_c) * slope
     if share >= 1:
         raise MeasureError(f"tanh slope {slope:.4g}/V is steeper than a gate-driven pair's")
     n = 1 / (1 - share)
     if not n_range[0] <= n <= n_range[1]:
         raise MeasureError(f"slope factor {n:.3g} lies outside {n_range[0]} to {n_range[1]}")
-    return {"tail": abs(amplitude), "n": n, "centre": centre, "offset": offset,
-            "residual": residual}
+    return n
+
+
+def half_pair_fit(x, y, temp_c, tail, sign, n_range, iterations=50):
+    """Slope factor and centre of one device of a half-pair whose tail current is known.
+
+    The device carries tail/2*(1 + sign*tanh(slope*(x - centre))) of its tail, with x its well
+    against the partner's. Only the slope and the centre are fitted.
+    Returns dict with n, centre, slope and residual (rms over tail/2).
+    """
+    if sign not in (1, -1):
+        raise MeasureError(f"sign must be 1 or -1, got {sign}")
+    if not tail > 0:
+        raise MeasureError(f"tail current must be positive, got {tail}")
+    x, y = checked_sweep(x, y)
+    share = sign * (2 * y / tail - 1)
+    if np.any(np.abs(share) >= 1):
+        raise MeasureError(f"device current leaves 0 to {tail:.4g} A, the tail it is fitted to")
+
+    # start from the straight line through atanh of the share, then Gauss-Newton on the current
+    z = np.arctanh(share)
+    slope, intercept = np.polyfit(x, z, 1)
+    if slope <= 0:
+        raise MeasureError("current moves against the expected sign (swapped outputs or wells?)")
+    centre = -intercept / slope
+    for _ in range(iterations):
+        t = np.tanh(slope * (x - centre))
+        model = tail / 2 * (1 + sign * t)
+        d = sign * tail / 2 * (1 - t ** 2)
+        jac = np.column_stack([d * (x - centre), -d * slope])
+        step = np.linalg.lstsq(jac, y - model, rcond=None)[0]
+        slope, centre = slope + step[0], centre + step[1]
+        if abs(step[0]) <= 1e-12 * abs(slope) and abs(step[1]) <= 1e-15:
+            break
+    if not (np.isfinite(slope) and np.isfinite(centre)) or slope <= 0:
+        raise MeasureError("half-pair fit did not converge")
+
+    model = tail / 2 * (1 + sign * np.tanh(slope * (x - centre)))
+    residual = math.sqrt(np.mean((y - model) ** 2)) / (tail / 2)
+    if residual > MAX_RESIDUAL:
+        raise MeasureError(f"half-pair fit residual {100 * residual:.2g} % of tail/2, "
+                           f"limit {100 * MAX_RESIDUAL:g} %")
+    return {"n": slope_factor(slope, temp_c, n_range), "centre": float(centre),
+            "slope": float(slope), "residual": residual}
 
 
 def sweep_fit(path, x_name, y_name, temp_c, sign, n_range):

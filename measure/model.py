@@ -1,26 +1,28 @@
 import argparse
 import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
 from measure import fit
+from measure.cmrr import file_gain
 from measure.noise import band_rms
 from measure.thd import distortion
 from measure.waves import (
     MeasureError, column, failures, prefixed, read_lines, read_printed, read_wrdata, report)
 
 ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "bench"
 OSDI = ROOT / "build" / "model" / "slabdcm.osdi"
 F0 = 50.0
 DRIVE_MVPP = 50.0
-SWEEP_MVPP = (10, 20, 30, 40, 50, 70, 80, 100, 130, 150, 160, 200, 250, 300)
 NOISE_BAND = (0.5, 150.0)
-LOAD_CAP = 1e-12          # the bench's load on each output (bench/fixture.sp)
-GM1_SWEEP = 0.15          # volts of vid either side
-GM2_SWEEP = 0.12          # volts of output either side of its quiescent level
+LOAD_CAP = 1e-12            # the bench's load on each output (bench/network.sp)
 GM1_N_RANGE = (1.2, 1.8)    # pfet_01v8 pair unit
 GM2_N_RANGE = (1.05, 1.35)  # pfet_01v8_lvt GM2 unit, whose gmb/gm is about half the pair unit's
+THD_CYCLES = 4              # as the thd bench's post script
+CMRR_CYCLES = 3             # as the cmrr bench's post script
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -28,258 +30,73 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-CHANNEL_BLOCKS = """.include {root}/netlist/slabdcm.spice
-.include {root}/netlist/slabdcm_gm2.spice
-.include {root}/netlist/slabdcm_bias.spice
-.include {root}/netlist/slabdcm_testmode.spice
-.param tm_open=0 tm_obs=0 vdd_ramp=0
-.include {root}/bench/fixture.sp
-"""
+BLOCKS = ("slabdcm.spice", "slabdcm_gm2.spice", "slabdcm_bias.spice", "slabdcm_testmode.spice")
+MODEL_NAMES = ("gin", "cin", "gix", "cix", "i1", "n1", "vos1", "vicm", "gcm", "ccm", "i2", "n2",
+               "vocr", "vos2", "vocm", "gpar", "cd", "co", "svw", "kvf")
 
 
-# DECKS
+# PARAMETERS
 
-def channel_deck(env):
-    return f"""* slabdcm model channel: operating point, input noise and output node admittance
-.include {env['header']}
-.include {env['netlist']}
-{CHANNEL_BLOCKS.format(root=ROOT)}
-.param ain=1 aod=0 aoc=0
-vcm CM 0 {{vicm}}
-vsn SN CM 0
-vin SP SN dc 0 ac {{ain}}
-iop 0 OUTP dc 0 ac {{aod + aoc}}
-ion 0 OUTN dc 0 ac {{aoc - aod}}
+def channel_parameters(channel, gm1, gm1_cm, halves, tail, noise, temp_c):
+    """Model parameters from the transistor runs of one corner.
 
-* KLU gives wrong .noise results, so the sparse solver is used.
-.options sparse
+    channel: figures printed by bench/model_channel.sp. gm1: the GM1 pair fit. gm1_cm: in-phase
+    and quadrature parts of the input CM to differential current (S, F). halves: GM2 fits of the
+    OUTP and OUTN half-pairs at the measured tail. tail: each half-pair's tail current.
+    noise: white and flicker input noise densities.
+    Returns (parameters, derived figures).
+    """
+    ut = fit.thermal_voltage(temp_c)
+    outp, outn, vocr = channel["outp_v"], channel["outn_v"], channel["vocr_v"]
+    vocm = (outp + outn) / 2
 
-.control
-set wr_vecnames
-set wr_singlescale
-op
-let outp_v = v(outp)
-let outn_v = v(outn)
-let vocr_v = v(xdut.xfilter.vocr)
-let vicm_v = (v(inp) + v(inn))/2
-print outp_v outn_v vocr_v vicm_v
+    # GM2 from both halves, each at its own output level
+    def conductance(n, centre, level):
+        a2 = (n - 1) / (n * 2 * ut)
+        return tail / 2 * a2 / math.cosh(a2 * (level - vocr - centre)) ** 2
 
-noise v(outp, outn) vin dec 10 0.4 200
-setplot noise1
-wrdata noise.txt inoise_spectrum
+    g2_halves = [conductance(half["n"], half["centre"], level)
+                 for half, level in zip(halves, (outp, outn))]
+    halves_pct = 100 * abs(g2_halves[0] - g2_halves[1]) / (sum(g2_halves) / 2)
+    n2 = sum(half["n"] for half in halves) / 2
+    vos2 = sum(half["centre"] for half in halves) / 2
+    g2 = conductance(n2, vos2, vocm)
 
-* DC GAIN
-ac lin 1 0.1 0.1
-let gain_dc = real((v(outp) - v(outn))/(v(inp) - v(inn)))
-print gain_dc
+    # output node
+    gpar = channel["gout_s"] - g2
+    if gpar < 0:
+        raise MeasureError(f"output conductance {channel['gout_s']:.4g} S is below GM2's {g2:.4g} S")
+    cd = (channel["cdm_f"] - channel["ccm_f"]) / 2
+    co = channel["ccm_f"] - LOAD_CAP
+    if cd <= 0 or co < 0:
+        raise MeasureError(f"capacitances do not add up: {channel['cdm_f']:.4g} F differential, "
+                           f"{channel['ccm_f']:.4g} F common mode per output")
 
-* OUTPUT NODE
-alterparam ain=0
-alterparam aod=1
-reset
-ac lin 1 0.1 0.1
-let gout_s = real(1/v(outp))
-print gout_s
-reset
-ac lin 1 10k 10k
-let cdm_f = real(imag(1/v(outp))/(2*pi*frequency))
-print cdm_f
-alterparam aod=0
-alterparam aoc=1
-reset
-ac lin 1 10k 10k
-let ccm_f = real(imag(1/v(outp))/(2*pi*frequency))
-print ccm_f
-.endc
-.end
-"""
+    # INP driven alone puts minus the admittance between the inputs on INN
+    parameters = {
+        "gin": channel["cm_g_s"], "cin": channel["cm_c_f"],
+        "gix": -channel["inn_g_s"], "cix": -channel["inn_c_f"],
+        "i1": gm1["tail"], "n1": gm1["n"], "vos1": gm1["centre"], "vicm": channel["vicm_v"],
+        "gcm": gm1_cm[0], "ccm": gm1_cm[1],
+        "i2": tail, "n2": n2, "vocr": vocr, "vos2": vos2, "vocm": vocm,
+        "gpar": gpar, "cd": cd, "co": co, "svw": noise[0], "kvf": noise[1],
+    }
+    derived = {"g2": g2, "g2_outp": g2_halves[0], "g2_outn": g2_halves[1],
+               "gm2_halves_pct": halves_pct, "fit_gpar_pct": 100 * gpar / g2}
+    return parameters, derived
 
 
-def gm1_deck(env, vocm, gain):
-    return f"""* slabdcm model gm1: differential output current of the core against vid, outputs driven
-.include {env['header']}
-.include {env['netlist']}
-{CHANNEL_BLOCKS.format(root=ROOT)}
-* The outputs follow vid at the channel's DC gain, as GM2 and the filter capacitors hold them in
-* operation. A second sweep with vid at zero gives the current that the output node itself draws.
-.param gain={gain:.6g} drive=1
-vcm CM 0 {{vicm}}
-vic CMS CM dc 0 ac 1
-vdm DM 0 dc 0
-esp SP CMS DM 0 {{drive/2}}
-esn SN CMS DM 0 {{-drive/2}}
-voc OC 0 {vocm:.6g}
-vhp OUTP XP 0
-ehp XP OC DM 0 {{gain/2}}
-vhn OUTN XN 0
-ehn XN OC DM 0 {{-gain/2}}
-
-.control
-set wr_vecnames
-set wr_singlescale
-save i(vhp) i(vhn) inp inn outp outn
-dc vdm {-GM1_SWEEP} {GM1_SWEEP} 0.005
-let vid = v(inp) - v(inn)
-let vod = v(outp) - v(outn)
-let idiff = i(vhp) - i(vhn)
-wrdata gm1.txt vid vod idiff
-
-* RESIDUAL CM GAIN
-ac lin 1 {F0} {F0}
-let gcm_s = real(i(vhp) - i(vhn))
-print gcm_s
-
-alterparam drive=0
-reset
-dc vdm {-GM1_SWEEP} {GM1_SWEEP} 0.005
-let vod = v(outp) - v(outn)
-let idiff = i(vhp) - i(vhn)
-wrdata node.txt vod idiff
-.endc
-.end
-"""
-
-
-def gm2_deck(env, outp, outn):
-    return f"""* slabdcm model gm2: output current of the OUTP half-pair against its well, from the bias block
-.include {env['header']}
-.include {env['netlist']}
-.include {ROOT}/netlist/slabdcm_gm2.spice
-.include {ROOT}/netlist/slabdcm_bias.spice
-vdd VDD 0 {{vdd}}
-iref 0 IREF 5n
-* The control-well servo's inputs sit on VCQ, where it rests; GM2 sees none of it.
-xbias VDD 0 IREF VBP VBPC VG1 VG2 VOCM VOCR VCQ VCQ VCQ VCQ slabdcm_bias
-xgm2 VDD 0 OUTP OUTN VOCR VG2 VBP slabdcm_gm2
-vhp OUTP 0 {outp:.6g}
-vhn OUTN 0 {outn:.6g}
-
-.control
-set wr_vecnames
-set wr_singlescale
-save i(vhp) outp vocr
-dc vhp {outp - GM2_SWEEP:.6g} {outp + GM2_SWEEP:.6g} 0.005
-let well = v(outp) - v(vocr)
-let iout = i(vhp)
-wrdata gm2.txt well iout
-.endc
-.end
-"""
-
-
-def thd_deck(env):
-    # Stimulus and tolerances of bench/thd.sp. The run is half as long with a 50 us step, and the last
-    # two of its five cycles are analysed, to keep the extracted channel within the bench's time budget.
-    return f"""* slabdcm model thd: transistor THD of a 50 mVpp differential sine at 50 Hz
-.include {env['header']}
-.include {env['netlist']}
-{CHANNEL_BLOCKS.format(root=ROOT)}
-.param vidpp={DRIVE_MVPP / 1000:g}
-vcm CM 0 {{vicm}}
-vsp SP CM dc 0 sin(0 {{vidpp/4}} 50)
-vsn SN CM dc 0 sin(0 {{-vidpp/4}} 50)
-
-.options reltol=1e-5 abstol=1e-15 vntol=1e-8
-
-.control
-set wr_vecnames
-set wr_singlescale
-save outp outn
-tran 50u 100m 0 50u
-linearize
-let vod = v(outp) - v(outn)
-wrdata thd_transistor.txt vod
-.endc
-.end
-"""
-
-
-MODEL_FIXTURE = """.param vicm=0.27
-vcm CM 0 {vicm}
-rp SP INP 51k
-cp SP INP 47n
-rn SN INN 102k
-cn SN INN 23.5n
-clp OUTP 0 1p
-cln OUTN 0 1p
-nmodel INP INN OUTP OUTN channel
-"""
-
-
-def model_card(parameters):
-    names = ("i1", "n1", "vos1", "vicm", "gcm", "i2", "n2", "vocr", "vos2", "vocm", "gpar", "cd",
-             "co", "svw", "kvf")
-    values = " ".join(f"{name}={parameters[name]:.8g}" for name in names)
-    return f".model channel slabdcm_channel {values}\n"
-
-
-def model_thd_deck(parameters, temp_c):
-    runs = []
-    for index, mvpp in enumerate(SWEEP_MVPP):
-        runs.append(f"""alterparam vidpp={mvpp / 1000:g}
-reset
-tran 20u 200m 0 20u
-linearize
-let vod = v(outp) - v(outn)
-wrdata thd_model_{index}.txt vod""")
-    body = "\n\n".join(runs)
-    return f"""* slabdcm model thd sweep: Verilog-A channel in the bench's electrode networks
-.temp {temp_c:g}
-{model_card(parameters)}{MODEL_FIXTURE}.param vidpp=0.05
-vsp SP CM dc 0 sin(0 {{vidpp/4}} 50)
-vsn SN CM dc 0 sin(0 {{-vidpp/4}} 50)
-
-.options reltol=1e-5 abstol=1e-15 vntol=1e-9
-
-.control
-set wr_vecnames
-set wr_singlescale
-{body}
-.endc
-.end
-"""
-
-
-def model_noise_deck(parameters, temp_c):
-    return f"""* slabdcm model noise: input-referred noise of the Verilog-A channel
-.temp {temp_c:g}
-{model_card(parameters)}{MODEL_FIXTURE}vsn SN CM 0
-vin SP SN dc 0 ac 1
-.options sparse
-
-.control
-set wr_vecnames
-set wr_singlescale
-noise v(outp, outn) vin dec 20 0.4 200
-setplot noise1
-wrdata noise_model.txt inoise_spectrum
-.endc
-.end
-"""
+def gain_error_db(model_db, model_sign, transistor_db, transistor_sign):
+    """Model gain less the transistors' in dB, once both gains have the same sign."""
+    if model_sign == 0 or transistor_sign == 0:
+        raise MeasureError("a gain with no sign")
+    if (model_sign > 0) != (transistor_sign > 0):
+        raise MeasureError(f"the model's gain is {'positive' if model_sign > 0 else 'negative'} "
+                           f"and the transistors' is not")
+    return model_db - transistor_db
 
 
 # RUNS
-
-def simulate(directory, name, text):
-    deck = directory / f"{name}.sp"
-    deck.write_text(text)
-    log = directory / f"{name}.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, stdout=output,
-                                stderr=subprocess.STDOUT)
-    lines = read_lines(log)
-    errors = [line for line in lines if line.lower().lstrip().startswith("error")]
-    if result.returncode != 0 or errors:
-        detail = errors[0].strip() if errors else f"exit status {result.returncode}"
-        raise MeasureError(f"{name}: ngspice failed ({detail}), see {log}")
-    return read_printed(lines)
-
-
-def printed(values, name, where):
-    if name not in values:
-        raise MeasureError(f"{where}: no {name} printed")
-    return values[name]
-
 
 def environment():
     env = {}
@@ -301,10 +118,83 @@ def environment():
     return env
 
 
-def wave_thd(path):
+def write_dut(env):
+    """dut.sp: the corner's netlist with the blocks around the core, for the transistor decks."""
+    lines = [f".include {env['netlist']}"]
+    lines += [f".include {ROOT / 'netlist' / block}" for block in BLOCKS]
+    lines.append(".param tm_open=0 tm_obs=0 vdd_ramp=0")
+    (env["dir"] / "dut.sp").write_text("\n".join(lines) + "\n")
+
+
+def write_settings(directory, header=None, temp_c=None, params=None):
+    """settings.sp, which every deck includes last, so that it overrides the decks' defaults."""
+    lines = []
+    if header:
+        lines.append(f".include {header}")
+    if temp_c is not None:
+        lines.append(f".temp {temp_c:g}")
+    for name, value in (params or {}).items():
+        lines.append(f".param {name}={value:.10g}")
+    (directory / "settings.sp").write_text("\n".join(lines) + "\n")
+
+
+def compose(directory, bench):
+    """A copy of a bench deck in the run folder, on dut.sp and settings.sp in place of the netlist."""
+    source = BENCH / f"{bench}.sp"
+    lines = read_lines(source)
+    if not lines or not lines[0].startswith("*"):
+        raise MeasureError(f"{source}: no title line")
+    body = [lines[0].rstrip("\n"), ".include dut.sp"]
+    for line in lines[1:]:
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match and match.group(1).startswith("../netlist/"):
+            continue
+        if match:
+            line = f".include {(BENCH / match.group(1)).resolve()}"
+        if re.match(r"\s*\.end\s*$", line, re.IGNORECASE):
+            body.append(".include settings.sp")
+        body.append(line.rstrip("\n"))
+    deck = directory / f"{bench}.sp"
+    deck.write_text("\n".join(body) + "\n")
+    return deck
+
+
+def simulate(directory, deck, name):
+    log = directory / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory, stdout=output,
+                                stderr=subprocess.STDOUT)
+    lines = read_lines(log)
+    errors = [line for line in lines if line.lower().lstrip().startswith("error")]
+    if result.returncode != 0 or errors:
+        detail = errors[0].strip() if errors else f"exit status {result.returncode}"
+        raise MeasureError(f"{name}: ngspice failed ({detail}), see {log}")
+    return read_printed(lines)
+
+
+def printed(values, names, where):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{where}: no {', '.join(missing)} printed")
+    return {name: values[name] for name in names}
+
+
+def wave_thd(path, cycles):
     columns = read_wrdata(path)
     with prefixed(path):
-        return distortion(column(columns, "time"), column(columns, "vod"), F0, cycles=2)
+        return distortion(column(columns, "time"), column(columns, "vod"), F0, cycles=cycles)[0]
+
+
+def model_sweep(directory):
+    """THD of the model against amplitude, from the files that bench/model_thd.sp writes."""
+    sweep = []
+    for path in directory.glob("thd_model_*.txt"):
+        amplitude = float(path.stem.removeprefix("thd_model_"))
+        sweep.append((amplitude, wave_thd(path, 2)))
+    sweep.sort()
+    if not any(amplitude == DRIVE_MVPP for amplitude, _ in sweep):
+        raise MeasureError(f"model THD sweep has no run at {DRIVE_MVPP:g} mVpp")
+    return sweep
 
 
 def main(argv=None):
@@ -315,96 +205,116 @@ def main(argv=None):
         env = environment()
         directory = env["dir"]
         temp = env["temp"]
-        ut = fit.thermal_voltage(temp)
         (directory / ".spiceinit").write_text(SPICEINIT + f"osdi {OSDI}\n")
+        write_dut(env)
 
-        # CHANNEL OPERATING POINT, NOISE AND OUTPUT NODE
-        values = simulate(directory, "channel", channel_deck(env))
-        outp = printed(values, "outp_v", "channel")
-        outn = printed(values, "outn_v", "channel")
-        vocr = printed(values, "vocr_v", "channel")
-        vicm = printed(values, "vicm_v", "channel")
-        gout = printed(values, "gout_s", "channel")
-        cdm = printed(values, "cdm_f", "channel")
-        ccm = printed(values, "ccm_f", "channel")
+        # OPERATING POINT, NOISE, INPUT WELLS AND OUTPUT NODE
+        write_settings(directory, env["header"])
+        values = simulate(directory, BENCH / "model_channel.sp", "channel")
+        channel = printed(values, (
+            "outp_v", "outn_v", "vocr_v", "vicm_v", "gain_dc", "inp_g_s", "inp_c_f", "inn_g_s",
+            "inn_c_f", "cm_g_s", "cm_c_f", "gout_s", "cdm_f", "ccm_f"), "channel")
         noise = read_wrdata(directory / "noise.txt")
         with prefixed(directory / "noise.txt"):
-            freq = column(noise, "frequency")
-            density = column(noise, "inoise_spectrum")
-            svw, kvf = fit.noise_fit(freq, density, *NOISE_BAND)
-            noise_transistor = band_rms(freq, density, *NOISE_BAND)
+            noise_fit = fit.noise_fit(column(noise, "frequency"), column(noise, "inoise_spectrum"),
+                                      *NOISE_BAND)
 
-        # GM1 AND GM2 TRANSFERS
-        gain = printed(values, "gain_dc", "channel")
-        vocm = (outp + outn) / 2
-        values = simulate(directory, "gm1", gm1_deck(env, vocm, gain))
-        gcm = printed(values, "gcm_s", "gm1")
+        # GM1
+        vocm = (channel["outp_v"] + channel["outn_v"]) / 2
+        write_settings(directory, env["header"], params={"gain": channel["gain_dc"], "vout": vocm})
+        values = simulate(directory, BENCH / "model_gm1.sp", "gm1")
+        gm1_cm = printed(values, ("gcm_s", "ccm_f"), "gm1")
         gm1 = fit.loaded_fit(directory / "gm1.txt", directory / "node.txt", temp, 1, GM1_N_RANGE)
-        simulate(directory, "gm2", gm2_deck(env, outp, outn))
-        gm2 = fit.sweep_fit(directory / "gm2.txt", "well", "iout", temp, -1, GM2_N_RANGE)
 
-        # The half-pair's current falls by I2/2 across its tanh, so its tail is twice the amplitude.
-        i2 = 2 * gm2["tail"]
-        a2 = (gm2["n"] - 1) / (gm2["n"] * 2 * ut)
-        g2 = i2 / 2 * a2 / math.cosh(a2 * (vocm - vocr - gm2["centre"])) ** 2
-        gpar = gout - g2
-        if gpar < 0:
-            raise MeasureError(f"output conductance {gout:.4g} S is below GM2's {g2:.4g} S")
-        cd = (cdm - ccm) / 2
-        co = ccm - LOAD_CAP
-        if cd <= 0 or co < 0:
-            raise MeasureError(f"capacitances do not add up: {cdm:.4g} F differential, "
-                               f"{ccm:.4g} F common mode per output")
-        parameters = {
-            "i1": gm1["tail"], "n1": gm1["n"], "vos1": gm1["centre"], "vicm": vicm, "gcm": gcm,
-            "i2": i2, "n2": gm2["n"], "vocr": vocr, "vos2": gm2["centre"], "vocm": vocm,
-            "gpar": gpar, "cd": cd, "co": co, "svw": svw, "kvf": kvf,
-        }
+        # GM2, both halves at the measured tail
+        write_settings(directory, env["header"],
+                       params={"vout_p": channel["outp_v"], "vout_n": channel["outn_v"]})
+        tail = printed(simulate(directory, BENCH / "model_gm2.sp", "gm2"), ("itail",), "gm2")["itail"]
+        halves = []
+        for half in ("gm2p", "gm2n"):
+            columns = read_wrdata(directory / f"{half}.txt")
+            with prefixed(directory / f"{half}.txt"):
+                halves.append(fit.half_pair_fit(column(columns, "well"), column(columns, "iout"), temp,
+                                                tail, -1, GM2_N_RANGE))
 
-        # TRANSISTOR THD
-        simulate(directory, "thd", thd_deck(env))
-        thd_transistor = wave_thd(directory / "thd_transistor.txt")[0]
+        parameters, derived = channel_parameters(
+            channel, gm1, (gm1_cm["gcm_s"], gm1_cm["ccm_f"]), halves, tail, noise_fit, temp)
 
-        # MODEL THD AND NOISE
-        simulate(directory, "model_thd", model_thd_deck(parameters, temp))
-        sweep = [wave_thd(directory / f"thd_model_{index}.txt")[0]
-                 for index in range(len(SWEEP_MVPP))]
-        lines = ["vidpp_mv thd_pct"] + [f"{mvpp:g} {thd:.6g}" for mvpp, thd in zip(SWEEP_MVPP, sweep)]
+        # TRANSISTOR FIGURES OF THE FUNCTION, BANDWIDTH, CMRR AND THD BENCHES
+        write_settings(directory, env["header"])
+        gain = printed(simulate(directory, compose(directory, "function"), "function"),
+                       ("gain_db",), "function")["gain_db"]
+        f3db = printed(simulate(directory, compose(directory, "bandwidth"), "bandwidth"),
+                       ("f3db_hz",), "bandwidth")["f3db_hz"]
+        simulate(directory, compose(directory, "cmrr"), "cmrr")
+        cmrr = (file_gain(directory / "dm.txt", "vod", "vid", F0, CMRR_CYCLES)
+                / file_gain(directory / "cm.txt", "vod", "vcm", F0, CMRR_CYCLES))
+        simulate(directory, compose(directory, "thd"), "thd")
+        thd = wave_thd(directory / "thd.txt", THD_CYCLES)
+
+        # MODEL RUNS
+        write_settings(directory, temp_c=temp, params=parameters)
+        model = printed(simulate(directory, BENCH / "model_ac.sp", "model_ac"),
+                        ("gain_10hz_db", "gain_10hz_re", "f3db_hz"), "model_ac")
+        simulate(directory, BENCH / "model_cmrr.sp", "model_cmrr")
+        model_cmrr = (file_gain(directory / "model_dm.txt", "vod", "vid", F0, CMRR_CYCLES)
+                      / file_gain(directory / "model_cm.txt", "vod", "vcm", F0, CMRR_CYCLES))
+        simulate(directory, BENCH / "model_thd.sp", "model_thd")
+        sweep = model_sweep(directory)
+        lines = ["vidpp_mv thd_pct"] + [f"{amplitude:g} {value:.6g}" for amplitude, value in sweep]
         (directory / "thd_sweep.txt").write_text("\n".join(lines) + "\n")
-        thd_model = sweep[SWEEP_MVPP.index(DRIVE_MVPP)]
-        simulate(directory, "model_noise", model_noise_deck(parameters, temp))
-        noise = read_wrdata(directory / "noise_model.txt")
+        model_thd = dict(sweep)[DRIVE_MVPP]
+        simulate(directory, BENCH / "model_noise.sp", "model_noise")
+        columns = read_wrdata(directory / "noise_model.txt")
         with prefixed(directory / "noise_model.txt"):
-            noise_model = band_rms(column(noise, "frequency"), column(noise, "inoise_spectrum"),
+            model_noise = band_rms(column(columns, "frequency"), column(columns, "inoise_spectrum"),
                                    *NOISE_BAND)
-        amp_1pct = fit.amplitude_at(SWEEP_MVPP, sweep, 1.0)
+        amp_1pct = fit.amplitude_at([a for a, _ in sweep], [t for _, t in sweep], 1.0)
 
         report({
+            "gin_ps": 1e12 * parameters["gin"],
+            "cin_pf": 1e12 * parameters["cin"],
+            "gix_ps": 1e12 * parameters["gix"],
+            "cix_pf": 1e12 * parameters["cix"],
             "i1_na": 1e9 * parameters["i1"],
             "n1": parameters["n1"],
             "vos1_uv": 1e6 * parameters["vos1"],
-            "gcm_ps": 1e12 * gcm,
-            "i2_na": 1e9 * i2,
+            "gcm_ps": 1e12 * parameters["gcm"],
+            "ccm_ff": 1e15 * parameters["ccm"],
+            "i2_na": 1e9 * parameters["i2"],
             "n2": parameters["n2"],
-            "vocr_v": vocr,
+            "vocr_v": parameters["vocr"],
             "vos2_mv": 1e3 * parameters["vos2"],
-            "vocm_v": vocm,
-            "g2_ns": 1e9 * g2,
-            "gpar_ns": 1e9 * gpar,
-            "gpar_pct": 100 * gpar / g2,
-            "cd_pf": 1e12 * cd,
-            "co_pf": 1e12 * co,
-            "noise_white_uv": 1e6 * math.sqrt(svw),
-            "noise_flicker_uv": 1e6 * math.sqrt(kvf),
+            "vocm_v": parameters["vocm"],
+            "g2_ns": 1e9 * derived["g2"],
+            "g2_outp_ns": 1e9 * derived["g2_outp"],
+            "g2_outn_ns": 1e9 * derived["g2_outn"],
+            "gm2_halves_pct": derived["gm2_halves_pct"],
+            "gpar_ns": 1e9 * parameters["gpar"],
+            "fit_gpar_pct": derived["fit_gpar_pct"],
+            "cd_pf": 1e12 * parameters["cd"],
+            "co_pf": 1e12 * parameters["co"],
+            "noise_white_uv": 1e6 * math.sqrt(parameters["svw"]),
+            "noise_flicker_uv": 1e6 * math.sqrt(parameters["kvf"]),
             "gm1_fit_residual_pct": 100 * gm1["residual"],
-            "gm2_fit_residual_pct": 100 * gm2["residual"],
-            "thd_pct": thd_model,
-            "thd_transistor_pct": thd_transistor,
-            "thd_error_pct": 100 * abs(thd_model - thd_transistor) / thd_transistor,
+            "gm2_fit_residual_outp_pct": 100 * halves[0]["residual"],
+            "gm2_fit_residual_outn_pct": 100 * halves[1]["residual"],
+            "gain_db": model["gain_10hz_db"],
+            "gain_transistor_db": gain,
+            "gain_error_db": gain_error_db(model["gain_10hz_db"], model["gain_10hz_re"], gain,
+                                           channel["gain_dc"]),
+            "f3db_hz": model["f3db_hz"],
+            "f3db_transistor_hz": f3db,
+            "f3db_error_pct": 100 * (model["f3db_hz"] - f3db) / f3db,
+            "cmrr_db": 20 * math.log10(model_cmrr),
+            "cmrr_transistor_db": 20 * math.log10(cmrr),
+            "cmrr_error_db": 20 * math.log10(model_cmrr / cmrr),
+            "thd_pct": model_thd,
+            "thd_transistor_pct": thd,
+            "thd_error_pct": 100 * abs(model_thd - thd) / thd,
             "amp_1pct_mvpp": amp_1pct,
-            "noise_uvrms": 1e6 * noise_model,
-            "noise_transistor_uvrms": 1e6 * noise_transistor,
-            "dynamic_range_db": 20 * math.log10(amp_1pct / 1000 / (2 * math.sqrt(2)) / noise_model),
+            "noise_uvrms": 1e6 * model_noise,
+            "dynamic_range_db": 20 * math.log10(amp_1pct / 1000 / (2 * math.sqrt(2)) / model_noise),
         })
 
 

@@ -31,6 +31,23 @@ def _edge_value(freq, spectrum, f):
     return s1 + (f - f1) / (f2 - f1) * (s2 - s1)
 
 
+def _segment_power(f1, f2, s1, s2):
+    """Integral of a power density over each segment, as the power law through its two ends.
+
+    A segment with a zero end is taken as a straight line.
+    """
+    f1, f2, s1, s2 = (np.asarray(a, dtype=float) for a in (f1, f2, s1, s2))
+    linear = 0.5 * (s1 + s2) * (f2 - f1)
+    positive = (s1 > 0) & (s2 > 0)
+    ratio = np.where(positive, s2, 1.0) / np.where(positive, s1, 1.0)
+    span = f2 / f1
+    exponent = np.log(ratio) / np.log(span) + 1
+    near_log = np.abs(exponent) < 1e-9
+    safe = np.where(near_log, 1.0, exponent)
+    power_law = np.where(near_log, s1 * f1 * np.log(span), s1 * f1 * (span ** safe - 1) / safe)
+    return np.where(positive, power_law, linear)
+
+
 def band_power(freq, spectrum, f_lo, f_hi):
     """Integral of spectrum squared over [f_lo, f_hi]."""
     freq = np.asarray(freq, dtype=float)
@@ -57,7 +74,7 @@ def band_power(freq, spectrum, f_lo, f_hi):
     x = np.concatenate([[f_lo], freq[inside], [f_hi]])
     y = np.concatenate([[_edge_value(freq, spectrum, f_lo)], spectrum[inside],
                         [_edge_value(freq, spectrum, f_hi)]])
-    return float(np.sum(0.5 * (y[1:] ** 2 + y[:-1] ** 2) * np.diff(x)))
+    return float(np.sum(_segment_power(x[:-1], x[1:], y[:-1] ** 2, y[1:] ** 2)))
 
 
 def band_rms(freq, spectrum, f_lo, f_hi):

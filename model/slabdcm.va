@@ -5,12 +5,19 @@ module slabdcm_channel(inp, inn, outp, outn);
     inout inp, inn, outp, outn;
     electrical inp, inn, outp, outn;
 
+    // Input wells
+    parameter real gin = 0;                         // conductance of each input to ground, CM drive, S
+    parameter real cin = 0;                         // capacitance of each input to ground, CM drive, F
+    parameter real gix = 0;                         // conductance between the inputs beside gin, S
+    parameter real cix = 0;                         // capacitance between the inputs beside cin, F
+
     // GM1, bulk-driven input pair
     parameter real i1 = 12e-9 from (0:inf);         // tail current, A
     parameter real n1 = 1.4 from (1:inf);           // slope factor
     parameter real vos1 = 0;                        // input offset, V
     parameter real vicm = 0.27;                     // input CM at which gcm is taken, V
-    parameter real gcm = 0;                         // residual input CM to differential current, S
+    parameter real gcm = 0;                         // input CM to differential output current, in phase, S
+    parameter real ccm = 0;                         // the same in quadrature, as a capacitance, F
 
     // GM2, one half-pair per output
     parameter real i2 = 24e-9 from (0:inf);         // half-pair tail current, A
@@ -28,17 +35,21 @@ module slabdcm_channel(inp, inn, outp, outn);
     parameter real svw = 0 from [0:inf);            // white density, V^2/Hz
     parameter real kvf = 0 from [0:inf);            // flicker density at 1 Hz, V^2
 
-    real ut, a1, a2, vid, vic, igm1, icm, igm2p, igm2n, igm2q, gm1;
+    real ut, a1, a2, vid, vic, igm1, igm2p, igm2n, igm2q, gm1;
 
     analog begin
         ut = $vt;
         a1 = (n1 - 1)/(n1*2*ut);
         a2 = (n2 - 1)/(n2*2*ut);
 
+        // well admittance
+        I(inp) <+ gin*(V(inp) - vicm) + cin*ddt(V(inp));
+        I(inn) <+ gin*(V(inn) - vicm) + cin*ddt(V(inn));
+        I(inp, inn) <+ gix*V(inp, inn) + cix*ddt(V(inp, inn));
+
         vid = V(inp, inn) - vos1;
         vic = (V(inp) + V(inn))/2 - vicm;
-        igm1 = i1*tanh(a1*vid);
-        icm = gcm*vic;
+        igm1 = i1*tanh(a1*vid) + gcm*vic + ccm*ddt(vic);
 
         // each output device has its well on its own output and its partner's on vocr
         igm2p = i2/2*(1 - tanh(a2*(V(outp) - vocr - vos2)));
@@ -46,8 +57,8 @@ module slabdcm_channel(inp, inn, outp, outn);
         igm2q = i2/2*(1 - tanh(a2*(vocm - vocr - vos2)));
 
         // currents into the outputs
-        I(outp) <+ -(igm1/2 + icm/2 + igm2p - igm2q - gpar*(V(outp) - vocm));
-        I(outn) <+ -(-igm1/2 - icm/2 + igm2n - igm2q - gpar*(V(outn) - vocm));
+        I(outp) <+ -(igm1/2 + igm2p - igm2q - gpar*(V(outp) - vocm));
+        I(outn) <+ -(-igm1/2 + igm2n - igm2q - gpar*(V(outn) - vocm));
 
         I(outp, outn) <+ cd*ddt(V(outp, outn));
         I(outp) <+ co*ddt(V(outp));

@@ -39,6 +39,29 @@ xf2 VSS OUTP F2 F2 sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 p
 xf3 VSS OUTN F2 F2 sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xa2 F2 TM_OBS ATP2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
+* PIN PULL-DOWNS
+* A floating test pin must read low, or the field could see the CM loop opened. Each pin has eight nfet_01v8
+* 0.42/15 in series with their gates on VDD, so they draw nothing from VDD. At ss_cold (0.60 V, 0 C) the
+* stack sinks 1.0 nA at 50 mV, ten times a pad leakage of 100 pA, and from a pin at 1.8 V it draws about
+* 5 nA at 0.65 V and 27 C, which the tester supplies. L = 15 um because the kit's ss bin of 0.42/20 fails
+* its parameter check (Pclm < 0).
+xpdo1 TM_OPEN VDD PO1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdo2 PO1 VDD PO2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdo3 PO2 VDD PO3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdo4 PO3 VDD PO4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdo5 PO4 VDD PO5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdo6 PO5 VDD PO6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdo7 PO6 VDD PO7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdo8 PO7 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdb1 TM_OBS VDD PB1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdb2 PB1 VDD PB2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdb3 PB2 VDD PB3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdb4 PB3 VDD PB4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdb5 PB4 VDD PB5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdb6 PB5 VDD PB6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdb7 PB6 VDD PB7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdb8 PB7 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
 * ESTIMATED WIRE LOADS
 xwires VSS VBN VBT F1 F2 ATP1 ATP2 slabdcm_testmode_wires
 .ends

@@ -1,188 +1,199 @@
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import datasheet  # noqa: E402
-from datasheet import DatasheetError  # noqa: E402
+from datasheet import DatasheetError, Value  # noqa: E402
 
 from test_measure import fails  # noqa: E402
 
-HEADER = "row,where,value,unit,netlist"
 EXTRACTED = "* slabdcm_core, extracted by Magic"
+FINISHED = "Not a sign-off. Schematic of slabdcm_testmode, slabdcm_gm2, slabdcm_bias; runs in build/x/spec"
 
 
-def run_folder(folder, rows, netlist=EXTRACTED, name="slabdcm_core.spice"):
-    """A signoff run folder holding spec/values.csv and the core netlist."""
-    (folder / "spec").mkdir(parents=True)
-    (folder / "netlists").mkdir()
-    (folder / "netlists" / name).write_text(netlist + "\n")
-    path = folder / "spec" / "values.csv"
-    path.write_text("\n".join([HEADER] + rows) + "\n")
-    return path
+def make_run(build, name, bench, cases, log=None, netlist=EXTRACTED):
+    """A signoff sim folder under build/datasheet: one case folder per (name, figures) and the run's log."""
+    folder = build / "datasheet" / name
+    (folder / "netlists").mkdir(parents=True, exist_ok=True)
+    (folder / "netlists" / "slabdcm_core.spice").write_text(netlist + "\n")
+    for case, figures in cases.items():
+        (folder / "spec" / bench / case).mkdir(parents=True)
+        text = "".join(f"{figure} = {value}\n" for figure, value in figures.items())
+        (folder / "spec" / bench / case / "run.log").write_text("vdd#branch  -1.2e-07\n" + text)
+    lines = log if log is not None else [f"{bench} {case}: x=1" for case in cases] + [FINISHED]
+    Path(f"{folder}.log").write_text("\n".join(lines) + "\n")
+    return folder
 
 
-# WHERE FIELD
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "BUILD", tmp_path)
+    return tmp_path
 
-@pytest.mark.parametrize("where, corner, sample, params", [
-    ("tt", "tt", None, {}),
-    ("ss_cold sample 17", "ss_cold", 17, {}),
-    ("ff_hot temp=70 vdd=0.6", "ff_hot", None, {"temp": 70.0, "vdd": 0.6}),
-    ("tt vidpp=0.08", "tt", None, {"vidpp": 0.08}),
+
+# RUN FOLDER NAMES
+
+@pytest.mark.parametrize("name, corner, sample, params", [
+    ("tt", "tt", None, ()),
+    ("ss_cold_sample_17", "ss_cold", 17, ()),
+    ("ff_hot_iref_4n", "ff_hot", None, (("iref", "4n"),)),
+    ("tt_vidpp_0.08", "tt", None, (("vidpp", "0.08"),)),
+    ("ff_hot_vicm_0.22_sample_3", "ff_hot", 3, (("vicm", "0.22"),)),
+    ("tt_tm_open_1_temp_70.0", "tt", None, (("temp", "70.0"), ("tm_open", "1"))),
 ])
-def test_where(where, corner, sample, params):
-    assert datasheet.parse_where(where) == (corner, sample, params)
+def test_parse_case(name, corner, sample, params):
+    assert datasheet.parse_case(name) == (corner, sample, params)
 
 
-@pytest.mark.parametrize("where", ["", "temp=70", "tt sample", "tt sample x", "tt vdd=", "tt vdd=high",
-                                   "tt sample 1 sample 2", "tt hot"])
-def test_where_garbled(where):
+@pytest.mark.parametrize("name", ["", "ff", "typical", "tt_iref", "tt_sample", "tt_sample_x", "ss_cold_hot"])
+def test_parse_case_garbled(name):
     with pytest.raises(DatasheetError):
-        datasheet.parse_where(where)
+        datasheet.parse_case(name)
 
 
-# VALUES.CSV
+# RUNS AND THEIR LOGS
 
-def test_read_values(tmp_path):
-    path = run_folder(tmp_path, ["thd,tt,0.0786,%,schematic", "cmrr,ss_cold sample 3,63.99,dB,schematic"])
-    values = datasheet.read_values(path)
-    assert [(value.row, value.corner, value.sample, value.value) for value in values] == [
-        ("thd", "tt", None, 0.0786), ("cmrr", "ss_cold", 3, 63.99)]
-    assert values[0].unit == "%"
-
-
-@pytest.mark.parametrize("text, message", [
-    ("", "header"),
-    ("row,where,value\nthd,tt,1\n", "header"),
-    (HEADER + "\n", "no values"),
-    (HEADER + "\nthd,tt,0.07x,%,schematic\n", ":2: not a number"),
-    (HEADER + "\nthd,tt,nan,%,schematic\n", ":2: non-finite"),
-    (HEADER + "\nthd,tt,0.07,%\n", ":2: 4 fields"),
-    (HEADER + "\nthd,tt sample,0.07,%,schematic\n", ":2: 'where'"),
-])
-def test_read_values_garbled(tmp_path, text, message):
-    path = tmp_path / "values.csv"
-    path.write_text(text)
-    with pytest.raises(DatasheetError, match=message):
-        datasheet.read_values(path)
-
-
-def test_read_values_missing(tmp_path):
+def test_read_figure(build):
+    folder = make_run(build, "corners", "power", {"tt": {"power_nw": 78.12}, "ff_hot_sample_2": {"power_nw": 91.5}})
+    values = datasheet.read_figure(folder, "power.power_nw")
+    assert values == [Value("ff_hot", 2, (), 91.5), Value("tt", None, (), 78.12)]
+    with pytest.raises(DatasheetError, match="no idd_na printed"):
+        datasheet.read_figure(folder, "power.idd_na")
     with pytest.raises(DatasheetError, match="not found"):
-        datasheet.read_values(tmp_path / "values.csv")
+        datasheet.read_figure(folder, "offset.ocm_mv")
 
 
-def test_run_source(tmp_path):
-    assert datasheet.run_source(run_folder(tmp_path / "a", ["thd,tt,1,%,schematic"])) == datasheet.EXTRACTED
-    assert datasheet.run_source(run_folder(tmp_path / "b", ["thd,tt,1,%,schematic"], "* slabdcm_core",
-                                           "slabdcm_core.schematic.spice")) == "schematic"
-    with pytest.raises(DatasheetError, match="not a Magic extraction"):
-        datasheet.run_source(run_folder(tmp_path / "c", ["thd,tt,1,%,schematic"], "* slabdcm_core"))
-    path = run_folder(tmp_path / "d", ["thd,tt,1,%,schematic"])
-    (path.parent.parent / "netlists" / "slabdcm_core.spice").unlink()
-    with pytest.raises(DatasheetError, match="source is unknown"):
-        datasheet.run_source(path)
+def test_read_figure_post_log(build):
+    folder = make_run(build, "mismatch", "psrr", {"tt_sample_1": {}})
+    (folder / "spec" / "psrr" / "tt_sample_1" / "post.log").write_text("psrr_db = 81.36\n")
+    assert datasheet.read_figure(folder, "psrr.psrr_db")[0].value == 81.36
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["power tt: power_nw=78.1"], "did not finish"),
+    (["power tt: ngspice: Error: no such vector", FINISHED], "ngspice: Error"),
+    (["psrr tt mismatch: 2 of 30 runs failed: the post of bench psrr printed: x", FINISHED], "runs failed"),
+    (["power tt: power_nw=none", FINISHED], "power_nw=none"),
+    (["power tt: no line 'name = number' was printed", FINISHED], "no line"),
+    ([], "did not finish"),
+])
+def test_check_run_refuses_failures(build, lines, message):
+    folder = make_run(build, "corners", "power", {"tt": {"power_nw": 78.1}}, log=lines)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.check_run(folder)
+
+
+def test_check_run_passes_missed_rows_and_ranges(build):
+    lines = ["psrr tt mismatch: adm_db=-0.59..-0.56(sigma 0.0206), psrr_db=81.357..95.734(sigma 10.2)",
+             "power tt iref=6n: idd=-1.4296e-07, power_nw=92.922",
+             "row power, missed on the schematic: 92.92 nW (at most 85) at tt iref=6n; 2 values", FINISHED]
+    datasheet.check_run(make_run(build, "corners", "power", {"tt": {"power_nw": 78.1}}, log=lines))
+    with pytest.raises(DatasheetError, match="not extracted"):
+        datasheet.check_run(make_run(build, "iref", "power", {"tt": {}}, netlist="* slabdcm_core"))
+
+
+def test_select_cases():
+    command = "power --corner tt,ff_hot --at iref=4n,6n --samples 2"
+    values = [Value(corner, sample, (("iref", level),), 1.0) for corner in ("tt", "ff_hot")
+              for level in ("4n", "6n") for sample in (1, 2)]
+    extra = [Value("tt", None, (("iref", "4n"),), 1.0), Value("tt", 1, (("iref", "4n"), ("vidpp", "0.08")), 1.0)]
+    assert datasheet.select_cases(values + extra, command, "run") == values
+    with pytest.raises(DatasheetError, match=r"ff_hot iref=6n holds samples \[1\], expected \[1, 2\]"):
+        datasheet.select_cases(values[:-1], command, "run")
+    with pytest.raises(DatasheetError, match=r"tt holds samples \[0, 0\], expected \[None\]"):
+        datasheet.select_cases([Value("tt", None, (), 1.0)] * 2, "power --corner tt --samples 0", "run")
+    with pytest.raises(DatasheetError, match=r"ss_cold holds samples \[\]"):
+        datasheet.select_cases([Value("tt", None, (), 1.0)], "power --corner tt,ss_cold --samples 0", "run")
 
 
 # MIN, TYP AND MAX
 
-BANDWIDTH = [("tt", 154.1), ("ss_cold", 132.8), ("ff_hot", 181.7)]
+BANDWIDTH = [Value("tt", None, (), 154.1), Value("ss_cold", None, (), 132.6), Value("ff_hot", None, (), 181.6)]
 
 
-def values_of(row, pairs, unit="Hz"):
-    values = []
-    for where, value in pairs:
-        corner, sample, params = datasheet.parse_where(where)
-        values.append(datasheet.Value(row, where, corner, value, unit, sample, params))
-    return values
+@pytest.mark.parametrize("values", [BANDWIDTH, BANDWIDTH[::-1]])
+def test_summary_in_both_orders(values):
+    least, typical, greatest = datasheet.summarize(values)
+    assert (least.value, least.corner, typical, greatest.value, greatest.corner) == (
+        132.6, "ss_cold", 154.1, 181.6, "ff_hot")
 
 
-@pytest.mark.parametrize("pairs", [BANDWIDTH, BANDWIDTH[::-1]])
-def test_summary_in_both_orders(pairs):
-    summary = datasheet.summarize(values_of("bandwidth", pairs), "bandwidth")
-    assert (summary.least, summary.typical, summary.greatest) == (132.8, 154.1, 181.7)
-    assert (summary.least_where, summary.greatest_where) == ("ss_cold", "ff_hot")
-    assert summary.count == 3
-
-
-def test_typical_is_median_of_samples():
-    # median 70, mean 75, least 60
-    pairs = [("tt sample 1", 60.0), ("tt sample 2", 95.0), ("tt sample 3", 70.0), ("ff_hot sample 1", 58.0)]
-    summary = datasheet.summarize(values_of("cmrr", pairs), "cmrr")
-    assert summary.typical == 70.0
-    assert (summary.least, summary.least_where) == (58.0, "ff_hot sample 1")
-
-
-def test_typical_at_room_temperature():
-    pairs = [("tt temp=0", 2.76), ("tt temp=27", 1.05), ("tt temp=70", 0.44), ("ss_cold temp=27", 0.9)]
-    summary = datasheet.summarize(values_of("vc_cm_gain", pairs), "vc_cm_gain")
-    assert (summary.least, summary.typical, summary.greatest) == (0.44, 1.05, 2.76)
-
-
-def test_typical_missing_or_ambiguous():
-    assert datasheet.summarize(values_of("x", [("ss_cold", 1.0), ("ff_hot", 2.0)]), "x").typical is None
+def test_summary_typical():
+    # median of the tt samples 70, mean 75; a plain tt run wins over the samples
+    samples = [Value("tt", 1, (), 60.0), Value("tt", 2, (), 95.0), Value("tt", 3, (), 70.0),
+               Value("ff_hot", 1, (), 58.0)]
+    least, typical, _ = datasheet.summarize(samples)
+    assert (typical, least.place()) == (70.0, "ff_hot sample 1")
+    assert datasheet.summarize(samples + [Value("tt", None, (), 80.0)])[1] == 80.0
+    assert datasheet.summarize([Value("ff_hot", None, (), 1.0)])[1] is None
     with pytest.raises(DatasheetError, match="2 typical values"):
-        datasheet.summarize(values_of("x", [("tt", 1.0), ("tt", 2.0)]), "x")
+        datasheet.summarize([Value("tt", None, (), 1.0)] * 2)
+    with pytest.raises(DatasheetError, match="no values"):
+        datasheet.summarize([])
 
 
-def test_summary_keeps_the_rows_corners():
-    pairs = [("tt", -0.11), ("ss_cold", 0.27), ("ff_hot", -0.78)]
-    summary = datasheet.summarize(values_of("function_typical", pairs), "function_typical", ["tt"])
-    assert (summary.least, summary.greatest, summary.count) == (-0.11, -0.11, 1)
-    with pytest.raises(DatasheetError, match="no value of row"):
-        datasheet.summarize(values_of("bandwidth", BANDWIDTH), "thd")
+def test_signed_offset_keeps_its_sign():
+    values = [Value("tt", 1, (), -3.1), Value("tt", 2, (), 0.4), Value("ss_cold", 1, (), 2.2)]
+    least, _, greatest = datasheet.summarize(values)
+    assert (least.value, greatest.value) == (-3.1, 2.2)
 
 
-def test_table_worst_side(tmp_path):
-    path = run_folder(tmp_path, [f"bandwidth,{where},{value},Hz,schematic" for where, value in BANDWIDTH]
-                      + ["thd,tt,0.0786,%,schematic", "thd,ss_cold,0.0886,%,schematic",
-                         "cmrr,tt sample 1,70,dB,schematic", "cmrr,tt sample 2,60,dB,schematic"])
-    lines = datasheet.table([path]).splitlines()
-    assert lines[2].startswith("| bandwidth | at least 90, at most 300 | 132.8 | 154.1 | 181.7 | Hz | 3 "
-                               f"| ss_cold / ff_hot | {datasheet.EXTRACTED} |")
-    assert "| thd | at most 1 | 0.0786 | 0.0786 | 0.0886 | % | 2 | ss_cold |" in lines[3]
-    assert "| cmrr | at least 55 | 60 | 65 | 70 | dB | 2 | tt sample 2 |" in lines[4]
+def test_limit_text():
+    rows = {"function": {"min": -1.5, "max": 1.5}, "function_typical": {"min": -0.5, "max": 0.5, "corners": ["tt"]},
+            "cmrr": {"min": 55}, "power": {"max": 85, "corners": ["tt"]}}
+    assert datasheet.limit(rows, ["function", "function_typical"]) == "-1.5 to 1.5; -0.5 to 0.5 (tt)"
+    assert datasheet.limit(rows, ["cmrr"]) == "at least 55"
+    assert datasheet.limit(rows, ["power"]) == "at most 85 (tt)"
+    assert datasheet.spec_rows()["power"]["max"] == 85
 
 
-def test_table_row_off_its_corners(tmp_path):
-    path = run_folder(tmp_path, ["function_typical,ss_cold vdd=0.7,0.3,dB,schematic",
-                                 "function,ss_cold vdd=0.7,0.3,dB,schematic"])
-    lines = datasheet.table([path]).splitlines()
-    assert "| function_typical | at least -0.5, at most 0.5 | | | | | 0 | not run at tt |" in lines[2]
-    assert "| function | at least -1.5, at most 1.5 | 0.3 |  | 0.3 | dB | 1 |" in lines[3]
+# AREA
+
+def test_device_area(tmp_path):
+    path = tmp_path / "block.spice"
+    path.write_text("* block\n.subckt block A B C\n"
+                    "xm1 A B C C sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; one TU\n"
+                    "xm2 C B C C sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=2 as=3 ad=3 ps=8.58 pd=8.58\n"
+                    "xc1 A B sky130_fd_pr__cap_mim_m3_1 w=60 l=60\n"
+                    "xsub A B block2\n.ends\n")
+    mos, capacitors = datasheet.device_area(path)
+    assert mos == pytest.approx(32 + 2.32)
+    assert capacitors == pytest.approx(200 + 6 + 64 * 64)
+    path.write_text("xm1 A B C C sky130_fd_pr__nfet_01v8 w=2 l=8\n")
+    with pytest.raises(DatasheetError, match="xm1 has no as"):
+        datasheet.device_area(path)
 
 
-# MISMATCH SAMPLES
+def test_area_table(tmp_path):
+    size = tmp_path / "core_size.txt"
+    size.write_text("263.765 125.180\n")
+    table = datasheet.area_table(size)
+    core = sum(datasheet.device_area(ROOT / "netlist" / f"slabdcm_{name}.spice")[0]
+               for name in ("gm1", "extractor", "cmamp"))
+    assert "| slabdcm_core |" in table and "| 33018 |" in table
+    assert f"Routing factor of the drawn core: {263.765 * 125.18 / core:.2f}." in table
+    size.write_text("263.765\n")
+    with pytest.raises(DatasheetError, match="width and height"):
+        datasheet.area_table(size)
+    with pytest.raises(DatasheetError, match="width and height"):
+        datasheet.area_table(tmp_path / "missing.txt")
 
-def test_mismatch_samples(tmp_path):
-    rows = [f"cmrr,tt sample {index},{60 + index},dB,schematic" for index in range(1, 6)]
-    path = run_folder(tmp_path / "a", rows + ["cmrr_30,tt sample 1,1,dB,schematic"])
-    assert list(datasheet.mismatch_samples(path, expected=5)) == [61, 62, 63, 64, 65]
-    with pytest.raises(DatasheetError, match="5 samples, expected 100"):
-        datasheet.mismatch_samples(path)
-    with pytest.raises(DatasheetError, match="repeats a sample"):
-        datasheet.mismatch_samples(run_folder(tmp_path / "b", rows + rows[:1]), expected=6)
-    with pytest.raises(DatasheetError, match="no mismatch sample"):
-        datasheet.mismatch_samples(run_folder(tmp_path / "c", rows + ["cmrr,tt,70,dB,schematic"]),
-                                   expected=6)
 
-
-# MODEL THD SWEEP AND TRANSISTOR POINTS
+# MODEL THD SWEEP
 
 def test_thd_sweep(tmp_path):
     path = tmp_path / "thd_sweep.txt"
     path.write_text("vidpp_mv thd_pct\n20 0.0126\n50 0.0785\n150 0.71\n")
     amplitude, thd = datasheet.read_thd_sweep(path)
-    assert list(amplitude) == [20, 50, 150]
-    assert list(thd) == [0.0126, 0.0785, 0.71]
+    assert list(amplitude) == [20, 50, 150] and list(thd) == [0.0126, 0.0785, 0.71]
 
 
 @pytest.mark.parametrize("text, message", [
-    ("vidpp_mv thd_pct\n50 0.08\n", "a curve needs two"),
+    ("vidpp_mv thd_pct\n50 0.08\n", "two or more"),
     ("vidpp_mv thd_pct\n50 0.08\n20 0.01\n", "increasing"),
     ("vidpp_mv thd_pct\n20 0.01\n50 -0.08\n", "negative"),
     ("vidpp_mv thd\n20 0.01\n50 0.08\n", "no column 'thd_pct'"),
@@ -195,55 +206,40 @@ def test_thd_sweep_garbled(tmp_path, text, message):
         datasheet.read_thd_sweep(path)
 
 
-def test_thd_sweep_missing_fails_the_plot(tmp_path, capsys):
-    sweeps = tmp_path / "sweeps"
-    run_folder(sweeps / "a", ["thd,tt vidpp=0.02,0.0125,%,schematic"])
-    fails(datasheet.main, ["plot", "thd", "--runs", str(tmp_path / "runs"), "--sweeps", str(sweeps)],
-          capsys, "model THD sweep not found")
-    fails(datasheet.main, ["plot", "thd", "--runs", str(tmp_path / "runs"), "--sweeps", str(tmp_path)],
-          capsys, "make sweeps")
+# DOCUMENT AND COMMAND LINE
+
+def test_splice():
+    text = "a\n<!-- runs: written by tools/datasheet.py -->\nold\n<!-- end of runs -->\nb\n"
+    assert datasheet.splice(text, "runs", "new") == text.replace("old", "new")
+    with pytest.raises(DatasheetError, match="no single block 'area'"):
+        datasheet.splice(text, "area", "new")
+    with pytest.raises(DatasheetError, match="no single block 'runs'"):
+        datasheet.splice(text + text, "runs", "new")
 
 
-def test_sweep_points(tmp_path):
-    path = run_folder(tmp_path, ["thd,tt vidpp=0.15,0.71,%,schematic", "thd,tt vidpp=0.02,0.0125,%,schematic",
-                                 "thd,ss_cold vidpp=0.02,0.02,%,schematic", "thd,tt,0.0786,%,schematic",
-                                 "thd,tt temp=70 vidpp=0.02,0.03,%,schematic",
-                                 "thd_80mvpp_stretch,tt vidpp=0.08,0.2,%,schematic"])
-    assert datasheet.sweep_points([path]) == ([(20.0, 0.0125), (50.0, 0.0786), (150.0, 0.71)], [path])
-    other = run_folder(tmp_path / "cmrr", ["cmrr,tt vicm=0.22,63,dB,schematic"])
-    points, used = datasheet.sweep_points([other, path])
-    assert (points[0], used) == ((20.0, 0.0125), [path])
-    with pytest.raises(DatasheetError, match="no value of row 'thd'"):
-        datasheet.sweep_points([other])
-    assert datasheet.sweep_files(tmp_path) == sorted([path, other])
+def test_table_line(build, monkeypatch):
+    make_run(build, "corners", "bandwidth", {"tt": {"f3db_hz": 154.1}, "ss_cold": {"f3db_hz": 132.6},
+                                             "ff_hot": {"f3db_hz": 181.6}})
+    monkeypatch.setattr(datasheet, "ELECTRICAL", [
+        ("-3 dB bandwidth", "differential", "bandwidth.f3db_hz", "Hz", ("corners",), ("bandwidth",))])
+    lines = datasheet.electrical_table(datasheet.spec_rows()).splitlines()
+    assert lines[2] == ("| -3 dB bandwidth | differential | 132.6 (ss_cold) | 154.1 | 181.6 (ff_hot) | Hz "
+                        "| 90 to 300 | corners |")
 
 
-def test_printed_figure(tmp_path):
-    (tmp_path / "run.log").write_text("thd_pct = 0.0801\nthd_transistor_pct = 0.0786\n")
-    assert datasheet.printed_figure(tmp_path, "thd_transistor_pct") == 0.0786
-    with pytest.raises(DatasheetError, match="no amp_1pct_mvpp printed"):
-        datasheet.printed_figure(tmp_path, "amp_1pct_mvpp")
-    (tmp_path / "post.log").write_text("thd_transistor_pct = 0.09\n")
-    with pytest.raises(DatasheetError, match="2 different values"):
-        datasheet.printed_figure(tmp_path, "thd_transistor_pct")
+def test_write_fails_on_missing_runs(build, tmp_path, capsys):
+    doc = tmp_path / "datasheet.md"
+    doc.write_text("no blocks\n")
+    fails(datasheet.main, ["write", "--doc", str(doc), "--size", str(tmp_path / "size.txt")], capsys,
+          "not written: tables, gain, thd, noise, cmrr")
+    assert doc.read_text() == "no blocks\n"
 
 
-# AC RESPONSE AND COMMAND LINE
 
-def test_response(tmp_path):
-    path = tmp_path / "response.txt"
-    freq = np.logspace(0, 3, 31)
-    gain = -10 * np.log10(1 + (freq / 154.0) ** 2)
-    path.write_text(" frequency gain_db\n" + "".join(f" {f:.8e} {g:.8e}\n" for f, g in zip(freq, gain)))
-    read_freq, read_gain = datasheet.read_response(path)
-    assert np.interp(154.0, read_freq, read_gain) == pytest.approx(-3.01, abs=0.02)
-    path.write_text(" frequency gain_db\n 10 -1\n 1 0\n")
-    with pytest.raises(DatasheetError, match="increasing"):
-        datasheet.read_response(path)
-
-
-def test_command_line_failures(tmp_path, capsys):
-    fails(datasheet.main, ["table", str(tmp_path / "values.csv")], capsys, "not found")
-    fails(datasheet.main, ["plot", "bode", "--runs", str(tmp_path)], capsys, "not found")
-    fails(datasheet.main, ["plot", "spectrum"], capsys, "no plot named spectrum")
-    fails(datasheet.main, ["plot", "cmrr", "--mismatch", str(tmp_path)], capsys, "not found")
+def test_runs(build, capsys):
+    datasheet.main(["runs"])
+    printed = capsys.readouterr().out.splitlines()
+    assert [line.split()[0] for line in printed] == ["corners", "amplitudes", "iref", "mismatch", "iref_cmrr"]
+    assert all("--corner" in line and "--samples" in line for line in printed)
+    with pytest.raises(DatasheetError, match="corners.log: not found"):
+        datasheet.runs_table()

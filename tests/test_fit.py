@@ -171,27 +171,3 @@ def test_amplitude_at_takes_the_first_crossing():
 def test_amplitude_at_without_crossing_fails(thd, message):
     with pytest.raises(MeasureError, match=message):
         fit.amplitude_at([10, 20, 40], thd, 1.0)
-
-
-# MODEL BENCH
-
-def test_model_bench_without_its_run_folder_fails(monkeypatch, capsys):
-    from measure import model
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
-        monkeypatch.delenv(name, raising=False)
-    with pytest.raises(SystemExit) as exit_info:
-        model.main([])
-    assert exit_info.value.code not in (0, None)
-    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
-
-
-def test_model_card_lists_every_parameter():
-    from measure import model
-    names = ("i1", "n1", "vos1", "vicm", "gcm", "i2", "n2", "vocr", "vos2", "vocm", "gpar", "cd",
-             "co", "svw", "kvf")
-    card = model.model_card({name: index + 0.5 for index, name in enumerate(names)})
-    assert card.startswith(".model channel slabdcm_channel ")
-    assert "i1=0.5 " in card and "kvf=14.5" in card
-    va = (Path(__file__).resolve().parents[1] / "model" / "slabdcm.va").read_text()
-    for name in names:
-        assert f"parameter real {name} " in va

@@ -182,10 +182,27 @@ def test_band_flat_spectrum():
 
 
 def test_band_edges_log_log():
-    # two points on f**-0.5, so the edge values are exact only in log-log
+    # two points on f**-0.5: a power law through them gives the 1/f integral exactly
     freq = np.array([1.0, 1000.0])
     power = noise.band_power(freq, freq ** -0.5, 10, 100)
-    assert power == pytest.approx(0.5 * (0.1 + 0.01) * 90, rel=1e-9)
+    assert power == pytest.approx(math.log(10), rel=1e-9)
+
+
+@pytest.mark.parametrize("exponent", [-2.0, -1.0, 0.0, 1.5])
+def test_band_power_law_exact(exponent):
+    # ten points a decade: a straight line between them would read 1/f about 1 % high
+    freq = np.logspace(-1, 3, 41)
+    density = np.sqrt(3e-12 * freq ** exponent)
+    if exponent == -1:
+        expected = 3e-12 * math.log(150 / 0.5)
+    else:
+        expected = 3e-12 * (150 ** (exponent + 1) - 0.5 ** (exponent + 1)) / (exponent + 1)
+    assert noise.band_power(freq, density, 0.5, 150) == pytest.approx(expected, rel=1e-9)
+
+
+def test_band_zero_density_segment():
+    freq = np.array([1.0, 2.0, 3.0])
+    assert noise.band_power(freq, np.array([0.0, 1.0, 1.0]), 1, 3) == pytest.approx(0.5 + 1.0)
 
 
 @pytest.mark.parametrize("band", [(0.05, 150), (0.5, 2000), (150, 0.5)])

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 import argparse
-import csv
 import math
+import re
 import statistics
 import sys
 import textwrap
+import time
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -18,345 +19,307 @@ from measure.noise import band_rms  # noqa: E402
 from measure.waves import MeasureError, column, read_lines, read_printed, read_wrdata  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-TYPICAL_CORNER = "tt"
-TYPICAL_TEMP = 27.0
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-CONFIG = ROOT / "signoff" / "slabdcm.toml"
-
-BANDWIDTH_LIMITS = (90.0, 300.0)   # Hz
-CMRR_LIMIT = 55.0                  # dB
-THD_LIMIT = 1.0                    # %
-NOISE_BAND = (0.5, 150.0)          # Hz
-NOISE_LIMIT = 50.0                 # uVrms
-THD_DEFAULT_VIDPP_MV = 50.0        # amplitude of bench/thd.sp without an at= override
-MISMATCH_SAMPLES = 100
 EXTRACTED = "extracted core, with GM2, bias and test-mode schematics"
-
-MAX_PNG_BYTES = 150_000
-DPI = 100
-FOOTER_WIDTH = 115  # characters
-
+CONFIG = "signoff/slabdcm.toml"
 BUILD = ROOT / "build"
 DOC = ROOT / "doc"
+SAMPLES = 30
+CMRR_SAMPLES = 10
+
+# RUNS
+# Name: folder under build/, the target that makes it, and its signoff sim arguments. The CMRR runs of make
+# mismatch and the model run of make sweeps take too long to repeat in make datasheet.
+RUNS = {
+    "corners": ("datasheet/corners", "make datasheet",
+                "function bandwidth power offset thd noise startup --corner tt,ss_cold,ff_hot --samples 0"),
+    "amplitudes": ("datasheet/amplitudes", "make datasheet", "thd --corner tt --at vidpp=0.02,0.08,0.15 --samples 0"),
+    "iref": ("datasheet/iref", "make datasheet",
+             "function bandwidth power offset --corner tt,ss_cold,ff_hot --at iref=4n,6n --samples 0"),
+    "mismatch": ("datasheet/mismatch", "make datasheet",
+                 f"power offset psrr --corner tt,ss_cold,ff_hot --samples {SAMPLES}"),
+    "iref_cmrr": ("datasheet/iref_cmrr", "make datasheet",
+                  f"cmrr --corner tt,ss_cold,ff_hot --at iref=4n,6n --samples {CMRR_SAMPLES}"),
+    **{f"cmrr_{corner}": (f"mismatch/{corner}", "make mismatch", f"cmrr --corner {corner} --samples 100")
+       for corner in CORNERS},
+    "sweeps": ("sweeps/model", "make sweeps", "model --corner tt,ss_cold,ff_hot"),
+}
+CMRR_RUNS = tuple(f"cmrr_{corner}" for corner in CORNERS)
+
+# TABLES
+# Figure, condition, bench.figure, unit, runs, and the specification rows that give the limit
+ELECTRICAL = [
+    ("Passband gain", "20 mVpp differential at 10 Hz through the electrodes", "function.gain_db", "dB",
+     ("corners",), ("function", "function_typical")),
+    ("-3 dB bandwidth", "differential", "bandwidth.f3db_hz", "Hz", ("corners",), ("bandwidth",)),
+    ("CMRR at 50 Hz", "20 mV CM sine, one lead doubled, 100 samples a corner", "cmrr.cmrr_db", "dB", CMRR_RUNS,
+     ("cmrr",)),
+    ("PSRR at 50 Hz", f"10 mV on VDD, {SAMPLES} samples a corner", "psrr.psrr_db", "dB", ("mismatch",), ()),
+    ("Supply to output CM gain at 50 Hz", f"10 mV on VDD, {SAMPLES} samples a corner", "psrr.supply_cm_db", "dB",
+     ("mismatch",), ()),
+    ("Input-referred offset", f"{SAMPLES} samples a corner", "offset.offset_mv", "mV", ("mismatch",), ()),
+    ("Output CM level", f"inputs at 0.27 V, corners and {SAMPLES} samples a corner", "offset.ocm_mv", "mV",
+     ("corners", "mismatch"), ()),
+    ("Supply power", f"IREF excluded, corners and {SAMPLES} samples a corner", "power.power_nw", "nW",
+     ("corners", "mismatch"), ("power",)),
+    ("THD", "50 mVpp differential at 50 Hz", "thd.thd_pct", "%", ("corners",), ("thd",)),
+    ("Input-referred noise", "0.5 to 150 Hz, from .noise", "noise.noise_uvrms", "uVrms", ("corners",), ("noise",)),
+    ("Start-up", "outputs within 1 mV after a 100 us VDD ramp", "startup.settle_ms", "ms", ("corners",),
+     ("startup",)),
+]
+# At 5 nA from the runs named first, at 4 and 6 nA from the last
+REFERENCE = [
+    ("Passband gain", "function.gain_db", "dB", ("corners", "iref")),
+    ("-3 dB bandwidth", "bandwidth.f3db_hz", "Hz", ("corners", "iref")),
+    ("Supply power", "power.power_nw", "nW", ("corners", "iref")),
+    ("Output CM level", "offset.ocm_mv", "mV", ("corners", "iref")),
+    (f"CMRR at 50 Hz, {CMRR_SAMPLES} samples a corner", "cmrr.cmrr_db", "dB", (*CMRR_RUNS, "iref_cmrr")),
+]
+
+NOISE_BAND = (0.5, 150.0)  # Hz
+NOISE_LIMIT = 50.0         # uVrms
+THD_LIMIT = 1.0            # %
+THD_VIDPP_MV = 50.0        # the thd bench without an at= override
+CMRR_LIMIT = 55.0          # dB
+BANDWIDTH_LIMITS = (90.0, 300.0)
+MIM_MARGIN = 2.0           # um around each MIM plate
+MAX_PNG_BYTES = 150_000
+
+DEVICE = re.compile(r"^x\S+\s.*?(sky130_fd_pr__\w+)\s+(.*)$", re.I)
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?[a-z]*", re.I)
+SUMMARY = re.compile(r"[A-Za-z_]\w*=[-+]?[\d.]+(e[-+]?\d+)?(\.\.[-+]?[\d.]+(e[-+]?\d+)?\(sigma [\d.e+-]+\))?")
 
 
 class DatasheetError(Exception):
     pass
 
 
-# VALUES.CSV
+# RUN FOLDERS
 
-@dataclass
+@dataclass(frozen=True)
 class Value:
-    row: str
-    where: str
     corner: str
+    sample: int | None
+    params: tuple
     value: float
-    unit: str
-    sample: int | None = None
-    params: dict = field(default_factory=dict)
+
+    def place(self):
+        words = [self.corner, *(f"{name}={text}" for name, text in self.params)]
+        return " ".join(words + ([f"sample {self.sample}"] if self.sample else []))
 
 
-def parse_where(where):
-    """Corner, mismatch sample and at= parameters of a values.csv 'where' field."""
-    tokens = where.split()
-    if not tokens:
-        raise DatasheetError("empty 'where' field")
-    corner, rest = tokens[0], tokens[1:]
-    if "=" in corner:
-        raise DatasheetError(f"'where' {where!r} does not start with a corner")
-    sample = None
-    params = {}
-    index = 0
-    while index < len(rest):
-        token = rest[index]
-        if token == "sample":
-            if index + 1 >= len(rest) or not rest[index + 1].isdigit() or sample is not None:
-                raise DatasheetError(f"'where' {where!r} has a bad sample number")
-            sample = int(rest[index + 1])
-            index += 2
-            continue
-        name, equals, text = token.partition("=")
-        if not equals or not name or not text:
-            raise DatasheetError(f"'where' {where!r}: cannot read {token!r}")
-        try:
-            params[name] = float(text)
-        except ValueError:
-            raise DatasheetError(f"'where' {where!r}: {token!r} is not a number") from None
-        index += 1
-    return corner, sample, params
+def parse_case(name):
+    """Corner, sample and at= parameters of a case folder such as ff_hot_iref_4n_sample_3."""
+    corner = next((corner for corner in CORNERS if name == corner or name.startswith(corner + "_")), None)
+    if corner is None:
+        raise DatasheetError(f"case folder {name!r} names no corner")
+    tokens = name[len(corner) + 1:].split("_") if name != corner else []
+    sample, params, key = None, [], []
+    while tokens:
+        token = tokens.pop(0)
+        if token == "sample" and not key and tokens and tokens[0].isdigit() and sample is None:
+            sample = int(tokens.pop(0))
+        elif key and NUMBER.fullmatch(token):
+            params.append(("_".join(key), token))
+            key = []
+        else:
+            key.append(token)
+    if key:
+        raise DatasheetError(f"case folder {name!r}: cannot read {'_'.join(key)!r}")
+    return corner, sample, tuple(sorted(params))
 
 
-def read_values(path):
-    """Rows of a signoff spec/values.csv."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{path}: cannot read ({error})") from None
+def run_folder(name):
+    return BUILD / RUNS[name][0]
 
-    lines = list(csv.reader(text.splitlines()))
-    if not lines or lines[0] != VALUES_HEADER:
-        raise DatasheetError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+
+def check_run(folder):
+    """Refuse a run whose log shows a failed simulation, or whose core was not extracted."""
+    log = Path(f"{folder}.log")
+    lines = read_lines(log)
+    if not lines or not lines[-1].startswith("Not a sign-off."):
+        raise DatasheetError(f"{log}: signoff sim did not finish")
+    for line in lines[:-1]:
+        label, colon, summary = line.partition(": ")
+        if colon and not line.startswith("row ") and not all(map(SUMMARY.fullmatch, summary.split(", "))):
+            raise DatasheetError(f"{log}: {label}: {summary}")
+    netlist = Path(folder) / "netlists" / "slabdcm_core.spice"
+    if not netlist.is_file() or "extracted by Magic" not in read_lines(netlist)[0]:
+        raise DatasheetError(f"{folder}: the core was not extracted")
+
+
+def read_figure(folder, source):
+    """Every value of bench.figure printed in one run, in each case's run.log or post.log."""
+    bench, figure = source.split(".")
+    cases = Path(folder) / "spec" / bench
+    if not cases.is_dir():
+        raise DatasheetError(f"{cases}: not found")
     values = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if not fields:
-            continue
-        if len(fields) != len(VALUES_HEADER):
-            raise DatasheetError(f"{path}:{number}: {len(fields)} fields, expected {len(VALUES_HEADER)}")
-        row, where, text_value, unit, _ = fields
-        try:
-            value = float(text_value)
-        except ValueError:
-            raise DatasheetError(f"{path}:{number}: not a number: {text_value!r}") from None
-        if not math.isfinite(value):
-            raise DatasheetError(f"{path}:{number}: non-finite value {text_value!r}")
-        try:
-            corner, sample, params = parse_where(where)
-        except DatasheetError as error:
-            raise DatasheetError(f"{path}:{number}: {error}") from None
-        values.append(Value(row, where, corner, value, unit, sample, params))
+    for case in sorted(path for path in cases.iterdir() if path.is_dir()):
+        printed = {}
+        for log in ("run.log", "post.log"):
+            if (case / log).is_file():
+                printed |= read_printed(read_lines(case / log))
+        if figure not in printed or not math.isfinite(printed[figure]):
+            raise DatasheetError(f"{case}: no {figure} printed")
+        values.append(Value(*parse_case(case.name), printed[figure]))
     if not values:
-        raise DatasheetError(f"{path}: no values")
+        raise DatasheetError(f"{cases}: no runs")
     return values
 
 
-def select(values, row, corner=None):
-    chosen = [value for value in values if value.row == row
-              and (corner is None or value.corner == corner)]
-    if not chosen:
-        where = f" at {corner}" if corner else ""
-        raise DatasheetError(f"no value of row {row!r}{where}")
+def select_cases(values, command, label):
+    """The values of every corner, at= value and sample that a run's command asks for, each exactly once.
+
+    A row of the bench can add cases of its own (a nominal run beside the samples, or its own at= values),
+    which are left out.
+    """
+    words = command.split()
+    option = dict(zip(words, words[1:]))
+    wanted = list(range(1, int(option.get("--samples", 0)) + 1)) or [None]
+    grid = [()]
+    for name, texts in (words[index + 1].split("=") for index, word in enumerate(words) if word == "--at"):
+        grid = [point + ((name, text),) for point in grid for text in texts.split(",")]
+    chosen = []
+    for corner in option["--corner"].split(","):
+        for point in grid:
+            found = [value for value in values if value.corner == corner and value.params == tuple(sorted(point))
+                     and (value.sample is None) == (wanted == [None])]
+            if sorted(value.sample or 0 for value in found) != [sample or 0 for sample in wanted]:
+                raise DatasheetError(f"{label}: {' '.join([corner, *map('='.join, point)])} holds samples "
+                                     f"{sorted(value.sample or 0 for value in found)}, expected {wanted}")
+            chosen += found
     return chosen
 
 
-def run_source(values_path):
-    """EXTRACTED or 'schematic', from the core netlist that the run simulated.
-
-    signoff labels a figure 'schematic' in values.csv while any cell of its bench is undrawn, which the
-    extracted core's runs always have, so the run's own netlist folder tells the two apart.
-    """
-    run = Path(values_path).resolve().parent.parent
-    extracted = run / "netlists" / "slabdcm_core.spice"
-    if extracted.is_file():
-        first = read_lines(extracted)[:1]
-        if first and "extracted by Magic" in first[0]:
-            return EXTRACTED
-        raise DatasheetError(f"{extracted}: not a Magic extraction")
-    if (run / "netlists" / "slabdcm_core.schematic.spice").is_file():
-        return "schematic"
-    raise DatasheetError(f"{run}: no slabdcm_core netlist, so its source is unknown")
+def gather(source, runs):
+    values = []
+    for name in runs:
+        folder = run_folder(name)
+        check_run(folder)
+        values += select_cases(read_figure(folder, source), RUNS[name][2], f"{folder}/spec/{source.split('.')[0]}")
+    return values
 
 
-# MIN, TYP AND MAX
+# TABLES
 
-@dataclass
-class Summary:
-    row: str
-    unit: str
-    least: float
-    least_where: str
-    typical: float | None
-    greatest: float
-    greatest_where: str
-    count: int
-
-
-def typical(values):
-    """Value at the typical corner and 27 C, or the median of its mismatch samples."""
-    chosen = [value for value in values if value.corner == TYPICAL_CORNER]
-    temps = {value.params.get("temp") for value in chosen}
-    if len(temps) > 1:
-        chosen = [value for value in chosen if value.params.get("temp", TYPICAL_TEMP) == TYPICAL_TEMP]
-    if not chosen:
-        return None
-    if any(value.sample is not None for value in chosen):
-        if any(value.sample is None for value in chosen):
-            raise DatasheetError(f"row {chosen[0].row!r} mixes samples and plain runs at {TYPICAL_CORNER}")
-        return statistics.median(value.value for value in chosen)
-    if len(chosen) > 1:
-        places = ", ".join(value.where for value in chosen)
-        raise DatasheetError(f"row {chosen[0].row!r} has {len(chosen)} typical values ({places})")
-    return chosen[0].value
+def summarize(values):
+    """Least, typical and greatest. Typical is tt without mismatch, else the median of the tt samples."""
+    if not values:
+        raise DatasheetError("no values")
+    plain = [value.value for value in values if value.corner == "tt" and value.sample is None]
+    samples = [value.value for value in values if value.corner == "tt" and value.sample is not None]
+    if len(plain) > 1:
+        raise DatasheetError(f"{len(plain)} typical values")
+    typical = plain[0] if plain else statistics.median(samples) if samples else None
+    return min(values, key=lambda value: value.value), typical, max(values, key=lambda value: value.value)
 
 
-def summarize(values, row, corners=None):
-    chosen = select(values, row)
-    if corners is not None:
-        chosen = [value for value in chosen if value.corner in corners]
-        if not chosen:
-            raise DatasheetError(f"no value of row {row!r} at {', '.join(corners)}")
-    units = {value.unit for value in chosen}
-    if len(units) > 1:
-        raise DatasheetError(f"row {row!r} comes in units {', '.join(sorted(units))}")
-    least = min(chosen, key=lambda value: value.value)
-    greatest = max(chosen, key=lambda value: value.value)
-    return Summary(row, chosen[0].unit, least.value, least.where, typical(chosen), greatest.value,
-                   greatest.where, len(chosen))
+def cells(values):
+    least, typical, greatest = summarize(values)
+    return (f"{least.value:.4g} ({least.place()}) | {'' if typical is None else f'{typical:.4g}'} "
+            f"| {greatest.value:.4g} ({greatest.place()})")
 
 
-def rows_in_order(values):
-    return list(dict.fromkeys(value.row for value in values))
-
-
-def spec_rows(config=CONFIG):
-    """Every [[spec]] row of a configuration and its includes, by name."""
-    rows = {}
+def spec_rows(config=ROOT / CONFIG):
     with open(config, "rb") as handle:
         data = tomllib.load(handle)
-    include = data.get("include")
-    if include:
-        rows.update(spec_rows(ROOT / include))
-    for spec in data.get("spec", []):
-        rows[spec["name"]] = spec
-    return rows
+    rows = spec_rows(ROOT / data["include"]) if "include" in data else {}
+    return rows | {row["name"]: row for row in data.get("spec", [])}
 
 
-def limit_text(spec):
-    parts = []
-    if "min" in spec:
-        parts.append(f"at least {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"at most {spec['max']:g}")
-    return ", ".join(parts)
+def limit(rows, names):
+    texts = []
+    for row in (rows[name] for name in names):
+        low, high = (f"{row[key]:g}" if key in row else "" for key in ("min", "max"))
+        text = f"{low} to {high}" if low and high else f"at least {low}" if low else f"at most {high}"
+        texts.append(text + (" (tt)" if row.get("corners") == ["tt"] else ""))
+    return "; ".join(texts)
 
 
-def number(value):
-    return "" if value is None else f"{value:.4g}"
-
-
-def table(paths, config=CONFIG):
-    """Markdown rows of min, typ and max over the values of every given values.csv together.
-
-    A row that names its corners is summarized at those alone, because signoff sim --corner
-    also runs it elsewhere.
-    """
-    specs = spec_rows(config)
-    values = []
-    runs = {}
-    sources = set()
-    for path in paths:
-        run_values = read_values(path)
-        values += run_values
-        sources.add(run_source(path))
-        for row in rows_in_order(run_values):
-            runs.setdefault(row, []).append(run_label(Path(path).parent.parent))
-    if len(sources) > 1:
-        raise DatasheetError(f"runs of different sources ({', '.join(sorted(sources))}) in one table")
-    source = sources.pop()
-
-    lines = ["| Row | Limit | Min | Typ | Max | Unit | Values | Worst at | Source | Run |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
-    for row in rows_in_order(values):
-        spec = specs.get(row, {})
-        corners = spec.get("corners")
-        if corners and not any(value.row == row and value.corner in corners for value in values):
-            lines.append(f"| {row} | {limit_text(spec)} | | | | | 0 | not run at {', '.join(corners)} "
-                         f"| {source} | {', '.join(runs[row])} |")
-            continue
-        summary = summarize(values, row, corners)
-        if "min" in spec and "max" not in spec:
-            worst = summary.least_where
-        elif "max" in spec and "min" not in spec:
-            worst = summary.greatest_where
-        else:
-            worst = f"{summary.least_where} / {summary.greatest_where}"
-        lines.append(
-            f"| {row} | {limit_text(spec)} | {number(summary.least)} | {number(summary.typical)} "
-            f"| {number(summary.greatest)} | {summary.unit} | {summary.count} | {worst} | {source} "
-            f"| {', '.join(runs[row])} |")
+def electrical_table(rows):
+    lines = ["| Figure | Condition | Min | Typ | Max | Unit | Limit | Run |", "|---" * 8 + "|"]
+    for figure, condition, source, unit, runs, names in ELECTRICAL:
+        lines.append(f"| {figure} | {condition} | {cells(gather(source, runs))} | {unit} | {limit(rows, names)} "
+                     f"| {', '.join(runs)} |")
     return "\n".join(lines)
 
 
-# INPUTS OF THE PLOTS
-
-def read_response(path):
-    columns = read_wrdata(path)
-    freq = column(columns, "frequency")
-    gain = column(columns, "gain_db")
-    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
-        raise DatasheetError(f"{path}: frequencies must be positive and increasing")
-    return freq, gain
-
-
-def read_thd_sweep(path):
-    """Model THD against amplitude: vidpp_mv and thd_pct, one line an amplitude."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: model THD sweep not found (run the model bench first)")
-    columns = read_wrdata(path)
-    amplitude = column(columns, "vidpp_mv")
-    thd = column(columns, "thd_pct")
-    if len(amplitude) < 2:
-        raise DatasheetError(f"{path}: {len(amplitude)} amplitude, a curve needs two or more")
-    if np.any(amplitude <= 0) or np.any(np.diff(amplitude) <= 0):
-        raise DatasheetError(f"{path}: amplitudes must be positive and increasing")
-    if np.any(thd < 0):
-        raise DatasheetError(f"{path}: negative THD")
-    return amplitude, thd
+def reference_table():
+    lines = ["| Figure | IREF | Min | Typ | Max | Unit | Run |", "|---" * 7 + "|"]
+    for figure, source, unit, runs in REFERENCE:
+        # The first ten samples of make mismatch are the same draws as the iref_cmrr run's.
+        nominal = [value for value in gather(source, runs[:-1]) if (value.sample or 0) <= CMRR_SAMPLES]
+        varied = gather(source, runs[-1:])
+        lines.append(f"| {figure} | 5 nA | {cells(nominal)} | {unit} | {', '.join(runs[:-1])} |")
+        for level in ("4n", "6n"):
+            chosen = [value for value in varied if ("iref", level) in value.params]
+            lines.append(f"| {figure} | {level[:-1]} nA | {cells(chosen)} | {unit} | {runs[-1]} |")
+    return "\n".join(lines)
 
 
-def sweep_files(folder):
-    """values.csv of the sweep runs, in the folder itself or one level down."""
-    folder = Path(folder)
-    paths = sorted({*folder.glob("spec/values.csv"), *folder.glob("*/spec/values.csv")})
-    if not paths:
-        raise DatasheetError(f"{folder}: no spec/values.csv of a THD sweep (make sweeps)")
-    return paths
+def runs_table():
+    lines = ["| Run | Target | Command | Finished |", "|---" * 4 + "|"]
+    for name, (folder, target, command) in RUNS.items():
+        log = Path(f"{BUILD / folder}.log")
+        if not log.is_file():
+            raise DatasheetError(f"{log}: not found ({target})")
+        date = time.strftime("%Y-%m-%d %H:%M", time.localtime(log.stat().st_mtime))
+        lines.append(f"| {name} | `{target}` | `signoff sim {CONFIG} {command} --out build/{folder}` | {date} |")
+    return "\n".join(lines)
 
 
-def sweep_points(paths, corner=TYPICAL_CORNER):
-    """Transistor THD points (vidpp in mV, THD in %) of the row thd, and the files that hold them.
+# AREA
 
-    Values of other sweeps in the same folder (another row, or thd at another temperature or input CM)
-    are passed over.
+def device_area(path):
+    """Gate, source and drain area of the transistors, and the capacitors' area, in um2.
+
+    A MOS device with drain, source and body on one net is a capacitor. A MIM capacitor counts with
+    MIM_MARGIN on every side.
     """
-    points = []
-    used = []
-    for path in paths:
-        for value in read_values(path):
-            if value.row != "thd" or value.corner != corner or set(value.params) - {"vidpp"}:
-                continue
-            vidpp_mv = 1000 * value.params["vidpp"] if "vidpp" in value.params else THD_DEFAULT_VIDPP_MV
-            points.append((vidpp_mv, value.value))
-            if path not in used:
-                used.append(path)
-    if not points:
-        raise DatasheetError(f"no value of row 'thd' at {corner} in {', '.join(map(str, paths))}")
-    return sorted(points), used
+    mos = capacitors = 0.0
+    for line in read_lines(path):
+        match = DEVICE.match(line.split(";")[0].strip())
+        if not match:
+            continue
+        size = {key.lower(): float(text) for key, text in re.findall(r"(\w+)=([-+\d.e]+)", match[2])}
+        nodes = line.split()[1:5]
+        try:
+            if "cap_mim" in match[1]:
+                capacitors += (size["w"] + 2 * MIM_MARGIN) * (size["l"] + 2 * MIM_MARGIN)
+            elif nodes[0] == nodes[2] == nodes[3]:
+                capacitors += size["w"] * size["l"] + size["as"] + size["ad"]
+            else:
+                mos += size["w"] * size["l"] + size["as"] + size["ad"]
+        except KeyError as error:
+            raise DatasheetError(f"{path}: {line.split()[0]} has no {error.args[0]}") from None
+    return mos, capacitors
 
 
-def printed_figure(folder, name):
-    """A figure that a bench printed as name = value in one of its logs."""
-    found = set()
-    for log in sorted(Path(folder).glob("*.log")):
-        values = read_printed(read_lines(log))
-        if name in values:
-            found.add(values[name])
-    if not found:
-        raise DatasheetError(f"{folder}: no {name} printed in its logs")
-    if len(found) > 1:
-        raise DatasheetError(f"{folder}: {name} printed with {len(found)} different values")
-    return found.pop()
+def area_table(size_path):
+    """The core's GDS area, and the other blocks' transistors scaled by the core's own routing factor."""
+    fields = read_lines(size_path)[0].split() if Path(size_path).is_file() else []
+    if len(fields) != 2:
+        raise DatasheetError(f"{size_path}: expected the core's width and height in um")
+    width, height = map(float, fields)
+    core = sum(device_area(ROOT / "netlist" / f"slabdcm_{name}.spice")[0] for name in ("gm1", "extractor", "cmamp"))
+    factor = width * height / core
+    total = width * height
+    lines = ["| Block | Transistors (um2) | Capacitors (um2) | Area (um2) | Source |", "|---" * 5 + "|",
+             f"| slabdcm_core | {core:.0f} | | {total:.0f} | GDS, {width:g} x {height:g} um |"]
+    for name in ("gm2", "bias", "testmode", "filter"):
+        mos, capacitors = device_area(ROOT / "netlist" / f"slabdcm_{name}.spice")
+        total += factor * mos + capacitors
+        lines.append(f"| slabdcm_{name} | {mos:.0f} | {capacitors:.0f} | {factor * mos + capacitors:.0f} | estimate |")
+    lines.append(f"| channel | | | {total:.0f} | estimate |")
+    return "\n".join(lines) + f"\n\nRouting factor of the drawn core: {factor:.2f}."
 
 
-def read_noise(path):
-    columns = read_wrdata(path)
-    return column(columns, "frequency"), column(columns, "inoise_spectrum")
-
-
-def mismatch_samples(path, row="cmrr", expected=MISMATCH_SAMPLES):
-    chosen = select(read_values(path), row)
-    if any(value.sample is None for value in chosen):
-        raise DatasheetError(f"{path}: row {row!r} has values that are no mismatch sample")
-    numbers = [value.sample for value in chosen]
-    if len(set(numbers)) != len(numbers):
-        raise DatasheetError(f"{path}: row {row!r} repeats a sample")
-    if expected is not None and len(chosen) != expected:
-        raise DatasheetError(f"{path}: row {row!r} has {len(chosen)} samples, expected {expected}")
-    return np.array([value.value for value in chosen])
+def gds_size(path):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(path))
+    box = layout.top_cell().dbbox()
+    return box.width(), box.height()
 
 
 # PLOTS
@@ -368,182 +331,154 @@ def pyplot():
     return plt
 
 
-def save(figure, path, footer):
-    lines = textwrap.wrap(footer, FOOTER_WIDTH)
-    figure.text(0.01, 0.005, "\n".join(lines), fontsize=7, color="0.35", ha="left", va="bottom")
-    figure.tight_layout(rect=(0, 0.012 + 0.022 * len(lines), 1, 1))
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=DPI)
+def axes_for(title, xlabel, ylabel, size=(6.4, 4.0)):
+    figure, axes = pyplot().subplots(figsize=size)
+    axes.set(title=title, xlabel=xlabel, ylabel=ylabel)
+    axes.grid(True, which="both", linewidth=0.3)
+    return figure, axes
+
+
+def save(figure, path, runs):
+    footer = f"{EXTRACTED}; {runs}"
+    figure.text(0.01, 0.005, "\n".join(textwrap.wrap(footer, 115)), fontsize=7, color="0.35", va="bottom")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(path, dpi=100)
     pyplot().close(figure)
-    size = path.stat().st_size
-    if size > MAX_PNG_BYTES:
-        raise DatasheetError(f"{path}: {size} bytes, more than {MAX_PNG_BYTES}")
-    print(f"datasheet: wrote {run_label(path)} ({size} bytes)")
+    if Path(path).stat().st_size > MAX_PNG_BYTES:
+        raise DatasheetError(f"{path}: more than {MAX_PNG_BYTES} bytes")
+    print(f"datasheet: wrote {path}")
 
 
-def run_label(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+def read_thd_sweep(path):
+    """Model THD against amplitude: columns vidpp_mv and thd_pct."""
+    columns = read_wrdata(path)
+    amplitude, thd = column(columns, "vidpp_mv"), column(columns, "thd_pct")
+    if len(amplitude) < 2 or np.any(amplitude <= 0) or np.any(np.diff(amplitude) <= 0):
+        raise DatasheetError(f"{path}: amplitudes must be two or more, positive and increasing")
+    if np.any(thd < 0):
+        raise DatasheetError(f"{path}: negative THD")
+    return amplitude, thd
 
 
-def plot_bode(run, out):
-    values_path = Path(run) / "spec" / "values.csv"
-    values = read_values(values_path)
-    source = run_source(values_path)
-    curves = {}
+def plot_gain(path):
+    figure, axes = axes_for("Differential gain", "Frequency (Hz)", "Differential gain (dB)")
+    edges = {value.corner: value.value for value in gather("bandwidth.f3db_hz", ["corners"])}
     for corner in CORNERS:
-        freq, gain = read_response(Path(run) / "spec" / "bandwidth" / corner / "response.txt")
-        curves[corner] = freq, gain, select(values, "bandwidth", corner)[0].value
-
-    plt = pyplot()
-    figure, axes = plt.subplots(figsize=(6.4, 4.0))
-    for corner, (freq, gain, edge) in curves.items():
-        line, = axes.semilogx(freq, gain, label=f"{corner}, -3 dB at {edge:.1f} Hz")
-        axes.plot([edge], [np.interp(math.log(edge), np.log(freq), gain)], "o", color=line.get_color())
+        columns = read_wrdata(run_folder("corners") / "spec" / "bandwidth" / corner / "response.txt")
+        freq, gain = column(columns, "frequency"), column(columns, "gain_db")
+        line, = axes.semilogx(freq, gain, label=f"{corner}, -3 dB at {edges[corner]:.1f} Hz")
+        axes.plot([edges[corner]], [np.interp(edges[corner], freq, gain)], "o", color=line.get_color())
     axes.axvspan(*BANDWIDTH_LIMITS, color="0.9", zorder=0, label="-3 dB limits, 90 to 300 Hz")
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Differential gain (dB)")
-    axes.set_title("Differential gain")
-    axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
-    save(figure, out, f"{source}, run {run_label(run)}")
+    save(figure, path, "corners run")
 
 
-def plot_thd(model_run, sweep_paths, out):
-    amplitude, thd = read_thd_sweep(Path(model_run) / "thd_sweep.txt")
-    at_typical = printed_figure(model_run, "thd_transistor_pct")
-    points, used = sweep_points(sweep_paths)
-    points = sorted(points + [(THD_DEFAULT_VIDPP_MV, at_typical)])
-    sources = ", ".join(sorted({run_source(path) for path in used}))
-    runs = ", ".join(run_label(Path(path).parent.parent) for path in used)
-
-    plt = pyplot()
-    figure, axes = plt.subplots(figsize=(6.4, 4.0))
+def plot_thd(path):
+    amplitude, thd = read_thd_sweep(run_folder("sweeps") / "spec" / "model" / "tt" / "thd_sweep.txt")
+    points = [(THD_VIDPP_MV, value.value) for value in gather("thd.thd_pct", ["corners"]) if value.corner == "tt"]
+    points += [(1000 * float(value.params[0][1]), value.value) for value in gather("thd.thd_pct", ["amplitudes"])]
+    figure, axes = axes_for("Distortion against amplitude", "Differential input amplitude (mVpp)",
+                            "THD at 50 Hz (%)")
     axes.semilogy(amplitude, thd, "-", label="Verilog-A model, tt")
-    axes.semilogy([point[0] for point in points], [point[1] for point in points], "o",
-                  label="transistors, tt")
+    axes.semilogy(*zip(*sorted(points)), "o", label="transistors, tt")
     axes.axhline(THD_LIMIT, color="C3", linestyle="--", linewidth=0.8, label="limit, 1 % at 50 and 80 mVpp")
-    axes.set_xlabel("Differential input amplitude (mVpp)")
-    axes.set_ylabel("THD at 50 Hz (%)")
-    axes.set_title("Distortion against amplitude")
-    axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
-    save(figure, out, f"model and the 50 mVpp point: run {run_label(model_run)}; "
-                      f"points at other amplitudes ({sources}): {runs}")
+    save(figure, path, "points from the corners and amplitudes runs, model curve from the sweeps run")
 
 
-def plot_noise(run, out):
-    path = Path(run) / "spec" / "noise" / "tt" / "noise.txt"
-    freq, density = read_noise(path)
-    source = run_source(Path(run) / "spec" / "values.csv")
-    inside = freq[(freq > NOISE_BAND[0]) & (freq < NOISE_BAND[1])]
-    edges = np.concatenate([inside, [NOISE_BAND[1]]])
-    try:
-        running = np.array([band_rms(freq, density, NOISE_BAND[0], edge) for edge in edges])
-    except MeasureError as error:
-        raise DatasheetError(f"{path}: {error}") from None
-    total = running[-1]
-
-    plt = pyplot()
-    figure, axes = plt.subplots(figsize=(6.4, 4.0))
+def plot_noise(path):
+    gather("noise.noise_uvrms", ["corners"])
+    columns = read_wrdata(run_folder("corners") / "spec" / "noise" / "tt" / "noise.txt")
+    freq, density = column(columns, "frequency"), column(columns, "inoise_spectrum")
+    edges = np.concatenate([freq[(freq > NOISE_BAND[0]) & (freq < NOISE_BAND[1])], [NOISE_BAND[1]]])
+    running = 1e6 * np.array([band_rms(freq, density, NOISE_BAND[0], edge) for edge in edges])
+    figure, axes = axes_for(f"Input-referred noise, 0.5 to 150 Hz: {running[-1]:.1f} uVrms (limit {NOISE_LIMIT:g})",
+                            "Frequency (Hz)", "Input-referred density (uV/sqrt(Hz))")
+    axes.title.set_fontsize(10)
     axes.loglog(freq, 1e6 * density, label="density, tt")
+    axes.yaxis.set_major_formatter(pyplot().matplotlib.ticker.ScalarFormatter())
+    axes.yaxis.set_minor_formatter(pyplot().matplotlib.ticker.ScalarFormatter())
     axes.axvspan(*NOISE_BAND, color="0.92", zorder=0)
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Input-referred density (uV/sqrt(Hz))")
-    axes.yaxis.set_major_formatter(plt.matplotlib.ticker.ScalarFormatter())
-    axes.yaxis.set_minor_formatter(plt.matplotlib.ticker.ScalarFormatter())
-    axes.set_title(f"Input-referred noise, 0.5 to 150 Hz: {1e6 * total:.1f} uVrms (limit {NOISE_LIMIT:g})",
-                   fontsize=10)
-    axes.grid(True, which="both", linewidth=0.3)
     integrated = axes.twinx()
-    integrated.semilogx(edges, 1e6 * running, color="C1", label="integrated from 0.5 Hz")
-    integrated.set_ylabel("Integrated noise (uVrms)")
-    integrated.set_ylim(0, 1.1 * max(1e6 * total, NOISE_LIMIT))
+    integrated.semilogx(edges, running, color="C1", label="integrated from 0.5 Hz")
     integrated.axhline(NOISE_LIMIT, color="C3", linestyle="--", linewidth=0.8, label="limit")
+    integrated.set(ylabel="Integrated noise (uVrms)", ylim=(0, 1.1 * max(running[-1], NOISE_LIMIT)))
     handles = axes.get_legend_handles_labels()[0] + integrated.get_legend_handles_labels()[0]
     integrated.legend(handles, [handle.get_label() for handle in handles], fontsize=8, loc="center right")
-    save(figure, out, f"{source}, run {run_label(run)}")
+    save(figure, path, "corners run")
 
 
-def plot_cmrr(runs, out, expected=MISMATCH_SAMPLES):
-    samples = {}
-    sources = set()
-    for corner in CORNERS:
-        path = Path(runs) / corner / "spec" / "values.csv"
-        samples[corner] = mismatch_samples(path, expected=expected)
-        sources.add(run_source(path))
-    low = math.floor(min(CMRR_LIMIT, *(min(values) for values in samples.values())) / 2) * 2
-    high = math.ceil(max(max(values) for values in samples.values()) / 2) * 2
-    bins = np.arange(low, high + 2, 2)
-
-    plt = pyplot()
-    figure, axes = plt.subplots(len(CORNERS), 1, figsize=(6.4, 5.6), sharex=True)
-    for plot, corner in zip(axes, CORNERS):
-        values = samples[corner]
-        plot.hist(values, bins=bins, color="C0")
+def plot_cmrr(path):
+    samples = {corner: np.array([value.value for value in gather("cmrr.cmrr_db", [f"cmrr_{corner}"])])
+               for corner in CORNERS}
+    low = math.floor(min(CMRR_LIMIT, *(values.min() for values in samples.values())) / 2) * 2
+    high = math.ceil(max(values.max() for values in samples.values()) / 2) * 2
+    figure, axes = pyplot().subplots(len(CORNERS), 1, figsize=(6.4, 5.6), sharex=True)
+    for plot, (corner, values) in zip(axes, samples.items()):
+        plot.hist(values, bins=np.arange(low, high + 2, 2), color="C0")
         plot.axvline(CMRR_LIMIT, color="C3", linestyle="--", linewidth=0.8)
         plot.set_ylabel("Samples")
-        plot.set_title(f"{corner}: {len(values)} samples, worst {min(values):.1f} dB, "
+        plot.set_title(f"{corner}: {len(values)} samples, worst {values.min():.1f} dB, "
                        f"median {np.median(values):.1f} dB", fontsize=9)
     axes[-1].set_xlabel(f"CMRR at 50 Hz (dB), limit {CMRR_LIMIT:g} dB")
-    save(figure, out, f"{', '.join(sorted(sources))}, runs {run_label(runs)}/{{{','.join(CORNERS)}}}")
+    save(figure, path, f"{', '.join(CMRR_RUNS)} runs (make mismatch)")
+
+
+# DOCUMENT
+
+def splice(text, name, body):
+    begin, end = f"<!-- {name}: written by tools/datasheet.py -->", f"<!-- end of {name} -->"
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise DatasheetError(f"the datasheet has no single block {name!r}")
+    return text[:text.index(begin) + len(begin)] + "\n" + body + "\n" + text[text.index(end):]
+
+
+def write_tables(doc, size_path):
+    blocks = {"runs": runs_table(), "electrical": electrical_table(spec_rows()), "reference": reference_table(),
+              "area": area_table(size_path)}
+    text = doc.read_text()
+    for name, body in blocks.items():
+        text = splice(text, name, body)
+    doc.write_text(text)
+    print(f"datasheet: wrote {doc}")
 
 
 # COMMAND LINE
 
-PLOTS = ("bode", "thd", "noise", "cmrr")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tools/datasheet.py")
     commands = parser.add_subparsers(dest="command", required=True)
-
-    plot = commands.add_parser("plot")
-    plot.add_argument("plots", nargs="*", help=f"any of {', '.join(PLOTS)} (default: all)")
-    plot.add_argument("--runs", default=str(BUILD / "datasheet"), help="folder of the datasheet's runs")
-    plot.add_argument("--mismatch", default=str(BUILD / "mismatch"))
-    plot.add_argument("--sweeps", default=str(BUILD / "sweeps"))
-    plot.add_argument("--samples", type=int, default=MISMATCH_SAMPLES)
-    plot.add_argument("--doc", default=str(DOC))
-
-    summary = commands.add_parser("table")
-    summary.add_argument("values", nargs="+", help="spec/values.csv files")
-
+    commands.add_parser("runs", help="each run of make datasheet: its name and signoff sim arguments")
+    size = commands.add_parser("size", help="width and height of a GDS's top cell in um")
+    size.add_argument("gds")
+    write = commands.add_parser("write", help="the datasheet's tables and plots")
+    write.add_argument("--doc", default=str(DOC / "datasheet.md"))
+    write.add_argument("--size", default=str(BUILD / "datasheet" / "core_size.txt"))
     args = parser.parse_args(argv)
-    if args.command == "table":
-        try:
-            print(table(args.values))
-        except (DatasheetError, MeasureError) as error:
-            print(f"datasheet: {error}", file=sys.stderr)
-            raise SystemExit(1) from None
+
+    if args.command == "runs":
+        for name, (_, target, command) in RUNS.items():
+            if target == "make datasheet":
+                print(name, command)
+        return
+    if args.command == "size":
+        print("{:.3f} {:.3f}".format(*gds_size(args.gds)))
         return
 
-    unknown = [name for name in args.plots if name not in PLOTS]
-    if unknown:
-        print(f"datasheet: no plot named {', '.join(unknown)} (have {', '.join(PLOTS)})", file=sys.stderr)
-        raise SystemExit(1)
-    runs = Path(args.runs)
+    # Every part is tried, so that one missing run does not hide the state of the others.
     doc = Path(args.doc)
-    sweeps = Path(args.sweeps)
-    drawers = {
-        "bode": lambda: plot_bode(runs / "bandwidth", doc / "datasheet_gain.png"),
-        "thd": lambda: plot_thd(runs / "model" / "spec" / "model" / "tt", sweep_files(sweeps),
-                                doc / "datasheet_thd.png"),
-        "noise": lambda: plot_noise(runs / "noise", doc / "datasheet_noise.png"),
-        "cmrr": lambda: plot_cmrr(args.mismatch, doc / "datasheet_cmrr.png", args.samples),
-    }
-
-    # Every plot is tried, so that one missing run does not hide the state of the others.
+    parts = {"tables": lambda: write_tables(doc, args.size)}
+    for name, draw in {"gain": plot_gain, "thd": plot_thd, "noise": plot_noise, "cmrr": plot_cmrr}.items():
+        parts[name] = lambda draw=draw, name=name: draw(doc.parent / f"datasheet_{name}.png")
     failed = []
-    for name in args.plots or PLOTS:
+    for name, part in parts.items():
         try:
-            drawers[name]()
+            part()
         except (DatasheetError, MeasureError) as error:
             print(f"datasheet: {name}: {error}", file=sys.stderr)
             failed.append(name)
     if failed:
-        print(f"datasheet: not drawn: {', '.join(failed)}", file=sys.stderr)
+        print(f"datasheet: not written: {', '.join(failed)}", file=sys.stderr)
         raise SystemExit(1)
 
 

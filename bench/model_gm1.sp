@@ -1,0 +1,50 @@
+* slabdcm model gm1: differential output current of the core against vid, outputs driven
+.include dut.sp
+.include fixture.sp
+
+* INPUT
+* Zero-volt sources across the electrodes drive the wells directly.
+.param drive=1 gain=1 vout=0.25
+vcm CM 0 {vicm}
+vic CMS CM dc 0 ac 1
+vdm DM 0 dc 0
+esp SP CMS DM 0 {drive/2}
+esn SN CMS DM 0 {-drive/2}
+vwp SP INP 0
+vwn SN INN 0
+
+* OUTPUTS
+* The outputs follow vid at the channel's DC gain, as GM2 and the filter capacitors hold them in operation.
+* A second sweep with vid at zero gives the current that the output node itself draws.
+voc OC 0 {vout}
+vhp OUTP XP 0
+ehp XP OC DM 0 {gain/2}
+vhn OUTN XN 0
+ehn XN OC DM 0 {-gain/2}
+
+.control
+set wr_vecnames
+set wr_singlescale
+save i(vhp) i(vhn) inp inn outp outn
+dc vdm -0.15 0.15 0.005
+let vid = v(inp) - v(inn)
+let vod = v(outp) - v(outn)
+let idiff = i(vhp) - i(vhn)
+wrdata gm1.txt vid vod idiff
+
+* INPUT CM TO DIFFERENTIAL CURRENT
+ac lin 1 50 50
+let gcm_s = real(i(vhp) - i(vhn))
+let ccm_f = real(imag(i(vhp) - i(vhn))/(2*pi*frequency))
+print gcm_s ccm_f
+
+alterparam drive=0
+reset
+dc vdm -0.15 0.15 0.005
+let vod = v(outp) - v(outn)
+let idiff = i(vhp) - i(vhn)
+wrdata node.txt vod idiff
+.endc
+
+.include settings.sp
+.end

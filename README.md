@@ -62,7 +62,7 @@ without mismatch are printed by `make`.
 | Overshoot after a 10 mV differential step | at most 10 % | 0.0004 % | 0.0024 % (ff_hot) | | met |
 | Overshoot after a charge step into both outputs | at most 10 % | 0.0008 % | 0.0024 % (ss_cold) | | met |
 | Start-up after a 100 us VDD ramp | at most 50 ms | 5.3 ms | 6.3 ms (ss_cold) | | met |
-| Model THD at 50 mVpp against the extracted value (model bench) | within 25 % | 9.3 % | | | met |
+| Model THD at 50 mVpp against the extracted value (model bench) | within 25 % | 13.5 % | | | met |
 | CMRR, typical (stretch) | at least 70 dB | 68.6 dB | | 67.3 dB | missed; 64.3 dB over 100 samples |
 | THD at 80 mVpp (stretch) | at most 1 % | 0.20 % | | 0.20 % | met |
 | Core alone: CMRR of the extracted core (`signoff/slabdcm_core.toml`) | at least 55 dB | 68.6 dB | | | met |
@@ -87,8 +87,13 @@ where marked, at 0, 27 and 70 C:
 | Least saturation margin of any conducting device; 0, 27, 70 C | at least 0 mV | 16.9 mV (ff_hot, 70 C) | met |
 | Gate servos' distance from their rails; 0, 27, 70 C | at least 0.1 V | 0.125 V (ss_cold, 0 C) | met |
 | Well junction current of the bulk-driven devices; 0, 27, 70 C | at most 1 % of drain current | 0.29 % (ss_cold, 70 C) | met |
-| Model's 1 % THD amplitude at 50 Hz (model bench) | at least 50 mVpp | 176.4 mVpp (ss_cold) | met |
-| Production test: eleven tester figures inside their limits (`doc/tester.md`) | per figure | recovery 1.06 ms (ss_cold), limit 1.5 ms | met at the three corners |
+| Model's 1 % THD amplitude at 50 Hz (model bench) | at least 50 mVpp | @AMP1PCT@ | met |
+| Model gain at 10 Hz less the function bench's, tt (model bench) | -0.3 to 0.3 dB | @MGAIN@ | met |
+| Model -3 dB frequency against the bandwidth bench's, tt (model bench) | -5 to 5 % | @MF3DB@ | met |
+| Model CMRR at 50 Hz less the cmrr bench's without mismatch, tt (model bench) | -3 to 3 dB | @MCMRR@ | met |
+| Difference of the two GM2 half-pairs' fitted transconductances (model bench) | at most 5 % | @MHALVES@ | met |
+| A floating test pin with 100 pA of pad leakage (pins bench) | at most 50 mV | @PINFLOAT@ | met |
+| Production test: sixteen tester figures at the insertion, 0.65 V, 27 C, pins at 1.8 V (`doc/tester.md`) | per figure | @TESTER@ | met at the three process corners |
 
 The drawn core is 263.765 by 125.18 um as measured on the GDS (signoff reports 33,018 um² of area). It has zero
 DRC errors in Magic and in the kit's KLayout deck, and LVS matches (`signoff run signoff/slabdcm_core.toml`,
@@ -101,8 +106,10 @@ crossings are in `doc/design_notes.md`.
 The datasheet (`doc/datasheet.md`) gives the electrical table with min, typ and max over the corners and the
 mismatch samples, and its plots. The production test of the test pins, with its limits, is in `doc/tester.md`.
 The Verilog-A model (`model/slabdcm.va`) takes its parameters from block benches of the extracted core at each
-corner, and reads 9.3 % below the transistors' THD at 50 mVpp at tt (model bench, extracted core, with GM2, bias
-and test-mode schematics).
+corner, including the input wells' admittance, and the model bench compares it with the function, bandwidth,
+cmrr and thd benches run beside it: at tt its gain is within @MGAIN@, its -3 dB edge within @MF3DB@, its CMRR
+without mismatch within @MCMRR@, and its THD at 50 mVpp reads @MTHD@ below the transistors' (model bench,
+extracted core, with GM2, bias and test-mode schematics).
 
 Open items, with their reasons and attempts, are listed in `signoff/pending`, and the design notes explain them:
 the output node's conductance budget (a row of our own, three attempts recorded), the aim of 70 dB CMRR at every
@@ -112,12 +119,12 @@ fast-settling window.
 
 ## Status
 
-CI (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took 16 min 3 s on 2026-12-25 (at e144f4b)
-and ended with SIGNOFF OPEN for the channel and SIGNOFF PASS for the core. The channel's report: 39 of 40 spec
-items and 4 of 4 planted faults passed; the one open item is output_node_budget, a row of our own that is on the
+CI (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took @CI_TIME@ on 2026-12-25
+and ended with SIGNOFF OPEN for the channel and SIGNOFF PASS for the core. The channel's report: @SPEC_ITEMS@ spec
+items and @FAULTS@ planted faults passed; the one open item is output_node_budget, a row of our own that is on the
 pending list. Every binding row of the specification is met on the extracted core, with GM2, bias and test-mode
-schematics, and the model agrees with the transistors' THD within 9.3 % at tt. The channel is not released while
-a pending row stands.
+schematics. The model agrees with the transistors' gain, -3 dB edge and CMRR at tt within the rows of our own,
+and its THD within @MTHD@. The channel is not released while a pending row stands.
 
 ## Use
 
@@ -131,11 +138,13 @@ make test     # measurement tests, then the whole sign-off run of both configura
 | `make layout` | writes `build/gds/slabdcm_core.gds` from `layout/slabdcm_core.py` |
 | `make picture` | writes the GDS and `doc/slabdcm_core.png` |
 | `make crossings` | supply, temperature and input-CM crossings outside the sign-off corners |
-| `make mismatch` | 100 fixed-seed CMRR samples at each corner |
-| `make mismatch-tester` | 100 fixed-seed samples of the production test sequence at each corner (also run by `make mismatch`), for the limits in `doc/tester.md` |
+| `make mismatch` | 100 fixed-seed samples at each corner of CMRR, of the CM compensation (wells bench) and of the production test at its insertion |
+| `make mismatch-tester` | 100 fixed-seed samples of the production test sequence at the insertion (0.65 V, 27 C, pins at 1.8 V) at each process corner, into `build/tester/` |
+| `make tester-limits` | derives the tester limits from those runs (`tools/tester_limits.py`) and checks them against `signoff/slabdcm.toml` |
+| `make tester-coverage` | applies each planted defect of `tests/faults/tester/` to a copy, runs the tester bench at tt at the insertion and prints the limits that reject it (`tools/tester_coverage.py`) |
 | `make model` | compiles `model/slabdcm.va` with OpenVAF into `build/model/slabdcm.osdi` |
-| `make sweeps` | the model bench at the three corners and at 0 and 70 C, and transistor THD at 20, 80 and 150 mVpp |
-| `make datasheet` | the bandwidth, noise and model benches into `build/datasheet/`, then the datasheet's plots in `doc/` (reads the runs of `make mismatch` and `make sweeps`) |
+| `make sweeps` | the model bench at the three corners and at tt, 0 and 70 C |
+| `make datasheet` | the datasheet's runs into `build/datasheet/` (corners, THD amplitudes, IREF at 4 and 6 nA, power, offset and PSRR over 30 samples a corner), then its tables and plots in `doc/`; it reads the CMRR runs of `make mismatch` and the model run of `make sweeps`, so run those first after a design change |
 | `make characterize` | `doc/devices.md`, the DC tables of every device unit at the three corners |
 
 The sign-off tool `signoff` must be on the PATH. It is the project's sign-off: `make test` runs it on
@@ -152,9 +161,9 @@ device models come from the SKY130 kit under `$PDK_ROOT`, which signoff includes
 | `netlist/` | one hand-written subcircuit a block, the assemblies and the estimated wire loads of the undrawn blocks |
 | `layout/` | the core's layout script and its notes |
 | `model/` | the Verilog-A model of the channel |
-| `bench/` | plain ngspice decks, one a bench, with the shared fixture `fixture.sp` and loop-gain probes `probes.sp` |
-| `measure/` | THD, CMRR, band noise, step, operating-point and test-mode measurements that the benches call |
+| `bench/` | plain ngspice decks, one a bench, with the shared fixture `fixture.sp`, the electrodes and loads `network.sp` that the model's decks share, the model bench's decks `model_*.sp` and loop-gain probes `probes.sp` |
+| `measure/` | THD, CMRR, PSRR, band noise, step, operating-point, test-mode and tester measurements that the benches call, and the model bench (`model.py`) |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement code, their inputs, and the planted faults in `tests/faults/` |
-| `tools/` | the device characterization script and the datasheet's table and plot script |
+| `tests/` | pytest tests of the measurement code, the model and the tools, their inputs, the planted faults of sign-off in `tests/faults/` and the tester's planted defects in `tests/faults/tester/` |
+| `tools/` | the device characterization script, the datasheet's table and plot script, and the tester's limit and coverage scripts |
 | `doc/` | the datasheet and its plots, design notes, the review table, the tester's limits, the device tables and the layout picture |

@@ -1,13 +1,12 @@
 # slabdcm datasheet
 
 slabdcm is the input channel of a wearable ECG chip on SKY130. It is a fully differential first-order Gm-C
-low-pass filter with 0 dB passband gain and a -3 dB edge near 155 Hz, and it draws about 78 nW from a 0.60 to
-0.70 V supply. The input transconductor GM1 is a bulk-driven pfet_01v8 pair whose wells are driven by the
-electrodes. A control pair of the same devices has its wells driven with the inverted input common mode
-(substrate-substrate compensation), which cancels the CM current that the tails let through. A slow servo holds
-the control wells at the input CM at DC, so the compensation is set by device ratios, and CMRR at 50 Hz stays at
-61.6 dB or more over 300 mismatch samples. The feedback transconductor GM2 sets the DC gain and the output common
-mode. There is no trim, so every figure below is untrimmed.
+low-pass filter with 0 dB passband gain and a -3 dB edge near 155 Hz, powered from 0.60 to 0.70 V. The input
+transconductor GM1 is a bulk-driven pfet_01v8 pair whose wells are driven by the electrodes. A control pair of
+the same devices has its wells driven with the inverted input common mode (substrate-substrate compensation),
+which cancels the CM current that the tails let through. A slow servo holds the control wells at the input CM at
+DC, so the compensation is set by device ratios. The feedback transconductor GM2 sets the DC gain and the output
+common mode. There is no trim, so every figure below is untrimmed.
 
 ## Block diagram
 
@@ -26,23 +25,22 @@ mode. There is no trim, so every figure below is untrimmed.
   TM_OPEN, TM_OBS -> slabdcm_testmode: VC to VCQ and CM amplifier off; followers on TM_OBS to ATP1 (VC), ATP2 (output CM)
 ```
 
-GM1, the extractor and the CM amplifier form the drawn cell slabdcm_core (263.765 x 125.18 um as measured on the
-GDS, below). GM2, the
-bias block, the test-mode block and the filter capacitors are schematics with estimated wire loads.
+GM1, the extractor and the CM amplifier form the drawn cell slabdcm_core (below). GM2, the bias block, the
+test-mode block and the filter capacitors are schematics with estimated wire loads.
 
 ![slabdcm_core layout](slabdcm_core.png)
 
 ## Pins
 
-| Pin | Kind | Use |
-|---|---|---|
-| VDD, VSS | supply | 0.60 to 0.70 V, 0.65 V typical |
-| INP, INN | input | electrode inputs (n-wells of the input pair and the extractor) |
-| OUTP, OUTN | output | differential filter outputs |
-| IREF | input | 5 nA reference current into an nfet diode |
-| TM_OPEN | input | test pin, high opens the CM compensation (VC forced to VCQ, CM amplifier off) |
-| TM_OBS | input | test pin, high routes buffered VC to ATP1 and buffered output CM to ATP2 |
-| ATP1, ATP2 | analog output | test points, driven only while TM_OBS is high, from followers supplied by TM_OBS (ATP1 can sit above VDD, up to 0.67 V at ss_cold, so these pads belong to the test pins' supply domain) |
+| Pin | Kind | Use | Pad domain |
+|---|---|---|---|
+| VDD, VSS | supply | 0.60 to 0.70 V, 0.65 V typical | core, 0.6 V |
+| INP, INN | analog input | electrode inputs, the bare n-wells of the input pair and the extractor | core, 0.6 V, with low-leakage protection (below) |
+| OUTP, OUTN | analog output | differential filter outputs, for 1 pF each of the next stage on chip | core, 0.6 V, no pad |
+| IREF | analog input | 5 nA reference current into an nfet diode | core, 0.6 V |
+| TM_OPEN | test input | high opens the CM compensation (VC forced to VCQ, CM amplifier off) | 1.8 V |
+| TM_OBS | test input | high routes buffered VC to ATP1 and buffered output CM to ATP2, and supplies their followers | 1.8 V |
+| ATP1, ATP2 | test output | driven only while TM_OBS is high, and can then sit above VDD | 1.8 V |
 
 ## Operating conditions
 
@@ -51,7 +49,7 @@ bias block, the test-mode block and the filter capacitors are schematics with es
 | Supply VDD | 0.60 | 0.65 | 0.70 | V |
 | Temperature | 0 | 27 | 70 | C |
 | Input common mode | 0.22 | 0.27 | 0.32 | V |
-| Reference current IREF | | 5 | | nA |
+| Reference current IREF, characterized | 4 | 5 | 6 | nA |
 | Load on OUTP and on OUTN | | 1 | | pF |
 | Load on ATP1 and on ATP2 | | 100 pF in parallel with 10 GOhm | | |
 | Test pins high (tester) | 1.62 | 1.8 | 1.98 | V |
@@ -68,156 +66,177 @@ through 1 kOhm and are low in normal operation. Figures are taken at three corne
 
 ## Runs
 
-Every figure comes from one of these runs. Each simulates the Magic extraction of slabdcm_core (devices and
-wiring capacitance) inside the channel, with GM2, the bias block and the test-mode block as schematics with
-estimated wire loads, except the schematic run. signoff's report calls such a figure "on the schematic" and names
-the undrawn cells, which is right. `tools/datasheet.py` reads each run's own `netlists/slabdcm_core.spice` to tell
-these runs from the schematic run.
+Every figure and plot below comes from one of these runs, and `make datasheet` writes the tables and plots from
+them. Each run simulates the Magic extraction of slabdcm_core (devices and wiring capacitance) inside the
+channel, with GM2, the bias block and the test-mode block as schematics with estimated wire loads, so every
+figure is from the extracted core, with GM2, bias and test-mode schematics. signoff's own report calls such a figure
+"on the schematic" and names the undrawn cells, which is right. Mismatch samples use signoff's default seed, so
+sample N is the same draw in every run.
 
-| Run | Command | Output | Core |
+<!-- runs: written by tools/datasheet.py -->
+| Run | Target | Command | Finished |
 |---|---|---|---|
-| sign-off | `signoff run signoff/slabdcm.toml` | `build/signoff/slabdcm/spec/values.csv` | extracted core, with GM2, bias and test-mode schematics |
-| mismatch | `make mismatch`, 100 fixed-seed samples a corner of the cmrr, wells and tester benches | `build/mismatch/<corner>/spec/values.csv` | extracted core, with GM2, bias and test-mode schematics |
-| datasheet | `make datasheet` (bandwidth, noise and model benches) | `build/datasheet/<bench>/` | extracted core, with GM2, bias and test-mode schematics |
-| crossings | `make crossings` | `build/crossings/<case>/spec/values.csv` | extracted core, with GM2, bias and test-mode schematics |
-| sweeps | `make sweeps` (model bench over corners and temperature, THD at 20, 80 and 150 mVpp) | `build/sweeps/<name>/` | extracted core, with GM2, bias and test-mode schematics |
-| schematic | `signoff sim` of the function, cmrr, thd and bandwidth benches with `--schematic`, ten samples a corner | `build/schematic/spec/values.csv` | schematic |
+| corners | `make datasheet` | `signoff sim signoff/slabdcm.toml function bandwidth power offset thd noise startup --corner tt,ss_cold,ff_hot --samples 0 --out build/datasheet/corners` | 2026-12-25 14:32 |
+| amplitudes | `make datasheet` | `signoff sim signoff/slabdcm.toml thd --corner tt --at vidpp=0.02,0.08,0.15 --samples 0 --out build/datasheet/amplitudes` | 2026-12-25 14:33 |
+| iref | `make datasheet` | `signoff sim signoff/slabdcm.toml function bandwidth power offset --corner tt,ss_cold,ff_hot --at iref=4n,6n --samples 0 --out build/datasheet/iref` | 2026-12-25 14:34 |
+| mismatch | `make datasheet` | `signoff sim signoff/slabdcm.toml power offset psrr --corner tt,ss_cold,ff_hot --samples 30 --out build/datasheet/mismatch` | 2026-12-25 14:39 |
+| iref_cmrr | `make datasheet` | `signoff sim signoff/slabdcm.toml cmrr --corner tt,ss_cold,ff_hot --at iref=4n,6n --samples 10 --out build/datasheet/iref_cmrr` | 2026-12-25 14:41 |
+| cmrr_tt | `make mismatch` | `signoff sim signoff/slabdcm.toml cmrr --corner tt --samples 100 --out build/mismatch/tt` | 2026-12-25 14:19 |
+| cmrr_ss_cold | `make mismatch` | `signoff sim signoff/slabdcm.toml cmrr --corner ss_cold --samples 100 --out build/mismatch/ss_cold` | 2026-12-25 14:25 |
+| cmrr_ff_hot | `make mismatch` | `signoff sim signoff/slabdcm.toml cmrr --corner ff_hot --samples 100 --out build/mismatch/ff_hot` | 2026-12-25 14:29 |
+| sweeps | `make sweeps` | `signoff sim signoff/slabdcm.toml model --corner tt,ss_cold,ff_hot --out build/sweeps/model` | 2026-12-25 14:18 |
+<!-- end of runs -->
 
-The sign-off run (CI on a clean clone, 2026-12-25) gave SIGNOFF OPEN, with output_node_budget, a row of our own,
-missed and on the pending list; every other row and every planted fault passed. The mismatch runs use signoff's
-default seed, so their first ten and thirty samples are the sign-off run's draws. `python3 tools/datasheet.py
-table VALUES.CSV...` prints the minimum, typical and maximum of every row of the files given.
+A run finished when its log was last written (UTC). `make datasheet` repeats the runs of its own target and
+reads those of `make mismatch` and `make sweeps` as they stand, so these two should be run first when the design
+has changed since their finish times.
 
 ## Electrical characteristics
 
-Min and max are taken over the three corners and, where a row names them, over the temperatures and mismatch
-samples. Typ is the tt corner at 27 C. For a row with mismatch samples it is the median of the tt samples, and
-for the output CM shift it is tt at 70 C. Every figure is from the extracted core, with GM2, bias and test-mode
-schematics.
+Min and max are taken over the three corners and, where a line says so, over the mismatch samples, and name
+where they were found. Typ is the tt corner without mismatch, or the median of the tt samples for a line that has
+only samples.
 
-| Row | Condition | Min | Typ | Max | Limit | Run |
+<!-- electrical: written by tools/datasheet.py -->
+| Figure | Condition | Min | Typ | Max | Unit | Limit | Run |
+|---|---|---|---|---|---|---|---|
+| Passband gain | 20 mVpp differential at 10 Hz through the electrodes | -0.8805 (ff_hot) | -0.1344 | 0.3012 (ss_cold) | dB | -1.5 to 1.5; -0.5 to 0.5 (tt) | corners |
+| -3 dB bandwidth | differential | 132.6 (ss_cold) | 154.1 | 181.6 (ff_hot) | Hz | 90 to 300 | corners |
+| CMRR at 50 Hz | 20 mV CM sine, one lead doubled, 100 samples a corner | 61.59 (ff_hot sample 82) | 77.78 | 99.11 (ss_cold sample 98) | dB | at least 55 | cmrr_tt, cmrr_ss_cold, cmrr_ff_hot |
+| PSRR at 50 Hz | 10 mV on VDD, 30 samples a corner | 56.27 (ss_cold sample 18) | 75.8 | 107.1 (ff_hot sample 11) | dB |  | mismatch |
+| Supply to output CM gain at 50 Hz | 10 mV on VDD, 30 samples a corner | -32.32 (ff_hot sample 10) | -27.9 | -16.28 (ss_cold sample 20) | dB |  | mismatch |
+| Input-referred offset | 30 samples a corner | -8.653 (ff_hot sample 20) | 0.9264 | 10.99 (ff_hot sample 18) | mV |  | mismatch |
+| Output CM level | inputs at 0.27 V, corners and 30 samples a corner | 150.1 (ff_hot sample 21) | 237.9 | 300.9 (ss_cold sample 16) | mV |  | corners, mismatch |
+| Supply power | IREF excluded, corners and 30 samples a corner | 57.53 (ss_cold sample 5) | 78.12 | 108.9 (ff_hot sample 28) | nW | at most 85 (tt) | corners, mismatch |
+| THD | 50 mVpp differential at 50 Hz | 0.07006 (ff_hot) | 0.0784 | 0.09166 (ss_cold) | % | at most 1 | corners |
+| Input-referred noise | 0.5 to 150 Hz, from .noise | 40.35 (ss_cold) | 42.99 | 47.17 (ff_hot) | uVrms | at most 50 (tt) | corners |
+| Start-up | outputs within 1 mV after a 100 us VDD ramp | 4.892 (ff_hot) | 5.292 | 6.303 (ss_cold) | ms | at most 50 | corners |
+<!-- end of electrical -->
+
+The limits come from the specification. Power, noise and the tighter gain limit are specified at tt only, and
+the table shows the other corners beside them. PSRR is the differential gain at 50 Hz over the gain from a 10 mV
+sine on VDD to the differential output. The nominal circuit is symmetric, so the supply reaches the differential
+output only through mismatch, and PSRR is given over mismatch samples. The supply reaches the output CM in full
+measure, and that gain is given too. The input-referred offset is the differential output at zero input over
+the DC gain that the same sample shows for a 10 mV input (offset bench), with its sign. At ff_hot the supply
+power is above the 85 nW that the specification sets at tt.
+
+The sign-off rows, the design review rows and the schematic comparison are in the README (section Results), the
+crossings of the supply, temperature and input-CM ranges are in the Design notes (section Crossings), and the
+production test limits are in Production test of the test modes (section Limits).
+
+## Reference current
+
+IREF comes from outside the channel, and every bias current is mirrored from it. These lines repeat the gain,
+bandwidth, power, output CM and CMRR with IREF 20 % low and high. The 5 nA lines are the corners run and the
+first ten samples of the CMRR runs of `make mismatch`, which are the same draws as those of the iref_cmrr run.
+
+<!-- reference: written by tools/datasheet.py -->
+| Figure | IREF | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| function_typical | passband gain, 20 mVpp differential at 10 Hz through the electrodes, tt | | -0.13 dB | | -0.5 to 0.5 dB | sign-off |
-| function | the same at every corner | -0.88 dB (ff_hot) | -0.13 dB | +0.30 dB (ss_cold) | -1.5 to 1.5 dB | sign-off |
-| cmrr | CMRR at 50 Hz, 20 mV CM sine, 100 samples a corner | 61.6 dB (ff_hot, sample 82) | 77.8 dB | 99.1 dB | at least 55 dB | mismatch |
-| cmrr | the same, worst of the ten samples of each corner | 66.6 dB (ff_hot, sample 2) | 77.2 dB | 89.8 dB | at least 55 dB | sign-off |
-| test_open_gain | output CM gain rise at 50 Hz with TM_OPEN high, read at ATP2, tt | | 24.5 dB | | at least 10 dB | sign-off |
-| thd | THD at 50 mVpp differential, 50 Hz | 0.070 % (ff_hot) | 0.078 % | 0.092 % (ss_cold) | at most 1 % | sign-off |
-| noise | input-referred noise, 0.5 to 150 Hz, from .noise, tt | | 43.0 uVrms | | at most 50 uVrms | sign-off, datasheet |
-| bandwidth | differential -3 dB frequency | 132.6 Hz (ss_cold) | 154.1 Hz | 181.6 Hz (ff_hot) | 90 to 300 Hz | sign-off, datasheet |
-| ocm_shift | output CM shift caused by the test-mode block, pins low, ATP1 and ATP2 at 0 V or VDD, 70 C | 0.1 uV | 0.1 uV | 0.1 uV | at most 5 mV | sign-off |
-| power | supply power, reference current excluded, tt | | 78.1 nW | | at most 85 nW | sign-off |
-| stability_dm | overshoot after a 10 mV differential step | 0.00024 % (ss_cold) | 0.00039 % | 0.0024 % (ff_hot) | at most 10 % | sign-off |
-| stability_cm | overshoot of the output CM loop after a charge step into both outputs | 0.00079 % (ff_hot) | 0.00079 % | 0.0024 % (ss_cold) | at most 10 % | sign-off |
-| startup | settling of both outputs to 1 mV after a 100 us VDD ramp | 4.9 ms (ff_hot) | 5.3 ms | 6.3 ms (ss_cold) | at most 50 ms | sign-off |
-| model_thd | model THD at 50 mVpp against the extracted value, tt | 3.9 % (ff_hot) | 9.3 % | 9.8 % (tt, 0 C) | within 25 % | sign-off (tt), sweeps |
-| cmrr_typical_stretch | CMRR at 50 Hz, tt, worst of ten samples (stretch) | 68.6 dB (sample 2) | 77.2 dB | 87.9 dB | at least 70 dB | sign-off |
-| cmrr_typical_stretch | the same over 100 samples (stretch) | 64.3 dB (sample 82) | 77.8 dB | 94.8 dB | at least 70 dB | mismatch |
-| thd_80mvpp_stretch | THD at 80 mVpp differential, 50 Hz, tt (stretch) | | 0.20 % | | at most 1 % | sign-off |
+| Passband gain | 5 nA | -0.8805 (ff_hot) | -0.1344 | 0.3012 (ss_cold) | dB | corners |
+| Passband gain | 4 nA | -1.071 (ff_hot iref=4n) | -0.3132 | 0.1265 (ss_cold iref=4n) | dB | iref |
+| Passband gain | 6 nA | -0.7292 (ff_hot iref=6n) | 0.008851 | 0.4371 (ss_cold iref=6n) | dB | iref |
+| -3 dB bandwidth | 5 nA | 132.6 (ss_cold) | 154.1 | 181.6 (ff_hot) | Hz | corners |
+| -3 dB bandwidth | 4 nA | 108.6 (ss_cold iref=4n) | 126.1 | 149.5 (ff_hot iref=4n) | Hz | iref |
+| -3 dB bandwidth | 6 nA | 156.1 (ss_cold iref=6n) | 181.6 | 213.1 (ff_hot iref=6n) | Hz | iref |
+| Supply power | 5 nA | 64.29 (ss_cold) | 78.12 | 103.8 (ff_hot) | nW | corners |
+| Supply power | 4 nA | 51.9 (ss_cold iref=4n) | 63.23 | 86.4 (ff_hot iref=4n) | nW | iref |
+| Supply power | 6 nA | 76.56 (ss_cold iref=6n) | 92.92 | 121.1 (ff_hot iref=6n) | nW | iref |
+| Output CM level | 5 nA | 180.3 (ff_hot) | 237.9 | 276.4 (ss_cold) | mV | corners |
+| Output CM level | 4 nA | 173.1 (ff_hot iref=4n) | 231.3 | 271.2 (ss_cold iref=4n) | mV | iref |
+| Output CM level | 6 nA | 186.3 (ff_hot iref=6n) | 243.3 | 280.5 (ss_cold iref=6n) | mV | iref |
+| CMRR at 50 Hz, 10 samples a corner | 5 nA | 66.64 (ff_hot sample 2) | 77.23 | 89.84 (ff_hot sample 5) | dB | cmrr_tt, cmrr_ss_cold, cmrr_ff_hot |
+| CMRR at 50 Hz, 10 samples a corner | 4 nA | 66.58 (ff_hot iref=4n sample 2) | 77.13 | 89.92 (ff_hot iref=4n sample 5) | dB | iref_cmrr |
+| CMRR at 50 Hz, 10 samples a corner | 6 nA | 66.68 (ff_hot iref=6n sample 2) | 77.34 | 89.74 (ff_hot iref=6n sample 5) | dB | iref_cmrr |
+<!-- end of reference -->
 
-The row model_thd compares the model's THD with the transistor THD of the extracted core in the same run of the
-model bench. Its typ is from the sweeps run at tt, and its min and max span the sweeps run's five cases (three
-corners, and tt at 0 and 70 C). The sign-off run holds it at tt only, where it reads 9.26 %.
+Power scales with IREF, and with IREF 20 % high the power at tt exceeds the 85 nW that the specification sets at
+5 nA. The power limit therefore holds only for an IREF less than about 9 % above 5 nA. The bandwidth moves with
+IREF as well but stays inside its limits, and CMRR hardly moves.
 
-The stretch aim of 70 dB CMRR at tt is missed: two of the sign-off run's ten tt samples and 14 of the 100 tt
-samples lie below 70 dB. The output CM shift comes in steps of 0.1 uV, the resolution of the bench's measured
-averages, so it only shows that the shift is below about 1 uV. The band noise is 86.6 % from the core and
-13.4 % from GM2 (noise bench, datasheet run).
+## Integration
 
-### Project rows
+### Area
 
-These rows come from the design reviews and are held at every corner, most of them at 0, 27 and 70 C as well.
+The core's size is measured on its GDS (`build/gds/slabdcm_core.gds`). The other blocks are not drawn, so their
+area is an estimate. For each transistor we take its gate area plus its source and drain areas from the schematic,
+and scale the sum by the routing factor that the drawn core shows (its GDS area over the same sum for its own
+devices). The core's wells are spaced for bulk drive, so the factor is likely high for the other blocks. Capacitors
+are not scaled. Each MIM capacitor is counted at its plate area with a 2 um margin on every side, and the bias
+block's MOS capacitor (drain, source and body on VSS) at its gate, source and drain area. The filter capacitors
+(slabdcm_filter) and the control-well servo's two MIM capacitors and MOS capacitor (slabdcm_bias) make up most of
+the channel. A MIM capacitor lies between metal 3 and metal 4, so it can be placed over the transistors of GM2 and
+the bias block if their wiring stays below metal 3, which the estimate does not assume.
 
-| Row | Condition | Min | Typ | Max | Limit | Status |
-|---|---|---|---|---|---|---|
-| input_well_cap | capacitance at INP at 50 Hz | 4.57 pF (ff_hot, 70 C) | 4.80 pF | 4.97 pF (ss_cold, 0 C) | at most 60 pF | met |
-| vc_cm_gain | real part of VC / input CM at 2 Hz | -1.013 (ff_hot, 27 C) | -1.010 | -0.961 (ss_cold, 70 C) | -1.1 to -0.9 | met |
-| vc_cm_ratio_mismatch | the same, 30 mismatch samples at tt | -1.048 (sample 29) | -1.012 | -0.981 (sample 9) | -1.1 to -0.9 | met |
-| vc_cm_ratio_mismatch | the same, 100 samples a corner at the corner's temperature (mismatch run) | -1.065 (tt, sample 42) | | -0.946 (ss_cold) | -1.1 to -0.9 | met |
-| servo_crossover | crossover of the control-well servo, from its return ratio at VCR | 0.0215 Hz (ss_cold, 0 C) | 0.0247 Hz | 0.0582 Hz (ff_hot, 70 C) | at most 0.1 Hz | met |
-| servo_phase_margin | phase margin of that loop at its crossover | 90.2 degrees (ff_hot, 0 C) | 90.3 degrees | 90.4 degrees (ss_cold, 70 C) | at least 45 degrees | met |
-| cm_loop_bandwidth | -3 dB frequency of VC driven by the input CM | 4072 Hz (ss_cold, 27 C) | 4365 Hz | 5212 Hz (ff_hot, 0 C) | at least 300 Hz | met |
-| cmrr_30 | CMRR at 50 Hz, worst of 30 samples a corner | 63.3 dB (ff_hot, sample 24) | 77.9 dB | 93.8 dB | at least 55 dB | met |
-| test_open_gain_corners | output CM gain rise with TM_OPEN high, 30 samples a corner | 13.3 dB (ff_hot, sample 11) | 25.1 dB | 48.4 dB | at least 10 dB | met |
-| obs_follower_gain | in-phase gain of the ATP1 and ATP2 followers with TM_OBS high, the smaller | 0.945 (ff_hot) | 0.955 | 0.955 (tt) | at least 0.8 | met |
-| vocm_follows_input | gain from input CM to VOCM at 50 Hz | -88.6 dB (ff_hot) | -87.9 dB | -87.9 dB (tt) | at most -40 dB | met |
-| servo_overshoot | overshoot of each servo with loop gain above 1 after a 100 pA step | 0.38 % (ss_cold) | 0.45 % | 1.09 % (ff_hot) | at most 10 % | met |
-| output_node_budget | conductance on each output beside GM2's, in % of GM2's | 35.5 % (ss_cold, 27 C) | 38.5 % | 45.5 % (ff_hot, 0 C) | at most 10 % | missed, pending |
-| saturation_margin | least VDS - max(VDSAT, 4 kT/q) of any conducting device | 16.9 mV (ff_hot, 70 C) | 68.6 mV | 68.6 mV (tt, 27 C) | at least 0 mV | met |
-| servo_gate_margin | least distance of VG1 and VG2 from the rails | 0.125 V (ss_cold, 0 C) | 0.186 V | 0.280 V (ff_hot, 70 C) | at least 0.1 V | met |
-| junction_share | well junction current of the bulk-driven devices over their drain current | 0.025 % (ff_hot, 27 C) | 0.034 % | 0.292 % (ss_cold, 70 C) | at most 1 % | met |
-
-All of them are from the sign-off run, except the second vc_cm_ratio_mismatch line. The reasons and the attempts
-for the missed row are in `doc/design_notes.md` and `signoff/pending`.
-
-### Model and tester rows
-
-| Row | Condition | Min | Typ | Max | Limit | Run |
-|---|---|---|---|---|---|---|
-| model_linear_range | amplitude at which the model's THD at 50 Hz reaches 1 % | 176.4 mVpp (ss_cold) | 191.1 mVpp | 196.2 mVpp (ff_hot) | at least 50 mVpp | sign-off, sweeps |
-| dynamic range | that amplitude in rms over the model's input noise, 0.5 to 150 Hz | 62.8 dB (tt, 70 C) | 63.9 dB | 64.0 dB (tt, 0 C) | none | sweeps |
-| model noise | the model's input-referred noise, 0.5 to 150 Hz, against the transistors' | 40.30 uVrms (ss_cold) | 42.94 uVrms | 47.10 uVrms (ff_hot) | none | sweeps |
-
-The model's parameters at each corner, and its THD against the transistors at 20, 80 and 150 mVpp, are in
-`doc/design_notes.md` (section Model). The eleven tester rows (supply current in each test state, ATP1 and ATP2,
-the output-CM gain rise and the recovery after the release) are listed with their limits, their corner figures
-and their 300-sample spread in `doc/tester.md`. Every tester row is met at the three corners (sign-off run).
-
-### Schematic against extracted core
-
-| Row | Schematic | Extracted core, with GM2, bias and test-mode schematics |
-|---|---|---|
-| function, range over the corners | -0.85 to +0.34 dB | -0.88 to +0.30 dB |
-| cmrr, worst of ten samples a corner | 64.4 dB (ff_hot) | 66.6 dB (ff_hot) |
-| cmrr_typical_stretch, worst of ten samples at tt | 67.3 dB | 68.6 dB |
-| thd, range over the corners | 0.071 to 0.092 % | 0.070 to 0.092 % |
-| bandwidth, range over the corners | 134.8 to 185.3 Hz | 132.6 to 181.6 Hz |
-
-The schematic column is from the schematic run and the extracted column from the sign-off run. The extraction
-lowers the -3 dB edge by about 2 % at each corner.
-
-## Outside the corners
-
-The crossings run covers the supply and temperature crossings (ss at 0.70 V and 0 C, ff at 0.60 V and 70 C) and
-both ends of the input CM range at all three corners, the latter with ten mismatch samples a corner.
-
-| Case | Passband gain | Real part of VC / input CM at 2 Hz | TM_OPEN rise, worst of 10 | CMRR, worst of 10 |
+<!-- area: written by tools/datasheet.py -->
+| Block | Transistors (um2) | Capacitors (um2) | Area (um2) | Source |
 |---|---|---|---|---|
-| ss_cold at 0.70 V | +0.39 dB | -1.057 to -0.974 | not run | not run |
-| ff_hot at 0.60 V | -0.92 dB | -1.015 to -0.953 | not run | not run |
-| input CM 0.22 V, tt / ss_cold / ff_hot | +0.34 / +0.81 / -0.55 dB | -1.045 to -0.901 (ss_cold, 70 C) | 23.9 / 19.3 / 10.5 dB | 68.0 / 73.8 / 62.9 dB |
-| input CM 0.32 V, tt / ss_cold / ff_hot | -0.58 / -0.18 / -1.26 dB | -1.015 to -0.945 | 19.7 / 22.8 / 18.1 dB | 68.9 / 73.9 / 67.9 dB |
+| slabdcm_core | 14083 | | 33018 | GDS, 263.765 x 125.18 um |
+| slabdcm_gm2 | 1654 | 0 | 3878 | estimate |
+| slabdcm_bias | 3619 | 31510 | 39996 | estimate |
+| slabdcm_testmode | 517 | 0 | 1213 | estimate |
+| slabdcm_filter | 0 | 16384 | 16384 | estimate |
+| channel | | | 94489 | estimate |
 
-Every specification row that these benches carry is met there, apart from function_typical, a tt row that the
-crossings bring to other corners and input CM levels. Of the project rows only output_node_budget is missed, as
-at the corners. At an input CM of 0.22 V two rows sit close to their limits: the compensation ratio reaches
--0.901 at ss_cold and 70 C, and the TM_OPEN rise is 10.5 dB at ff_hot.
+Routing factor of the drawn core: 2.34.
+<!-- end of area -->
+
+### Pins and ESD domains
+
+- **Test pins.** TM_OPEN and TM_OBS are driven to 1.8 V (1.62 to 1.98 V) by the production tester, and ATP1
+  and ATP2 are driven from TM_OBS, so all four pads need a 1.8 V domain with its own clamp. A pad on the 0.6 V
+  domain would forward-bias its diode to VDD at the first test-pin high and feed the supply. Inside the
+  channel only 1.8 V devices (nfet_01v8, pfet_01v8_lvt) touch these pins. Each test pin has a weak pull-down
+  (eight nfet_01v8 0.42/15 in series, gates on VDD), so a floating pin reads low: with 100 pA of pad leakage
+  and 10 pF of pad it settles at 3.3 mV at worst (row tm_pin_float, pins bench, every corner). The pull-downs
+  draw nothing from VDD. At the tester's insertion (0.65 V, 27 C, pins at 1.8 V) TM_OPEN draws 3.7 to 7.7 nA
+  and TM_OBS 22 to 29 nA with its followers (tester bench, `doc/tester.md`).
+- **Inputs.** INP and INN are bare n-wells, the bodies of the bulk-driven pairs. A well junction forward-biases
+  if the pin is driven below the p+ sources in that well, or below VSS through the well-to-substrate junction,
+  and the input then draws current. The input is about 5 pF (row input_well_cap, README section Results), and at
+  DC only reverse-biased junctions and the control-well servo's pseudo-resistors (about 8e11 ohm at 70 C and far
+  more when cold) load it. With the CM loop working, the model bench reads each input's CM conductance at
+  50 Hz as 0.13 to 0.54 nS over the corners (gin). The protection must not add a leakage of that order at 70 C,
+  which a full-size ESD diode pair to VDD and VSS can exceed. We suggest a series resistor on the
+  pad side (the electrode networks already present 51 and 102 kOhm) and small diodes whose leakage at 70 C is
+  checked against the input's own. No protection was simulated.
+- **Outputs.** OUTP and OUTN are high-impedance nodes set by GM2. A leakage current on them shifts the output
+  CM and the differential offset, so they should stay on chip, without pads.
+- **IREF.** Any leakage on the IREF pin adds to the reference current, and the table above shows what a
+  20 % error does.
+
+### Start-up
+
+The start-up line in the table is the time from the start of a 100 us VDD ramp until both outputs stay within
+1 mV of their final levels. For the first 50 ms (ff_hot) to 170 ms (ss_cold) after power-up the control-well
+servo compares VC with the input CM directly, so the electrodes should be connected and at their common mode
+by then. After that window the servo follows a change of the input CM with a time constant of minutes at 27 C
+and hours at 0 C (Design notes, section The control-well servo).
+
+### Input common mode
+
+The channel does not set its input common mode. INP and INN are wells with no DC path inside the channel, so
+the body must be held at 0.22 to 0.32 V, typically 0.27 V, through the electrodes, by the right-leg drive or a
+bias network. Outside that range the channel's headroom runs out (Design notes, section Input common mode).
 
 ## Plots
 
-`make datasheet` runs the bandwidth, noise and model benches into `build/datasheet/` and then draws the plots
-with `tools/datasheet.py`, which writes the `datasheet_*.png` files in `doc/`. The plots also read the 100-sample
-runs of `make mismatch` and the THD sweep of `make sweeps`, which the target does not repeat. Each plot names its
-run and its source in its bottom line.
+`make datasheet` draws the plots with `tools/datasheet.py`, and each plot names its runs in its bottom line.
 
 ![Differential gain at the three corners](datasheet_gain.png)
 
-The differential gain at tt, ss_cold and ff_hot, with each corner's -3 dB point (datasheet run, extracted core,
-with GM2, bias and test-mode schematics).
+The differential gain at tt, ss_cold and ff_hot, with each corner's -3 dB point (corners run).
 
 ![Input-referred noise](datasheet_noise.png)
 
-The input-referred noise density at tt and its integral from 0.5 Hz (datasheet run, extracted core, with GM2,
-bias and test-mode schematics).
+The input-referred noise density at tt and its integral from 0.5 Hz (corners run).
 
 ![CMRR of 100 mismatch samples at each corner](datasheet_cmrr.png)
 
-CMRR at 50 Hz of the 100 mismatch samples at each corner (mismatch run, extracted core, with GM2, bias and
-test-mode schematics).
+CMRR at 50 Hz of the 100 mismatch samples at each corner (CMRR runs of `make mismatch`).
 
 ![THD against amplitude](datasheet_thd.png)
 
-THD at 50 Hz against the differential input amplitude at tt. The curve is the Verilog-A model's sweep, from the
-model bench of the datasheet run. The point at 50 mVpp is the transistor THD that the model bench prints, and the
-points at 20, 80 and 150 mVpp are transistor THD from the sweeps run, made before the thd bench's voltage
-tolerance was raised to 10 nV (extracted core, with GM2, bias and test-mode schematics).
+THD at 50 Hz against the differential input amplitude at tt. The curve is the Verilog-A model's sweep from the
+sweeps run at tt, and the points are transistor THD at 20, 50, 80 and 150 mVpp (corners and amplitudes runs).

@@ -280,6 +280,32 @@ loop's split independent of the input CM, so the range is now set by headroom.
   model runs at tt and ss_cold took 9 to 10 minutes each and the last of them ended the CI run at 31.7 minutes.
   Fix: the same 10 nV as the thd bench. The model run at tt then took 2.5 minutes, and model_thd moved from 9.30
   to 9.26 % (`signoff sim signoff/slabdcm.toml model --corner tt`).
+- **A cmrr run of eleven minutes.** Without mismatch, the cmrr bench's differential run took 10 minutes at tt (33 s
+  with a mismatch sample), again at the 1 nV voltage tolerance with the servo's pseudo-resistor nodes. The model
+  bench, which runs it without mismatch, took 13 minutes. Fix: vntol = 10 nV, as in the thd bench. The nominal run
+  then took 41 s, its CMRR moved from 85.20 to 85.27 dB, and the ten mismatch samples at tt moved by 0.044 dB at
+  most (68.606 to 68.602 dB at the worst), against CI's run (`signoff sim signoff/slabdcm.toml cmrr --corner tt
+  --samples 10`).
+- **Tester windows that could not fail.** Each tester limit was the union of the three corners at their own
+  supply, temperature and pin level, widened by a guard band, so most windows accepted a dead boost or an open
+  follower. Fix: one insertion (0.65 V, 27 C, pins at 1.8 V), limits from 100 samples at each process corner
+  tightened by the tester's accuracy, and screens of gain, roll-off, CMRR, the ATP1 loop and ATP1 - ATP2
+  (`doc/tester.md`).
+- **Floating test pins.** Nothing held TM_OPEN or TM_OBS low, so a floating pin could open the CM loop in the
+  field. Fix: eight nfet_01v8 0.42/15 in series from each pin to VSS with their gates on VDD, which draw nothing
+  from VDD and 3.7 to 7.7 nA from a pin at 1.8 V. The kit's ss bin of nfet_01v8 at 0.42/20 fails its parameter
+  check (Pclm < 0), so the units are 15 um long.
+- **A CM tone at the edge of the loop's range.** With a 50 mV CM tone in the test modes, ATP1's gain read -1.098
+  instead of -0.967 and the output-CM gain rise read 19 dB instead of 26 dB at tt. The tester uses 20 mV there.
+- **A tone that started inside its window.** A 10 Hz tester tone that started inside the fit window put 13 uV on
+  every multiple of 10 Hz and read CMRR as 64 to 71 dB instead of 85 dB. Fix: the tone's start lies 10 ms before
+  the window opens.
+- **Power against IREF.** Every bias current is mirrored from IREF, so with IREF 20 % high the power at tt is
+  92.9 nW against the 85 nW of the specification (datasheet run iref). The limit holds for an IREF up to about 9 %
+  above 5 nA, which the datasheet states.
+- **A psrr run without mismatch.** Like the cmrr bench before its fix, the psrr bench's first transient without
+  mismatch ran for over 8 minutes at tt and was stopped; a mismatch sample takes about 40 s. PSRR is given over
+  mismatch samples only, because the nominal circuit is symmetric.
 - **A capacitor that held SET high.** A MOS capacitor from SET to VDD coupled SET up with the VDD ramp, so the
   window never opened. Fix: an accumulation capacitor to VSS (a pfet_01v8_lvt with its well on VSS).
 - **Extractor beside the pair.** With the six A and six B each beside one unit of the other input, a and b side
@@ -326,42 +352,69 @@ its devices differently, so the samples are new draws, and the change of 10.5 dB
 is not all the servo's. The CMRR spread still comes from each tail's CM current split by its own pair's
 mismatch, which the compensation does not cancel. The aim of 70 dB at the worst of ten samples at every corner is
 met at ss_cold only (signoff run: 68.6 dB at tt, 73.9 dB at ss_cold, 66.6 dB at ff_hot). The sigma is a plain
-standard deviation of the dB values. The tester samples set the limits in `doc/tester.md`.
+standard deviation of the dB values.
+
+The CMRR part was run again after the test-pin pull-downs and the cmrr bench's 10 nV tolerance, with the target's
+own commands (`signoff sim signoff/slabdcm.toml cmrr --corner CORNER --samples 100`, 2026-12-25), and gave the
+same worst, mean, sigma and counts to the digits of the table. The wells samples were not run again. The tester
+samples of this run were taken under the earlier procedure; the tester's limits now come from `make
+mismatch-tester` at the insertion (`doc/tester.md`).
 
 ## Model
 
 `model/slabdcm.va` (module slabdcm_channel) holds GM1's tanh transfer with the bulk-driven argument
-(n1 - 1)/n1 · vid/(2 U_T), the residual CM-to-differential conductance gcm, GM2 as two half-pair tanh terms of
-V(out) - VOCR, the output conductance gpar beside GM2, the filter and load capacitances, and white and flicker
-input noise. The command bench `model` (`measure/model.py`) fits i1 and n1 from a DC transfer of GM1 with its
-outputs driven at the channel's gain, less the output node's own current, and i2 and n2 from GM2's transfer. It
-takes gcm, gpar and the noise density from short runs, then simulates transistor THD and the model's THD at the
-same drive. GM2's i2 is an effective value: its tanh is far from saturation over the sweep, so amplitude and
-slope trade against each other, and the fit keeps the curvature that sets THD.
+(n1 - 1)/n1 · vid/(2 U_T), the input CM to differential current in phase (gcm) and in quadrature (ccm), the
+admittance of the input wells (gin and cin from each input to ground, gix and cix between the inputs), GM2 as two
+half-pair tanh terms of V(out) - VOCR, the output conductance gpar beside GM2, the filter and load capacitances,
+and white and flicker input noise. Its small-signal figures read like the equations: the passband gain is
+i1·a1/(i2·a2/2 + gpar) with a = (n - 1)/(2 n U_T), the -3 dB edge is that conductance over 2π(co + 2 cd + the
+load), and the input noise density squared is svw + kvf/f (`tests/test_model.py` checks all three on the
+compiled model).
 
-Results of `make sweeps JOBS=8` on 2026-12-25 with the control-well servo (extracted core, with GM2, bias and
-test-mode schematics, for every transistor figure and every fit):
+The command bench `model` (`measure/model.py`) runs plain decks in `bench/`. `model_channel.sp` shorts the
+electrodes, so the wells are driven directly, and gives the operating point, the input noise, the input wells'
+currents at 50 Hz and the output node's admittance. `model_gm1.sp` gives GM1's transfer with the outputs driven
+at the channel's gain, less the output node's own current, and gcm and ccm at 50 Hz. `model_gm2.sp` sweeps each
+GM2 half-pair in turn from the bias block and reads the tail current from GM2's own supply. i2 is that tail, and
+only n2 and vos2 are fitted, half by half; the two halves' transconductances at their own output levels must
+agree within 5 % (row model_gm2_halves). `channel_parameters` turns these figures into the model card. The same
+command then runs the function, bandwidth, cmrr and thd benches themselves on the corner's netlist, and the model
+decks (`model_ac.sp`, `model_cmrr.sp`, `model_thd.sp`, `model_noise.sp`) through the same electrodes and loads
+(`bench/network.sp`). The model's gain is compared with its sign, so a model whose GM1 is reversed fails.
 
-| | tt | ss_cold | ff_hot | tt, 0 C | tt, 70 C |
-|---|---|---|---|---|---|
-| i1 (nA) / n1 | 14.17 / 1.288 | 12.69 / 1.296 | 14.70 / 1.315 | 13.90 / 1.273 | 12.84 / 1.367 |
-| i2 (nA) / n2 | 38.7 / 1.144 | 28.5 / 1.177 | 63.8 / 1.099 | 40.4 / 1.125 | 37.9 / 1.165 |
-| gpar (nS, % of GM2's fitted conductance) | 15.2 (32.5) | 13.7 (30.0) | 18.1 (38.2) | 15.8 (33.2) | 15.0 (33.1) |
-| THD at 50 mVpp, model / transistors (%) | 0.0711 / 0.0784 | 0.0836 / 0.0915 | 0.0673 / 0.0701 | 0.0795 / 0.0881 | 0.0779 / 0.0737 |
-| thd_error_pct | 9.3 | 8.6 | 3.9 | 9.8 | 5.7 |
-| 1 % THD amplitude, model (mVpp) | 191.1 | 176.4 | 196.2 | 180.7 | 182.6 |
-| Noise 0.5 to 150 Hz, model / transistors (uVrms) | 42.94 / 43.01 | 40.30 / 40.36 | 47.10 / 47.18 | 40.36 / 40.43 | 46.93 / 47.01 |
-| Dynamic range, model (dB) | 63.9 | 63.8 | 63.4 | 64.0 | 62.8 |
+Runs of `signoff sim signoff/slabdcm.toml model` on 2026-12-25 (tt alone; ss_cold and ff_hot together), extracted
+core, with GM2, bias and test-mode schematics, for every transistor figure and every fit:
 
-Transistor THD at tt from the thd bench at 20, 80 and 150 mVpp is 0.0126, 0.1999 and 0.6912 %, and the model
-reads 9.3 to 9.6 % low at each of these points (sweeps run, taken before the thd bench's vntol was raised to
-10 nV, see Failures). gpar reads lower here than the op bench's gpar_pct (36 to 46 %),
-which divides by the output device's gmbs rather than GM2's fitted conductance. The sweeps run 0 and 70 C at tt
-only, and the model bench was not run with mismatch samples.
+| | tt | ss_cold | ff_hot | limit (tt) |
+|---|---|---|---|---|
+| i1 (nA) / n1 | 14.17 / 1.288 | 12.69 / 1.296 | 14.70 / 1.315 | |
+| i2, measured tail (nA) / n2 | 24.24 / 1.259 | 21.87 / 1.251 | 26.87 / 1.275 | |
+| GM2 fit residual, each half (% of i2/2) | 0.36 | 0.33 | 0.44 | |
+| gpar (nS, % of GM2's fitted conductance) | 13.9 (28.9) | 12.7 (27.3) | 16.6 (33.9) | |
+| input wells, CM: gin (pS) / cin (pF) | 152 / 4.26 | 131 / 4.38 | 543 / 4.11 | |
+| model_gain_error (dB) | +0.0005 | +0.0004 | +0.022 | -0.3 to 0.3 |
+| model_f3db_error (%) | -0.03 | -0.03 | -0.04 | -5 to 5 |
+| CMRR without mismatch, model / transistors (dB) | 85.20 / 85.27 | 84.95 / 84.92 | 84.85 / 84.89 | |
+| model_cmrr_error (dB) | -0.07 | +0.04 | -0.05 | -3 to 3 |
+| model_gm2_halves (%) | 0.0000 | 0.0000 | 0.0000 | at most 5 |
+| THD at 50 mVpp, model / transistors (%) | 0.0678 / 0.0784 | 0.0816 / 0.0917 | 0.0632 / 0.0701 | |
+| model_thd (thd_error_pct) | 13.5 | 11.0 | 9.8 | at most 25 |
+| 1 % THD amplitude, model (mVpp) | 195.6 | 178.6 | 202.4 | |
+| Noise 0.5 to 150 Hz, model (uVrms) | 42.94 | 40.30 | 47.10 | |
 
-The model fault `tests/faults/gm2_half_tail.patch` leaves six of the twelve tail units on GM2's OUTP half-pair.
-Run on a copy at tt, the GM2 fit follows it (i2 from 38.7 to 11.2 nA), transistor THD rises to 2.49 % while the
-symmetric model stays at 0.075 %, and thd_error_pct reads 97.0 %, so model_thd fails.
+Without mismatch the input pair converts almost no input CM itself (gcm near 0.001 pS), so the model's CMRR here
+is the electrodes' imbalance working on the wells' CM admittance, as in the transistors. Taking i2 from the tail
+instead of fitting it (38.7 nA before, against the 24 nA that the tail carries) moved model_thd at tt from 9.3 to
+13.5 %. The model's THD now reads 10 to 14 % below the transistors' at every corner. At tt, 0 and 70 C
+(`signoff sim signoff/slabdcm.toml model --corner tt --at temp=0,70`, same day) the gain error is -0.004 and
++0.043 dB, the -3 dB error -0.03 % at both, the CMRR error -0.06 and +0.05 dB, and model_thd 14.7 and 2.1 %. The
+model bench was not run with mismatch samples.
+
+The model fault `tests/faults/gm2_outn_slip.patch` leaves eleven of the twelve TU on GM2's OUTN half-pair. Run on
+a copy at tt (`signoff sim signoff/slabdcm.toml model --corner tt` after `make layout model` in the copy), the two
+halves fit at 48.3 and 43.8 nS and model_gm2_halves reads 9.8 %, so it fails through the model's own fit. The
+same run also misses model_gain_error (-0.32 dB), model_cmrr_error (+5.3 dB) and model_thd (27.3 %), because the
+symmetric model cannot show the offset that the slip puts between the outputs.
 
 ## Open items
 
