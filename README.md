@@ -57,10 +57,10 @@ without mismatch are printed by `make`.
 | THD at 50 mVpp, 50 Hz | at most 1 % | 0.078 % | 0.092 % (ss_cold) | 0.092 % (ss_cold) | met |
 | Input-referred noise, 0.5 to 150 Hz | at most 50 uV | 43.0 uV | | | met |
 | -3 dB bandwidth | 90 to 300 Hz | 154.1 Hz | 132.6 Hz (ss_cold), 181.6 Hz (ff_hot) | 134.8 Hz (ss_cold), 185.3 Hz (ff_hot) | met |
-| Output CM shift from the test-mode block, 70 C | at most 5 mV | 0.1 uV | 0.1 uV at each corner | | met |
+| Output CM shift from the test-mode block, 70 C | at most 5 mV | 0.1 uV | 0.2 uV (ss_cold) | | met |
 | Supply power | at most 85 nW | 78.1 nW | | | met |
-| Overshoot after a 10 mV differential step | at most 10 % | 0.0004 % | 0.0024 % (ff_hot) | | met |
-| Overshoot after a charge step into both outputs | at most 10 % | 0.0008 % | 0.0024 % (ss_cold) | | met |
+| Overshoot after a 10 mV differential step | at most 10 % | 0.0004 % | 0.0004 % (tt) | | met |
+| Overshoot after a charge step into both outputs | at most 10 % | 0.0011 % | 0.0024 % (ss_cold) | | met |
 | Start-up after a 100 us VDD ramp | at most 50 ms | 5.3 ms | 6.3 ms (ss_cold) | | met |
 | Model THD at 50 mVpp against the extracted value (model bench) | within 25 % | 13.5 % | | | met |
 | CMRR, typical (stretch) | at least 70 dB | 68.6 dB | | 67.3 dB | missed; 64.3 dB over 100 samples |
@@ -87,13 +87,13 @@ where marked, at 0, 27 and 70 C:
 | Least saturation margin of any conducting device; 0, 27, 70 C | at least 0 mV | 16.9 mV (ff_hot, 70 C) | met |
 | Gate servos' distance from their rails; 0, 27, 70 C | at least 0.1 V | 0.125 V (ss_cold, 0 C) | met |
 | Well junction current of the bulk-driven devices; 0, 27, 70 C | at most 1 % of drain current | 0.29 % (ss_cold, 70 C) | met |
-| Model's 1 % THD amplitude at 50 Hz (model bench) | at least 50 mVpp | @AMP1PCT@ | met |
-| Model gain at 10 Hz less the function bench's, tt (model bench) | -0.3 to 0.3 dB | @MGAIN@ | met |
-| Model -3 dB frequency against the bandwidth bench's, tt (model bench) | -5 to 5 % | @MF3DB@ | met |
-| Model CMRR at 50 Hz less the cmrr bench's without mismatch, tt (model bench) | -3 to 3 dB | @MCMRR@ | met |
-| Difference of the two GM2 half-pairs' fitted transconductances (model bench) | at most 5 % | @MHALVES@ | met |
-| A floating test pin with 100 pA of pad leakage (pins bench) | at most 50 mV | @PINFLOAT@ | met |
-| Production test: sixteen tester figures at the insertion, 0.65 V, 27 C, pins at 1.8 V (`doc/tester.md`) | per figure | @TESTER@ | met at the three process corners |
+| Model's 1 % THD amplitude at 50 Hz (model bench) | at least 50 mVpp | 178.6 mVpp (ss_cold) | met |
+| Model gain at 10 Hz less the function bench's, tt (model bench) | -0.3 to 0.3 dB | +0.0005 dB | met |
+| Model -3 dB frequency against the bandwidth bench's, tt (model bench) | -5 to 5 % | -0.03 % | met |
+| Model CMRR at 50 Hz less the cmrr bench's without mismatch, tt (model bench) | -3 to 3 dB | -0.07 dB (85.20 against 85.27 dB) | met |
+| Difference of the two GM2 half-pairs' fitted transconductances (model bench) | at most 5 % | under 0.0001 % at every corner | met |
+| A floating test pin with 100 pA of pad leakage (pins bench) | at most 50 mV | 3.3 mV (ss_cold) | met |
+| Production test: sixteen tester figures at the insertion, 0.65 V, 27 C, pins at 1.8 V (`doc/tester.md`) | per figure | every figure inside its limit, for example CMRR 84.8 dB (ss) against at least 59 dB | met at the three process corners |
 
 The drawn core is 263.765 by 125.18 um as measured on the GDS (signoff reports 33,018 um² of area). It has zero
 DRC errors in Magic and in the kit's KLayout deck, and LVS matches (`signoff run signoff/slabdcm_core.toml`,
@@ -107,8 +107,8 @@ The datasheet (`doc/datasheet.md`) gives the electrical table with min, typ and 
 mismatch samples, and its plots. The production test of the test pins, with its limits, is in `doc/tester.md`.
 The Verilog-A model (`model/slabdcm.va`) takes its parameters from block benches of the extracted core at each
 corner, including the input wells' admittance, and the model bench compares it with the function, bandwidth,
-cmrr and thd benches run beside it: at tt its gain is within @MGAIN@, its -3 dB edge within @MF3DB@, its CMRR
-without mismatch within @MCMRR@, and its THD at 50 mVpp reads @MTHD@ below the transistors' (model bench,
+cmrr and thd benches run beside it: at tt its gain is within 0.0005 dB, its -3 dB edge within 0.032 %, its CMRR
+without mismatch within 0.07 dB, and its THD at 50 mVpp reads 13.5 % below the transistors' (model bench,
 extracted core, with GM2, bias and test-mode schematics).
 
 Open items, with their reasons and attempts, are listed in `signoff/pending`, and the design notes explain them:
@@ -119,12 +119,12 @@ fast-settling window.
 
 ## Status
 
-CI (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took @CI_TIME@ on 2026-12-25
-and ended with SIGNOFF OPEN for the channel and SIGNOFF PASS for the core. The channel's report: @SPEC_ITEMS@ spec
-items and @FAULTS@ planted faults passed; the one open item is output_node_budget, a row of our own that is on the
+CI (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took 21 min 21 s on 2026-12-25 (at 3459ace)
+and ended with SIGNOFF OPEN for the channel and SIGNOFF PASS for the core. The channel's report: 49 of 50 spec
+items and 4 of 4 planted faults passed; the one open item is output_node_budget, a row of our own that is on the
 pending list. Every binding row of the specification is met on the extracted core, with GM2, bias and test-mode
 schematics. The model agrees with the transistors' gain, -3 dB edge and CMRR at tt within the rows of our own,
-and its THD within @MTHD@. The channel is not released while a pending row stands.
+and its THD within 13.5 %. The channel is not released while a pending row stands.
 
 ## Use
 

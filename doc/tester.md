@@ -183,8 +183,10 @@ tt --samples 0`, 2026-12-25).
 to a copy of the tree under build/tester/coverage, redraws the core where the patch touches the layout, runs the
 tester bench at tt at the insertion, and reads the row verdicts that signoff prints. It first runs the tree
 without a patch, which must meet every tester row, and it fails when a patch does not open with its description
-or does not apply, the layout cannot be built or a row has no verdict. The run of 2026-12-25, made when the
-script still lay in `tests/faults/tester/`, took 2 min 52 s and rejected all seven defects:
+or does not apply, the layout cannot be built or a row has no verdict. `make tester-coverage` on 2026-12-25
+(after the final CI run, on the committed tree) took 2 min 49 s and rejected all seven defects with the rows
+below; the readings are from the first run of the same cases, made when the script still lay in
+`tests/faults/tester/`, which rejected each defect with the same rows:
 
 | Defect | Rows that reject it | Reading |
 |---|---|---|
