@@ -15,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure import cases  # noqa: E402
 from measure.noise import band_rms  # noqa: E402
 from measure.waves import MeasureError, column, read_lines, read_printed, read_wrdata  # noqa: E402
 
@@ -85,7 +86,6 @@ MIM_MARGIN = 2.0           # um around each MIM plate
 MAX_PNG_BYTES = 150_000
 
 DEVICE = re.compile(r"^x\S+\s.*?(sky130_fd_pr__\w+)\s+(.*)$", re.I)
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?[a-z]*", re.I)
 SUMMARY = re.compile(r"[A-Za-z_]\w*=[-+]?[\d.]+(e[-+]?\d+)?(\.\.[-+]?[\d.]+(e[-+]?\d+)?\(sigma [\d.e+-]+\))?")
 
 
@@ -109,23 +109,10 @@ class Value:
 
 def parse_case(name):
     """Corner, sample and at= parameters of a case folder such as ff_hot_iref_4n_sample_3."""
-    corner = next((corner for corner in CORNERS if name == corner or name.startswith(corner + "_")), None)
-    if corner is None:
-        raise DatasheetError(f"case folder {name!r} names no corner")
-    tokens = name[len(corner) + 1:].split("_") if name != corner else []
-    sample, params, key = None, [], []
-    while tokens:
-        token = tokens.pop(0)
-        if token == "sample" and not key and tokens and tokens[0].isdigit() and sample is None:
-            sample = int(tokens.pop(0))
-        elif key and NUMBER.fullmatch(token):
-            params.append(("_".join(key), token))
-            key = []
-        else:
-            key.append(token)
-    if key:
-        raise DatasheetError(f"case folder {name!r}: cannot read {'_'.join(key)!r}")
-    return corner, sample, tuple(sorted(params))
+    try:
+        return cases.parse_case(name, CORNERS)
+    except cases.CaseError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def run_folder(name):

@@ -9,6 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import cases  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CENTRE = "tt"
 INSERTION = {"temp": 27.0, "vdd": 0.65, "vtm": 1.8}
@@ -17,7 +22,6 @@ K = 4.5  # mismatch sigmas either side of each corner's mean
 PROCESS = 1.5  # ss and ff are 3-sigma process corners, taken out to 4.5 sigma
 CONFIG = "signoff/slabdcm.toml"
 LINE = re.compile(r"^(\w+) = (\S+)$")
-NUMBER = re.compile(r"-?\d+(\.\d+)?")
 
 
 class LimitError(Exception):
@@ -84,16 +88,17 @@ def read_post(path):
 
 def parse_case(name, corner):
     """Sample number (None for the nominal case) of a case folder such as tt_temp_27.0_vdd_0.65_vtm_1.8_sample_3."""
-    if not name.startswith(corner + "_"):
+    try:
+        found, sample, params = cases.parse_case(name, CORNERS)
+    except cases.CaseError as error:
+        raise LimitError(str(error)) from None
+    if found != corner:
         raise LimitError(f"case {name} is not at corner {corner}")
-    tokens = name[len(corner) + 1:].split("_")
-    sample = None
-    if len(tokens) >= 2 and tokens[-2] == "sample" and tokens[-1].isdigit():
-        sample = int(tokens[-1])
-        tokens = tokens[:-2]
-    place = dict(zip(tokens[0::2], tokens[1::2]))
-    if len(tokens) % 2 or not all(NUMBER.fullmatch(text) for text in place.values()) \
-            or {key: float(text) for key, text in place.items()} != INSERTION:
+    try:
+        place = {key: float(text) for key, text in params}
+    except ValueError:
+        place = None
+    if place != INSERTION:
         raise LimitError(f"case {name} is not at the insertion "
                          f"({', '.join(f'{key}={value:g}' for key, value in INSERTION.items())})")
     return sample
