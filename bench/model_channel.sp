@@ -39,15 +39,12 @@ let gain_dc = real((v(outp) - v(outn))/(v(inp) - v(inn)))
 print gain_dc
 
 * INPUT WELLS AT 50 HZ
-* Input currents per volt with INP driven alone, then with both inputs driven together
+* INN's current per volt with INP driven alone, then the inputs' current with both driven together
 ac lin 1 50 50
-let yp = i(vwp)/v(inp)
 let yn = i(vwn)/v(inp)
-let inp_g_s = real(yp)
-let inp_c_f = real(imag(yp)/(2*pi*frequency))
 let inn_g_s = real(yn)
 let inn_c_f = real(imag(yn)/(2*pi*frequency))
-print inp_g_s inp_c_f inn_g_s inn_c_f
+print inn_g_s inn_c_f
 alterparam ain=0
 alterparam aic=1
 reset

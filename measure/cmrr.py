@@ -26,6 +26,11 @@ def file_gain(path, output, drive, f, cycles=None):
         return gain(time, column(columns, output), column(columns, drive), f, cycles)
 
 
+def file_cmrr(dm_path, cm_path, f, cycles=None):
+    """Differential gain and CM-to-differential gain at f, from the two runs of the cmrr stimulus."""
+    return (file_gain(dm_path, "vod", "vid", f, cycles), file_gain(cm_path, "vod", "vcm", f, cycles))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.cmrr")
     parser.add_argument("--f", type=float, required=True)
@@ -37,8 +42,7 @@ def main(argv=None):
 
     with failures("cmrr"):
         directory = run_dir(args.dir)
-        adm = file_gain(directory / args.dm_file, "vod", "vid", args.f, args.cycles)
-        acm_dm = file_gain(directory / args.cm_file, "vod", "vcm", args.f, args.cycles)
+        adm, acm_dm = file_cmrr(directory / args.dm_file, directory / args.cm_file, args.f, args.cycles)
         report({
             "adm_db": 20 * math.log10(adm),
             "acm_dm_db": 20 * math.log10(acm_dm),

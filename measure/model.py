@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 
 from measure import fit
-from measure.cmrr import file_gain
+from measure.cmrr import file_cmrr
 from measure.noise import band_rms
 from measure.thd import distortion
 from measure.waves import (
@@ -212,8 +212,8 @@ def main(argv=None):
         write_settings(directory, env["header"])
         values = simulate(directory, BENCH / "model_channel.sp", "channel")
         channel = printed(values, (
-            "outp_v", "outn_v", "vocr_v", "vicm_v", "gain_dc", "inp_g_s", "inp_c_f", "inn_g_s",
-            "inn_c_f", "cm_g_s", "cm_c_f", "gout_s", "cdm_f", "ccm_f"), "channel")
+            "outp_v", "outn_v", "vocr_v", "vicm_v", "gain_dc", "inn_g_s", "inn_c_f", "cm_g_s", "cm_c_f",
+            "gout_s", "cdm_f", "ccm_f"), "channel")
         noise = read_wrdata(directory / "noise.txt")
         with prefixed(directory / "noise.txt"):
             noise_fit = fit.noise_fit(column(noise, "frequency"), column(noise, "inoise_spectrum"),
@@ -247,8 +247,8 @@ def main(argv=None):
         f3db = printed(simulate(directory, compose(directory, "bandwidth"), "bandwidth"),
                        ("f3db_hz",), "bandwidth")["f3db_hz"]
         simulate(directory, compose(directory, "cmrr"), "cmrr")
-        cmrr = (file_gain(directory / "dm.txt", "vod", "vid", F0, CMRR_CYCLES)
-                / file_gain(directory / "cm.txt", "vod", "vcm", F0, CMRR_CYCLES))
+        adm, acm_dm = file_cmrr(directory / "dm.txt", directory / "cm.txt", F0, CMRR_CYCLES)
+        cmrr = adm / acm_dm
         simulate(directory, compose(directory, "thd"), "thd")
         thd = wave_thd(directory / "thd.txt", THD_CYCLES)
 
@@ -257,8 +257,8 @@ def main(argv=None):
         model = printed(simulate(directory, BENCH / "model_ac.sp", "model_ac"),
                         ("gain_10hz_db", "gain_10hz_re", "f3db_hz"), "model_ac")
         simulate(directory, BENCH / "model_cmrr.sp", "model_cmrr")
-        model_cmrr = (file_gain(directory / "model_dm.txt", "vod", "vid", F0, CMRR_CYCLES)
-                      / file_gain(directory / "model_cm.txt", "vod", "vcm", F0, CMRR_CYCLES))
+        adm, acm_dm = file_cmrr(directory / "model_dm.txt", directory / "model_cm.txt", F0, CMRR_CYCLES)
+        model_cmrr = adm / acm_dm
         simulate(directory, BENCH / "model_thd.sp", "model_thd")
         sweep = model_sweep(directory)
         lines = ["vidpp_mv thd_pct"] + [f"{amplitude:g} {value:.6g}" for amplitude, value in sweep]

@@ -21,7 +21,7 @@ UT = thermal_voltage(27)
 def channel_figures(**changes):
     figures = {
         "outp_v": 0.24, "outn_v": 0.24, "vocr_v": 0.25, "vicm_v": 0.27, "gain_dc": 1.0,
-        "inp_g_s": 3e-12, "inp_c_f": 6e-12, "inn_g_s": -1e-12, "inn_c_f": -2e-12,
+        "inn_g_s": -1e-12, "inn_c_f": -2e-12,
         "cm_g_s": 2e-12, "cm_c_f": 4e-12,
         "gout_s": 60e-9, "cdm_f": 61e-12, "ccm_f": 3e-12,
     }
