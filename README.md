@@ -119,7 +119,7 @@ fast-settling window.
 
 ## Status
 
-CI (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took 21 min 21 s on 2026-12-25 (at 3459ace)
+CI (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took 20 min 2 s on 2026-12-25 (at 82ca38d)
 and ended with SIGNOFF OPEN for the channel and SIGNOFF PASS for the core. The channel's report: 49 of 50 spec
 items and 4 of 4 planted faults passed; the one open item is output_node_budget, a row of our own that is on the
 pending list. Every binding row of the specification is met on the extracted core, with GM2, bias and test-mode
