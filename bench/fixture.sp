@@ -1,6 +1,7 @@
 * SUPPLY AND REFERENCE
-.param iref=5n
-vdd VDD 0 pwl(0 {vdd*(1-vdd_ramp)} 100u {vdd})
+* A bench may set vdd_off and vdd_on after this file to drop VDD for a while
+.param iref=5n vdd_off=1e3 vdd_on=2e3
+vdd VDD 0 pwl(0 {vdd*(1-vdd_ramp)} 100u {vdd} {vdd_off} {vdd} {vdd_off+100u} 0 {vdd_on} 0 {vdd_on+100u} {vdd})
 iref 0 IREF {iref}
 
 * ELECTRODES AND OUTPUT LOADS

@@ -48,24 +48,18 @@ ac lin 1 2 2
 let cm_loop_gain = mag(v(xdut.vc))/$zfree - 1
 print cm_loop_gain
 
-* CONTROL-WELL SERVO LOOP
-* Return ratio at VCR from the impedance with VC free and held, kept complex for the phase margin
+* CM COMPENSATION AT GMIN 1E-14
+* ngspice puts gmin across every junction, and the servo's divided currents are a few pA, so its figures are
+* also taken with gmin at 1e-14 S. Each reset restores the deck's options, so gmin is set after it.
 alterparam acm=0
 alterparam holdcm=0
-alterparam acr=1
+alterparam acp=1
+alterparam acn=1
 reset
-ac dec 20 1m 100
-let vcr_free = v(xdut.xfilter.xbias.vcr)
-set servofree = $curplot
-alterparam holdvc=1
-reset
-ac dec 20 1m 100
-let servo_return = v(xdut.xfilter.xbias.vcr)/{$servofree}.vcr_free - 1
-let servo_mag = mag(servo_return)
-let servo_phase = 180/pi*cph(servo_return)
-meas ac servo_crossover_hz when servo_mag=1 fall=1
-meas ac servo_phase_at find servo_phase at=$&servo_crossover_hz
-let servo_phase_margin = 180 + servo_phase_at
-print servo_phase_margin
+option gmin=1e-14
+ac lin 1 2 2
+let vc_cm_ratio_gmin14 = real(v(xdut.vc))
+print vc_cm_ratio_gmin14
+
 .endc
 .end

@@ -65,54 +65,125 @@ xn6 VG2 VR2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.1218 ad=0.1218 
 xp8 VG2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * CONTROL-WELL SERVO
-* Integrates VC - (INP + INN)/2 onto VCR, so that VC sits at the input CM at DC whatever the corner, the
-* temperature or the mismatch, and the extractor and the feedback device split their tail by their widths.
-* XP is the input CM low-passed on a gate, XN is the integrator's summing node and C_M its capacitor. The loop
-* crosses over at 0.05 to 0.15 Hz in simulation, so at 2 Hz and above VC still moves by minus the input CM.
-* The inputs are pseudo-differential (sources on VSS): a tail would leave no room under an input at 0.22 V.
-xo1 OD XP VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=5 nf=13 as=7.54 ad=7.54 ps=59.54 pd=59.54   ; 13 fingers against 10: VC settles 6 to 8 mV above the input CM
-xo2 VCR XN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 nf=10 as=5.8 ad=5.8 ps=45.8 pd=45.8
-xo3 OD OD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20 as=4.64 ad=4.64 ps=32.58 pd=32.58   ; 320 um2 against the load's mismatch
-xo4 VCR OD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xcm XN VCR sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcp XP VCQ sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* A Gm-C integrator holds VC at the input CM at DC: it integrates VC - (INP + INN)/2 onto C_X and drives VCR,
+* the wells of the VG1 servo's replica, so that the extractor and the feedback device split their tail by their
+* widths. Its transconductance is the input pair's, I_T/(2 n U_T), divided by the ratio of the dividers to the
+* loads, so the loop crosses over at 0.05 to 0.08 Hz, set by the tail, U_T, a ratio of units and C_X. Every
+* current of the servo comes from the mirror tree. X and its twin Q carry the same devices near the same
+* level, so their junction and gmin currents cancel.
 
-* PSEUDO-RESISTORS
-* Three sections of two anti-parallel drain junctions (pfet_01v8 with gate and source on its own well): about
-* 8e11 ohm at 70 C and far more when cold. The two from INP and INN average the input CM onto XP.
-xra1 RA1 VC VC VC sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xra2 VC RA1 RA1 RA1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xra3 RA2 RA1 RA1 RA1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xra4 RA1 RA2 RA2 RA2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xra5 XN RA2 RA2 RA2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xra6 RA2 XN XN XN sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xrp1 RP1 INP INP INP sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xrp2 INP RP1 RP1 RP1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xrp3 RP2 RP1 RP1 RP1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xrp4 RP1 RP2 RP2 RP2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xrp5 XP RP2 RP2 RP2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xrp6 RP2 XP XP XP sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xrn1 RN1 INN INN INN sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xrn2 INN RN1 RN1 RN1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xrn3 RN2 RN1 RN1 RN1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xrn4 RN1 RN2 RN2 RN2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xrn5 XP RN2 RN2 RN2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xrn6 RN2 XP XP XP sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* Low-density line VN: one TU into twenty NU in parallel, 0.4 nA a square, for the servo's pA currents
+xvn1 VN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xvn2 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xvn3 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xvn4 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xvn5 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xvn6 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xvn7 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xvn8 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xvn9 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xvn10 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xvn11 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xvn12 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xvn13 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xvn14 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xvn15 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xvn16 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xvn17 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xvn18 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xvn19 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xvn20 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xvn21 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* FAST SETTLING AT POWER-UP
-* The pseudo-resistors would take minutes to bring XP to the input CM after power-up, so for a window after
-* power-up XP is tied to INP and INN and XN to VC, and the servo then compares VC with the input CM directly.
-* SET starts at VSS and a few tens of pA lift it to VDD, which closes the window after 50 to 170 ms. The switches keep their wells on the driven side,
-* so their off junctions sit at zero bias on XP and XN.
-xset1 SET VBP SET1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42   ; four in series, tens of pA
-xset2 SET1 VBP SET2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xset3 SET2 VBP SET3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xset4 SET3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcset VSS SET VSS VSS sky130_fd_pr__pfet_01v8_lvt w=480 l=20 nf=6 as=139 ad=139 ps=962 pd=962   ; MOS capacitor in accumulation, about 80 pF
-xsa XN SET VC VC sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xsp XP SET INP INP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xsn XP SET INN INN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* Input pair on 21 pA, fingers of 1.4 um on both sides. The VC side has 20 fingers against 26, so VC settles
+* n U_T ln(1.3) above the input CM and the fast loop's L/(1 + L) is made up.
+xsv PB VC ST VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=4 nf=20 as=4.3 ad=4.3 ps=62 pd=62
+xsp PA INP ST VSS sky130_fd_pr__nfet_01v8_lvt w=18.2 l=4 nf=13 as=2.8 ad=2.8 ps=40 pd=40
+xsn PA INN ST VSS sky130_fd_pr__nfet_01v8_lvt w=18.2 l=4 nf=13 as=2.8 ad=2.8 ps=40 pd=40
+xst ST VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=16 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   ; 0.21 NU on VN, 21 pA
+
+* Loads: three strings of five 0.84/20 pfet_01v8_lvt in series, the unit of the dividers below, so the
+* division is a ratio of units; 252 um2 a load against the pfet_01v8_lvt mismatch
+xla1 VDD VDD PA PA slabdcm_pstring
+xla2 VDD VDD PA PA slabdcm_pstring
+xla3 VDD VDD PA PA slabdcm_pstring
+xlb1 VDD VDD PB PB slabdcm_pstring
+xlb2 VDD VDD PB PB slabdcm_pstring
+xlb3 VDD VDD PB PB slabdcm_pstring
+
+* Division by 12.5: 21 units in series from each load's gate line, the CM side into Q, the VC side into X,
+* about 2 pA each. The loads' density stays above the pfet_01v8_lvt leakage at VSG = 0 at ff_hot. A longer
+* divider at less current would put the junction and gmin currents of its inner nodes near its own current,
+* and make the loop's speed gmin's.
+xdq1 VDD VDD PA DQ1 slabdcm_pdiv
+xdq2 VDD DQ1 PA DQ2 slabdcm_pdiv
+xdq3 VDD DQ2 PA Q slabdcm_pdiv
+xdx1 VDD VDD PB DX1 slabdcm_pdiv
+xdx2 VDD DX1 PB DX2 slabdcm_pdiv
+xdx3 VDD DX2 PB X slabdcm_pdiv
+
+* Q is a diode of six 0.84/20 nfet_01v8_lvt in series, dense enough to stay above 3.5 U_T at ff_hot; X
+* sinks a copy of Q's current. Leakage and gmin on X and Q are equal and cancel.
+xkq1 Q Q KQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xkq2 KQ1 Q KQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xkq3 KQ2 Q KQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xkq4 KQ3 Q KQ4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xkq5 KQ4 Q KQ5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xkq6 KQ5 Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xkx1 X Q KX1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xkx2 KX1 Q KX2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xkx3 KX2 Q KX3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xkx4 KX3 Q KX4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xkx5 KX4 Q KX5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xkx6 KX5 Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* Hold level VH: one TU into an nfet_01v8_lvt diode of Q's density, quiet and fast after power-up. A replica
+* that follows Q more closely would also follow the window's change of density, and VCR follows VH.
+xh1 VH VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xh2 VH VH VSS VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=20 nf=10 as=31.9 ad=31.9 ps=462 pd=462
+
+* Integrator: X held at VH, C_X from X to VCR.
+xix1 EX VH VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58   ; about 1 nA at VH
+xix2 VCR X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xix3 EX EX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; VSG above 4 U_T at ff_hot
+xix4 VCR EX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcx1 X VCR sky130_fd_pr__cap_mim_m3_1 w=187 l=187   ; 70 pF
+xcx2 X VCR sky130_fd_pr__cap_mim_m3_2 w=187 l=187   ; 70 pF stacked over it
+
+* REPLICA WELLS
+* The kit's MOS models carry no well-to-substrate junction; two PU wells of about 410 um2 each
+xdvcr VSS VCR sky130_fd_pr__model__parasitic__diode_ps2nw area=820 pj=200
+
+* ACQUISITION AFTER POWER-UP
+* SET follows VDD up through C_T and is then discharged by one 0.42/20 unit on VN (about 8 pA), so a window
+* of about a second opens at every VDD rise, also after a dropout, because C_T takes SET down with VDD. While
+* SET is high a second tail of 5 nA runs the pair, which multiplies the servo's transconductance and slew
+* rate by up to two hundred; at ss_cold and an input CM of 0.22 V the tail runs out of room and does less.
+xwt WT IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58   ; five NU, 5 nA
+xws ST SET WT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xct SET VDD sky130_fd_pr__cap_mim_m3_1 w=100 l=100   ; 20 pF
+xts SET VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42   ; about 8 pA
 
 * ESTIMATED WIRE LOADS
-xwires VSS VBP VBPC VG1 VG2 VR1 VR2 VOCM VOCR VCQ VCR XP XN SET slabdcm_bias_wires
+xwires VSS VBP VBPC VG1 VG2 VR1 VR2 VOCM VOCR VCQ VCR X Q SET slabdcm_bias_wires
+.ends
+
+* SEVEN-UNIT DIVIDER
+.subckt slabdcm_pdiv VDD TOP G BOTTOM
+xu1 TOP G U1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xu2 U1 G U2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xu3 U2 G U3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xu4 U3 G U4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xu5 U4 G U5 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xu6 U5 G U6 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xu7 U6 G BOTTOM VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+.ends
+
+* FIVE-UNIT STRING
+.subckt slabdcm_pstring VDD TOP G BOTTOM
+xu1 TOP G U1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xu2 U1 G U2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xu3 U2 G U3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xu4 U3 G U4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xu5 U4 G BOTTOM VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 .ends

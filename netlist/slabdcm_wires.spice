@@ -11,7 +11,7 @@ coutn OUTN VSS 0.8p
 cvocr VOCR VSS 0.8p
 .ends
 
-.subckt slabdcm_bias_wires VSS VBP VBPC VG1 VG2 VR1 VR2 VOCM VOCR VCQ VCR XP XN SET
+.subckt slabdcm_bias_wires VSS VBP VBPC VG1 VG2 VR1 VR2 VOCM VOCR VCQ VCR X Q SET
 cvbp VBP VSS 0.1p
 cvbpc VBPC VSS 0.05p
 cvg1 VG1 VSS 0.05p
@@ -22,8 +22,8 @@ cvocm VOCM VSS 0.1p
 cvocr VOCR VSS 0.1p
 cvcq VCQ VSS 0.1p
 cvcr VCR VSS 0.1p
-cxp XP VSS 0.05p
-cxn XN VSS 0.05p
+cx X VSS 0.05p
+cq Q VSS 0.05p
 cset SET VSS 0.02p
 .ends
 
