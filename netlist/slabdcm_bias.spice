@@ -140,7 +140,7 @@ xkx6 KX5 Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 as=0.2436 ad=0.2436 p
 * Hold level VH: one TU into an nfet_01v8_lvt diode of Q's density, quiet and fast after power-up. A replica
 * that follows Q more closely would also follow the window's change of density, and VCR follows VH.
 xh1 VH VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xh2 VH VH VSS VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=20 nf=10 as=31.9 ad=31.9 ps=462 pd=462
+xh2 VH VH VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=20 nf=10 as=16 ad=16 ps=240 pd=240
 
 * Integrator: X held at VH, C_X from X to VCR.
 xix1 EX VH VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58   ; about 1 nA at VH
@@ -156,12 +156,12 @@ xdvcr VSS VCR sky130_fd_pr__model__parasitic__diode_ps2nw area=820 pj=200
 
 * ACQUISITION AFTER POWER-UP
 * SET follows VDD up through C_T and is then discharged by one 0.42/20 unit on VN (about 8 pA), so a window
-* of about a second opens at every VDD rise, also after a dropout, because C_T takes SET down with VDD. While
+* of about half a second opens at every VDD rise, also after a dropout, because C_T takes SET down with VDD. While
 * SET is high a second tail of 5 nA runs the pair, which multiplies the servo's transconductance and slew
 * rate by up to two hundred; at ss_cold and an input CM of 0.22 V the tail runs out of room and does less.
 xwt WT IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58   ; five NU, 5 nA
 xws ST SET WT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xct SET VDD sky130_fd_pr__cap_mim_m3_1 w=100 l=100   ; 20 pF
+xct SET VDD sky130_fd_pr__cap_mim_m3_1 w=71 l=71   ; 10 pF
 xts SET VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42   ; about 8 pA
 
 * ESTIMATED WIRE LOADS
