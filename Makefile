@@ -4,16 +4,19 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function cmrr testmode thd noise bandwidth ocmshift power offset stability startup wells op pins model tester
+BENCHES := function cmrr testmode thd noise bandwidth ocmshift power offset stability startup wells servoloop servostep powercycle op pins model tester
 CORNERS := tt ss_cold ff_hot
 SIM = $(SIGNOFF) sim signoff/slabdcm.toml
 
 .PHONY: typical test pytest signoff layout picture crossings mismatch characterize deps
 
+# Every bench at tt; a bench whose run fails or whose row is missed fails the target at the end
 typical: deps layout model
-	@for bench in $(BENCHES); do \
-		$(SIM) $$bench --corner tt --samples 0 | grep -v '^Not a sign-off' || exit 1; \
-	done
+	@failed=""; for bench in $(BENCHES); do \
+		$(SIM) $$bench --corner tt --samples 0 | grep -v '^Not a sign-off'; \
+		test $${PIPESTATUS[0]} -eq 0 || failed="$$failed $$bench"; \
+	done; \
+	test -z "$$failed" || { echo "benches with a failed run or a missed row:$$failed" >&2; exit 1; }
 
 test: pytest signoff
 

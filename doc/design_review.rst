@@ -5,7 +5,8 @@ The plan went through one round of review before any design work, and a second r
 more cases. A review of the channel as first built, from the operating point of every device at the corners, found
 five more (R4 to R8), which the corner redesign answers. A third review, of the drawn and extracted channel, found
 six more (R9 to R14), which the control-well servo and the redrawn core answer. A fourth review, of the model,
-the production test and the datasheet, found nine more (M1 to M5, T1 to T3 and D1). The table keeps each failing case, its severity, what was done about it and the run that covers it.
+the production test and the datasheet, found nine more (M1 to M5, T1 to T3 and D1). A fifth review, of the channel as landed at 6e73920 (a clean-clone
+CI run and short runs of the wells, tester and model benches), found ten more (C1, S1 to S4, T4 to T6, M6 and M7). The table keeps each failing case, its severity, what was done about it and the run that covers it.
 Every run named here is a bench of ``signoff/slabdcm.toml``, which simulates the extracted core inside the
 channel, unless the entry says otherwise. Rows
 marked *project* are rows of our own configuration, not of the specification.
@@ -250,3 +251,43 @@ marked *project* are rows of our own configuration, not of the specification.
      - ``make datasheet`` runs every figure it prints, names each run in the datasheet, and adds those lines, a
        PSRR bench and an offset bench.
      - ``make datasheet`` (``tools/datasheet.py``, ``tests/test_datasheet.py``, ``tests/test_psrr.py``)
+   * - C1
+     - CI failed on a fresh machine: ``tests/test_datasheet.py`` imports matplotlib, which ``.ci/run`` did not
+       install; ``make`` piped each bench through grep, so a failing bench did not stop it.
+     - serious
+     - ``.ci/run`` builds its own virtual environment with every package a test imports (numpy, pytest,
+       matplotlib) and checks for Python 3.11; the Makefile keeps each bench's exit status and fails at the end.
+     - ``.ci/run`` on a clean clone with an empty HOME (README, section CI)
+   * - S1
+     - The servo's crossover was set by gmin: 0.0217 Hz at ss_cold and 0 C at the default gmin, 0.000224 Hz at
+       gmin 1e-14 S, because its resistors were junction pseudo-resistors.
+     - blocking
+     - The servo is a Gm-C integrator: an nfet_01v8_lvt pair on 21 pA from the mirror tree, its output current
+       divided by series-parallel pfet strings into a 140 pF MIM capacitor (design notes, The control-well
+       servo). No time constant rests on a junction.
+     - *project* rows servo_crossover (0.02 to 0.1 Hz at gmin 1e-14 S) and servo_gmin_ratio (0.8 to 1.25),
+       servoloop bench, every corner at 0, 27 and 70 C; row vc_cm_gain and *project* row vc_cm_gain_gmin (wells
+       bench at gmin 1e-14 S); the fault ``tests/faults/dead_servo.patch`` (VCR tied to VCQ) must fail
+       vc_cm_gain
+   * - S2
+     - A 10 mV step of the input CM left VC/VCM at -0.83 for seconds in simulation, which is minutes to half an
+       hour in silicon.
+     - serious
+     - The Gm-C servo follows within seconds at every corner, with no junction in its time constant.
+     - *project* row cm_step_settle (at most 30 s at gmin 1e-14 S, servostep bench, every corner at 0, 27 and
+       70 C)
+   * - S3
+     - Nothing reset SET on a power cycle: after a 2 s VDD dropout VC came back 196 mV above the input CM at
+       ss_cold.
+     - serious
+     - The window capacitor hangs from VDD, so a falling VDD pulls SET down with it, and a transistor on VN
+       discharges it; every VDD rise opens the window again. C_X holds the servo's state through the dropout.
+     - *project* rows power_cycle (default gmin) and power_cycle_gmin (gmin 1e-14 S), both within 2 mV,
+       powercycle bench, every corner
+   * - S4
+     - The servo amplifier's current was set by the input CM with no bound: up to 29.6 nA a side at ff_hot and
+       0.32 V.
+     - serious
+     - The servo pair runs from a tail on the mirror tree (0.21 NU, 21 pA), so its current no longer follows the
+       input CM.
+     - *project* row power_input_cm (at most 85 nW at input CM 0.22 and 0.32 V, tt); row power

@@ -123,62 +123,86 @@ bench at tt put |VC/VCM| between 0.80 and 2.09 (sigma 0.34).
   three-transistor CM amplifier of the specification's block list, and n_p/n_n misses 1 by more than 10 %.
 
 We chose (a) as a closed servo, because only a loop that compares VC with the input CM directly removes the
-mismatch term, and it keeps the specification's blocks.
+mismatch term, and it keeps the specification's blocks. Its first build took its time constant from junction
+pseudo-resistors, so its speed, its recovery from a CM drift and its state after a power cycle were junction
+leakage's and ngspice's gmin's (S1 to S3 in the review table). The servo was rebuilt around a transconductance
+set by current division, as in the sub-nS OTAs of Arnaud, Fiorelli and Galup-Montoro ("Nanowatt, sub-nS OTAs,
+with sub-10-mV input offset, using series-parallel current mirrors"), into a MIM capacitor.
 
 ### The control-well servo
 
-The servo lives in the bias block. Its integrator drives VCR, the wells of the gate servo's replica, instead of
-VCQ. Raising VCR weakens the replica, the gate servo lowers VG1, and the CM loop then raises VC by about twice as
-much (k = dVC/dVCR = 2). The integrator compares VC with the input CM:
+The servo lives in the bias block. Its integrator drives VCR, the wells of the gate servo's replica. Raising VCR
+weakens the replica, the gate servo lowers VG1, and the CM loop then raises VC by about twice as much
+(k = dVC/dVCR = 2). The integrator compares VC with the input CM:
 
-- **Inputs.** VC reaches the summing node XN through a pseudo-resistor, and INP and INN reach XP through two
-  more. XP carries a 20 pF MIM capacitor to VCQ, so it holds the input CM at DC and is quiet at 2 Hz and above.
-  Each pseudo-resistor is three sections of two anti-parallel drain junctions of pfet_01v8.
-- **Integrator.** A 20 pF MIM capacitor C_M from XN to VCR closes the integrator, whose unity frequency is
-  1/(2 pi R C_M). The loop crosses over at k/(2 pi R C_M), 0.05 to 0.2 Hz at 70 C. Every junction on XP and XN sits
-  at zero bias, so the kit's junction leakage does not shift them.
-- **Amplifier.** A single stage with nfet_01v8 inputs whose sources sit on VSS (pseudo-differential), into a
-  pfet_01v8_lvt mirror. A tail would leave no room under an input CM of 0.22 V at ss_cold, where the inputs need
-  up to 0.2 V of VGS. The input devices are 13 and 10 fingers of 2/5 um. That ratio puts VC n_n U_T ln(1.3),
-  about 9 mV, above the input CM, which makes I_e/I_f = 1.3^(kappa_b n_n), about 1.08, a ratio of widths and
-  slope factors. It makes up for the fast loop's L/(1 + L) of 0.86 to 0.92, so the real part of VC/VCM at 2 Hz
-  lies near -1 at every corner.
-- **Fast settling.** The pseudo-resistors would take minutes at 27 C to charge XP after power-up. For the first
-  50 ms (ff_hot) to 170 ms (ss_cold) a node SET, charged from VSS by a few tens of pA into an 80 pF MOS
-  capacitor, keeps 0.42/2 um pfet_01v8_lvt switches on from INP and INN to XP and from VC to XN. The amplifier
-  then compares VC with the input CM directly and sets VCR. During the window VC follows the input CM instead of
-  opposing it. The switches keep their wells on the driven side, so their off junctions add no leakage to XP and
-  XN. Their channel still leaks when off at ff_hot, which is why they are 2 um long.
+- **Input pair.** nfet_01v8_lvt devices, the VC side of 20 fingers of 1.4/4 um and the CM side of two halves of 13
+  fingers on INP and INN, so the gates average the input CM and no pseudo-resistor sits at the input. The tail is
+  one 0.84/16 device on VN, a line of one TU into twenty NU (0.4 nA a square), about 21 pA. The tail bounds the
+  pair's current over the input CM range.
+- **Division.** Each side's load is three strings of five pfet_01v8_lvt 0.84/20 units; a divider of 21 such units
+  in series takes that gate line into X (VC side) or Q (CM side), a ratio of units of 12.6. Q is a diode of six
+  0.84/20 nfet_01v8_lvt in series and X sinks a copy of it, so X receives (I_B - I_A)/N.
+- **Integrator.** A two-device amplifier holds X at VH, and C_X (two stacked MIM capacitors, 140 pF) closes the
+  integrator from X to VCR. VH is one TU into an nfet_01v8_lvt diode of Q's density, so X and Q sit within a few
+  tens of mV of each other and carry the same devices, and their junction and gmin currents cancel.
+- **Window.** C_T (10 pF) from SET to VDD takes SET up with VDD at every VDD rise, also after a dropout, and one
+  0.42/20 device on VN discharges it in about half a second. While SET is high, a second tail of 5 nA runs the
+  pair, so the servo acquires its level in 0.05 to 0.1 s (Checks of the servo, below). The same capacitor takes SET below VSS when VDD falls,
+  so nothing keeps a stale window state.
+- **Replica wells.** VCR carries the kit's n-well diode for the replica's two PU wells, because the MOS models
+  have none.
 
-Hand figures: with the servo settled, I_e/I_f = (13/10)^(kappa_b n_n) = 1.08 at every corner, temperature and
-input CM, and the sigma of E is the PU mismatch between the extractor and the feedback device (0.64 mV of VT
-over n U_T, 1.9 %) and the amplifier's offset (about 1 mV, 0.9 %), together 2.1 %. The servo's loop is a single
-integrator, so at f above the crossover f_x it turns vc/vcm into -(1 + j f_x/f)/(1 - j f_x/f), an all-pass whose
-real part is -(1 - a^2)/(1 + a^2) with a = f_x/f: 0.5 % off at 2 Hz for f_x = 0.1 Hz, and nothing at 50 Hz.
+### Hand analysis of the servo
+
+The pair is in weak inversion, so I_B - I_A = I_T tanh(v_d/(2 n U_T)) and the transconductance into X is
+G = I_T/(2 n U_T N). The integrator turns it into VCR = -G v_d/(s C_X), and the loop crosses over at
+
+    f_x = k G/(2 pi C_X) = k I_T/(4 pi n U_T N C_X)
+
+With I_T = 21 pA, n = 1.3, N = 12.6, k = 2 and C_X = 140 pF this is 0.062, 0.056 and 0.049 Hz at 0, 27 and 70 C
+(U_T of 23.5, 25.9 and 29.6 mV). Every factor is a designed quantity: a current from the mirror tree, a ratio of
+units and a MIM capacitor. The long divider carries somewhat more than its unit ratio (drain-induced barrier
+lowering of its drain unit), and k and n move a little with the corner, so the simulated crossover is 0.046 to
+0.080 Hz (servoloop bench, below).
+
+At DC the integrator holds I_A = I_B. The two sides differ only in width, so
+
+    VC - VCM = n U_T ln(26/20)
+
+8.0, 8.8 and 10.1 mV at 0, 27 and 70 C for n = 1.3. That puts I_e/I_f near 1.08 on the extractor and the feedback
+device and makes up for the fast loop's L/(1 + L), as before. No time constant, DC level or gain of the loop rests
+on a junction.
+
+Junction leakage at 70 C is a disturbance on X and Q. Each carries the drain of one divider unit (pfet_01v8_lvt,
+about 24 fA into the node) and of one nfet_01v8_lvt unit (about 150 fA out of it), so each node loses about
+0.12 pA, against a servo current of about 2 pA. The two nodes carry the same devices near the same voltage, so
+the losses cancel to their mismatch. At 20 % of mismatch the rest is 24 fA, which G (21.6 pS at 70 C) turns into
+1.1 mV of VC - VCM; without the twin it would be 5.6 mV. ngspice's default gmin of 1e-12 S puts about 0.2 pA on
+each junction of X and Q; that cancels in the same way, to 2 gmin (X - Q), about 1 mV here. A longer divider at
+less current would have put the junction and gmin currents of its inner nodes near its own current: our first
+build, 42 units at 0.5 pA, crossed over twice as fast at the default gmin as at 1e-14 S.
 
 ### Checks of the servo
 
-- **Over corners and temperature.** The wells bench (schematic) gives the real part of VC/VCM at 2 Hz from -1.021
-  to -0.965 at the three corners and at 0, 27 and 70 C. Thirty mismatch samples at each corner give -1.056 to
-  -0.956 (sigma 0.020 to 0.022). Before, thirty samples at tt gave |VC/VCM| from 0.80 to 2.09.
-- **Loop.** The wells bench takes the servo's return ratio at VCR from its impedance with VC free and held. It
-  crosses over at 0.022 to 0.059 Hz over the three corners and 0, 27 and 70 C, with 90 degrees of phase margin,
-  a clean integrator (schematic; rows servo_crossover, at most 0.1 Hz, and servo_phase_margin, at least 45
-  degrees).
-- **Leakage at 70 C.** The operating point at 70 C puts VC 12 to 14 mV above the input CM at the three corners,
-  against the designed 9 mV (schematic, op bench). The kit models no well-to-substrate junction. By hand, an
-  n-well of about 3 um2 leaks of the order of 0.03 pA at 70 C, which through the 8e11 ohm of a pseudo-resistor
-  is 24 mV. XN carries one such well behind one pseudo-resistor and XP two behind two in parallel, so at DC VC
-  sits I_w R above XN and the input CM I_w R above XP, and the two shifts cancel to their mismatch, a few mV.
-- **Power-up.** With a 100 us VDD ramp (startup bench lengthened to 0.6 s, schematic), VC sits 150 ms after
-  power-up 10.6 mV above the input CM at tt (settled 10.5), 8.4 mV at ss_cold (settled about 8, still moving by
-  0.5 mV over the next 350 ms) and 13.2 mV at ff_hot (settled). The outputs are unaffected, and the row startup
-  is met (4.7 to 6.1 ms).
-- **Slowness when cold.** In silicon the pseudo-resistors reach 1e14 ohm at 27 C and more below, so after the
-  fast-settling window the servo follows a slow change of the input CM with a time constant of minutes at 27 C and
-  hours at 0 C. ngspice adds its gmin of 1e-12 S across each junction, so the simulated servo is faster than
-  silicon below about 50 C. Until it has followed, the compensation carries the error of that change, and CMRR
-  rests on the tails as in the first design.
+Runs of `signoff sim signoff/slabdcm.toml ... --schematic` on 2026-12-25, every corner at 0, 27 and 70 C where
+the row is held so:
+
+- **Compensation.** The real part of VC/VCM at 2 Hz lies within -1.024 to -0.987 at the default gmin and -1.009 to
+  -0.979 at gmin 1e-14 S (wells bench).
+- **Loop.** The servoloop bench takes the return ratio at VCR from its impedance with VC free and held. The loop
+  crosses over at 0.046 to 0.080 Hz at gmin 1e-14 S, with 89.5 degrees of phase margin, and its crossover at the
+  default gmin is 1.07 to 1.18 times that.
+- **CM step.** After a 10 mV step of the input CM, VC - VCM is back within 1 mV of its settled value after 6.3 to
+  10.5 s at gmin 1e-14 S (servostep bench).
+- **Power cycle.** 1 s after VDD returns from a 2 s dropout, VC - VCM lies within -1.44 to -0.84 mV of its value
+  before the dropout at the default gmin and within -0.76 to +0.71 mV at gmin 1e-14 S (powercycle bench). C_X keeps
+  its charge through the dropout at 0 C and 27 C; at 70 C it loses part of it, and the window restores it.
+- **Power-up.** From a 100 us VDD ramp VC - VCM is within 2 mV of its settled value after 0.05 s at tt and 0.1 s
+  at ss_cold and ff_hot.
+- **Start-up of the outputs.** The row startup reads 5.3 ms at tt and 36.5 ms at ff_hot, against 50 ms (`signoff run
+  signoff/slabdcm.toml`, 2026-12-25, extracted core, with GM2, bias and test-mode schematics); with the
+  pseudo-resistor servo it was 6.3 ms at worst. At ff_hot the output CM comes up 15 mV low and follows VCR, through
+  VG1 and GM1's currents, while the servo acquires its level in the window. The row holds with 13.5 ms to spare.
 
 ## Input common mode
 
@@ -312,6 +336,36 @@ loop's split independent of the input CM, so the range is now set by headroom.
   by side leave the INP and INN sets 1.17 um apart, over the 1 um aimed at. The layout puts one unit between them,
   which moves A and B 1.37 um either side of the middle (`layout/README.md`).
 
+- **Servo speed from gmin (S1).** The first servo's pseudo-resistors set its crossover: 0.0217 Hz at ss_cold and
+  0 C at the default gmin, 0.000224 Hz at gmin 1e-14 S. Fix: the Gm-C integrator above, whose crossover is a
+  ratio of designed quantities.
+- **pA sources of the wrong kind.** A first rebuild fed X and Q from pfet_01v8 sources 4 um wide. At 70 C their
+  drain junctions leaked about 0.24 pA into each node and the default gmin added 0.5 pA, more than the sinks took,
+  so the loop holding Q railed. Nfet followers as sources fixed that, but a follower's current rests on its source
+  voltage, so the 3 mV by which the hold amplifier missed X = Q (its mirror's drains at different levels) moved
+  VC - VCM by 6 mV between the default gmin and 1e-14 S. A two-stage hold amplifier removed that offset but left
+  the channel without an operating point (gmin and source stepping both failed). Fix: the signal enters X and Q
+  through pfet dividers, whose drains set the current, and Q is the diode of X's sink.
+- **A divider of gmin's.** 42 pfet_01v8_lvt units in series at 0.5 pA put about 2 pA of gmin current into their
+  inner nodes, which raised the divider's current and gm: the crossover at the default gmin was 1.5 to 2 times
+  the one at 1e-14 S. Fix: 21 units of 0.84 um at 2 pA, with the tail at 21 pA and C_X at 140 pF; the ratio is now
+  1.07 to 1.18.
+- **Finger width.** VC side and CM side of the servo's pair with fingers of 7 and 4.55 um differed by 8 mV of VT,
+  which ate the designed 9 mV. Fix: 1.4 um fingers on both sides, 20 against 26.
+- **A stack out of saturation.** A tail of 20 NU in series at 50 pA left its drain unit at 0.10 V against 4 U_T.
+  Fix: a single device on the low-density line VN.
+- **X held at Q.** With X held at Q instead of a quiet level, the signal on Q entered VCR in proportion, and the
+  real part of VC/VCM fell to -0.27. Fix: a quiet hold level VH.
+- **VH that moved with the window.** VH built from two more dividers off the loads followed Q's density through
+  the window, and since VCR follows its hold level one to one, VC - VCM swung to -110 mV as the window closed.
+  Fix: VH is one TU into a diode of Q's density, fixed through the window.
+- **VH off Q's density.** A VH diode of 16/2 sat 40 mV above Q, and the DC point moved 2.5 mV with gmin; the power
+  cycle read -2.4 mV at ff_hot at the default gmin. Fix: a 100/20 diode, within a few tens of mV of Q, still
+  4 U_T above VSS at ff_hot and 70 C (saturation margin 3.4 mV).
+- **A window too long.** With 20 pF on SET the window lasted about a second and its own level (Q far above X under
+  the window's tail) was still decaying 1 s after a dropout, -1.98 mV at ff_hot at the default gmin. Fix: 10 pF,
+  half a second; -1.44 mV.
+
 ## Crossings
 
 `make crossings JOBS=8` (2026-12-25, extracted core, with GM2, bias and test-mode schematics) runs the function, op
@@ -429,5 +483,12 @@ symmetric model cannot show the offset that the slip puts between the outputs.
   corner; (3) each load as two LU in series, 31 to 40 %, with the lower device in triode.
 - **CMRR aim.** The worst of ten samples misses 70 dB at tt and ff_hot (Mismatch, above). Longer tail units
   would lower the tails' output conductance, but they were not tried, because they redraw the tail row.
-- **Servo when cold.** In silicon the pseudo-resistors make the servo follow a slow change of the input CM with
-  a time constant of minutes at 27 C and hours at 0 C (Checks of the servo, above).
+- **Servo when cold.** Closed by the Gm-C servo: its crossover is 0.046 to 0.080 Hz at gmin 1e-14 S at every
+  corner and temperature, so it follows a change of the input CM within seconds in silicon as in simulation.
+- **Servo offset spread.** The servo's pA units (0.84/20) are small, so the mismatch spread of the compensation
+  grew from 1.8 % to 3.1 % of sigma (30 samples at tt, schematic). The row holds, but with less room. The
+  sigma of VC - VCM over those samples is 1.85 mV; taking out one group of devices at a time put about 1.05 mV on
+  the load strings, 1.03 mV on the dividers, 0.84 mV on the input pair and 0.79 mV on the Q and X stacks. One
+  attempt, not kept: the input pair at L = 16 um and the Q and X stacks as twelve 1.68/20 units brought the sigma to
+  1.49 mV, but moved X - Q to 24 to 54 mV (the VH diode would have to be matched again) and left the tail 0.124 V
+  at ss_cold 0 C, so the committed servo keeps the pair at L = 4 um and six 0.84/20 units.
