@@ -31,7 +31,7 @@ print outp_v outn_v vocr_v vicm_v
 
 noise v(outp, outn) vin dec 10 0.4 200
 setplot noise1
-wrdata noise.txt inoise_spectrum
+wrdata channel_noise.txt inoise_spectrum
 
 * DC GAIN
 ac lin 1 0.1 0.1

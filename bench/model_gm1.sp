@@ -4,7 +4,10 @@
 
 * INPUT
 * Zero-volt sources across the electrodes drive the wells directly.
-.param drive=1 gain=1 vout=0.25
+.param drive=1 gain=1 vout_p=0.25 vout_n=0.25
+* step of the vid sweeps; the model bench takes a coarser one for a mismatch sample
+.param gm1_step=0.005
+.csparam gm1_step={gm1_step}
 vcm CM 0 {vicm}
 vic CMS CM dc 0 ac 1
 vdm DM 0 dc 0
@@ -14,19 +17,22 @@ vwp SP INP 0
 vwn SN INN 0
 
 * OUTPUTS
-* The outputs follow vid at the channel's DC gain, as GM2 and the filter capacitors hold them in operation.
-* A second sweep with vid at zero gives the current that the output node itself draws.
-voc OC 0 {vout}
+* Each output sits at its own level in the channel and follows vid at the channel's DC gain, as GM2 and the
+* filter capacitors hold them in operation. A second sweep with vid at zero gives the current that the
+* output node itself draws. The input CM's current into the outputs moves with their levels, so a mismatch
+* sample's outputs, some mV apart, are held apart here too.
+vop OP 0 {vout_p}
 vhp OUTP XP 0
-ehp XP OC DM 0 {gain/2}
+ehp XP OP DM 0 {gain/2}
+von ON 0 {vout_n}
 vhn OUTN XN 0
-ehn XN OC DM 0 {-gain/2}
+ehn XN ON DM 0 {-gain/2}
 
 .control
 set wr_vecnames
 set wr_singlescale
 save i(vhp) i(vhn) inp inn outp outn
-dc vdm -0.15 0.15 0.005
+dc vdm -0.15 0.15 $&gm1_step
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
 let idiff = i(vhp) - i(vhn)
@@ -40,7 +46,7 @@ print gcm_s ccm_f
 
 alterparam drive=0
 reset
-dc vdm -0.15 0.15 0.005
+dc vdm -0.15 0.15 $&gm1_step
 let vod = v(outp) - v(outn)
 let idiff = i(vhp) - i(vhn)
 wrdata node.txt vod idiff

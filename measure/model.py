@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import os
 import re
@@ -20,6 +21,9 @@ DRIVE_MVPP = 50.0
 NOISE_BAND = (0.5, 150.0)
 LOAD_CAP = 1e-12            # the bench's load on each output (bench/network.sp)
 GM1_N_RANGE = (1.2, 1.8)    # pfet_01v8 pair unit
+GM1_STEP = 0.005            # V, step of the GM1 sweeps from -0.15 to 0.15 V, 61 points
+GM1_STEP_SAMPLE = 0.025     # V, the same for a mismatch sample, 13 points; each point needs gmin stepping
+WELL_CORNER_HZ = 0.1        # the wells' conductance acts above this only (model/slabdcm.va, fwell)
 GM2_N_RANGE = (1.05, 1.35)  # pfet_01v8_lvt GM2 unit, whose gmb/gm is about half the pair unit's
 THD_CYCLES = 4              # as the thd bench's post script
 CMRR_CYCLES = 3             # as the cmrr bench's post script
@@ -31,7 +35,7 @@ set ngbehavior=hsa
 """
 
 BLOCKS = ("slabdcm.spice", "slabdcm_gm2.spice", "slabdcm_bias.spice", "slabdcm_testmode.spice")
-MODEL_NAMES = ("gin", "cin", "gix", "cix", "i1", "n1", "vos1", "vicm", "gcm", "ccm", "i2", "n2",
+MODEL_NAMES = ("gin", "fwell", "cin", "gix", "cix", "i1", "n1", "vos1", "vicm", "gcm", "ccm", "i2", "n2",
                "vocr", "vos2", "vocm", "gpar", "cd", "co", "svw", "kvf")
 
 
@@ -74,7 +78,7 @@ def channel_parameters(channel, gm1, gm1_cm, halves, tail, noise, temp_c):
 
     # INP driven alone puts minus the admittance between the inputs on INN
     parameters = {
-        "gin": channel["cm_g_s"], "cin": channel["cm_c_f"],
+        "gin": channel["cm_g_s"], "fwell": WELL_CORNER_HZ, "cin": channel["cm_c_f"],
         "gix": -channel["inn_g_s"], "cix": -channel["inn_c_f"],
         "i1": gm1["tail"], "n1": gm1["n"], "vos1": gm1["centre"], "vicm": channel["vicm_v"],
         "gcm": gm1_cm[0], "ccm": gm1_cm[1],
@@ -197,12 +201,30 @@ def model_sweep(directory):
     return sweep
 
 
+def sample_seed():
+    """The mismatch sample of this run, or None for the nominal case."""
+    seed = os.environ.get("SIGNOFF_SEED", "").strip()
+    if not seed:
+        return None
+    if not seed.isdigit():
+        raise MeasureError(f"SIGNOFF_SEED is {seed!r}, not a sample number")
+    return int(seed)
+
+
+def write_card(directory, env, seed, parameters, figures):
+    """card.json: the fitted parameters and the figures they give, for tools/model_cards.py."""
+    card = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "seed": seed, "temp_c": env["temp"],
+            "parameters": parameters, "figures": figures}
+    (directory / "card.json").write_text(json.dumps(card, indent=1, sort_keys=True) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.model")
     parser.parse_args(argv)
 
     with failures("model"):
         env = environment()
+        seed = sample_seed()
         directory = env["dir"]
         temp = env["temp"]
         (directory / ".spiceinit").write_text(SPICEINIT + f"osdi {OSDI}\n")
@@ -214,19 +236,24 @@ def main(argv=None):
         channel = printed(values, (
             "outp_v", "outn_v", "vocr_v", "vicm_v", "gain_dc", "inn_g_s", "inn_c_f", "cm_g_s", "cm_c_f",
             "gout_s", "cdm_f", "ccm_f"), "channel")
-        noise = read_wrdata(directory / "noise.txt")
-        with prefixed(directory / "noise.txt"):
+        noise = read_wrdata(directory / "channel_noise.txt")
+        with prefixed(directory / "channel_noise.txt"):
             noise_fit = fit.noise_fit(column(noise, "frequency"), column(noise, "inoise_spectrum"),
                                       *NOISE_BAND)
 
-        # GM1
-        vocm = (channel["outp_v"] + channel["outn_v"]) / 2
-        write_settings(directory, env["header"], params={"gain": channel["gain_dc"], "vout": vocm})
+        # GM1, with the sample's own mismatch: every transistor deck here instantiates the whole channel
+        # through bench/fixture.sp, so ngspice hands each device the same draw as in the cmrr bench
+        step = GM1_STEP if seed is None else GM1_STEP_SAMPLE
+        write_settings(directory, env["header"], params={
+            "gain": channel["gain_dc"], "vout_p": channel["outp_v"], "vout_n": channel["outn_v"],
+            "gm1_step": step})
         values = simulate(directory, BENCH / "model_gm1.sp", "gm1")
         gm1_cm = printed(values, ("gcm_s", "ccm_f"), "gm1")
         gm1 = fit.loaded_fit(directory / "gm1.txt", directory / "node.txt", temp, 1, GM1_N_RANGE)
 
-        # GM2, both halves at the measured tail
+        # GM2, both halves at the measured tail. This deck holds GM2 and the bias block alone, so in a
+        # mismatch sample its devices draw other values than the channel's: the split of the output
+        # conductance between GM2 and gpar is then not the sample's, though their sum is.
         write_settings(directory, env["header"],
                        params={"vout_p": channel["outp_v"], "vout_n": channel["outn_v"]})
         tail = printed(simulate(directory, BENCH / "model_gm2.sp", "gm2"), ("itail",), "gm2")["itail"]
@@ -240,38 +267,7 @@ def main(argv=None):
         parameters, derived = channel_parameters(
             channel, gm1, (gm1_cm["gcm_s"], gm1_cm["ccm_f"]), halves, tail, noise_fit, temp)
 
-        # TRANSISTOR FIGURES OF THE FUNCTION, BANDWIDTH, CMRR AND THD BENCHES
-        write_settings(directory, env["header"])
-        gain = printed(simulate(directory, compose(directory, "function"), "function"),
-                       ("gain_db",), "function")["gain_db"]
-        f3db = printed(simulate(directory, compose(directory, "bandwidth"), "bandwidth"),
-                       ("f3db_hz",), "bandwidth")["f3db_hz"]
-        simulate(directory, compose(directory, "cmrr"), "cmrr")
-        adm, acm_dm = file_cmrr(directory / "dm.txt", directory / "cm.txt", F0, CMRR_CYCLES)
-        cmrr = adm / acm_dm
-        simulate(directory, compose(directory, "thd"), "thd")
-        thd = wave_thd(directory / "thd.txt", THD_CYCLES)
-
-        # MODEL RUNS
-        write_settings(directory, temp_c=temp, params=parameters)
-        model = printed(simulate(directory, BENCH / "model_ac.sp", "model_ac"),
-                        ("gain_10hz_db", "gain_10hz_re", "f3db_hz"), "model_ac")
-        simulate(directory, BENCH / "model_cmrr.sp", "model_cmrr")
-        adm, acm_dm = file_cmrr(directory / "model_dm.txt", directory / "model_cm.txt", F0, CMRR_CYCLES)
-        model_cmrr = adm / acm_dm
-        simulate(directory, BENCH / "model_thd.sp", "model_thd")
-        sweep = model_sweep(directory)
-        lines = ["vidpp_mv thd_pct"] + [f"{amplitude:g} {value:.6g}" for amplitude, value in sweep]
-        (directory / "thd_sweep.txt").write_text("\n".join(lines) + "\n")
-        model_thd = dict(sweep)[DRIVE_MVPP]
-        simulate(directory, BENCH / "model_noise.sp", "model_noise")
-        columns = read_wrdata(directory / "noise_model.txt")
-        with prefixed(directory / "noise_model.txt"):
-            model_noise = band_rms(column(columns, "frequency"), column(columns, "inoise_spectrum"),
-                                   *NOISE_BAND)
-        amp_1pct = fit.amplitude_at([a for a, _ in sweep], [t for _, t in sweep], 1.0)
-
-        report({
+        figures = {
             "gin_ps": 1e12 * parameters["gin"],
             "cin_pf": 1e12 * parameters["cin"],
             "gix_ps": 1e12 * parameters["gix"],
@@ -281,6 +277,7 @@ def main(argv=None):
             "vos1_uv": 1e6 * parameters["vos1"],
             "gcm_ps": 1e12 * parameters["gcm"],
             "ccm_ff": 1e15 * parameters["ccm"],
+            "gm1_ns": 1e9 * parameters["i1"] * (1 - 1 / parameters["n1"]) / (2 * fit.thermal_voltage(temp)),
             "i2_na": 1e9 * parameters["i2"],
             "n2": parameters["n2"],
             "vocr_v": parameters["vocr"],
@@ -299,6 +296,62 @@ def main(argv=None):
             "gm1_fit_residual_pct": 100 * gm1["residual"],
             "gm2_fit_residual_outp_pct": 100 * halves[0]["residual"],
             "gm2_fit_residual_outn_pct": 100 * halves[1]["residual"],
+        }
+
+        # CMRR, transistors and model, in every case
+        write_settings(directory, env["header"])
+        simulate(directory, compose(directory, "cmrr"), "cmrr")
+        adm, acm_dm = file_cmrr(directory / "dm.txt", directory / "cm.txt", F0, CMRR_CYCLES)
+        cmrr = adm / acm_dm
+        write_settings(directory, temp_c=temp, params=parameters)
+        simulate(directory, BENCH / "model_cmrr.sp", "model_cmrr")
+        model_adm, model_acm_dm = file_cmrr(directory / "model_dm.txt", directory / "model_cm.txt", F0,
+                                            CMRR_CYCLES)
+        model_cmrr = model_adm / model_acm_dm
+        figures.update({
+            "cmrr_db": 20 * math.log10(model_cmrr),
+            "cmrr_transistor_db": 20 * math.log10(cmrr),
+            "cmrr_error_db": 20 * math.log10(model_cmrr / cmrr),
+            "adm_error_db": 20 * math.log10(model_adm / adm),
+            "acm_dm_error_db": 20 * math.log10(model_acm_dm / acm_dm),
+        })
+        if seed is not None:
+            # A mismatch sample serves model_cmrr_mismatch_error alone.
+            write_card(directory, env, seed, parameters, figures)
+            report(figures)
+            return
+
+        # TRANSISTOR FIGURES OF THE FUNCTION, BANDWIDTH, THD AND NOISE BENCHES
+        write_settings(directory, env["header"])
+        gain = printed(simulate(directory, compose(directory, "function"), "function"),
+                       ("gain_db",), "function")["gain_db"]
+        f3db = printed(simulate(directory, compose(directory, "bandwidth"), "bandwidth"),
+                       ("f3db_hz",), "bandwidth")["f3db_hz"]
+        simulate(directory, compose(directory, "thd"), "thd")
+        thd = wave_thd(directory / "thd.txt", THD_CYCLES)
+        simulate(directory, compose(directory, "noise"), "noise")
+        columns = read_wrdata(directory / "noise.txt")
+        with prefixed(directory / "noise.txt"):
+            noise_transistor = band_rms(column(columns, "frequency"), column(columns, "inoise_spectrum"),
+                                        *NOISE_BAND)
+
+        # MODEL RUNS
+        write_settings(directory, temp_c=temp, params=parameters)
+        model = printed(simulate(directory, BENCH / "model_ac.sp", "model_ac"),
+                        ("gain_10hz_db", "gain_10hz_re", "f3db_hz"), "model_ac")
+        simulate(directory, BENCH / "model_thd.sp", "model_thd")
+        sweep = model_sweep(directory)
+        lines = ["vidpp_mv thd_pct"] + [f"{amplitude:g} {value:.6g}" for amplitude, value in sweep]
+        (directory / "thd_sweep.txt").write_text("\n".join(lines) + "\n")
+        model_thd = dict(sweep)[DRIVE_MVPP]
+        simulate(directory, BENCH / "model_noise.sp", "model_noise")
+        columns = read_wrdata(directory / "noise_model.txt")
+        with prefixed(directory / "noise_model.txt"):
+            model_noise = band_rms(column(columns, "frequency"), column(columns, "inoise_spectrum"),
+                                   *NOISE_BAND)
+        amp_1pct = fit.amplitude_at([a for a, _ in sweep], [t for _, t in sweep], 1.0)
+
+        figures.update({
             "gain_db": model["gain_10hz_db"],
             "gain_transistor_db": gain,
             "gain_error_db": gain_error_db(model["gain_10hz_db"], model["gain_10hz_re"], gain,
@@ -306,16 +359,17 @@ def main(argv=None):
             "f3db_hz": model["f3db_hz"],
             "f3db_transistor_hz": f3db,
             "f3db_error_pct": 100 * (model["f3db_hz"] - f3db) / f3db,
-            "cmrr_db": 20 * math.log10(model_cmrr),
-            "cmrr_transistor_db": 20 * math.log10(cmrr),
-            "cmrr_error_db": 20 * math.log10(model_cmrr / cmrr),
             "thd_pct": model_thd,
             "thd_transistor_pct": thd,
             "thd_error_pct": 100 * abs(model_thd - thd) / thd,
             "amp_1pct_mvpp": amp_1pct,
             "noise_uvrms": 1e6 * model_noise,
+            "noise_transistor_uvrms": 1e6 * noise_transistor,
+            "noise_error_pct": 100 * (model_noise - noise_transistor) / noise_transistor,
             "dynamic_range_db": 20 * math.log10(amp_1pct / 1000 / (2 * math.sqrt(2)) / model_noise),
         })
+        write_card(directory, env, seed, parameters, figures)
+        report(figures)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,11 @@ module slabdcm_channel(inp, inn, outp, outn);
     electrical inp, inn, outp, outn;
 
     // Input wells
-    parameter real gin = 0;                         // conductance of each input to ground, CM drive, S
+    // gin is the real part of each well's admittance at 50 Hz, which in the transistors is the incremental
+    // conductance of the forward-biased source-to-well junctions. The model applies it above fwell only, so
+    // the wells carry no DC current and cannot set the DC level of an input: the electrodes set it.
+    parameter real gin = 0;                         // conductance of each input to ground above fwell, CM drive, S
+    parameter real fwell = 0.1 from (0:inf);        // corner below which gin falls away, Hz
     parameter real cin = 0;                         // capacitance of each input to ground, CM drive, F
     parameter real gix = 0;                         // conductance between the inputs beside gin, S
     parameter real cix = 0;                         // capacitance between the inputs beside cin, F
@@ -15,7 +19,7 @@ module slabdcm_channel(inp, inn, outp, outn);
     parameter real i1 = 12e-9 from (0:inf);         // tail current, A
     parameter real n1 = 1.4 from (1:inf);           // slope factor
     parameter real vos1 = 0;                        // input offset, V
-    parameter real vicm = 0.27;                     // input CM at which gcm is taken, V
+    parameter real vicm = 0.27;                     // input CM about which gcm acts, V (no input is held to it)
     parameter real gcm = 0;                         // input CM to differential output current, in phase, S
     parameter real ccm = 0;                         // the same in quadrature, as a capacitance, F
 
@@ -35,16 +39,22 @@ module slabdcm_channel(inp, inn, outp, outn);
     parameter real svw = 0 from [0:inf);            // white density, V^2/Hz
     parameter real kvf = 0 from [0:inf);            // flicker density at 1 Hz, V^2
 
-    real ut, a1, a2, vid, vic, igm1, igm2p, igm2n, igm2q, gm1;
+    // each input low-passed at fwell, the reference of its well conductance
+    electrical wlp, wln;
+
+    real ut, a1, a2, vid, vic, igm1, igm2p, igm2n, igm2q, gm1, tw;
 
     analog begin
         ut = $vt;
         a1 = (n1 - 1)/(n1*2*ut);
         a2 = (n2 - 1)/(n2*2*ut);
 
-        // well admittance
-        I(inp) <+ gin*(V(inp) - vicm) + cin*ddt(V(inp));
-        I(inn) <+ gin*(V(inn) - vicm) + cin*ddt(V(inn));
+        // well admittance: gin acts on each input less its own low-passed level, so at DC it draws nothing
+        tw = 1/(2*`M_PI*fwell);
+        I(wlp) <+ V(wlp) - V(inp) + tw*ddt(V(wlp));
+        I(wln) <+ V(wln) - V(inn) + tw*ddt(V(wln));
+        I(inp) <+ gin*(V(inp) - V(wlp)) + cin*ddt(V(inp));
+        I(inn) <+ gin*(V(inn) - V(wln)) + cin*ddt(V(inn));
         I(inp, inn) <+ gix*V(inp, inn) + cix*ddt(V(inp, inn));
 
         vid = V(inp, inn) - vos1;

@@ -49,6 +49,7 @@ def test_parameters_known_answer():
     assert values["co"] == pytest.approx(2e-12)
     assert values["i2"] == 24e-9
     assert (values["gin"], values["cin"]) == (2e-12, 4e-12)
+    assert values["fwell"] == model.WELL_CORNER_HZ
     # INP driven alone draws minus the inter-input admittance out of INN
     assert (values["gix"], values["cix"]) == (1e-12, 2e-12)
     assert (values["gcm"], values["ccm"]) == (2e-12, 5e-15)
@@ -136,6 +137,20 @@ def test_half_pair_fit_garbled_fails():
         fit.half_pair_fit(well, current, 27, 24e-9, -1, (1.05, 1.35))
 
 
+# SAMPLES
+
+def test_sample_seed(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    assert model.sample_seed() is None
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert model.sample_seed() is None
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    assert model.sample_seed() == 7
+    monkeypatch.setenv("SIGNOFF_SEED", "x")
+    with pytest.raises(MeasureError, match="not a sample number"):
+        model.sample_seed()
+
+
 # DECKS
 
 def test_model_bench_without_its_run_folder_fails(monkeypatch, capsys):
@@ -177,7 +192,7 @@ def test_model_sweep_needs_the_drive_amplitude(tmp_path):
 
 # VERILOG-A KNOWN ANSWER
 
-KNOWN = {"gin": 1e-9, "cin": 5e-12, "gix": 0.5e-9, "cix": 1e-12, "i1": 12e-9, "n1": 1.4,
+KNOWN = {"gin": 1e-9, "fwell": 0.1, "cin": 5e-12, "gix": 0.5e-9, "cix": 1e-12, "i1": 12e-9, "n1": 1.4,
          "vos1": 0, "vicm": 0.27, "gcm": 0, "ccm": 0, "i2": 24e-9, "n2": 1.4, "vocr": 0.3,
          "vos2": 0, "vocm": 0.3, "gpar": 2e-9, "cd": 10e-12, "co": 1e-12, "svw": 1e-12,
          "kvf": 4e-12}
@@ -192,9 +207,13 @@ def test_verilog_a_known_answer(tmp_path):
     (tmp_path / "deck.sp").write_text(f"""* slabdcm model known answer
 .model channel slabdcm_channel {card}
 nmodel INP INN OUTP OUTN channel
-vp INP 0 dc 0.27 ac 1
-vn INN 0 dc 0.27
+vp INP 0 dc 0.4 ac 1
+vn INN 0 dc 0.4
 .control
+op
+let ip_dc = -i(vp)
+let in_dc = -i(vn)
+print ip_dc in_dc
 noise v(outp, outn) vp lin 2 1 100
 setplot noise1
 set wr_vecnames
@@ -224,8 +243,15 @@ print f3db
     a = (1.4 - 1) / (1.4 * 2 * UT)
     g = 24e-9 * a / 2 + 2e-9
     assert values["gain"] == pytest.approx(12e-9 * a / g, rel=1e-4)
-    assert values["ip_g"] == pytest.approx(1.5e-9, rel=1e-6)
-    assert values["ip_c"] == pytest.approx(6e-12, rel=1e-6)
+    # the wells draw nothing at DC, with both inputs 0.13 V away from vicm
+    assert values["ip_dc"] == 0 and values["in_dc"] == 0
+    # above fwell gin acts in full: gin * s tw/(1 + s tw) beside cin and the inter-input admittance
+    w = 2 * math.pi * 50
+    wt = w / (2 * math.pi * 0.1)
+    well = 1e-9 * 1j * wt / (1 + 1j * wt)
+    assert values["ip_g"] == pytest.approx(well.real + 0.5e-9, rel=1e-6, abs=0)
+    assert values["ip_c"] == pytest.approx(well.imag / w + 6e-12, rel=1e-6, abs=0)
+    assert values["ip_g"] == pytest.approx(1.5e-9, rel=1e-5, abs=0)
     assert values["f3db"] == pytest.approx(g / (2 * math.pi * 21e-12), rel=2e-3)
 
     noise = read_wrdata(tmp_path / "noise.txt")
