@@ -116,6 +116,16 @@ datasheet: deps layout picture model
 	done
 	$(PYTHON) tools/datasheet.py write
 
+# One fitted parameter card a corner in model/cards/, from the model bench's nominal case at each corner
+# (tools/model_cards.py); tests/test_cards.py loads each into the compiled model. The run's exit code is not
+# used, because rows held at tt alone are judged here at every corner: the generator takes a corner only
+# where the model bench finished and wrote its card.json.
+.PHONY: cards
+cards: deps layout model
+	$(SIM) model --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/cards > build/cards.log 2>&1 \
+		|| echo "cards: signoff sim exited non-zero, see build/cards.log"
+	$(PYTHON) tools/model_cards.py build/cards --out model/cards
+
 # The model bench at the three corners and at tt, 0 and 70 C
 sweeps: deps layout model
 	@$(call RUNS,sweeps); \
