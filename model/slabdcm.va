@@ -7,8 +7,10 @@ module slabdcm_channel(inp, inn, outp, outn);
 
     // Input wells
     // gin is the real part of each well's admittance at 50 Hz, which in the transistors is the incremental
-    // conductance of the forward-biased source-to-well junctions. The model applies it above fwell only, so
-    // the wells carry no DC current and cannot set the DC level of an input: the electrodes set it.
+    // conductance of the forward-biased source-to-well junctions (flat from 1 mHz to 50 Hz). The model applies
+    // it above fwell only, so the wells carry no DC current and cannot set the DC level of an input: the
+    // electrodes set it. The transistors' wells also push about 6 pA out of each input at DC (tt), which
+    // lifts a floating input; the model leaves that current out.
     parameter real gin = 0;                         // conductance of each input to ground above fwell, CM drive, S
     parameter real fwell = 0.1 from (0:inf);        // corner below which gin falls away, Hz
     parameter real cin = 0;                         // capacitance of each input to ground, CM drive, F
