@@ -16,13 +16,15 @@ from measure.waves import (
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "bench"
 OSDI = ROOT / "build" / "model" / "slabdcm.osdi"
+CARDS = ROOT / "model" / "cards"   # tools/model_cards.py writes them (make cards)
+CARD_RECORD = re.compile(r"^\*\s+(\w+)\s*=\s*(\S+)")
+CARD_SHAPE = ("n1", "i2", "n2", "vos2")   # what a mismatch sample takes from its corner's card
 F0 = 50.0
 DRIVE_MVPP = 50.0
 NOISE_BAND = (0.5, 150.0)
 LOAD_CAP = 1e-12            # the bench's load on each output (bench/network.sp)
 GM1_N_RANGE = (1.2, 1.8)    # pfet_01v8 pair unit
-GM1_STEP = 0.005            # V, step of the GM1 sweeps from -0.15 to 0.15 V, 61 points
-GM1_STEP_SAMPLE = 0.025     # V, the same for a mismatch sample, 13 points; each point needs gmin stepping
+GM1_STEP = 0.005            # V, step of the GM1 sweeps from -0.15 to 0.15 V, 61 points, nominal case only
 WELL_CORNER_HZ = 0.1        # the wells' conductance acts above this only (model/slabdcm.va, fwell)
 GM2_N_RANGE = (1.05, 1.35)  # pfet_01v8_lvt GM2 unit, whose gmb/gm is about half the pair unit's
 THD_CYCLES = 4              # as the thd bench's post script
@@ -201,6 +203,56 @@ def model_sweep(directory):
     return sweep
 
 
+def read_card(path):
+    """(recorded figures, parameters) of a parameter card of model/cards/."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: not found (make cards)")
+    recorded, parameters, model = {}, {}, None
+    for line in read_lines(path):
+        line = line.rstrip("\n")
+        if match := CARD_RECORD.match(line):
+            recorded[match[1]] = float(match[2])
+        elif line.startswith(".model "):
+            model = line.split()[1]
+        elif line.startswith("+ ") and model:
+            name, _, value = line[2:].partition("=")
+            parameters[name.strip()] = float(value)
+    if model is None:
+        raise MeasureError(f"{path}: no .model line")
+    return recorded, parameters
+
+
+def corner_card(corner, temp_c):
+    """The shape parameters of the corner's committed card, which a mismatch sample's fit keeps."""
+    path = CARDS / f"slabdcm_{corner}.spice"
+    recorded, parameters = read_card(path)
+    if abs(recorded.get("temp_c", math.nan) - temp_c) > 0.01:
+        raise MeasureError(f"{path} was fitted at {recorded.get('temp_c')} C, this run is at {temp_c:g} C; "
+                           f"a mismatch sample takes {', '.join(CARD_SHAPE)} from its corner's card")
+    missing = [name for name in CARD_SHAPE if name not in parameters]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return {name: parameters[name] for name in CARD_SHAPE}
+
+
+def sample_fit(channel, gm1_ac, card, temp_c):
+    """GM1 and GM2 of a mismatch sample for channel_parameters, from its small-signal figures.
+
+    The sample's row is CMRR at 50 Hz with a 20 mV tone, so its model needs the small-signal part alone:
+    i1 gives the measured transconductance gm1_ac with the card's n1, vos1 puts the outputs where the
+    sample holds them, and GM2 keeps the card's shape (its conductance at the sample's levels, with gpar
+    the rest of the measured output conductance).
+    """
+    a1 = (card["n1"] - 1) / (card["n1"] * 2 * fit.thermal_voltage(temp_c))
+    if not gm1_ac > 0:
+        raise MeasureError(f"GM1's transconductance at 50 Hz is {gm1_ac:.4g} S")
+    gm1 = {"tail": gm1_ac / a1, "n": card["n1"],
+           "centre": -(channel["outp_v"] - channel["outn_v"]) / channel["gain_dc"]}
+    half = {"n": card["n2"], "centre": card["vos2"]}
+    return gm1, (half, half), card["i2"]
+
+
 def sample_seed():
     """The mismatch sample of this run, or None for the nominal case."""
     seed = os.environ.get("SIGNOFF_SEED", "").strip()
@@ -242,27 +294,33 @@ def main(argv=None):
                                       *NOISE_BAND)
 
         # GM1, with the sample's own mismatch: every transistor deck here instantiates the whole channel
-        # through bench/fixture.sp, so ngspice hands each device the same draw as in the cmrr bench
-        step = GM1_STEP if seed is None else GM1_STEP_SAMPLE
+        # through bench/fixture.sp, so ngspice hands each device the same draw as in the cmrr bench. A
+        # mismatch sample skips the DC sweeps, which need gmin stepping at every point (108 s at tt).
         write_settings(directory, env["header"], params={
             "gain": channel["gain_dc"], "vout_p": channel["outp_v"], "vout_n": channel["outn_v"],
-            "gm1_step": step})
+            "gm1_step": GM1_STEP if seed is None else 0})
         values = simulate(directory, BENCH / "model_gm1.sp", "gm1")
-        gm1_cm = printed(values, ("gcm_s", "ccm_f"), "gm1")
-        gm1 = fit.loaded_fit(directory / "gm1.txt", directory / "node.txt", temp, 1, GM1_N_RANGE)
+        gm1_cm = printed(values, ("gcm_s", "ccm_f", "gm1_ac_s"), "gm1")
 
-        # GM2, both halves at the measured tail. This deck holds GM2 and the bias block alone, so in a
-        # mismatch sample its devices draw other values than the channel's: the split of the output
-        # conductance between GM2 and gpar is then not the sample's, though their sum is.
-        write_settings(directory, env["header"],
-                       params={"vout_p": channel["outp_v"], "vout_n": channel["outn_v"]})
-        tail = printed(simulate(directory, BENCH / "model_gm2.sp", "gm2"), ("itail",), "gm2")["itail"]
-        halves = []
-        for half in ("gm2p", "gm2n"):
-            columns = read_wrdata(directory / f"{half}.txt")
-            with prefixed(directory / f"{half}.txt"):
-                halves.append(fit.half_pair_fit(column(columns, "well"), column(columns, "iout"), temp,
-                                                tail, -1, GM2_N_RANGE))
+        if seed is None:
+            gm1 = fit.loaded_fit(directory / "gm1.txt", directory / "node.txt", temp, 1, GM1_N_RANGE)
+
+            # GM2, both halves at the measured tail
+            write_settings(directory, env["header"],
+                           params={"vout_p": channel["outp_v"], "vout_n": channel["outn_v"]})
+            tail = printed(simulate(directory, BENCH / "model_gm2.sp", "gm2"), ("itail",), "gm2")["itail"]
+            halves = []
+            for half in ("gm2p", "gm2n"):
+                columns = read_wrdata(directory / f"{half}.txt")
+                with prefixed(directory / f"{half}.txt"):
+                    halves.append(fit.half_pair_fit(column(columns, "well"), column(columns, "iout"), temp,
+                                                    tail, -1, GM2_N_RANGE))
+        else:
+            # The GM2 deck holds GM2 and the bias block alone, so ngspice would hand its devices other
+            # draws than the channel's: a sample keeps the card's GM2 and takes its output conductance whole
+            # from the channel deck.
+            card = corner_card(os.environ.get("SIGNOFF_CORNER", ""), temp)
+            gm1, halves, tail = sample_fit(channel, gm1_cm["gm1_ac_s"], card, temp)
 
         parameters, derived = channel_parameters(
             channel, gm1, (gm1_cm["gcm_s"], gm1_cm["ccm_f"]), halves, tail, noise_fit, temp)
@@ -293,10 +351,14 @@ def main(argv=None):
             "co_pf": 1e12 * parameters["co"],
             "noise_white_uv": 1e6 * math.sqrt(parameters["svw"]),
             "noise_flicker_uv": 1e6 * math.sqrt(parameters["kvf"]),
-            "gm1_fit_residual_pct": 100 * gm1["residual"],
-            "gm2_fit_residual_outp_pct": 100 * halves[0]["residual"],
-            "gm2_fit_residual_outn_pct": 100 * halves[1]["residual"],
+            "gm1_ac_ns": 1e9 * gm1_cm["gm1_ac_s"],
         }
+        if seed is None:
+            figures.update({
+                "gm1_fit_residual_pct": 100 * gm1["residual"],
+                "gm2_fit_residual_outp_pct": 100 * halves[0]["residual"],
+                "gm2_fit_residual_outn_pct": 100 * halves[1]["residual"],
+            })
 
         # CMRR, transistors and model, in every case
         write_settings(directory, env["header"])

@@ -258,3 +258,42 @@ print f3db
     assert list(noise["frequency"]) == pytest.approx([1, 100])
     assert list(noise["inoise_spectrum"]) == pytest.approx(
         [math.sqrt(1e-12 + 4e-12), math.sqrt(1e-12 + 4e-14)], rel=1e-4)
+
+
+# MISMATCH SAMPLES: SMALL-SIGNAL FIT ON THE CORNER'S CARD
+
+CARD = {"n1": 1.3, "i2": 24e-9, "n2": 1.25, "vos2": -0.007}
+
+
+def test_sample_fit_keeps_the_measured_transconductance():
+    channel = channel_figures(outp_v=0.243, outn_v=0.237, gain_dc=0.96)
+    gm1, halves, tail = model.sample_fit(channel, 60e-9, CARD, 27)
+    a1 = (1.3 - 1) / (1.3 * 2 * UT)
+    assert gm1["tail"] * a1 == pytest.approx(60e-9, rel=1e-12)
+    assert gm1["n"] == 1.3
+    # the model's outputs sit 6 mV apart, as the sample's: vod = -gain * vos1
+    assert gm1["centre"] == pytest.approx(-0.006 / 0.96, rel=1e-12)
+    assert halves == ({"n": 1.25, "centre": -0.007}, {"n": 1.25, "centre": -0.007})
+    assert tail == 24e-9
+    # the output conductance stays the channel's whole, GM2's share from the card
+    values, derived = model.channel_parameters(channel, gm1, (1e-12, 1e-15), halves, tail, (1e-11, 2e-11), 27)
+    assert values["gpar"] + derived["g2"] == pytest.approx(channel["gout_s"], rel=1e-12)
+
+
+def test_sample_fit_refuses_a_dead_pair():
+    with pytest.raises(MeasureError, match="transconductance"):
+        model.sample_fit(channel_figures(), 0.0, CARD, 27)
+
+
+def test_corner_card_is_the_committed_card():
+    card = model.corner_card("tt", 27)
+    recorded, parameters = model.read_card(model.CARDS / "slabdcm_tt.spice")
+    assert card == {name: parameters[name] for name in model.CARD_SHAPE}
+    assert recorded["temp_c"] == 27
+
+
+def test_corner_card_at_another_temperature_fails():
+    with pytest.raises(MeasureError, match="fitted at 27"):
+        model.corner_card("tt", 70)
+    with pytest.raises(MeasureError, match="not found"):
+        model.corner_card("nowhere", 27)

@@ -11,7 +11,6 @@ tests/test_cards.py can load it into the compiled model and check them.
 import argparse
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -19,7 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import cases  # noqa: E402
-from measure.model import MODEL_NAMES  # noqa: E402
+from measure.model import MODEL_NAMES, read_card  # noqa: E402
+from measure.waves import MeasureError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COMMAND = "signoff sim signoff/slabdcm.toml model --corner tt,ss_cold,ff_hot --samples 0"
@@ -34,7 +34,6 @@ RECORDED = (
     ("noise_uvrms", "model input noise from 0.5 to 150 Hz, uVrms"),
     ("noise_transistor_uvrms", "the noise bench's in the same run, uVrms"),
 )
-RECORD_LINE = re.compile(r"^\*\s+(\w+)\s*=\s*(\S+)")
 
 
 class CardError(Exception):
@@ -103,23 +102,6 @@ def card_text(corner, card):
     return "\n".join(lines) + "\n"
 
 
-def read_card(path):
-    """(recorded figures, parameters) of a card file."""
-    path = Path(path)
-    recorded, parameters, model = {}, {}, None
-    for line in path.read_text().splitlines():
-        if match := RECORD_LINE.match(line):
-            recorded[match[1]] = float(match[2])
-        elif line.startswith(".model "):
-            model = line.split()[1]
-        elif line.startswith("+ ") and model:
-            name, value = line[2:].split("=")
-            parameters[name.strip()] = float(value)
-    if model is None:
-        raise CardError(f"{path}: no .model line")
-    return recorded, parameters
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 tools/model_cards.py")
     parser.add_argument("run", help="the --out folder of the model bench's run at the three corners")
@@ -133,7 +115,7 @@ def main(argv=None):
             path = card_path(out, corner)
             path.write_text(card_text(corner, found[corner]))
             print(f"model_cards: wrote {path}")
-    except CardError as error:
+    except (CardError, MeasureError) as error:
         print(f"model_cards: {error}", file=sys.stderr)
         return 1
     return 0
