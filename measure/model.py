@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import os
 import re
@@ -15,11 +16,16 @@ from measure.waves import (
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "bench"
 OSDI = ROOT / "build" / "model" / "slabdcm.osdi"
+CARDS = ROOT / "model" / "cards"   # tools/model_cards.py writes them (make cards)
+CARD_RECORD = re.compile(r"^\*\s+(\w+)\s*=\s*(\S+)")
+CARD_SHAPE = ("n1", "i2", "n2", "vos2")   # what a mismatch sample takes from its corner's card
 F0 = 50.0
 DRIVE_MVPP = 50.0
 NOISE_BAND = (0.5, 150.0)
 LOAD_CAP = 1e-12            # the bench's load on each output (bench/network.sp)
 GM1_N_RANGE = (1.2, 1.8)    # pfet_01v8 pair unit
+GM1_STEP = 0.005            # V, step of the GM1 sweeps from -0.15 to 0.15 V, 61 points, nominal case only
+WELL_CORNER_HZ = 0.1        # the wells' conductance acts above this only (model/slabdcm.va, fwell)
 GM2_N_RANGE = (1.05, 1.35)  # pfet_01v8_lvt GM2 unit, whose gmb/gm is about half the pair unit's
 THD_CYCLES = 4              # as the thd bench's post script
 CMRR_CYCLES = 3             # as the cmrr bench's post script
@@ -31,7 +37,7 @@ set ngbehavior=hsa
 """
 
 BLOCKS = ("slabdcm.spice", "slabdcm_gm2.spice", "slabdcm_bias.spice", "slabdcm_testmode.spice")
-MODEL_NAMES = ("gin", "cin", "gix", "cix", "i1", "n1", "vos1", "vicm", "gcm", "ccm", "i2", "n2",
+MODEL_NAMES = ("gin", "fwell", "cin", "gix", "cix", "i1", "n1", "vos1", "vicm", "gcm", "ccm", "i2", "n2",
                "vocr", "vos2", "vocm", "gpar", "cd", "co", "svw", "kvf")
 
 
@@ -74,7 +80,7 @@ def channel_parameters(channel, gm1, gm1_cm, halves, tail, noise, temp_c):
 
     # INP driven alone puts minus the admittance between the inputs on INN
     parameters = {
-        "gin": channel["cm_g_s"], "cin": channel["cm_c_f"],
+        "gin": channel["cm_g_s"], "fwell": WELL_CORNER_HZ, "cin": channel["cm_c_f"],
         "gix": -channel["inn_g_s"], "cix": -channel["inn_c_f"],
         "i1": gm1["tail"], "n1": gm1["n"], "vos1": gm1["centre"], "vicm": channel["vicm_v"],
         "gcm": gm1_cm[0], "ccm": gm1_cm[1],
@@ -197,12 +203,80 @@ def model_sweep(directory):
     return sweep
 
 
+def read_card(path):
+    """(recorded figures, parameters) of a parameter card of model/cards/."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: not found (make cards)")
+    recorded, parameters, model = {}, {}, None
+    for line in read_lines(path):
+        line = line.rstrip("\n")
+        if match := CARD_RECORD.match(line):
+            recorded[match[1]] = float(match[2])
+        elif line.startswith(".model "):
+            model = line.split()[1]
+        elif line.startswith("+ ") and model:
+            name, _, value = line[2:].partition("=")
+            parameters[name.strip()] = float(value)
+    if model is None:
+        raise MeasureError(f"{path}: no .model line")
+    return recorded, parameters
+
+
+def corner_card(corner, temp_c):
+    """The shape parameters of the corner's committed card, which a mismatch sample's fit keeps."""
+    path = CARDS / f"slabdcm_{corner}.spice"
+    recorded, parameters = read_card(path)
+    if abs(recorded.get("temp_c", math.nan) - temp_c) > 0.01:
+        raise MeasureError(f"{path} was fitted at {recorded.get('temp_c')} C, this run is at {temp_c:g} C; "
+                           f"a mismatch sample takes {', '.join(CARD_SHAPE)} from its corner's card")
+    missing = [name for name in CARD_SHAPE if name not in parameters]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return {name: parameters[name] for name in CARD_SHAPE}
+
+
+def sample_fit(channel, gm1_ac, card, temp_c):
+    """GM1 and GM2 of a mismatch sample for channel_parameters, from its small-signal figures.
+
+    The sample's row is CMRR at 50 Hz with a 20 mV tone, so its model needs the small-signal part alone:
+    i1 gives the measured transconductance gm1_ac with the card's n1, vos1 puts the outputs where the
+    sample holds them, and GM2 keeps the card's shape (its conductance at the sample's levels, with gpar
+    the rest of the measured output conductance).
+    """
+    a1 = (card["n1"] - 1) / (card["n1"] * 2 * fit.thermal_voltage(temp_c))
+    if not gm1_ac > 0:
+        raise MeasureError(f"GM1's transconductance at 50 Hz is {gm1_ac:.4g} S")
+    gm1 = {"tail": gm1_ac / a1, "n": card["n1"],
+           "centre": -(channel["outp_v"] - channel["outn_v"]) / channel["gain_dc"]}
+    half = {"n": card["n2"], "centre": card["vos2"]}
+    return gm1, (half, half), card["i2"]
+
+
+def sample_seed():
+    """The mismatch sample of this run, or None for the nominal case."""
+    seed = os.environ.get("SIGNOFF_SEED", "").strip()
+    if not seed:
+        return None
+    if not seed.isdigit():
+        raise MeasureError(f"SIGNOFF_SEED is {seed!r}, not a sample number")
+    return int(seed)
+
+
+def write_card(directory, env, seed, parameters, figures):
+    """card.json: the fitted parameters and the figures they give, for tools/model_cards.py."""
+    card = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "seed": seed, "temp_c": env["temp"],
+            "parameters": parameters, "figures": figures}
+    (directory / "card.json").write_text(json.dumps(card, indent=1, sort_keys=True) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.model")
     parser.parse_args(argv)
 
     with failures("model"):
         env = environment()
+        seed = sample_seed()
         directory = env["dir"]
         temp = env["temp"]
         (directory / ".spiceinit").write_text(SPICEINIT + f"osdi {OSDI}\n")
@@ -214,64 +288,44 @@ def main(argv=None):
         channel = printed(values, (
             "outp_v", "outn_v", "vocr_v", "vicm_v", "gain_dc", "inn_g_s", "inn_c_f", "cm_g_s", "cm_c_f",
             "gout_s", "cdm_f", "ccm_f"), "channel")
-        noise = read_wrdata(directory / "noise.txt")
-        with prefixed(directory / "noise.txt"):
+        noise = read_wrdata(directory / "channel_noise.txt")
+        with prefixed(directory / "channel_noise.txt"):
             noise_fit = fit.noise_fit(column(noise, "frequency"), column(noise, "inoise_spectrum"),
                                       *NOISE_BAND)
 
-        # GM1
-        vocm = (channel["outp_v"] + channel["outn_v"]) / 2
-        write_settings(directory, env["header"], params={"gain": channel["gain_dc"], "vout": vocm})
+        # GM1, with the sample's own mismatch: every transistor deck here instantiates the whole channel
+        # through bench/fixture.sp, so ngspice hands each device the same draw as in the cmrr bench. A
+        # mismatch sample skips the DC sweeps, which need gmin stepping at every point (108 s at tt).
+        write_settings(directory, env["header"], params={
+            "gain": channel["gain_dc"], "vout_p": channel["outp_v"], "vout_n": channel["outn_v"],
+            "gm1_step": GM1_STEP if seed is None else 0})
         values = simulate(directory, BENCH / "model_gm1.sp", "gm1")
-        gm1_cm = printed(values, ("gcm_s", "ccm_f"), "gm1")
-        gm1 = fit.loaded_fit(directory / "gm1.txt", directory / "node.txt", temp, 1, GM1_N_RANGE)
+        gm1_cm = printed(values, ("gcm_s", "ccm_f", "gm1_ac_s"), "gm1")
 
-        # GM2, both halves at the measured tail
-        write_settings(directory, env["header"],
-                       params={"vout_p": channel["outp_v"], "vout_n": channel["outn_v"]})
-        tail = printed(simulate(directory, BENCH / "model_gm2.sp", "gm2"), ("itail",), "gm2")["itail"]
-        halves = []
-        for half in ("gm2p", "gm2n"):
-            columns = read_wrdata(directory / f"{half}.txt")
-            with prefixed(directory / f"{half}.txt"):
-                halves.append(fit.half_pair_fit(column(columns, "well"), column(columns, "iout"), temp,
-                                                tail, -1, GM2_N_RANGE))
+        if seed is None:
+            gm1 = fit.loaded_fit(directory / "gm1.txt", directory / "node.txt", temp, 1, GM1_N_RANGE)
+
+            # GM2, both halves at the measured tail
+            write_settings(directory, env["header"],
+                           params={"vout_p": channel["outp_v"], "vout_n": channel["outn_v"]})
+            tail = printed(simulate(directory, BENCH / "model_gm2.sp", "gm2"), ("itail",), "gm2")["itail"]
+            halves = []
+            for half in ("gm2p", "gm2n"):
+                columns = read_wrdata(directory / f"{half}.txt")
+                with prefixed(directory / f"{half}.txt"):
+                    halves.append(fit.half_pair_fit(column(columns, "well"), column(columns, "iout"), temp,
+                                                    tail, -1, GM2_N_RANGE))
+        else:
+            # The GM2 deck holds GM2 and the bias block alone, so ngspice would hand its devices other
+            # draws than the channel's: a sample keeps the card's GM2 and takes its output conductance whole
+            # from the channel deck.
+            card = corner_card(os.environ.get("SIGNOFF_CORNER", ""), temp)
+            gm1, halves, tail = sample_fit(channel, gm1_cm["gm1_ac_s"], card, temp)
 
         parameters, derived = channel_parameters(
             channel, gm1, (gm1_cm["gcm_s"], gm1_cm["ccm_f"]), halves, tail, noise_fit, temp)
 
-        # TRANSISTOR FIGURES OF THE FUNCTION, BANDWIDTH, CMRR AND THD BENCHES
-        write_settings(directory, env["header"])
-        gain = printed(simulate(directory, compose(directory, "function"), "function"),
-                       ("gain_db",), "function")["gain_db"]
-        f3db = printed(simulate(directory, compose(directory, "bandwidth"), "bandwidth"),
-                       ("f3db_hz",), "bandwidth")["f3db_hz"]
-        simulate(directory, compose(directory, "cmrr"), "cmrr")
-        adm, acm_dm = file_cmrr(directory / "dm.txt", directory / "cm.txt", F0, CMRR_CYCLES)
-        cmrr = adm / acm_dm
-        simulate(directory, compose(directory, "thd"), "thd")
-        thd = wave_thd(directory / "thd.txt", THD_CYCLES)
-
-        # MODEL RUNS
-        write_settings(directory, temp_c=temp, params=parameters)
-        model = printed(simulate(directory, BENCH / "model_ac.sp", "model_ac"),
-                        ("gain_10hz_db", "gain_10hz_re", "f3db_hz"), "model_ac")
-        simulate(directory, BENCH / "model_cmrr.sp", "model_cmrr")
-        adm, acm_dm = file_cmrr(directory / "model_dm.txt", directory / "model_cm.txt", F0, CMRR_CYCLES)
-        model_cmrr = adm / acm_dm
-        simulate(directory, BENCH / "model_thd.sp", "model_thd")
-        sweep = model_sweep(directory)
-        lines = ["vidpp_mv thd_pct"] + [f"{amplitude:g} {value:.6g}" for amplitude, value in sweep]
-        (directory / "thd_sweep.txt").write_text("\n".join(lines) + "\n")
-        model_thd = dict(sweep)[DRIVE_MVPP]
-        simulate(directory, BENCH / "model_noise.sp", "model_noise")
-        columns = read_wrdata(directory / "noise_model.txt")
-        with prefixed(directory / "noise_model.txt"):
-            model_noise = band_rms(column(columns, "frequency"), column(columns, "inoise_spectrum"),
-                                   *NOISE_BAND)
-        amp_1pct = fit.amplitude_at([a for a, _ in sweep], [t for _, t in sweep], 1.0)
-
-        report({
+        figures = {
             "gin_ps": 1e12 * parameters["gin"],
             "cin_pf": 1e12 * parameters["cin"],
             "gix_ps": 1e12 * parameters["gix"],
@@ -281,6 +335,7 @@ def main(argv=None):
             "vos1_uv": 1e6 * parameters["vos1"],
             "gcm_ps": 1e12 * parameters["gcm"],
             "ccm_ff": 1e15 * parameters["ccm"],
+            "gm1_ns": 1e9 * parameters["i1"] * (1 - 1 / parameters["n1"]) / (2 * fit.thermal_voltage(temp)),
             "i2_na": 1e9 * parameters["i2"],
             "n2": parameters["n2"],
             "vocr_v": parameters["vocr"],
@@ -296,9 +351,69 @@ def main(argv=None):
             "co_pf": 1e12 * parameters["co"],
             "noise_white_uv": 1e6 * math.sqrt(parameters["svw"]),
             "noise_flicker_uv": 1e6 * math.sqrt(parameters["kvf"]),
-            "gm1_fit_residual_pct": 100 * gm1["residual"],
-            "gm2_fit_residual_outp_pct": 100 * halves[0]["residual"],
-            "gm2_fit_residual_outn_pct": 100 * halves[1]["residual"],
+            "gm1_ac_ns": 1e9 * gm1_cm["gm1_ac_s"],
+        }
+        if seed is None:
+            figures.update({
+                "gm1_fit_residual_pct": 100 * gm1["residual"],
+                "gm2_fit_residual_outp_pct": 100 * halves[0]["residual"],
+                "gm2_fit_residual_outn_pct": 100 * halves[1]["residual"],
+            })
+
+        # CMRR, transistors and model, in every case
+        write_settings(directory, env["header"])
+        simulate(directory, compose(directory, "cmrr"), "cmrr")
+        adm, acm_dm = file_cmrr(directory / "dm.txt", directory / "cm.txt", F0, CMRR_CYCLES)
+        cmrr = adm / acm_dm
+        write_settings(directory, temp_c=temp, params=parameters)
+        simulate(directory, BENCH / "model_cmrr.sp", "model_cmrr")
+        model_adm, model_acm_dm = file_cmrr(directory / "model_dm.txt", directory / "model_cm.txt", F0,
+                                            CMRR_CYCLES)
+        model_cmrr = model_adm / model_acm_dm
+        figures.update({
+            "cmrr_db": 20 * math.log10(model_cmrr),
+            "cmrr_transistor_db": 20 * math.log10(cmrr),
+            "cmrr_error_db": 20 * math.log10(model_cmrr / cmrr),
+            "adm_error_db": 20 * math.log10(model_adm / adm),
+            "acm_dm_error_db": 20 * math.log10(model_acm_dm / acm_dm),
+        })
+        if seed is not None:
+            # A mismatch sample serves model_cmrr_mismatch_error alone.
+            write_card(directory, env, seed, parameters, figures)
+            report(figures)
+            return
+
+        # TRANSISTOR FIGURES OF THE FUNCTION, BANDWIDTH, THD AND NOISE BENCHES
+        write_settings(directory, env["header"])
+        gain = printed(simulate(directory, compose(directory, "function"), "function"),
+                       ("gain_db",), "function")["gain_db"]
+        f3db = printed(simulate(directory, compose(directory, "bandwidth"), "bandwidth"),
+                       ("f3db_hz",), "bandwidth")["f3db_hz"]
+        simulate(directory, compose(directory, "thd"), "thd")
+        thd = wave_thd(directory / "thd.txt", THD_CYCLES)
+        simulate(directory, compose(directory, "noise"), "noise")
+        columns = read_wrdata(directory / "noise.txt")
+        with prefixed(directory / "noise.txt"):
+            noise_transistor = band_rms(column(columns, "frequency"), column(columns, "inoise_spectrum"),
+                                        *NOISE_BAND)
+
+        # MODEL RUNS
+        write_settings(directory, temp_c=temp, params=parameters)
+        model = printed(simulate(directory, BENCH / "model_ac.sp", "model_ac"),
+                        ("gain_10hz_db", "gain_10hz_re", "f3db_hz"), "model_ac")
+        simulate(directory, BENCH / "model_thd.sp", "model_thd")
+        sweep = model_sweep(directory)
+        lines = ["vidpp_mv thd_pct"] + [f"{amplitude:g} {value:.6g}" for amplitude, value in sweep]
+        (directory / "thd_sweep.txt").write_text("\n".join(lines) + "\n")
+        model_thd = dict(sweep)[DRIVE_MVPP]
+        simulate(directory, BENCH / "model_noise.sp", "model_noise")
+        columns = read_wrdata(directory / "noise_model.txt")
+        with prefixed(directory / "noise_model.txt"):
+            model_noise = band_rms(column(columns, "frequency"), column(columns, "inoise_spectrum"),
+                                   *NOISE_BAND)
+        amp_1pct = fit.amplitude_at([a for a, _ in sweep], [t for _, t in sweep], 1.0)
+
+        figures.update({
             "gain_db": model["gain_10hz_db"],
             "gain_transistor_db": gain,
             "gain_error_db": gain_error_db(model["gain_10hz_db"], model["gain_10hz_re"], gain,
@@ -306,16 +421,17 @@ def main(argv=None):
             "f3db_hz": model["f3db_hz"],
             "f3db_transistor_hz": f3db,
             "f3db_error_pct": 100 * (model["f3db_hz"] - f3db) / f3db,
-            "cmrr_db": 20 * math.log10(model_cmrr),
-            "cmrr_transistor_db": 20 * math.log10(cmrr),
-            "cmrr_error_db": 20 * math.log10(model_cmrr / cmrr),
             "thd_pct": model_thd,
             "thd_transistor_pct": thd,
             "thd_error_pct": 100 * abs(model_thd - thd) / thd,
             "amp_1pct_mvpp": amp_1pct,
             "noise_uvrms": 1e6 * model_noise,
+            "noise_transistor_uvrms": 1e6 * noise_transistor,
+            "noise_error_pct": 100 * (model_noise - noise_transistor) / noise_transistor,
             "dynamic_range_db": 20 * math.log10(amp_1pct / 1000 / (2 * math.sqrt(2)) / model_noise),
         })
+        write_card(directory, env, seed, parameters, figures)
+        report(figures)
 
 
 if __name__ == "__main__":
