@@ -366,6 +366,21 @@ loop's split independent of the input CM, so the range is now set by headroom.
   the window's tail) was still decaying 1 s after a dropout, -1.98 mV at ff_hot at the default gmin. Fix: 10 pF,
   half a second; -1.44 mV.
 
+- **GM1's outputs held at their mean.** The model's GM1 deck held both outputs at their mean, and
+  model_cmrr_mismatch_error read -1.84 to +5.92 dB (sample 9 +5.92, sample 1 +4.35). In a mismatch sample the
+  outputs sit apart (6.1 mV in sample 9), and the input CM's current into the outputs changes with their level.
+  Fix: each output held at its own level; sample 9's differential current moved from -2.94 - j0.77 pS to
+  -1.29 + j0.79 pS, and the output node's impedance times these currents gave the free output to four digits.
+- **GM1's DC sweeps.** They need gmin stepping at every point: 108 s at tt, and 195 s with itl2 raised to 300.
+  Fix: a mismatch sample skips the sweeps and takes GM1's 50 Hz transconductance, which lies within 0.24 %
+  (nominal) and 0.33 % (sample 9) of the DC fit's.
+- **GM2's deck draws its own mismatch.** It instantiates GM2 and the bias block alone, so ngspice gives its devices
+  other draws than the channel's (a GM2 tail device's VT is 0.4463 V in the channel and 0.4456 V in the GM2 deck).
+  Fix: a sample takes GM2's shape (n2, i2, vos2) from the corner's card.
+- **Decks run by hand.** Without the run folder's `.spiceinit` (`ngbehavior=hsa`) a deck run by hand found another
+  operating point under mismatch: sample 9's outputs at 0.270/0.272 V instead of 0.251/0.245 V. The model bench runs
+  its decks inside signoff's run folder, which holds that file; a deck run by hand needs a copy of it.
+
 ## Crossings
 
 `make crossings JOBS=8` (2026-12-25, extracted core, with GM2, bias and test-mode schematics) runs the function, op
@@ -418,57 +433,98 @@ mismatch-tester` at the insertion (`doc/tester.md`).
 
 `model/slabdcm.va` (module slabdcm_channel) holds GM1's tanh transfer with the bulk-driven argument
 (n1 - 1)/n1 · vid/(2 U_T), the input CM to differential current in phase (gcm) and in quadrature (ccm), the
-admittance of the input wells (gin and cin from each input to ground, gix and cix between the inputs), GM2 as two
-half-pair tanh terms of V(out) - VOCR, the output conductance gpar beside GM2, the filter and load capacitances,
-and white and flicker input noise. Its small-signal figures read like the equations: the passband gain is
-i1·a1/(i2·a2/2 + gpar) with a = (n - 1)/(2 n U_T), the -3 dB edge is that conductance over 2π(co + 2 cd + the
-load), and the input noise density squared is svw + kvf/f (`tests/test_model.py` checks all three on the
-compiled model).
+admittance of the input wells (gin, acting above fwell = 0.1 Hz only, and cin from each input to ground; gix and
+cix between the inputs), GM2 as two half-pair tanh terms of V(out) - VOCR, the output conductance gpar beside GM2,
+the filter and load capacitances, and white and flicker input noise. Its small-signal figures read like the
+equations: the passband gain is i1·a1/(i2·a2/2 + gpar) with a = (n - 1)/(2 n U_T), the -3 dB edge is that
+conductance over 2π(co + 2 cd + the load), and the input noise density squared is svw + kvf/f
+(`tests/test_model.py` checks all three on the compiled model).
+
+The wells' real part is the source junctions' DC conductance (172 pS at 1 mHz, 150 pS at 50 Hz at tt). The model
+applies it above 0.1 Hz only, through an internal low-passed copy of each input, so it carries no DC current and
+cannot set an input's level; an earlier form took gin to an internal 0.27 V and so biased a floating input. The
+transistors' wells push about 6.1 pA out of each input at 0.27 V, and a floating INP (1e15 ohm lead, gmin 1e-15 S)
+settles at 0.308 V while INN stays at 0.270 V; the model leaves that DC current out.
 
 The command bench `model` (`measure/model.py`) runs plain decks in `bench/`. `model_channel.sp` shorts the
 electrodes, so the wells are driven directly, and gives the operating point, the input noise, the input wells'
-currents at 50 Hz and the output node's admittance. `model_gm1.sp` gives GM1's transfer with the outputs driven
-at the channel's gain, less the output node's own current, and gcm and ccm at 50 Hz. `model_gm2.sp` sweeps each
-GM2 half-pair in turn from the bias block and reads the tail current from GM2's own supply. i2 is that tail, and
-only n2 and vos2 are fitted, half by half; the two halves' transconductances at their own output levels must
-agree within 5 % (row model_gm2_halves). `channel_parameters` turns these figures into the model card. The same
-command then runs the function, bandwidth, cmrr and thd benches themselves on the corner's netlist, and the model
-decks (`model_ac.sp`, `model_cmrr.sp`, `model_thd.sp`, `model_noise.sp`) through the same electrodes and loads
-(`bench/network.sp`). The model's gain is compared with its sign, so a model whose GM1 is reversed fails.
+currents at 50 Hz and the output node's admittance. `model_gm1.sp` gives GM1's transfer with each output held at
+its own level, less the output node's own current, and gcm, ccm and GM1's transconductance at 50 Hz.
+`model_gm2.sp` sweeps each GM2 half-pair in turn from the bias block and reads the tail current from GM2's own
+supply. i2 is that tail, and only n2 and vos2 are fitted, half by half; the two halves' transconductances at their
+own output levels must agree within 5 % (row model_gm2_halves). `channel_parameters` turns these figures into the
+model card. The same command then runs the function, bandwidth, cmrr, noise and thd benches themselves on the
+corner's netlist, and the model decks (`model_ac.sp`, `model_cmrr.sp`, `model_thd.sp`, `model_noise.sp`) through
+the same electrodes and loads (`bench/network.sp`). The model's gain is compared with its sign, so a model whose
+GM1 is reversed fails.
 
-Runs of `signoff sim signoff/slabdcm.toml model` on 2026-12-25 (tt alone; ss_cold and ff_hot together), extracted
-core, with GM2, bias and test-mode schematics, for every transistor figure and every fit:
+A mismatch sample's case (`SIGNOFF_SEED` set) fits only the small-signal model: GM1's gcm, ccm and 50 Hz
+transconductance with the outputs held at the sample's own levels, the wells and the output node from the channel
+deck, and n1, i2, n2 and vos2 from the corner's committed card. gpar is the sample's measured output conductance
+less GM2's share, so the small-signal model stays the sample's own. It then runs the cmrr bench and
+`model_cmrr.sp`: about 35 s against about 270 s for the nominal case at tt. The samples are the cmrr row's own
+(same seeds, same CMRR to six digits). The GM2 deck is not run for a sample, because it instantiates GM2 and the
+bias block alone and so draws other mismatch than the channel.
+
+**Cards.** `make cards` runs the model bench at the three corners and writes `model/cards/slabdcm_<corner>.spice`
+with `tools/model_cards.py`; each card says it is generated and by what, and records its figures.
+`tests/test_cards.py` loads each card into the compiled model and checks the gain at 10 Hz and -3 dB edge that it
+records. The card test checks each card against the model, not against the transistors; rerun `make cards` after
+a design or model change.
+
+`make cards JOBS=3` on 2026-12-25 (run `build/cards`, 278 s), extracted core, with GM2, bias and test-mode
+schematics, for every transistor figure and every fit:
 
 | | tt | ss_cold | ff_hot | limit (tt) |
 |---|---|---|---|---|
-| i1 (nA) / n1 | 14.17 / 1.288 | 12.69 / 1.296 | 14.70 / 1.315 | |
+| i1 (nA) / n1 | 14.01 / 1.292 | 12.64 / 1.296 | 14.56 / 1.319 | |
 | i2, measured tail (nA) / n2 | 24.24 / 1.259 | 21.87 / 1.251 | 26.87 / 1.275 | |
 | GM2 fit residual, each half (% of i2/2) | 0.36 | 0.33 | 0.44 | |
 | gpar (nS, % of GM2's fitted conductance) | 13.9 (28.9) | 12.7 (27.3) | 16.6 (33.9) | |
-| input wells, CM: gin (pS) / cin (pF) | 152 / 4.26 | 131 / 4.38 | 543 / 4.11 | |
-| model_gain_error (dB) | +0.0005 | +0.0004 | +0.022 | -0.3 to 0.3 |
+| input wells, CM: gin (pS) / cin (pF) | 152 / 4.41 | 131 / 4.54 | 541 / 4.26 | |
+| model_gain_error (dB) | -0.012 | -0.013 | +0.012 | -0.3 to 0.3 |
 | model_f3db_error (%) | -0.03 | -0.03 | -0.04 | -5 to 5 |
-| CMRR without mismatch, model / transistors (dB) | 85.20 / 85.27 | 84.95 / 84.92 | 84.85 / 84.89 | |
-| model_cmrr_error (dB) | -0.07 | +0.04 | -0.05 | -3 to 3 |
+| CMRR without mismatch, model / transistors (dB) | 84.90 / 84.86 | 84.66 / 84.49 | 84.58 / 84.72 | |
+| model_cmrr_error (dB) | +0.04 | +0.17 | -0.14 | -3 to 3 |
 | model_gm2_halves (%) | 0.0000 | 0.0000 | 0.0000 | at most 5 |
-| THD at 50 mVpp, model / transistors (%) | 0.0678 / 0.0784 | 0.0816 / 0.0917 | 0.0632 / 0.0701 | |
-| model_thd (thd_error_pct) | 13.5 | 11.0 | 9.8 | at most 25 |
-| 1 % THD amplitude, model (mVpp) | 195.6 | 178.6 | 202.4 | |
-| Noise 0.5 to 150 Hz, model (uVrms) | 42.94 | 40.30 | 47.10 | |
+| THD at 50 mVpp, model / transistors (%) | 0.0692 / 0.0784 | 0.0819 / 0.0916 | 0.0644 / 0.0701 | |
+| model_thd (thd_error_pct) | 11.7 | 10.6 | 8.2 | at most 25 |
+| 1 % THD amplitude, model (mVpp) | 193.6 | 178.2 | 200.5 | |
+| Noise 0.5 to 150 Hz, model / transistors (uVrms) | 42.93 / 42.99 | 40.30 / 40.35 | 47.09 / 47.16 | |
+| model_noise_error (%) | -0.13 | -0.13 | -0.15 | -10 to 10 |
 
-Without mismatch the input pair converts almost no input CM itself (gcm near 0.001 pS), so the model's CMRR here
-is the electrodes' imbalance working on the wells' CM admittance, as in the transistors. Taking i2 from the tail
+Without mismatch the input pair converts almost no input CM itself (gcm near 0.001 pS), so the model's CMRR there
+is the electrodes' imbalance working on the wells' CM admittance, as in the transistors, and model_cmrr_error
+cannot see gcm: with gcm and ccm deleted it still read -0.048 dB (design review, M6). Taking i2 from the tail
 instead of fitting it (38.7 nA before, against the 24 nA that the tail carries) moved model_thd at tt from 9.3 to
-13.5 %. The model's THD now reads 10 to 14 % below the transistors' at every corner. At tt, 0 and 70 C
-(`signoff sim signoff/slabdcm.toml model --corner tt --at temp=0,70`, same day) the gain error is -0.004 and
-+0.043 dB, the -3 dB error -0.03 % at both, the CMRR error -0.06 and +0.05 dB, and model_thd 14.7 and 2.1 %. The
-model bench was not run with mismatch samples.
+13.5 %. The model's THD reads 8 to 12 % below the transistors' at every corner.
 
-The model fault `tests/faults/gm2_outn_slip.patch` leaves eleven of the twelve TU on GM2's OUTN half-pair. Run on
-a copy at tt (`signoff sim signoff/slabdcm.toml model --corner tt` after `make layout model` in the copy), the two
-halves fit at 48.3 and 43.8 nS and model_gm2_halves reads 9.8 %, so it fails through the model's own fit. The
-same run also misses model_gain_error (-0.32 dB), model_cmrr_error (+5.3 dB) and model_thd (27.3 %), because the
-symmetric model cannot show the offset that the slip puts between the outputs.
+**model_cmrr_mismatch_error.** `signoff sim signoff/slabdcm.toml model --corner tt --samples 10 -j 3` on
+2026-12-25 (run `build/modelmm`), the ten samples of the cmrr row (the same seeds; the transistor column equals the
+row's run to six digits), extracted core, with GM2, bias and test-mode schematics. The error is -0.47 to +0.56 dB,
+against +-3 dB. The two lowest samples, 68.6 and 69.0 dB, are those where GM1's own CM conversion gcm (about -23 pS)
+sets CMRR; no sample of the ten sits at 65 dB, and more samples would cost CI time.
+
+| Sample | Transistors (dB) | Model (dB) | Error (dB) |
+|---|---|---|---|
+| 1 | 85.11 | 85.02 | -0.09 |
+| 2 | 68.55 | 68.66 | +0.11 |
+| 3 | 80.95 | 81.10 | +0.15 |
+| 4 | 68.99 | 68.98 | -0.01 |
+| 5 | 87.46 | 86.99 | -0.47 |
+| 6 | 77.64 | 78.20 | +0.56 |
+| 7 | 76.77 | 76.88 | +0.11 |
+| 8 | 70.63 | 70.62 | -0.00 |
+| 9 | 84.51 | 84.82 | +0.31 |
+| 10 | 73.74 | 73.76 | +0.03 |
+
+The model fault `tests/faults/model_gcm_zero.patch` zeroes gcm in the model. On a patched copy (helper run on the
+servo of 3f7c1ee, `signoff sim signoff/slabdcm.toml model --corner tt --samples 10 -j 1` after `make -B model`)
+model_cmrr_mismatch_error read -2.60 to +18.02 dB, 7 of 10 samples outside, while model_cmrr_error stayed at
+-0.042 dB. The model fault `tests/faults/gm2_outn_slip.patch` leaves eleven of the twelve TU on GM2's OUTN
+half-pair; on a copy at tt the two halves fit at 48.3 and 43.8 nS and model_gm2_halves reads 9.8 %, and the same
+run reads model_gain_error -0.34 dB and model_cmrr_error -0.64 dB, because the symmetric model cannot show the
+offset that the slip puts between the outputs.
 
 ## Open items
 
