@@ -133,7 +133,7 @@ cards: deps layout model
 sweeps: deps layout model
 	@$(call RUNS,sweeps); \
 	run model model --corner tt,ss_cold,ff_hot; \
-	run model_temp model --corner tt --at temp=0,70; \
+	run model_temp model --corner tt --at temp=0,70 --samples 0; \
 	$(call RUNS_DONE,sweeps)
 
 characterize:

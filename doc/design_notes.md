@@ -381,6 +381,10 @@ loop's split independent of the input CM, so the range is now set by headroom.
   operating point under mismatch: sample 9's outputs at 0.270/0.272 V instead of 0.251/0.245 V. The model bench runs
   its decks inside signoff's run folder, which holds that file; a deck run by hand needs a copy of it.
 
+- **Sweeps with samples off their card's temperature.** `make sweeps` ran the model bench at tt, 0 and 70 C with
+  the mismatch row's ten samples, and every sample stopped: a sample takes GM2's shape from the 27 C card, and the
+  bench refuses a card fitted at another temperature. Fix: the temperature sweep runs with `--samples 0`.
+
 ## Crossings
 
 `make crossings JOBS=8` (2026-12-25, extracted core, with GM2, bias and test-mode schematics) runs the function, op
@@ -517,6 +521,15 @@ sets CMRR; no sample of the ten sits at 65 dB, and more samples would cost CI ti
 | 8 | 70.63 | 70.62 | -0.00 |
 | 9 | 84.51 | 84.82 | +0.31 |
 | 10 | 73.74 | 73.76 | +0.03 |
+
+`make sweeps JOBS=3` on 2026-12-25 (run `build/sweeps`, same netlists) ran the same bench at the three corners with
+ten samples each: the error is -0.47 to +0.56 dB at tt (the table above), -0.23 to +0.66 dB at ss_cold and -1.91 to
++2.17 dB at ff_hot, where the largest errors sit at samples of 82.9 and 89.6 dB, in which the wells' term and the
+pair's own conversion nearly cancel; at the three lowest ff_hot samples (66.6, 67.2 and 67.5 dB) the error is
++0.02, +0.17 and +0.01 dB. The row is held at tt. At tt, 0 and 70 C (`--samples 0`, because a sample takes GM2's
+shape from the 27 C card, which the bench refuses at another temperature) the gain error is -0.019 and +0.030 dB,
+the -3 dB error -0.031 and -0.033 %, the CMRR error -0.065 and +0.042 dB, the noise error -0.13 and -0.14 %, and
+model_thd 13.3 and 1.7 %.
 
 The model fault `tests/faults/model_gcm_zero.patch` zeroes gcm in the model. On a patched copy (helper run on the
 servo of 3f7c1ee, `signoff sim signoff/slabdcm.toml model --corner tt --samples 10 -j 1` after `make -B model`)
