@@ -291,3 +291,22 @@ marked *project* are rows of our own configuration, not of the specification.
      - The servo pair runs from a tail on the mirror tree (0.21 NU, 21 pA), so its current no longer follows the
        input CM.
      - *project* row power_input_cm (at most 85 nW at input CM 0.22 and 0.32 V, tt); row power
+   * - M6
+     - model_cmrr_error compared the model without mismatch, where its CMRR comes from the wells against the
+       doubled lead (gcm 1.1 fS against a GM1 of about 61 nS): with gcm and ccm deleted it still read -0.048 dB,
+       and a model noise four times too high passed every row.
+     - serious
+     - A mismatch sample's model is fitted on that sample's own GM1 CM conversion, wells and output node, and its
+       CMRR is compared with the cmrr bench's in the same run; the model bench runs the noise bench beside the
+       model's noise deck.
+     - *project* rows model_cmrr_mismatch_error (the cmrr row's ten samples at tt, within 3 dB) and
+       model_noise_error (within 10 %, tt), model bench; the fault ``tests/faults/model_gcm_zero.patch`` must fail
+       model_cmrr_mismatch_error
+   * - M7
+     - The shipped model defaulted gin, cin, gcm and gpar to zero with no fitted card committed, and gin was a DC
+       conductance to an internal 0.27 V, so the model biased a floating input.
+     - serious
+     - One generated card a corner in ``model/cards/`` (``make cards``, ``tools/model_cards.py``), each naming its
+       generator and recording its figures; gin acts above 0.1 Hz only and carries no DC current.
+     - ``tests/test_cards.py`` (each card in the compiled model gives its recorded gain and -3 dB edge);
+       ``tests/test_model.py`` (the compiled model's wells draw no DC current with the inputs 0.13 V from vicm)

@@ -5,8 +5,10 @@ low-pass filter with 0 dB passband gain and a -3 dB edge near 155 Hz, powered fr
 The input transconductor GM1 is a bulk-driven pfet_01v8 pair: the electrodes drive the n-wells, and the gates sit
 on a servoed bias line. A control pair of the same devices, on a tail of its own, has its wells driven with the
 inverted input common mode (substrate-substrate compensation), which cancels the CM current that the tails let
-through. A slow servo holds the control wells at the input CM at DC, so the compensation is set by device
-ratios at every corner, temperature and input CM. The headline figure is CMRR at 50 Hz.
+through. A slow Gm-C servo (a pair on 21 pA from the mirror tree, its current divided by series-parallel
+strings into a 140 pF MIM capacitor) holds the control wells at the input CM at DC, so the compensation is set by
+device ratios at every corner, temperature and input CM, and the servo's speed by a current, a ratio of units and
+a capacitor. The headline figure is CMRR at 50 Hz.
 
 ## Block diagram
 
@@ -21,7 +23,8 @@ ratios at every corner, temperature and input CM. The headline figure is CMRR at
                          |  (wells on INP, INN)   +--------------> +       output CM to VOCR)
                                                                           |
   IREF 5 nA -> slabdcm_bias: mirror tree VBP/VBPC, gate servos VG1/VG2, diodes VOCM, VOCR, VCQ,
-               control-well servo (VC against (INP + INN)/2 at DC, onto the VG1 servo's replica wells VCR)
+               control-well servo (Gm-C: VC against (INP + INN)/2 at DC, onto the VG1 servo's replica wells VCR;
+               power-up window on every VDD rise)
   TM_OPEN, TM_OBS -> slabdcm_testmode: VC to VCQ and CM amplifier off; followers on TM_OBS to ATP1 (VC), ATP2 (output CM)
 ```
 
