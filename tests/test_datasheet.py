@@ -159,6 +159,7 @@ def test_device_area(tmp_path):
                     "xm1 A B C C sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; one TU\n"
                     "xm2 C B C C sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=2 as=3 ad=3 ps=8.58 pd=8.58\n"
                     "xc1 A B sky130_fd_pr__cap_mim_m3_1 w=60 l=60\n"
+                    "xd1 C A sky130_fd_pr__model__parasitic__diode_ps2nw area=820 pj=200\n"
                     "xsub A B block2\n.ends\n")
     mos, capacitors = datasheet.device_area(path)
     assert mos == pytest.approx(32 + 2.32)

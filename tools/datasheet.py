@@ -261,12 +261,12 @@ def device_area(path):
     """Gate, source and drain area of the transistors, and the capacitors' area, in um2.
 
     A MOS device with drain, source and body on one net is a capacitor. A MIM capacitor counts with
-    MIM_MARGIN on every side.
+    MIM_MARGIN on every side. A parasitic diode stands for wells that its devices already count.
     """
     mos = capacitors = 0.0
     for line in read_lines(path):
         match = DEVICE.match(line.split(";")[0].strip())
-        if not match:
+        if not match or "parasitic__diode" in match[1]:
             continue
         size = {key.lower(): float(text) for key, text in re.findall(r"(\w+)=([-+\d.e]+)", match[2])}
         nodes = line.split()[1:5]
@@ -312,7 +312,10 @@ def gds_size(path):
 # PLOTS
 
 def pyplot():
-    import matplotlib
+    try:
+        import matplotlib
+    except ImportError:
+        raise DatasheetError("matplotlib is not installed (make datasheet installs it)") from None
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     return plt
