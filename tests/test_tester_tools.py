@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -24,22 +25,40 @@ def spread_values(mean, sigma, count=limits.SAMPLES):
 
 # LIMIT OF ONE FIGURE
 
+BELOW = math.hypot(1.5 * 2, 4.5 * 1)  # ss 2 below tt, process to 4.5 sigma, with 4.5 of its mismatch sigmas
+ABOVE = math.hypot(1.5 * 3, 4.5 * 2)  # ff 3 above tt, sigma 2
+
+
 def test_known_limit():
-    # tt 10 +- 1, ss 8 +- 1 taken to 7, ff 13 +- 2 taken to 14.5: silicon 2.5 to 23.5
     samples = {"tt": spread_values(10, 1), "ss_cold": spread_values(8, 1), "ff_hot": spread_values(13, 2)}
     result = limits.limit(samples, FIGURE)
     assert result.spreads["ff_hot"].mean == pytest.approx(13)
     assert result.spreads["ff_hot"].sigma == pytest.approx(2)
-    assert result.silicon == pytest.approx((2.5, 23.5))
-    assert (result.low, result.high) == (3.0, 23.0)
+    assert result.silicon == pytest.approx((10 - BELOW, 10 + ABOVE))
+    assert result.silicon == pytest.approx((4.592, 20.062), abs=1e-3)
+    assert (result.low, result.high) == (5.1, 19.5)
     assert (result.outside, result.count) == (0, 300)
+
+
+def test_process_and_mismatch_add_in_quadrature():
+    spreads = {"tt": Spread(0, 1, 0, 0, 100), "ss_cold": Spread(0, 1, 0, 0, 100), "ff_hot": Spread(3, 1, 0, 0, 100)}
+    # Linearly the ff side would reach 4.5 + 4.5 = 9; twice the shift would reach 13.5.
+    assert limits.silicon_range(spreads) == pytest.approx((-4.5, math.hypot(4.5, 4.5)))
+    spreads["ff_hot"] = Spread(6, 1, 0, 0, 100)
+    assert limits.silicon_range(spreads)[1] == pytest.approx(math.hypot(9, 4.5))
+
+
+def test_corners_on_one_side_leave_tt_on_the_other():
+    spreads = {"tt": Spread(10, 1, 0, 0, 100), "ss_cold": Spread(8, 1, 0, 0, 100),
+               "ff_hot": Spread(7, 2, 0, 0, 100)}
+    assert limits.silicon_range(spreads) == pytest.approx((10 - math.hypot(4.5, 9), 14.5))
 
 
 def test_limit_cut_to_the_specification():
     samples = {"tt": spread_values(10, 1), "ss_cold": spread_values(8, 1), "ff_hot": spread_values(13, 2)}
     cut = Figure("Test figure", "dB", 0.47, (5, 20), "both", 0.1)
     result = limits.limit(samples, cut)
-    assert result.silicon == pytest.approx((2.5, 23.5))
+    assert result.silicon == pytest.approx((10 - BELOW, 10 + ABOVE))
     assert (result.low, result.high) == (5.5, 19.5)
 
     lower_only = Figure("Test figure", "dB", 0.47, (5, None), "min", 0.1)
@@ -54,7 +73,12 @@ def test_limit_without_room_fails():
         limits.limit(samples, FIGURE)
 
 
-@pytest.mark.parametrize("wide, silicon", [("ss_cold", (-15, 12)), ("ff_hot", (-12, 15)), ("tt", (-22.5, 22.5))])
+WIDE = math.hypot(1.5, 13.5)  # a corner 1 from tt with sigma 3
+NARROW = math.hypot(1.5, 4.5)  # with sigma 1
+
+
+@pytest.mark.parametrize("wide, silicon", [("ss_cold", (-WIDE, NARROW)), ("ff_hot", (-NARROW, WIDE)),
+                                           ("tt", (-22.5, 22.5))])
 def test_silicon_range_takes_the_widest_corner(wide, silicon):
     sigmas = {"tt": 1, "ss_cold": 1, "ff_hot": 1, wide: 3 if wide != "tt" else 5}
     means = {"tt": 0, "ss_cold": -1, "ff_hot": 1}
@@ -66,8 +90,8 @@ def test_limit_does_not_depend_on_corner_order():
     samples = {"tt": spread_values(0, 1), "ss_cold": spread_values(-1, 3), "ff_hot": spread_values(1, 1)}
     forward = limits.limit(samples, FIGURE)
     backward = limits.limit(dict(reversed(samples.items())), FIGURE)
-    assert forward.silicon == pytest.approx((-15, 12))
-    assert (forward.low, forward.high) == (backward.low, backward.high) == (-14.5, 11.5)
+    assert forward.silicon == pytest.approx((-WIDE, NARROW))
+    assert (forward.low, forward.high) == (backward.low, backward.high) == (-13.1, 4.2)
 
 
 @pytest.mark.parametrize("order", [1, -1])

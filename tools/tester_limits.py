@@ -18,8 +18,8 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 CENTRE = "tt"
 INSERTION = {"temp": 27.0, "vdd": 0.65, "vtm": 1.8}
 SAMPLES = 100
-K = 4.5  # mismatch sigmas either side of each corner's mean
-PROCESS = 1.5  # ss and ff are 3-sigma process corners, taken out to 4.5 sigma
+K = 4.5  # sigmas of process and mismatch together, root-sum-square
+PROCESS = K / 3  # ss and ff are 3-sigma process corners
 CONFIG = "signoff/slabdcm.toml"
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -149,13 +149,23 @@ def spread(values, minimum=SAMPLES):
 
 
 def silicon_range(spreads):
-    """Union of K sigmas about each corner's mean, with ss and ff pushed PROCESS times as far from tt."""
+    """K sigmas of process and mismatch by root-sum-square, on each side of the tt mean.
+
+    A corner that moves the figure to one side sets a reach there of PROCESS times its shift from tt and K of
+    its own mismatch sigmas, added in quadrature. tt's K mismatch sigmas are the least reach on either side.
+    """
     centre = spreads[CENTRE].mean
-    ends = []
+    below = above = K * spreads[CENTRE].sigma
     for corner, corner_spread in spreads.items():
-        mean = corner_spread.mean if corner == CENTRE else centre + PROCESS * (corner_spread.mean - centre)
-        ends += [mean - K * corner_spread.sigma, mean + K * corner_spread.sigma]
-    return min(ends), max(ends)
+        shift = corner_spread.mean - centre
+        if corner == CENTRE or shift == 0:
+            continue
+        reach = math.hypot(PROCESS * shift, K * corner_spread.sigma)
+        if shift > 0:
+            above = max(above, reach)
+        else:
+            below = max(below, reach)
+    return centre - below, centre + above
 
 
 def decimals(step):
