@@ -275,6 +275,38 @@ def test_coverage_verdicts():
     assert coverage.rejecting({"b": "met", "a": "missed"}) == ["a"]
 
 
+def test_coverage_readings():
+    assert coverage.readings(VERDICT_LOG, ROWS) == {
+        "tester_idd_normal": "120.17 nA", "tester_cmrr": "40.1 dB", "tester_recovery": "no recovery_ms"}
+    line = ("row tester_cmrr, not measured: 1 of 1 runs gave no value: at tt temp=27.0, the post of bench tester "
+            "exited with 1")
+    assert coverage.readings([line], ROWS) == {"tester_cmrr": "1 of 1 runs gave no value"}
+
+
+def corner_results(**rejected_at):
+    """Coverage results of one defect: rows rejected at the named corners, every row met elsewhere."""
+    results = {}
+    for corner in coverage.CORNERS:
+        found = {row: "met" for row in ROWS}
+        values = {row: "1 nA" for row in ROWS}
+        for row in rejected_at.get(corner, ()):
+            found[row], values[row] = "missed", "9 nA"
+        results[corner] = (found, values)
+    return results
+
+
+def test_coverage_table_and_misses():
+    results = {"late": corner_results(ff_hot=["tester_cmrr"]), "none": corner_results(),
+               "early": corner_results(tt=["tester_idd_normal", "tester_recovery"])}
+    assert coverage.missed(results) == ["none"]
+    assert coverage.missed(dict(reversed(results.items()))) == ["none"]
+    lines = coverage.table(results, coverage.CORNERS).splitlines()
+    assert lines[0] == "| Defect | tt | ss_cold | ff_hot |"
+    assert lines[2] == "| late | none | none | cmrr (9 nA) |"
+    assert lines[3] == "| none | none | none | none |"
+    assert lines[4] == "| early | idd_normal (9 nA), recovery (9 nA) | none | none |"
+
+
 def test_coverage_missing_verdict_fails():
     with pytest.raises(CoverageError, match="no verdict for tester_itm_obs"):
         coverage.verdicts(VERDICT_LOG, [*ROWS, "tester_itm_obs"])
