@@ -94,8 +94,8 @@ mismatch-tester: deps layout
 tester-limits: deps
 	$(PYTHON) tools/tester_limits.py $(foreach corner,$(CORNERS),build/tester/tester_$(corner))
 
-# Each deliberate test bug of tests/faults/tester on a copy of the tree, through the tester bench at tt at the
-# insertion, and the tester rows that reject it
+# Each deliberate test bug of tests/faults/tester on a copy of the tree, through the tester bench at tt, ss_cold
+# and ff_hot at the insertion (three ngspice jobs at once), and the tester rows that reject it
 .PHONY: tester-coverage
 tester-coverage: deps
 	$(PYTHON) tools/tester_coverage.py --out build/tester/coverage $(INSERTION)

@@ -249,9 +249,39 @@ def measure(columns, f_cm, f_low, f_high, cycles, tol, hold):
     return figures
 
 
+# SECOND INSERTION
+
+def measure_high_cm(columns, f_cm, cycles):
+    """ATP1 level and in-phase CM gain with TM_OBS high at the second insertion, before TM_OBS falls."""
+    time = column(columns, "time")
+    rise, fall = pin_pulse(time, column(columns, "tm_obs"), "TM_OBS")
+    start = fall - cycles / f_cm
+    if start < rise:
+        raise MeasureError(f"{cycles} cycles of {f_cm:g} Hz do not fit inside the TM_OBS pulse")
+
+    def fit(name):
+        return tones(time, column(columns, name), start, fall, (f_cm,))
+
+    vic = drive(fit("vic"), f_cm, "vic")
+    atp1 = fit("atp1")
+    return {
+        "atp1_high_cm_mv": 1e3 * atp1.offset,
+        "atp1_cm_gain_high_cm": (atp1.phasor(f_cm) / vic).real,
+    }
+
+
+def with_high_cm(figures, high):
+    """Figures of both insertions; VC follows the input CM at DC, so ATP1 rises with the CM between them."""
+    combined = dict(figures)
+    combined.update(high)
+    combined["atp1_cm_shift_mv"] = high["atp1_high_cm_mv"] - figures["atp1_obs_mv"]
+    return combined
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.tester")
     parser.add_argument("--file", default="tester.txt")
+    parser.add_argument("--file-high", default="tester_high.txt", help="record of the second insertion")
     parser.add_argument("--f-cm", type=float, required=True, help="CM tone, Hz")
     parser.add_argument("--f-low", type=float, required=True, help="differential tone in normal mode, Hz")
     parser.add_argument("--f-high", type=float, required=True, help="differential tone with TM_OBS high, Hz")
@@ -263,9 +293,12 @@ def main(argv=None):
 
     with failures("tester"):
         path = run_dir(args.dir) / args.file
-        columns = read_wrdata(path)
+        path_high = run_dir(args.dir) / args.file_high
         with prefixed(path):
-            report(measure(columns, args.f_cm, args.f_low, args.f_high, args.cycles, args.tol, args.hold))
+            figures = measure(read_wrdata(path), args.f_cm, args.f_low, args.f_high, args.cycles, args.tol, args.hold)
+        with prefixed(path_high):
+            high = measure_high_cm(read_wrdata(path_high), args.f_cm, args.cycles)
+        report(with_high_cm(figures, high))
 
 
 if __name__ == "__main__":

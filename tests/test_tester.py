@@ -67,6 +67,16 @@ def sequence_record(tau_p=1e-3, tau_n=2e-3, closed=1e-3, opened=1e-2, atp1_gain=
     }
 
 
+def high_record(level=0.50, gain=-0.93, obs=(10e-3, 50e-3), end=55e-3):
+    """Second insertion: TM_OBS alone, ATP1 at a level and following a 20 mV CM tone with a complex gain."""
+    t = np.round(np.arange(0, end + STEP / 2, STEP), 9)
+    vic = tone(t, 20e-3, F_CM)
+    inside = (t > obs[0]) & (t <= obs[1])
+    atp1 = np.where(inside, level + response(t, gain, 20e-3, F_CM), 0.0)
+    atp2 = np.where(inside, 0.43 + 1e-3 * vic, 0.0)
+    return {"time": t, "atp1": atp1, "atp2": atp2, "tm_obs": pulse(t, *obs), "vic": vic}
+
+
 def write(path, columns):
     names = list(columns)
     lines = [" " + " ".join(f"{name:<15}" for name in names)]
@@ -198,6 +208,57 @@ def test_crossings_of_both_edges():
     assert falls == pytest.approx([0.7005], abs=1e-6)
 
 
+# SECOND INSERTION
+
+def test_known_high_cm_insertion():
+    figures = tester.measure_high_cm(high_record(), F_CM, 1)
+    assert figures["atp1_high_cm_mv"] == pytest.approx(500, abs=1e-3)
+    assert figures["atp1_cm_gain_high_cm"] == pytest.approx(-0.93, abs=1e-4)
+    in_quadrature = tester.measure_high_cm(high_record(gain=0.5j), F_CM, 1)
+    assert in_quadrature["atp1_cm_gain_high_cm"] == pytest.approx(0, abs=1e-4)
+
+
+def test_high_cm_gain_in_phase_is_positive():
+    figures = tester.measure_high_cm(high_record(gain=0.93), F_CM, 1)
+    assert figures["atp1_cm_gain_high_cm"] == pytest.approx(0.93, abs=1e-4)
+
+
+@pytest.mark.parametrize("level, shift", [(0.50, 50), (0.40, -50)])
+def test_atp1_shift_between_insertions(level, shift):
+    first = tester.measure(sequence_record(), *ARGS)
+    combined = tester.with_high_cm(first, tester.measure_high_cm(high_record(level=level), F_CM, 1))
+    assert combined["atp1_obs_mv"] == pytest.approx(450, abs=1e-3)
+    assert combined["atp1_cm_shift_mv"] == pytest.approx(shift, abs=1e-2)
+    assert combined["cmrr_db"] == first["cmrr_db"]
+
+
+def test_high_cm_window_is_the_last_cycle_before_the_fall():
+    record = high_record()
+    t = record["time"]
+    # A settling tail in the first 20 ms after TM_OBS rises must not reach the window.
+    record["atp1"] = record["atp1"] + np.where((t > 10e-3) & (t <= 30e-3), 0.1, 0.0)
+    assert tester.measure_high_cm(record, F_CM, 1)["atp1_high_cm_mv"] == pytest.approx(500, abs=1e-3)
+
+
+def test_high_cm_without_tm_obs_fails():
+    record = high_record()
+    record["tm_obs"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasureError, match="TM_OBS swings"):
+        tester.measure_high_cm(record, F_CM, 1)
+
+
+def test_high_cm_without_cm_tone_fails():
+    record = high_record()
+    record["vic"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasureError, match="vic has"):
+        tester.measure_high_cm(record, F_CM, 1)
+
+
+def test_high_cm_pulse_too_short_fails():
+    with pytest.raises(MeasureError, match="do not fit inside the TM_OBS pulse"):
+        tester.measure_high_cm(high_record(obs=(40e-3, 50e-3)), F_CM, 1)
+
+
 # FAILURES
 
 def test_swapped_pin_order_fails():
@@ -276,11 +337,14 @@ def command(tmp_path):
 
 def test_command_line(tmp_path, capsys):
     write(tmp_path / "tester.txt", sequence_record())
+    write(tmp_path / "tester_high.txt", high_record())
     tester.main(command(tmp_path))
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["ocm_gain_rise_db"]) == pytest.approx(20, abs=0.01)
     assert float(printed["idd_open_drop_na"]) == pytest.approx(15, abs=1e-3)
     assert float(printed["cmrr_db"]) > 55
+    assert float(printed["atp1_cm_shift_mv"]) == pytest.approx(50, abs=0.01)
+    assert float(printed["atp1_cm_gain_high_cm"]) == pytest.approx(-0.93, abs=1e-4)
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -292,7 +356,22 @@ def test_command_line(tmp_path, capsys):
 ])
 def test_command_line_bad_input(tmp_path, capsys, damage, message):
     path = write(tmp_path / "tester.txt", sequence_record())
+    write(tmp_path / "tester_high.txt", high_record())
     damage(path)
+    with pytest.raises(SystemExit) as exit_info:
+        tester.main(command(tmp_path))
+    assert exit_info.value.code not in (0, None)
+    assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda path: path.unlink(), "tester_high.txt: file not found"),
+    (lambda path: path.write_text(path.read_text().replace("atp1", "atp3")), "no column 'atp1'"),
+    (lambda path: path.write_text(path.read_text()[:-40]), "fields"),
+])
+def test_command_line_bad_second_insertion(tmp_path, capsys, damage, message):
+    write(tmp_path / "tester.txt", sequence_record())
+    damage(write(tmp_path / "tester_high.txt", high_record()))
     with pytest.raises(SystemExit) as exit_info:
         tester.main(command(tmp_path))
     assert exit_info.value.code not in (0, None)

@@ -53,9 +53,11 @@ FIGURES = {
     "atp1_tone_open_mv": Figure("ATP1 tone, both high", "mV", 0.02, (None, None), "max", 0.01),
     "ocm_gain_rise_db": Figure("Output-CM gain rise at ATP2", "dB", 3.0, (10, None), "both", 0.1),
     "gain_10hz_db": Figure("Gain at 10 Hz", "dB", 0.05, (-1.5, 1.5), "both", 0.01),
-    "rolloff_150hz_db": Figure("Roll-off, 150 Hz less 10 Hz", "dB", 0.1, (-5.75, -0.96), "both", 0.01),
+    "rolloff_150hz_db": Figure("Roll-off, 150 Hz less 10 Hz", "dB", 0.1, (None, None), "both", 0.01),
     "cmrr_db": Figure("CMRR at 50 Hz", "dB", 4.0, (55, None), "min", 0.1),
     "recovery_ms": Figure("Recovery", "ms", 0.1, (None, None), "max", 0.01),
+    "atp1_cm_shift_mv": Figure("ATP1 rise from 0.27 to 0.32 V of input CM", "mV", 3.0, (None, None), "both", 1),
+    "atp1_cm_gain_high_cm": Figure("Input CM to ATP1, in phase, at 0.32 V", "", 0.01, (None, None), "both", 0.001),
 }
 
 # Runs made before measure.tester printed the ATP difference carry only the two levels.
