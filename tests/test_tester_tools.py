@@ -67,6 +67,24 @@ def test_limit_cut_to_the_specification():
     assert (limits.limit(samples, upper_only).low, limits.limit(samples, upper_only).high) == (None, 19.5)
 
 
+def test_widened_limit_for_a_screen_finer_than_the_tester():
+    samples = {"tt": spread_values(48.6, 0.07), "ss_cold": spread_values(48.7, 0.06), "ff_hot": spread_values(48.5, 0.08)}
+    with pytest.raises(LimitError, match="no room"):
+        limits.limit(samples, Figure("Shift", "mV", 3, (None, None), "both", 1))
+    result = limits.limit(samples, Figure("Shift", "mV", 3, (None, None), "both", 1, "out"))
+    assert result.silicon[0] == pytest.approx(48.6 - math.hypot(0.15, 4.5 * 0.08))
+    assert result.silicon[1] == pytest.approx(48.6 + 4.5 * 0.07)  # tt reaches further than ss
+    assert (result.low, result.high, result.outside) == (45, 52, 0)
+
+
+def test_widened_limit_with_a_specification_bound_fails():
+    samples = {"tt": spread_values(10, 1), "ss_cold": spread_values(8, 1), "ff_hot": spread_values(13, 2)}
+    with pytest.raises(LimitError, match="cannot be widened"):
+        limits.limit(samples, Figure("Gain", "dB", 0.5, (-1.5, None), "both", 0.1, "out"))
+    with pytest.raises(LimitError, match="guard 'sideways'"):
+        limits.limit(samples, Figure("Gain", "dB", 0.5, (None, None), "both", 0.1, "sideways"))
+
+
 def test_limit_without_room_fails():
     samples = {"tt": spread_values(10, 0.01), "ss_cold": spread_values(10, 0.01), "ff_hot": spread_values(10, 0.01)}
     with pytest.raises(LimitError, match="no room"):

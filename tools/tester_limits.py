@@ -37,6 +37,7 @@ class Figure:
     bound: tuple  # specification's (min, max), None where it sets none
     sides: str  # both, min or max
     step: float
+    guard: str = "in"  # in: tightened by the accuracy; out: widened, for a defect screen finer than the tester
 
 
 FIGURES = {
@@ -50,13 +51,14 @@ FIGURES = {
     "atp1_open_mv": Figure("ATP1, both high", "mV", 2.0, (None, None), "both", 1),
     "atp_difference_mv": Figure("ATP1 less ATP2, TM_OBS high", "mV", 3.0, (None, None), "both", 1),
     "atp1_cm_gain": Figure("Input CM to ATP1, in phase", "", 0.01, (None, None), "both", 0.001),
-    "atp1_tone_open_mv": Figure("ATP1 tone, both high", "mV", 0.02, (None, None), "max", 0.01),
+    "atp1_tone_open_mv": Figure("ATP1 tone, both high", "mV", 0.02, (None, None), "max", 0.001),
     "ocm_gain_rise_db": Figure("Output-CM gain rise at ATP2", "dB", 3.0, (10, None), "both", 0.1),
     "gain_10hz_db": Figure("Gain at 10 Hz", "dB", 0.05, (-1.5, 1.5), "both", 0.01),
     "rolloff_150hz_db": Figure("Roll-off, 150 Hz less 10 Hz", "dB", 0.1, (None, None), "both", 0.01),
     "cmrr_db": Figure("CMRR at 50 Hz", "dB", 4.0, (55, None), "min", 0.1),
     "recovery_ms": Figure("Recovery", "ms", 0.1, (None, None), "max", 0.01),
-    "atp1_cm_shift_mv": Figure("ATP1 rise from 0.27 to 0.32 V of input CM", "mV", 3.0, (None, None), "both", 1),
+    "atp1_cm_shift_mv": Figure("ATP1 rise from 0.27 to 0.32 V of input CM", "mV", 3.0, (None, None), "both", 1,
+                               "out"),
     "atp1_cm_gain_high_cm": Figure("Input CM to ATP1, in phase, at 0.32 V", "", 0.01, (None, None), "both", 0.001),
 }
 
@@ -175,7 +177,7 @@ def decimals(step):
 
 
 def inward(value, step, up):
-    """Value rounded to a multiple of step, up for a lower limit and down for an upper one."""
+    """Value rounded up or down to a multiple of step: up for a lower limit and down for an upper one, to round inward."""
     quotient = value / step
     multiple = math.ceil(quotient - 1e-9) if up else math.floor(quotient + 1e-9)
     return round(multiple * step, decimals(step))
@@ -197,13 +199,19 @@ def limit(samples, figure, minimum=SAMPLES):
         raise LimitError(f"no {CENTRE} samples")
     if figure.sides not in ("both", "min", "max"):
         raise LimitError(f"{figure.label}: sides {figure.sides!r}")
+    if figure.guard not in ("in", "out"):
+        raise LimitError(f"{figure.label}: guard {figure.guard!r}")
+    if figure.guard == "out" and figure.bound != (None, None):
+        raise LimitError(f"{figure.label}: a figure that the specification bounds cannot be widened")
     spreads = {corner: spread(values, minimum) for corner, values in samples.items()}
     silicon = silicon_range(spreads)
     bound_low, bound_high = figure.bound
     allowed_low = silicon[0] if bound_low is None else max(bound_low, silicon[0])
     allowed_high = silicon[1] if bound_high is None else min(bound_high, silicon[1])
-    low = inward(allowed_low + figure.accuracy, figure.step, True) if figure.sides in ("both", "min") else None
-    high = inward(allowed_high - figure.accuracy, figure.step, False) if figure.sides in ("both", "max") else None
+    guard = figure.accuracy if figure.guard == "in" else -figure.accuracy
+    inside = figure.guard == "in"
+    low = inward(allowed_low + guard, figure.step, inside) if figure.sides in ("both", "min") else None
+    high = inward(allowed_high - guard, figure.step, not inside) if figure.sides in ("both", "max") else None
     if low is not None and high is not None and low >= high:
         raise LimitError(f"{figure.label}: no room between {low} and {high}")
     every = np.concatenate([np.asarray(values, dtype=float) for values in samples.values()])
