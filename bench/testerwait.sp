@@ -28,17 +28,21 @@ let t_end = 2*t_dwell
 tran 0.5m $&t_end 0 0.5m
 let servo = 1000*(v(xdut.vc) - (v(inp) + v(inn))/2)
 let set = v(xdut.xfilter.xbias.set)
+let t_half = t_wait/2
 let t_first = t_wait
 let t_settled = t_dwell - 1m
 let t_second = t_on + t_wait
+meas tran set_half_v find set at=$&t_half
+meas tran servo_half find servo at=$&t_half
 meas tran set_wait_v find set at=$&t_first
 meas tran servo_wait find servo at=$&t_first
 meas tran servo_settled find servo at=$&t_settled
 meas tran set_high_v find set at=$&t_second
 meas tran servo_high find servo at=$&t_second
 meas tran servo_high_settled find servo at=$&t_end
+let servo_half_mv = servo_half - servo_settled
 let servo_wait_mv = servo_wait - servo_settled
 let servo_high_mv = servo_high - servo_high_settled
-print servo_wait_mv servo_high_mv
+print servo_half_mv servo_wait_mv servo_high_mv
 .endc
 .end

@@ -36,7 +36,7 @@ test-mode block and the filter capacitors are schematics with estimated wire loa
 |---|---|---|---|
 | VDD, VSS | supply | 0.60 to 0.70 V, 0.65 V typical | core, 0.6 V |
 | INP, INN | analog input | electrode inputs, the bare n-wells of the input pair and the extractor | core, 0.6 V, with low-leakage protection (below) |
-| OUTP, OUTN | analog output | differential filter outputs, for 1 pF each of the next stage on chip | core, 0.6 V, no pad |
+| OUTP, OUTN | analog output | differential filter outputs, for 1 pF each of the next stage on chip | core, 0.6 V, probe pad for wafer test only, no ESD |
 | IREF | analog input | 5 nA reference current into an nfet diode | core, 0.6 V |
 | TM_OPEN | test input | high opens the CM compensation (VC forced to VCQ, CM amplifier off) | 1.8 V |
 | TM_OBS | test input | high routes buffered VC to ATP1 and buffered output CM to ATP2, and supplies their followers | 1.8 V |
@@ -202,7 +202,9 @@ Routing factor of the drawn core: 2.34.
   pad side (the electrode networks already present 51 and 102 kOhm) and small diodes whose leakage at 70 C is
   checked against the input's own. No protection was simulated.
 - **Outputs.** OUTP and OUTN are high-impedance nodes set by GM2. A leakage current on them shifts the output
-  CM and the differential offset, so they should stay on chip, without pads.
+  CM and the differential offset, so they should stay on chip, without bonded pads or ESD devices. Wafer test
+  reads them through bare probe pads, each loaded by about 50 pF of pad, probe and tester channel
+  (`doc/tester.md`).
 - **IREF.** Any leakage on the IREF pin adds to the reference current, and the table above shows what a
   20 % error does.
 

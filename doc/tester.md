@@ -1,16 +1,82 @@
 # Production test
 
-The channel is tested at one insertion: VDD at 0.65 V, 27 C, and the test pins driven to 1.8 V. One sequence of
-200 ms checks the normal-mode channel (supply current, passband gain at 10 Hz, roll-off at 150 Hz and CMRR at
-50 Hz) and both test modes (the ATP levels, the CM loop seen at ATP1 and ATP2, the pin currents and the return
-to normal mode). `bench/tester.sp` runs the sequence as one transient and `measure/tester.py` takes every figure
-from its waveforms. The post script finds the pin edges in the waveforms, so the windows follow the deck's
-sequence parameters.
+The channel is tested at two insertions, both with VDD at 0.65 V, at 27 C and with the test pins driven to
+1.8 V. Each insertion powers the part up and waits 2 s for the control-well servo before its sequence. The
+first, with the input CM at its nominal 0.27 V, runs a sequence of 200 ms that checks the normal-mode channel
+(supply current, passband gain at 10 Hz, roll-off at 150 Hz and CMRR at 50 Hz) and both test modes (the ATP
+levels, the CM loop seen at ATP1 and ATP2, the pin currents and the return to normal mode). The second, with
+the input CM at 0.32 V, asserts TM_OBS alone and reads ATP1, which shows that the servo holds VC at the input
+CM at DC. `bench/tester.sp` runs both insertions and `measure/tester.py` takes every figure from their
+waveforms. The post script finds the pin edges in the waveforms, so the windows follow the deck's sequence
+parameters.
 
 The rows `tester_*` of `signoff/slabdcm.toml` run the bench at the insertion at each process corner (tt, ss_cold
 and ff_hot with their own models, resistors and capacitors, held at 0.65 V, 27 C and `vtm` = 1.8 V through the
 rows' `at`). The deck of an ss_cold run holds `.param vtm=1.8` under `--at vtm=1.8`, and the corner runs below,
 made without `--at`, print every row at temp=27 vdd=0.65 vtm=1.8.
+
+## Power-up and wait
+
+After every VDD rise the control-well servo runs in its power-up window: SET follows VDD up through its
+capacitor, and while it is high a second tail makes the servo up to two hundred times faster, so that it acquires the
+input CM in 0.1 to 0.3 s. The window closes as SET discharges, and the servo then finishes settling with its
+own time constant of 2 to 3 s. While the window is open the CM loop does not read at ATP1 and ATP2 as it does
+afterwards (table below). At the insertion SET discharges slowest at ss, where it is still at 0.12 V after 2 s.
+
+The wait is 2 s. `bench/testerwait.sp` records the servo after the tester's power-up and after its dropout
+between the insertions (`signoff sim signoff/slabdcm.toml testerwait --corner tt,ss_cold,ff_hot --samples 0
+--at vdd=0.65 --at temp=27 --at vtm=1.8 --at t_off=10m,200m`, 2026-12-26, build/tester/wait). VC - VCM is
+taken against its value at the end of a 10 s dwell at each input CM:
+
+| Corner | SET at 1 s | SET at 2 s | VC - VCM at 1 s | VC - VCM at 2 s | VC - VCM 2 s after a 200 ms dropout, at 0.32 V | The same after a 10 ms dropout |
+|---|---|---|---|---|---|---|
+| tt | 0.245 V | 0.2 mV | -0.47 mV | -0.25 mV | -0.17 mV | -0.22 mV |
+| ss_cold | 0.370 V | 0.120 V | -0.40 mV | -0.22 mV | -0.12 mV | -1.81 mV |
+| ff_hot | 0.074 V | 0 | -0.37 mV | -0.22 mV | -0.16 mV | -0.15 mV |
+
+The tester's own figures settle with the window. The tester bench with the wait varied
+(`signoff sim signoff/slabdcm.toml tester --corner tt,ss_cold,ff_hot --samples 0 --at vdd=0.65 --at temp=27
+--at vtm=1.8 --at t_wait=0.5,1,1.5,2,3,5`, 2026-12-26, build/tester/waits) reads:
+
+| Wait | In-phase gain to ATP1, tt / ss / ff | Output-CM gain rise, tt / ss / ff | CMRR, tt / ss / ff | In-phase gain to ATP1 at 0.32 V, tt / ss / ff |
+|---|---|---|---|---|
+| 0.5 s | -1.136 / -1.861 / -0.954 | 10.95 / -4.05 / 20.70 dB | 79.9 / 78.4 / 83.7 dB | -1.608 / -2.255 / -1.031 |
+| 1 s | -0.947 / -0.964 / -0.944 | 22.17 / 21.99 / 20.85 dB | 85.2 / 84.9 / 85.3 dB | -0.936 / -0.998 / -0.932 |
+| 1.5 s | -0.947 / -0.948 / -0.945 | 22.34 / 24.38 / 20.89 dB | 85.2 / 85.2 / 85.3 dB | -0.935 / -0.936 / -0.933 |
+| 2 s | -0.948 / -0.948 / -0.946 | 22.39 / 24.55 / 20.95 dB | 85.2 / 85.2 / 85.3 dB | -0.935 / -0.936 / -0.933 |
+| 3 s | -0.949 / -0.949 / -0.946 | 22.49 / 24.66 / 21.00 dB | 85.2 / 85.2 / 85.3 dB | -0.936 / -0.936 / -0.934 |
+| 5 s | -0.950 / -0.950 / -0.947 | 22.55 / 24.77 / 21.08 dB | 85.2 / 85.2 / 85.3 dB | -0.937 / -0.937 / -0.934 |
+
+With a wait of 1 s the window is still partly open at ss, and the output-CM gain rise reads 22.0 dB instead of
+24.6 dB, and the gain to ATP1 at 0.32 V -0.998 instead of -0.936. From 2 to 5 s the nominal figures move by
+less than a tenth of their accuracies. Ten mismatch samples at ss, where the window closes last, moved by at
+most 0.0045 in the in-phase gains to ATP1 (accuracy 0.01), 0.49 mV in ATP1, 0.07 mV in its rise between the
+insertions and 0.03 dB in CMRR, and by 2.1 dB in the output-CM gain rise of a sample that reads 33.6 dB, where
+ATP2's 50 Hz with TM_OPEN low is near a null (`signoff sim signoff/slabdcm.toml tester --corner ss_cold
+--samples 10 --at vdd=0.65 --at temp=27 --at vtm=1.8 --at t_wait=2,5`, 2026-12-26, build/tester/waitmm). The
+limits are taken at the same wait of 2 s, so this drift is part of the spread that they cover.
+
+Between the insertions VDD is held at 0 V for at least 200 ms. After a dropout of 10 ms, with the input CM moved
+to 0.32 V meanwhile, VC was still 1.81 mV below its settled level at ss 2 s after VDD returned, against 0.12 mV
+after a dropout of 200 ms (table above). The whole test takes 4.45 s of tester time per part:
+
+| Step | Time |
+|---|---|
+| Power-up and wait at 0.27 V of input CM | 2 s |
+| First sequence | 200 ms |
+| VDD at 0 V, input CM moved to 0.32 V | 200 ms |
+| Power-up and wait | 2 s |
+| Second sequence | 50 ms |
+
+The bench simulates each wait with ngspice's transient operating point (`optran`), which runs a transient of
+its own before the analysis and hands its last state on as the operating point. It starts from a discharged
+part with VDD, IREF and the input CM switched on together, a faster rise than any tester ramp (the startup bench
+covers a 100 us ramp), and takes steps of at most 0.5 ms, so that the sequence that follows keeps its own 50 us.
+With steps of 2 ms, as in the powercycle bench, sample 50 at tt ended its acquisition at the second insertion
+with VC 94 mV below the input CM, while steps of 1, 0.5 and 0.2 ms and a plain transient from a 100 us ramp
+all left it within 0.001 mV of 8.858 mV above the input CM (copies of that case's deck run by hand with
+signoff's start-up file, 2026-12-25). The second insertion starts from a discharged part again, and the dropout
+itself is simulated only by the testerwait bench.
 
 ## Set-up
 
@@ -18,15 +84,23 @@ made without `--at`, print every row at temp=27 vdd=0.65 vtm=1.8.
 |---|---|
 | VDD | 0.65 V, current measured |
 | IREF | 5 nA into the pin |
-| INP, INN | electrode networks (51 kohm in parallel with 47 nF, and 102 kohm in parallel with 23.5 nF) from two sources at 0.27 V, each carrying the CM tone and half the differential tone with opposite signs |
+| INP, INN | electrode networks (51 kohm in parallel with 47 nF, and 102 kohm in parallel with 23.5 nF) from two sources at the input CM, each carrying the CM tone and half the differential tone with opposite signs |
 | TM_OBS, TM_OPEN | 0 V or 1.8 V through 1 kohm, 1 us edges, current measured |
 | ATP1, ATP2 | 100 pF in parallel with 10 Gohm, voltage measured |
-| OUTP, OUTN | 1 pF each, voltage measured |
+| OUTP, OUTN | probe pads, 50 pF each of pad, probe and tester channel beside the 1 pF of the next stage, voltage measured |
+
+The gain, roll-off, CMRR and recovery need OUTP and OUTN themselves, because ATP2 carries only their mean
+(through two half-followers) and ATP1 carries VC. The outputs have no bonded pads (datasheet, section Pins and
+ESD domains), so they are read at wafer test through bare probe pads without ESD devices, each loaded by about
+50 pF of pad, probe and tester channel. The bench carries 50 pF on each output, and every limit below is
+derived with it. The pads add to the filter's capacitance and lower the -3 dB edge, from 154 to 87 Hz at tt
+(one pole through the 10 and 150 Hz gains, section Limits). The tester channel must be a high-impedance input,
+because a leakage current on the outputs shifts their level. Pad and channel leakage were not simulated.
 
 ATP1 and ATP2 belong to the test pins' domain, not to VDD. The followers behind them run from TM_OBS, so ATP1 can
 sit above VDD: it read 656 mV with TM_OPEN high at ss_cold's own 0.60 V in the tester rows of the CI run of
-2026-12-25, under the previous procedure. At the insertion it stays below VDD (at most 590 mV over the 300
-samples). The pads' protection must not clamp ATP1 and ATP2 to VDD.
+2026-12-25, under the previous procedure. At the insertion it stays below VDD (at most 619 mV over the 300
+samples, at 0.32 V of input CM). The pads' protection must not clamp ATP1 and ATP2 to VDD.
 
 ## Sequence
 
@@ -36,32 +110,34 @@ samples). The pads' protection must not clamp ATP1 and ATP2 to VDD.
 | 2 Observe | 110 to 150 ms | high | low | CM tone 20 mV; 150 Hz differential tone, 20 mVpp | 130 to 150 ms | supply current, TM_OBS current, ATP1 and ATP2 levels and 50 Hz tones, 150 Hz gain |
 | 3 Open | 150 to 185 ms | high | high | CM tone 20 mV | 165 to 185 ms | supply current, TM_OPEN current, ATP1 and ATP2 levels and 50 Hz tones |
 | 4 Release | 185 to 200 ms | low | low | CM tone 20 mV | from the later pin fall | time until OUTP and OUTN both stay within 1 mV of their step 1 levels, seen for 10 ms |
+| 5 Second insertion | 0 to 55 ms | high from 10 to 50 ms | low | input CM 0.32 V, CM tone 20 mV | 30 to 50 ms | ATP1 level and 50 Hz tone |
 
-The CM tone runs through the whole sequence. It is 50 mV in step 1, where it must rise well above the channel's
-noise in the differential output, and drops to 20 mV at 110 ms, on a zero crossing, because the CM loop is
-read at ATP1 and ATP2 at the amplitude of the testmode bench (with 50 mV the VC follower and the output CM run
-visibly nonlinear: the rise reads 19 dB instead of 26 dB at tt). The 10 Hz tone starts at t = 0 with its zero
-crossing placed 10 ms later, so its start-up transient (6 % of the tone, decaying with the channel's 1 ms time
-constant) is gone when the window opens. Left in the window, it put 13 uV at every multiple of 10 Hz and read
-CMRR as 64 to 71 dB instead of 85 dB at tt. Each differential tone stops on a zero crossing, cancelled by a second
-sine.
+Times count from the end of each insertion's wait. The CM tone runs through the whole sequence. It is 50 mV in
+step 1, where it must rise well above the channel's noise in the differential output, and drops to 20 mV at
+110 ms, on a zero crossing, because the CM loop is read at ATP1 and ATP2 at the amplitude of the testmode bench
+(with 50 mV the VC follower and the output CM run visibly nonlinear: the rise read 19 dB instead of 26 dB at tt
+under the previous procedure). The 10 Hz tone starts at t = 0 with its zero crossing placed 10 ms later, so its
+start-up transient (6 % of the tone, decaying with the channel's time constant) is gone when the window opens.
+Left in the window, it put 13 uV at every multiple of 10 Hz and read CMRR as 64 to 71 dB instead of 85 dB at
+tt. Each differential tone stops on a zero crossing, cancelled by a second sine.
 
 Every figure is a least-squares fit over its window of an offset and one phasor for each tone present there.
 Each window holds whole cycles of every tone in it, so the tones do not leak into each other's fits, and the
 intermodulation products of the CM and 10 Hz tones (at 40 and 60 Hz, about 190 uV) fall on other bins. The
 post script refuses a window of part cycles, a tone below 1 mV at the sources, a pin that is not asserted
-exactly once, outputs that drift by more than 0.5 mV across the normal window, and outputs that have not stayed
-inside the recovery band for 10 ms at the end of the record.
+exactly once, outputs that drift by more than 0.5 mV across the normal window, outputs that have not stayed
+inside the recovery band for 10 ms at the end of the record, and a missing record of either insertion.
 
 - **Gains.** The passband gain is the 10 Hz amplitude of OUTP - OUTN over that of the source difference, and the
   roll-off is the 150 Hz gain less the 10 Hz gain. TM_OBS adds only the follower gates to the outputs, beside
-  28.8 pF between them, so the 150 Hz gain is taken in step 2.
+  28.8 pF between them and the pads, so the 150 Hz gain is taken in step 2.
 - **CMRR.** The differential gain at 50 Hz cannot be measured under the CM tone, so it is taken from the 10 Hz and
-  150 Hz gains with one pole (1/|G|^2 linear in f^2). At tt this gives -0.538 dB against -0.545 dB from the
-  cmrr bench. CMRR is that gain over the 50 Hz amplitude of OUTP - OUTN per volt of CM tone. Over six mismatch
-  samples at ff_hot at the insertion the tester's CMRR lay within -2.0 to +1.6 dB of the cmrr bench's (50 against
-  20 mV of CM tone), 0.4 and 0.6 dB lower at the two samples near 68 dB, and 0.06 dB lower at tt without
-  mismatch.
+  150 Hz gains with one pole (1/|G|^2 linear in f^2). The pads leave the channel first order. Without them, at
+  tt, this gave -0.538 dB against -0.545 dB from the cmrr bench, and over six mismatch samples at ff_hot the
+  tester's CMRR lay within -2.0 to +1.6 dB of the cmrr bench's (50 against 20 mV of CM tone). With the pads it
+  was not compared with a direct 50 Hz measurement. CMRR is that gain over the 50 Hz amplitude of OUTP - OUTN
+  per volt of CM tone. The pads load the differential signal and the CM-induced differential current alike, and
+  CMRR at tt reads 85.20 dB with them against 84.85 dB without (runs of section Limits).
 - **ATP1.** The signed in-phase gain from the input CM to ATP1 with TM_OPEN low shows that VC opposes the input
   CM. With TM_OPEN high VC is forced to VCQ, and the 50 Hz amplitude at ATP1 must vanish.
 - **ATP difference.** ATP1 less ATP2 with TM_OBS high is VC less the output CM through two followers of one
@@ -69,11 +145,17 @@ inside the recovery band for 10 ms at the end of the record.
 - **Output-CM gain rise.** The gain from the input CM to ATP2 with TM_OPEN high over the same with TM_OPEN low.
 - **Pin currents.** The current into TM_OBS feeds the followers, their bias and the pin's pull-down; the
   current into TM_OPEN is its pull-down alone.
+- **Second insertion.** ATP1 at 0.32 V of input CM less ATP1 with TM_OBS high at the first insertion is the
+  servo's DC tracking through one follower: VC follows the input CM, and ATP1 rises by about 48.6 of the 50 mV.
+  A dead servo leaves VC where the fast CM loop puts it, which opposes the input CM, so ATP1 falls instead. The
+  in-phase gain to ATP1 at 0.32 V shows that the compensation holds at the top of the CM range, where the
+  servo must set the replica wells (VCR) about 54 mV higher than at 0.27 V.
 
 ## Tester accuracy
 
-Each limit is moved inward by the tester's accuracy for its figure, so that a part that passes has its true
-value inside the silicon range, or inside the specification, even at the worst measurement error. The
+Each limit but one (section Limits) is moved inward by the tester's accuracy for its figure, so that a part that
+passes has its true value inside the silicon range, or inside the specification, even at the worst measurement
+error. The
 accuracies below are our estimates for a production mixed-signal tester with a low-current supply and PMU range
 and a 16-bit digitizer. Where the channel's own noise matters it is included, from the noise bench at tt
 (3.46 uV/sqrt(Hz) input-referred at 50 Hz, `make datasheet`, 2026-12-25). The simulations themselves carry no
@@ -87,71 +169,107 @@ noise.
 | TM_OPEN pin current | 0.3 nA | PMU on its lowest range, 4 to 8 nA |
 | ATP levels | 2 mV | PMU voltage measurement at the 10 Gohm, 100 pF probe |
 | ATP1 less ATP2 | 3 mV | two level readings |
-| Input CM to ATP1, in phase | 0.01 | ratio of two digitizer channels in one record |
+| ATP1 rise between the insertions | 3 mV | two level readings of one pin, 2.5 s apart, with the input CM source moved by 50 mV between them |
+| Input CM to ATP1, in phase, at either CM | 0.01 | ratio of two digitizer channels in one record |
 | ATP1 tone with TM_OPEN high | 0.02 mV | digitizer noise over one 20 ms cycle |
-| Output-CM gain rise | 3 dB | ATP2 carries only 1.5 to 16 uV of 50 Hz with TM_OPEN low; the output-CM noise behind it is not simulated, so this is an estimate |
+| Output-CM gain rise | 3 dB | ATP2 carries only a few uV of 50 Hz with TM_OPEN low; the output-CM noise behind it is not simulated, so this is an estimate |
 | Gain at 10 Hz | 0.05 dB | source and digitizer calibration (0.02 dB) and the channel's noise over 100 ms (11 uV rms against 10 mV) |
-| Roll-off | 0.1 dB | as above, with 20 ms at 150 Hz (17 uV rms against 7 mV) |
-| CMRR | 4 dB | the channel's noise gives 10 uV rms in each quadrature of the 50 Hz fit over 100 ms; a part at exactly 55 dB puts 84 uV at 50 Hz, which can read as 59 dB at 3 sigma |
+| Roll-off | 0.1 dB | as above, with 20 ms at 150 Hz (12 uV rms against 5 mV with the pads) |
+| CMRR | 4 dB | the channel's noise gives 9 uV rms in each quadrature of the 50 Hz fit over 100 ms; a part at exactly 55 dB puts 76 uV at 50 Hz, which can read as 59 dB at 3 sigma |
 | Recovery | 0.1 ms | a 1 mV band about a reference taken in the same insertion, sampled at 20 kS/s |
+
+The pads lower the signal and the output noise above the edge together, so the signal-to-noise ratios behind the
+gain, roll-off and CMRR accuracies stay those of the unloaded channel. Two tester channels that differ by 5 % of
+their 50 pF turn the output CM (about 30 uV of 50 Hz at the CM tone of step 1) into less than 1 uV of
+differential signal, against 76 uV for a part at 55 dB.
 
 ## Limits
 
 The limits come from 100 mismatch samples at each process corner at the insertion (fixed seeds 1 to 100, 300
-samples) and the three corner runs without mismatch. For each figure and corner we take the mean and the sigma
-of the 100 samples. We treat ss and ff as 3-sigma process corners and move their means half as far again from
-tt (to 4.5 sigma of process), and put 4.5 mismatch sigmas either side of each of the three means. The union of
-these three spans is the silicon range. Where the specification bounds the figure, the range is cut to it: the
-passband gain to -1.5 to 1.5 dB, CMRR to at least 55 dB, the output-CM gain rise to at least 10 dB, and the
-roll-off to -5.75 to -0.96 dB, which is the 90 to 300 Hz bandwidth for one pole. Each end is then tightened by
-the accuracy and rounded inward. CMRR and the rise keep the specification's end, which is the tighter one, and
-CMRR has no upper limit. Recovery and the ATP1 tone with TM_OPEN high have only an upper limit.
+samples) and the three corner runs without mismatch, all from power-up with the 50 pF pads. For each figure and
+corner we take the mean and the sigma of the 100 samples. We treat ss and ff as 3-sigma process corners, so a
+corner's shift from the tt mean is three sigmas of process, and combine process and mismatch by root-sum-square
+out to 4.5 sigmas of both together. On the side to which a corner moves the figure, the reach from the tt mean
+is the square root of (1.5 times the shift)² plus (4.5 times that corner's mismatch sigma)². The reach is at
+least 4.5 of tt's mismatch sigmas on both sides, and the widest reach on each side sets the silicon range.
 
-Every figure comes from the extracted core, with GM2, bias and test-mode schematics. The mismatch runs are
-`make mismatch-tester JOBS=2` (2026-12-25, build/tester/tester_tt and tester_ss_cold), stopped before its ff_hot
-run, which was started by hand with the target's own command, `signoff sim signoff/slabdcm.toml tester --corner
-ff_hot --at vdd=0.65 --at temp=27 --at vtm=1.8 --samples 100 -j 1` (moved afterwards to build/tester/tester_ff_hot,
-where the target writes it). All 300
-samples gave every figure. The corner runs are `signoff sim signoff/slabdcm.toml tester --corner
-tt,ss_cold,ff_hot` (2026-12-25, build/tester/corners_final), where every tester row is met. Their figures equal
-the cases without mismatch that each mismatch run holds beside its samples.
+Where the specification bounds the figure, the range is cut to it: the passband gain to -1.5 to 1.5 dB, CMRR to
+at least 55 dB and the output-CM gain rise to at least 10 dB. With the pads the 10 Hz gain reads about
+0.04 dB below the unloaded channel's, so the cut of the gain is slightly strict at its low end. The roll-off has
+no cut, because with the pads it no longer reads the specified bandwidth (below). Each end is then tightened by
+the accuracy and rounded inward. CMRR and the rise keep the specification's end where it is the tighter one,
+and CMRR has no upper limit. Recovery and the ATP1 tone with TM_OPEN high have only an upper limit.
 
-`tools/tester_limits.py` derives the limits from the three mismatch runs, given in the order tt, ss_cold, ff_hot.
+The mismatch runs are `make mismatch-tester JOBS=3` (2026-12-25 23:22 to 2026-12-26 00:37 UTC, 75 min,
+build/tester/tester_tt, tester_ss_cold and tester_ff_hot). All 303 cases gave every figure. The target exited
+non-zero because its runs were held to the rows of the configuration before these limits were written into
+them. `tools/tester_limits.py` derives the limits from the three runs, given in the order tt, ss_cold, ff_hot.
 It prints the table below and fails when a limit differs from its row in `signoff/slabdcm.toml`, or when a run
-is missing, a case lacks a figure, a line of a post.log cannot be read, or a corner has fewer than 100 samples.
-`make tester-limits` runs it on the folders that `make mismatch-tester` writes (build/tester/tester_tt,
-tester_ss_cold and tester_ff_hot), and on the recorded runs it reproduces every limit below (`make tester-limits`,
-2026-12-25). The table gives a few small values to three digits where the tool prints four.
+is missing, a case lacks a figure, a line of a post.log cannot be read, a corner has fewer than 100 samples or a
+limit has no room between its ends. `make tester-limits` runs it on the folders that `make mismatch-tester`
+writes, and on these runs it reproduces every limit below (`make tester-limits`, 2026-12-26). One case of the
+bench takes 53 s at tt (`signoff sim signoff/slabdcm.toml tester --corner tt --samples 0 --at vdd=0.65 --at
+temp=27 --at vtm=1.8 -j 1`, 2026-12-26).
 
 | Figure (row) | tt, ss, ff, no mismatch | Sigma, tt, ss, ff | 300 samples | Silicon range | Accuracy | Limit | Samples outside |
 |---|---|---|---|---|---|---|---|
-| Supply current, normal (tester_idd_normal) | 120.2, 115.0, 126.0 nA | 5.4, 5.2, 5.5 nA | 101.0 to 138.4 nA | 89.25 to 154.2 nA | 1 nA | 90.3 to 153.1 nA | 0 |
-| Current rise with TM_OBS (tester_idd_obs_rise) | 2.067, 1.998, 2.142 nA | 0.14, 0.13, 0.14 nA | 1.691 to 2.514 nA | 1.359 to 2.818 nA | 0.3 nA | 1.66 to 2.51 nA | 1 |
-| Current drop with TM_OPEN (tester_idd_open_drop) | 16.17, 15.57, 16.79 nA | 0.89, 0.87, 0.92 nA | 13.54 to 19.75 nA | 11.39 to 21.26 nA | 0.3 nA | 11.7 to 20.9 nA | 0 |
-| TM_OBS pin current (tester_itm_obs) | 25.18, 22.22, 28.83 nA | 1.7, 1.7, 1.8 nA | 18.03 to 33.16 nA | 13.42 to 39.07 nA | 0.5 nA | 14 to 38.5 nA | 0 |
-| TM_OPEN pin current (tester_itm_open) | 5.426, 3.719, 7.715 nA | 0.048, 0.035, 0.063 nA | 3.625 to 7.856 nA | 2.709 to 9.144 nA | 0.3 nA | 3.01 to 8.84 nA | 0 |
-| ATP1, TM_OBS high (tester_atp1_obs) | 475.1, 558.9, 391.7 mV | 4.1, 4.1, 4.1 mV | 380.5 to 569.3 mV | 331.7 to 619.2 mV | 2 mV | 334 to 617 mV | 0 |
-| ATP2, TM_OBS high (tester_atp2_obs) | 431.8, 532.0, 331.7 mV | 18, 18, 18 mV | 293.2 to 578.2 mV | 204.5 to 664.7 mV | 2 mV | 207 to 662 mV | 0 |
-| ATP1, both high (tester_atp1_open) | 473.8, 575.0, 372.6 mV | 5.2, 5.2, 5.1 mV | 357.4 to 590.0 mV | 299.1 to 649.1 mV | 2 mV | 302 to 647 mV | 0 |
-| ATP1 less ATP2, TM_OBS high (tester_atp_difference) | 43.29, 26.86, 59.99 mV | 17, 17, 17 mV | -22.27 to 99.28 mV | -61.97 to 143.5 mV | 3 mV | -58 to 140 mV | 0 |
-| Input CM to ATP1, in phase (tester_atp1_cm_gain) | -0.966, -0.966, -0.964 | 0.018, 0.018, 0.017 | -1.013 to -0.923 | -1.048 to -0.886 | 0.01 | -1.038 to -0.896 | 0 |
-| ATP1 tone, both high (tester_atp1_tone_open) | 0.0585, 0.0596, 0.1 mV | 0.0033, 0.0037, 0.0053 mV | 0.0525 to 0.118 mV | 0.0436 to 0.145 mV | 0.02 mV | at most 0.12 mV | 0 |
-| Output-CM gain rise at ATP2 (tester_ocm_gain_rise) | 25.86, 29.54, 23.75 dB | 3.5, 4.4, 2.3 dB | 19.68 to 42.51 dB | 10.90 to 50.90 dB | 3 dB | 14 to 47.8 dB | 0 |
-| Gain at 10 Hz (tester_gain_10hz) | -0.122, 0.24, -0.662 dB | 0.15, 0.15, 0.16 dB | -1.189 to 0.646 dB | -1.682 to 1.113 dB | 0.05 dB | -1.45 to 1.06 dB | 0 |
-| Roll-off, 150 Hz less 10 Hz (tester_rolloff_150hz) | -2.874, -3.516, -2.231 dB | 0.21, 0.24, 0.17 dB | -4.235 to -1.877 dB | -4.951 to -1.125 dB | 0.1 dB | -4.85 to -1.23 dB | 0 |
-| CMRR at 50 Hz (tester_cmrr) | 85.15, 84.84, 85.48 dB | 7, 6.4, 7.3 dB | 63.50 to 103.8 dB | 44.92 to 110.2 dB | 4 dB | at least 59 dB | 0 |
-| Recovery (tester_recovery) | 0.478, 0.712, 0.299 ms | 0.015, 0.029, 0.0078 ms | 0.281 to 0.781 ms | 0.172 to 0.968 ms | 0.1 ms | at most 0.86 ms | 0 |
+| Supply current, normal (tester_idd_normal) | 122.5, 118.0, 127.3 nA | 5.6, 5.5, 5.8 nA | 103.4 to 140.3 nA | 97.39 to 149.9 nA | 1 nA | 98.4 to 148.9 nA | 0 |
+| Current rise with TM_OBS (tester_idd_obs_rise) | 2.065, 1.996, 2.139 nA | 0.13, 0.13, 0.14 nA | 1.650 to 2.509 nA | 1.468 to 2.688 nA | 0.3 nA | 1.77 to 2.38 nA | 10 |
+| Current drop with TM_OPEN (tester_idd_open_drop) | 16.15, 15.56, 16.71 nA | 0.89, 0.87, 0.92 nA | 13.53 to 19.66 nA | 12.16 to 20.38 nA | 0.3 nA | 12.5 to 20 nA | 0 |
+| TM_OBS pin current (tester_itm_obs) | 25.18, 22.22, 28.83 nA | 1.6, 1.5, 1.7 nA | 19.30 to 33.41 nA | 17.03 to 34.45 nA | 0.5 nA | 17.6 to 33.9 nA | 0 |
+| TM_OPEN pin current (tester_itm_open) | 5.426, 3.719, 7.715 nA | 0.052, 0.038, 0.069 nA | 3.629 to 7.899 nA | 2.858 to 8.868 nA | 0.3 nA | 3.16 to 8.56 nA | 0 |
+| ATP1, TM_OBS high (tester_atp1_obs) | 473.2, 557.1, 389.6 mV | 4.5, 4.5, 4.5 mV | 377.6 to 570.1 mV | 346.4 to 600.9 mV | 2 mV | 349 to 598 mV | 0 |
+| ATP2, TM_OBS high (tester_atp2_obs) | 431.8, 532.1, 331.7 mV | 18, 18, 18 mV | 296.1 to 583.4 mV | 262.9 to 605.2 mV | 2 mV | 265 to 603 mV | 0 |
+| ATP1, both high (tester_atp1_open) | 473.8, 575.0, 372.6 mV | 5.1, 5.1, 5.1 mV | 358.7 to 586.9 mV | 320.4 to 627.4 mV | 2 mV | 323 to 625 mV | 0 |
+| ATP1 less ATP2, TM_OBS high (tester_atp_difference) | 41.37, 25.08, 57.89 mV | 18, 18, 18 mV | -26.28 to 96.91 mV | -44.71 to 123.3 mV | 3 mV | -41 to 120 mV | 0 |
+| Input CM to ATP1, in phase (tester_atp1_cm_gain) | -0.9480, -0.9482, -0.9457 | 0.021, 0.021, 0.021 | -1.012 to -0.8940 | -1.047 to -0.8567 | 0.01 | -1.036 to -0.867 | 0 |
+| ATP1 tone, both high (tester_atp1_tone_open) | 0.05876, 0.05986, 0.09955 mV | 0.0033, 0.0036, 0.0053 mV | 0.05266 to 0.1170 mV | 0.04380 to 0.1245 mV | 0.02 mV | at most 0.104 mV | 19 |
+| Output-CM gain rise at ATP2 (tester_ocm_gain_rise) | 22.39, 24.55, 20.95 dB | 2.5, 4.6, 1.9 dB | 17.24 to 49.92 dB | 11.92 to 44.33 dB | 3 dB | 15 to 41.3 dB | 2 |
+| Gain at 10 Hz (tester_gain_10hz) | -0.1594, 0.1962, -0.6918 dB | 0.15, 0.15, 0.16 dB | -1.221 to 0.6027 dB | -1.256 to 0.7143 dB | 0.05 dB | -1.2 to 0.66 dB | 1 |
+| Roll-off, 150 Hz less 10 Hz (tester_rolloff_150hz) | -5.964, -6.611, -5.229 dB | 0.32, 0.34, 0.3 dB | -7.581 to -4.595 dB | -7.784 to -4.217 dB | 0.1 dB | -7.68 to -4.32 dB | 0 |
+| CMRR at 50 Hz (tester_cmrr) | 85.20, 85.19, 85.30 dB | 7.1, 6.8, 7.9 dB | 63.71 to 116.0 dB | 45.40 to 113.1 dB | 4 dB | at least 59 dB | 0 |
+| Recovery (tester_recovery) | 0.000, 0.2091, 0.000 ms | 0.075, 0.014, 0 ms | 0.000 to 0.2389 ms | -0.2856 to 0.3916 ms | 0.1 ms | at most 0.29 ms | 0 |
+| ATP1 rise from 0.27 to 0.32 V of input CM (tester_atp1_cm_shift) | 48.61, 48.67, 48.53 mV | 0.067, 0.058, 0.076 mV | 48.32 to 48.82 mV | 48.24 to 48.90 mV | 3 mV | 45 to 52 mV | 0 |
+| Input CM to ATP1, in phase, at 0.32 V (tester_atp1_cm_gain_high_cm) | -0.9353, -0.9358, -0.9333 | 0.02, 0.02, 0.02 | -0.9984 to -0.8853 | -1.030 to -0.8484 | 0.01 | -1.019 to -0.859 | 0 |
 
-One sample of 300 lies outside its limit: an ff_hot sample whose current rise with TM_OBS reads 2.514 nA against
-2.51 nA. It is inside the silicon range and is lost to the guard band, which is the price of tightening. The
-ATP2 gains behind the rise (`atp2_gain_closed_db`, `atp2_gain_open_db`), ATP2 with both pins high, the 150 Hz
-gain, the interpolated 50 Hz gain and the CM to differential gain are printed without a limit. The supply
-currents in the two test modes are not held on their own, because the normal current and the two steps carry
-the same information.
+The ATP1 rise between the insertions spreads by less than 0.08 mV (one sigma) at every corner, far less than
+the tester's 3 mV, so no limit tightened by the accuracy fits inside its silicon range. Its limit is the
+silicon range widened by the accuracy instead (`guard` "out" in `tools/tester_limits.py`, refused for a figure
+that the specification bounds). It is a screen for a servo that does not track the input CM, which reads a
+fall of about 35 mV (below), and does not hold the silicon range.
 
-The CI rows hold the three corner runs without mismatch to these limits, which lie inside the limits by
-construction. They guard the procedure against regressions and do not show that the limits catch defects; the
-planted defects below do that.
+Thirty-two of the 300 samples lie outside a limit. All but two lie inside the silicon range and are lost to the
+guard band; the two ss samples of the output-CM gain rise lie above it:
+
+| Limit | tt | ss_cold | ff_hot | Why |
+|---|---|---|---|---|
+| Current rise with TM_OBS, 1.77 to 2.38 nA | 3 | 3 | 4 | the accuracy of 0.3 nA is 2.3 of the rise's mismatch sigmas |
+| ATP1 tone with TM_OPEN high, at most 0.104 mV | 0 | 0 | 19 | the ff mean is 0.0996 mV, and the accuracy of 0.02 mV is four of its sigmas |
+| Output-CM gain rise, 15 to 41.3 dB | 0 | 2 | 0 | two ss samples read 45 to 50 dB, where ATP2 carries almost no 50 Hz with TM_OPEN low |
+| Gain at 10 Hz, -1.2 to 0.66 dB | 0 | 0 | 1 | -1.221 dB at ff |
+
+Recovery reads 0 where the outputs never leave their 1 mV band, which with the pads is the case in two thirds of the
+samples at tt and every one at ff, because the pads divide the charge kicked into the outputs at the release. Its limit
+comes from ss, and it still rejects the two defects of the CM amplifier (below).
+
+The ff corner loses a quarter of its samples, mostly to the ATP1 tone. A 3-sigma process corner stands for few
+parts, but the tone's accuracy, a single 20 ms cycle read by the digitizer, is the one to improve first: five
+cycles would halve it. The supply currents in the two test modes, the ATP2 gains behind the rise
+(`atp2_gain_closed_db`, `atp2_gain_open_db`), ATP2 with both pins high, ATP1 at the second insertion, the
+150 Hz gain, the interpolated 50 Hz gain and the CM to differential gain are printed without a limit.
+
+The roll-off with the pads is no longer the specified bandwidth. Without the pads (`signoff sim
+signoff/slabdcm.toml tester --corner tt,ss_cold,ff_hot --samples 0 --at vdd=0.65 --at temp=27 --at vtm=1.8
+--at cpad=0`, 2026-12-26, build/tester/nopads) the one-pole edges through the 10 and 150 Hz gains are 154.2,
+133.7 and 182.4 Hz at tt, ss and ff, and with them 86.6, 78.4 and 97.5 Hz. At each corner's own ratio (0.562,
+0.587 and 0.534) an edge of 90 Hz without the pads reads as a roll-off of -9.75, -9.42 and -10.12 dB with them,
+and one of 300 Hz as -2.52, -2.36 and -2.71 dB. Both lie outside the limit of -7.68 to -4.32 dB, which is
+therefore tighter than the specification's bandwidth at every corner.
+
+The CI rows hold the three corner runs without mismatch to these limits (`signoff sim signoff/slabdcm.toml
+tester --corner tt,ss_cold,ff_hot`, 2026-12-26, build/tester/corners, every tester row met, 55 s for the three
+corners at once). Their figures equal the nominal cases of the mismatch runs. They guard the procedure against
+regressions and do not show that the limits catch defects; the planted defects below do that.
 
 ## Test pins
 
@@ -165,7 +283,8 @@ their bias and the pull-down. The kit's ss bin for 0.42/20 fails its model check
 `bench/pins.sp` lets both pins float on 10 pF of pad with 100 pA of leakage flowing in, after starting at the
 tester's level. Row tm_pin_float holds the level 50 to 60 ms later to at most 50 mV, where the switches and the
 follower bias on the pins are off. It runs at each corner's own supply and temperature (`signoff sim
-signoff/slabdcm.toml pins --corner tt,ss_cold,ff_hot`, 2026-12-25, build/tester/pins3):
+signoff/slabdcm.toml pins --corner tt,ss_cold,ff_hot`, 2026-12-25, build/tester/pins3, before the servo's
+redesign, not run again):
 
 | Corner | TM_OPEN | TM_OBS | Time below 50 mV after release |
 |---|---|---|---|
@@ -174,45 +293,68 @@ signoff/slabdcm.toml pins --corner tt,ss_cold,ff_hot`, 2026-12-25, build/tester/
 | ff_hot (0.70 V, 70 C) | 0.68 mV | 0.70 mV | 1.4 ms |
 
 With the pull-downs in place the rows power (78.12 nW), ocm_shift (0.1 uV) and obs_follower_gain (0.955) still
-hold at tt (`signoff sim signoff/slabdcm.toml power ocmshift --corner tt --samples 0` and `... testmode --corner
-tt --samples 0`, 2026-12-25).
+held at tt (`signoff sim signoff/slabdcm.toml power ocmshift --corner tt --samples 0` and `... testmode --corner
+tt --samples 0`, 2026-12-25, before the servo's redesign).
 
 ## What the limits screen
 
 `make tester-coverage` (`tools/tester_coverage.py`) applies each deliberate test bug of `tests/faults/tester/`
 to a copy of the tree under build/tester/coverage, redraws the core where the patch touches the layout, runs the
-tester bench at tt at the insertion, and reads the row verdicts that signoff prints. It first runs the tree
-without a patch, which must meet every tester row, and it fails when a patch does not open with its description
-or does not apply, the layout cannot be built or a row has no verdict. `make tester-coverage` on 2026-12-25
-(after the final CI run, on the committed tree) took 2 min 49 s and rejected all seven defects with the rows
-below; the readings are from the first run of the same cases, made when the script still lay in
-`tests/faults/tester/`, which rejected each defect with the same rows:
+tester bench at the insertion at tt, ss_cold and ff_hot at once (one ngspice job a corner), and reads the row
+verdicts that signoff prints. It first runs the tree without a patch, which must meet every tester row at every
+corner, and it fails when a patch does not open with its description or does not apply, the layout cannot be
+built or a row has no verdict. `make tester-coverage` (2026-12-26, 10 min 23 s, on the tree with these limits)
+rejected all ten defects at every corner, with these rows and readings:
 
-| Defect | Rows that reject it | Reading |
-|---|---|---|
-| VC shorted to VCQ (vc_vcq_short) | tester_atp1_cm_gain, tester_ocm_gain_rise | in-phase gain -0.157, rise 1.35 dB |
-| CM-amplifier gain device open (cm_gain_open) | tester_idd_open_drop, tester_atp1_obs, tester_atp_difference, tester_atp1_cm_gain, tester_ocm_gain_rise, tester_recovery | ATP1 at 835 mV, rise -4.2 dB, recovery 2.0 ms |
-| CM-amplifier boost off (boost_off) | tester_idd_open_drop, tester_atp1_obs, tester_atp_difference, tester_atp1_cm_gain, tester_ocm_gain_rise, tester_gain_10hz, tester_rolloff_150hz | drop 4.0 nA, gain -7.2 dB |
-| ATP1 follower open (atp1_follower_open) | tester_atp1_obs, tester_atp_difference, tester_atp1_open, tester_atp1_cm_gain, tester_atp1_tone_open | ATP1 at 1.26 V, in-phase gain +0.42 |
-| One GM1 input-tail unit missing (gm1_tail_unit) | tester_gain_10hz | -1.54 dB against -1.45 dB |
-| Half of the GM2 tail on OUTP (gm2_half_tail) | tester_atp_difference | 183 mV against 140 mV |
-| TM_OPEN switches stuck on (tm_open_stuck_on) | tester_idd_open_drop, tester_atp1_tone_open, tester_ocm_gain_rise | drop 0 nA, ATP1 tone 18.3 mV |
+| Defect | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ATP1 follower open (atp1_follower_open) | itm_obs (16.9 nA), atp1_obs (1264 mV), atp_difference (832 mV), atp1_open (1281 mV), atp1_cm_gain (0.417), atp1_tone_open (0.935 mV), atp1_cm_shift (5e-05 mV), atp1_cm_gain_high_cm (0.417) | itm_obs (14.5 nA), atp1_obs (1246 mV), atp_difference (714 mV), atp1_open (1264 mV), atp1_cm_gain (0.447), atp1_tone_open (0.984 mV), atp1_cm_shift (3e-05 mV), atp1_cm_gain_high_cm (0.447) | atp1_obs (1281 mV), atp_difference (950 mV), atp1_open (1298 mV), atp1_cm_gain (0.39), atp1_tone_open (0.888 mV), atp1_cm_shift (-3e-05 mV), atp1_cm_gain_high_cm (0.39) |
+| CM-amplifier boost off (boost_off) | idd_open_drop (4 nA), atp1_obs (228 mV), atp_difference (-204 mV), atp1_cm_gain (-0.0144), ocm_gain_rise (0.735 dB), gain_10hz (-7.23 dB), rolloff_150hz (-2.21 dB), recovery (0.437 ms), atp1_cm_shift (-0.448 mV), atp1_cm_gain_high_cm (-0.0105) | idd_open_drop (3.82 nA), atp1_obs (324 mV), atp_difference (-208 mV), atp1_cm_gain (-0.0189), ocm_gain_rise (0.776 dB), gain_10hz (-4.62 dB), rolloff_150hz (-3.73 dB), recovery (0.591 ms), atp1_cm_shift (-0.621 mV), atp1_cm_gain_high_cm (-0.0136) | idd_open_drop (4.17 nA), atp1_obs (136 mV), atp_difference (-196 mV), atp1_cm_gain (-0.0102), ocm_gain_rise (0.597 dB), gain_10hz (-9.82 dB), rolloff_150hz (-1.22 dB), atp1_cm_shift (-0.3 mV), atp1_cm_gain_high_cm (-0.00756) |
+| CM-amplifier gain device open (cm_gain_open) | idd_open_drop (2.16 nA), atp1_obs (835 mV), atp_difference (423 mV), atp1_cm_gain (-0.0001), ocm_gain_rise (-4.26 dB), gain_10hz (0.887 dB), recovery (2.92 ms), atp1_cm_shift (0.0005 mV), atp1_cm_gain_high_cm (-0.0001) | every row: no figure (the post script refused the record) | idd_open_drop (3.4 nA), atp1_obs (750 mV), atp_difference (427 mV), atp1_cm_gain (-0.0001), ocm_gain_rise (4.38 dB), recovery (1.73 ms), atp1_cm_shift (0.0005 mV), atp1_cm_gain_high_cm (-0.0001) |
+| Control-well servo dead, replica wells on VCQ (dead_servo) | atp1_cm_shift (-34.9 mV), atp1_cm_gain_high_cm (-0.443) | atp1_obs (601 mV), atp1_cm_gain (-1.41), ocm_gain_rise (6.94 dB), atp1_cm_shift (-48.5 mV), atp1_cm_gain_high_cm (-0.554) | atp1_cm_gain (-0.752), atp1_tone_open (0.112 mV), ocm_gain_rise (11.3 dB), atp1_cm_shift (-26.7 mV), atp1_cm_gain_high_cm (-0.365) |
+| One GM1 input-tail unit missing (gm1_tail_unit) | gain_10hz (-1.58 dB) | gain_10hz (-1.24 dB) | gain_10hz (-2.08 dB) |
+| Half of the GM2 tail on OUTP (gm2_half_tail) | atp_difference (181 mV) | atp_difference (175 mV) | atp2_obs (204 mV), atp_difference (186 mV), gain_10hz (-1.63 dB) |
+| One IREF diode unit missing (iref_diode_unit) | idd_normal (152 nA), idd_obs_rise (2.57 nA), idd_open_drop (20.1 nA) | idd_obs_rise (2.48 nA) | idd_normal (158 nA), idd_obs_rise (2.66 nA), idd_open_drop (20.8 nA), rolloff_150hz (-4.1 dB) |
+| TM_OPEN pull-down open (tm_open_pulldown_open) | itm_open (0.00617 nA) | itm_open (0.00599 nA) | itm_open (0.00642 nA) |
+| TM_OPEN switches stuck on (tm_open_stuck_on) | idd_open_drop (-6e-05 nA), atp1_cm_gain (-0.859), atp1_tone_open (17.5 mV), ocm_gain_rise (0.0968 dB) | idd_open_drop (1e-05 nA), atp1_tone_open (18.3 mV), ocm_gain_rise (0.183 dB) | idd_open_drop (-6e-05 nA), atp1_cm_gain (-0.781), atp1_tone_open (15.8 mV), ocm_gain_rise (0.0426 dB) |
+| VC shorted to VCQ (vc_vcq_short) | atp1_cm_gain (-0.134), ocm_gain_rise (1.14 dB), atp1_cm_shift (26.4 mV), atp1_cm_gain_high_cm (-0.0109) | atp1_cm_gain (-0.248), ocm_gain_rise (2.27 dB), atp1_cm_shift (41.2 mV), atp1_cm_gain_high_cm (-0.0199) | atp1_cm_gain (-0.054), ocm_gain_rise (0.434 dB), atp1_cm_shift (10.9 mV), atp1_cm_gain_high_cm (-0.00962) |
 
-Two of the seven are caught by one row only. The missing GM1 tail unit lowers the gain by 1.4 dB, and the limit
-lies 1.7 dB below the ss mean, so the same defect on a slow part (near -1.2 dB) would pass the gain row. Half of
-a GM2 tail lowers the output CM by 140 mV, which the ATP2 window (207 to 662 mV) accepts because the
-corners spread ATP2 by 200 mV; only the difference to ATP1 sees it. The planted fault of the CI configuration
+The dead servo is rejected at tt only by the second insertion. At 0.27 V of input CM, VCQ, where the dead
+servo leaves the replica wells, lies close to where the servo would put them: ATP1 reads 478.9 against
+473.2 mV and the in-phase gain -1.000 against -0.948, and every figure of the first insertion passes. At 0.32 V the replica wells stay 54 mV low, ATP1 falls by 35 mV where it should rise
+by 49 mV, and the in-phase gain to ATP1 reads -0.44. At ss and ff, where VCQ lies 50 mV from the nominal input CM,
+the first insertion rejects it as well. At ss the open CM-amplifier gain device leaves the outputs settling for
+more than 11 ms after the test modes, and the post script refuses the record (OUTP back inside its band for only
+3.8 ms at the end), so every row of that run fails. The tester fails such a part in the same way, because its
+recovery is not measured inside the record.
+
+Every limit rejects at least one defect at one corner, except CMRR. Without mismatch the channel is symmetric,
+so no planted defect turns the input CM into a differential signal: the three defects that kill the CM
+compensation (boost_off, cm_gain_open, vc_vcq_short) still read 84.6 to 85.5 dB. They lower CMRR only through
+mismatch, which the coverage runs leave out. CMRR stays because it is the specification's headline figure and
+its limit is the specification's 55 dB moved in by the accuracy, which screens a part whose mismatch puts CMRR
+below the specification.
+
+Three of the ten are caught by one row only at some corner. The missing GM1 tail unit lowers the gain by about
+1.4 dB and is rejected at ss by -1.24 against -1.2 dB, so an ss part with the same defect and a gain 0.05 dB
+higher (a third of a mismatch sigma) would pass. The open TM_OPEN
+pull-down shows only in the TM_OPEN pin current, and half of a GM2 tail only in ATP1 less ATP2 at tt and ss,
+because the corners spread ATP2 by 200 mV. The planted fault of the CI configuration
 `tests/faults/tm_open_gate_on_obs.patch` (TM_OPEN's VBPC switch on TM_OBS) is aimed at tester_idd_open_drop. On
-a copy of the tree with that patch, the tester bench at the three corners read a drop of 0.06 to 0.14 nA, and
+a copy of the tree with that patch, the tester bench at the three corners read a drop of 0.045 to 0.052 nA, and
 tester_idd_open_drop failed at each (`signoff sim signoff/slabdcm.toml tester --corner tt,ss_cold,ff_hot`,
-2026-12-25, build/tester/ci_fault). `signoff run` itself was not run.
+2026-12-26, build/tester/ci_fault). `signoff run` itself was not run.
 
 ## What was not run
 
-- The defects only at tt, at the insertion. Their margins at ss and ff silicon, and with mismatch, are not known.
 - No noise in any tester simulation. The accuracies of the gains, the rise and CMRR rest on the noise bench's
   density and on estimates; the output-CM noise at ATP2 was not simulated.
 - No tester run at another supply, temperature or pin level than the insertion's, and no mismatch run on the
   schematic.
+- The defects were run without mismatch. Their margins against mismatch are not known.
+- A real dropout before the second insertion: the bench starts that insertion from a discharged part, and the
+  testerwait bench shows the servo after a dropout without the tester's sequence.
+- Pad, probe and tester-channel leakage on OUTP and OUTN, and the probe pads' own capacitance and leakage at
+  other temperatures.
 - The pins bench covers floating pins with a fixed 100 pA; leakage out of the pin, a floating pin during power-up
   and a pin left at an intermediate level were not simulated.
