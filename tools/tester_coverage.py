@@ -98,7 +98,7 @@ def copy_tree(target):
 
 
 def case(name, patch, out, at, corners):
-    """Verdicts of the tester rows at each corner on a copy of the tree with a patch applied, or none for the good part."""
+    """Verdicts and readings of the tester rows at each corner on a copy of the tree with a patch, or none."""
     folder = out / name
     tree = folder / "tree"
     folder.mkdir(parents=True, exist_ok=True)

@@ -321,12 +321,15 @@ rejected all ten defects at every corner, with these rows and readings:
 
 The dead servo is rejected at tt only by the second insertion. At 0.27 V of input CM, VCQ, where the dead
 servo leaves the replica wells, lies close to where the servo would put them: ATP1 reads 478.9 against
-473.2 mV and the in-phase gain -1.000 against -0.948, and every figure of the first insertion passes. At 0.32 V the replica wells stay 54 mV low, ATP1 falls by 35 mV where it should rise
-by 49 mV, and the in-phase gain to ATP1 reads -0.44. At ss and ff, where VCQ lies 50 mV from the nominal input CM,
-the first insertion rejects it as well. At ss the open CM-amplifier gain device leaves the outputs settling for
-more than 11 ms after the test modes, and the post script refuses the record (OUTP back inside its band for only
-3.8 ms at the end), so every row of that run fails. The tester fails such a part in the same way, because its
-recovery is not measured inside the record.
+473.2 mV and the in-phase gain -1.000 against -0.948, and every figure of the first insertion passes. At
+0.32 V the replica wells stay near VCQ, about 50 mV below where the servo puts them, ATP1 falls by 35 mV where
+it should rise by 49 mV, and the in-phase gain to ATP1 reads -0.44. At ss and ff, where VCQ lies near the ends
+of the input CM range, the first insertion rejects it as well.
+
+At ss the open CM-amplifier gain device leaves the outputs settling for more than 11 ms after the test modes,
+and the post script refuses the record (OUTP back inside its band for only 3.8 ms at the end), so every row of
+that run fails. The tester fails such a part in the same way, because its recovery is not measured inside the
+record.
 
 Every limit rejects at least one defect at one corner, except CMRR. Without mismatch the channel is symmetric,
 so no planted defect turns the input CM into a differential signal: the three defects that kill the CM
