@@ -340,9 +340,9 @@ below the specification.
 
 Three of the ten are caught by one row only at some corner. The missing GM1 tail unit lowers the gain by about
 1.4 dB and is rejected at ss by -1.24 against -1.2 dB, so an ss part with the same defect and a gain 0.05 dB
-higher (a third of a mismatch sigma) would pass. The open TM_OPEN
-pull-down shows only in the TM_OPEN pin current, and half of a GM2 tail only in ATP1 less ATP2 at tt and ss,
-because the corners spread ATP2 by 200 mV. The planted fault of the CI configuration
+higher (a third of a mismatch sigma) would pass. The open TM_OPEN pull-down shows only in the TM_OPEN pin
+current, and half of a GM2 tail only in ATP1 less ATP2 at tt and ss, because the corners spread ATP2 by
+200 mV. The planted fault of the CI configuration
 `tests/faults/tm_open_gate_on_obs.patch` (TM_OPEN's VBPC switch on TM_OBS) is aimed at tester_idd_open_drop. On
 a copy of the tree with that patch, the tester bench at the three corners read a drop of 0.045 to 0.052 nA, and
 tester_idd_open_drop failed at each (`signoff sim signoff/slabdcm.toml tester --corner tt,ss_cold,ff_hot`,
