@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -24,22 +25,40 @@ def spread_values(mean, sigma, count=limits.SAMPLES):
 
 # LIMIT OF ONE FIGURE
 
+BELOW = math.hypot(1.5 * 2, 4.5 * 1)  # ss 2 below tt, process to 4.5 sigma, with 4.5 of its mismatch sigmas
+ABOVE = math.hypot(1.5 * 3, 4.5 * 2)  # ff 3 above tt, sigma 2
+
+
 def test_known_limit():
-    # tt 10 +- 1, ss 8 +- 1 taken to 7, ff 13 +- 2 taken to 14.5: silicon 2.5 to 23.5
     samples = {"tt": spread_values(10, 1), "ss_cold": spread_values(8, 1), "ff_hot": spread_values(13, 2)}
     result = limits.limit(samples, FIGURE)
     assert result.spreads["ff_hot"].mean == pytest.approx(13)
     assert result.spreads["ff_hot"].sigma == pytest.approx(2)
-    assert result.silicon == pytest.approx((2.5, 23.5))
-    assert (result.low, result.high) == (3.0, 23.0)
+    assert result.silicon == pytest.approx((10 - BELOW, 10 + ABOVE))
+    assert result.silicon == pytest.approx((4.592, 20.062), abs=1e-3)
+    assert (result.low, result.high) == (5.1, 19.5)
     assert (result.outside, result.count) == (0, 300)
+
+
+def test_process_and_mismatch_add_in_quadrature():
+    spreads = {"tt": Spread(0, 1, 0, 0, 100), "ss_cold": Spread(0, 1, 0, 0, 100), "ff_hot": Spread(3, 1, 0, 0, 100)}
+    # Linearly the ff side would reach 4.5 + 4.5 = 9; twice the shift would reach 13.5.
+    assert limits.silicon_range(spreads) == pytest.approx((-4.5, math.hypot(4.5, 4.5)))
+    spreads["ff_hot"] = Spread(6, 1, 0, 0, 100)
+    assert limits.silicon_range(spreads)[1] == pytest.approx(math.hypot(9, 4.5))
+
+
+def test_corners_on_one_side_leave_tt_on_the_other():
+    spreads = {"tt": Spread(10, 1, 0, 0, 100), "ss_cold": Spread(8, 1, 0, 0, 100),
+               "ff_hot": Spread(7, 2, 0, 0, 100)}
+    assert limits.silicon_range(spreads) == pytest.approx((10 - math.hypot(4.5, 9), 14.5))
 
 
 def test_limit_cut_to_the_specification():
     samples = {"tt": spread_values(10, 1), "ss_cold": spread_values(8, 1), "ff_hot": spread_values(13, 2)}
     cut = Figure("Test figure", "dB", 0.47, (5, 20), "both", 0.1)
     result = limits.limit(samples, cut)
-    assert result.silicon == pytest.approx((2.5, 23.5))
+    assert result.silicon == pytest.approx((10 - BELOW, 10 + ABOVE))
     assert (result.low, result.high) == (5.5, 19.5)
 
     lower_only = Figure("Test figure", "dB", 0.47, (5, None), "min", 0.1)
@@ -48,13 +67,36 @@ def test_limit_cut_to_the_specification():
     assert (limits.limit(samples, upper_only).low, limits.limit(samples, upper_only).high) == (None, 19.5)
 
 
+def test_widened_limit_for_a_screen_finer_than_the_tester():
+    samples = {"tt": spread_values(48.6, 0.07), "ss_cold": spread_values(48.7, 0.06), "ff_hot": spread_values(48.5, 0.08)}
+    with pytest.raises(LimitError, match="no room"):
+        limits.limit(samples, Figure("Shift", "mV", 3, (None, None), "both", 1))
+    result = limits.limit(samples, Figure("Shift", "mV", 3, (None, None), "both", 1, "out"))
+    assert result.silicon[0] == pytest.approx(48.6 - math.hypot(0.15, 4.5 * 0.08))
+    assert result.silicon[1] == pytest.approx(48.6 + 4.5 * 0.07)  # tt reaches further than ss
+    assert (result.low, result.high, result.outside) == (45, 52, 0)
+
+
+def test_widened_limit_with_a_specification_bound_fails():
+    samples = {"tt": spread_values(10, 1), "ss_cold": spread_values(8, 1), "ff_hot": spread_values(13, 2)}
+    with pytest.raises(LimitError, match="cannot be widened"):
+        limits.limit(samples, Figure("Gain", "dB", 0.5, (-1.5, None), "both", 0.1, "out"))
+    with pytest.raises(LimitError, match="guard 'sideways'"):
+        limits.limit(samples, Figure("Gain", "dB", 0.5, (None, None), "both", 0.1, "sideways"))
+
+
 def test_limit_without_room_fails():
     samples = {"tt": spread_values(10, 0.01), "ss_cold": spread_values(10, 0.01), "ff_hot": spread_values(10, 0.01)}
     with pytest.raises(LimitError, match="no room"):
         limits.limit(samples, FIGURE)
 
 
-@pytest.mark.parametrize("wide, silicon", [("ss_cold", (-15, 12)), ("ff_hot", (-12, 15)), ("tt", (-22.5, 22.5))])
+WIDE = math.hypot(1.5, 13.5)  # a corner 1 from tt with sigma 3
+NARROW = math.hypot(1.5, 4.5)  # with sigma 1
+
+
+@pytest.mark.parametrize("wide, silicon", [("ss_cold", (-WIDE, NARROW)), ("ff_hot", (-NARROW, WIDE)),
+                                           ("tt", (-22.5, 22.5))])
 def test_silicon_range_takes_the_widest_corner(wide, silicon):
     sigmas = {"tt": 1, "ss_cold": 1, "ff_hot": 1, wide: 3 if wide != "tt" else 5}
     means = {"tt": 0, "ss_cold": -1, "ff_hot": 1}
@@ -66,8 +108,8 @@ def test_limit_does_not_depend_on_corner_order():
     samples = {"tt": spread_values(0, 1), "ss_cold": spread_values(-1, 3), "ff_hot": spread_values(1, 1)}
     forward = limits.limit(samples, FIGURE)
     backward = limits.limit(dict(reversed(samples.items())), FIGURE)
-    assert forward.silicon == pytest.approx((-15, 12))
-    assert (forward.low, forward.high) == (backward.low, backward.high) == (-14.5, 11.5)
+    assert forward.silicon == pytest.approx((-WIDE, NARROW))
+    assert (forward.low, forward.high) == (backward.low, backward.high) == (-13.1, 4.2)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -249,6 +291,38 @@ def test_coverage_verdicts():
     assert coverage.rejecting(found) == ["tester_cmrr", "tester_recovery"]
     assert coverage.rejecting({"b": "missed", "a": "met"}) == ["b"]
     assert coverage.rejecting({"b": "met", "a": "missed"}) == ["a"]
+
+
+def test_coverage_readings():
+    assert coverage.readings(VERDICT_LOG, ROWS) == {
+        "tester_idd_normal": "120.17 nA", "tester_cmrr": "40.1 dB", "tester_recovery": "no recovery_ms"}
+    line = ("row tester_cmrr, not measured: 1 of 1 runs gave no value: at tt temp=27.0, the post of bench tester "
+            "exited with 1")
+    assert coverage.readings([line], ROWS) == {"tester_cmrr": "1 of 1 runs gave no value"}
+
+
+def corner_results(**rejected_at):
+    """Coverage results of one defect: rows rejected at the named corners, every row met elsewhere."""
+    results = {}
+    for corner in coverage.CORNERS:
+        found = {row: "met" for row in ROWS}
+        values = {row: "1 nA" for row in ROWS}
+        for row in rejected_at.get(corner, ()):
+            found[row], values[row] = "missed", "9 nA"
+        results[corner] = (found, values)
+    return results
+
+
+def test_coverage_table_and_misses():
+    results = {"late": corner_results(ff_hot=["tester_cmrr"]), "none": corner_results(),
+               "early": corner_results(tt=["tester_idd_normal", "tester_recovery"])}
+    assert coverage.missed(results) == ["none"]
+    assert coverage.missed(dict(reversed(results.items()))) == ["none"]
+    lines = coverage.table(results, coverage.CORNERS).splitlines()
+    assert lines[0] == "| Defect | tt | ss_cold | ff_hot |"
+    assert lines[2] == "| late | none | none | cmrr (9 nA) |"
+    assert lines[3] == "| none | none | none | none |"
+    assert lines[4] == "| early | idd_normal (9 nA), recovery (9 nA) | none | none |"
 
 
 def test_coverage_missing_verdict_fails():
