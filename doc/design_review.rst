@@ -310,3 +310,29 @@ marked *project* are rows of our own configuration, not of the specification.
        generator and recording its figures; gin acts above 0.1 Hz only and carries no DC current.
      - ``tests/test_cards.py`` (each card in the compiled model gives its recorded gain and -3 dB edge);
        ``tests/test_model.py`` (the compiled model's wells draw no DC current with the inputs 0.13 V from vicm)
+   * - T4
+     - The production test assumed a settled part: from a 100 us VDD ramp the same sequence read tester CMRR
+       62.6 dB and atp1_cm_gain -0.909 at tt, and no wait after power-up was stated.
+     - serious
+     - The tester bench powers the part up from a discharged state and waits 2 s before each insertion; the wait
+       and the whole test time (4.45 s a part) are in ``doc/tester.md``.
+     - *project* rows tester_* (tester bench from power-up at each process corner); ``bench/testerwait.sp`` and
+       the wait sweep of ``doc/tester.md`` (section Power-up and wait)
+   * - T5
+     - The tester read OUTP and OUTN through 1 pF, but the outputs have no pad; with 50 pF each a nominal tt part
+       failed tester_rolloff_150hz (-5.91 dB against -4.85 dB).
+     - serious
+     - OUTP and OUTN are read at probe pads of 50 pF each, which the tester bench carries; the limits are derived
+       with them.
+     - *project* rows tester_gain_10hz, tester_rolloff_150hz, tester_cmrr and tester_recovery; ``make
+       mismatch-tester`` and ``make tester-limits``
+   * - T6
+     - Six of sixteen tester limits rejected none of the planted defects, tester CMRR read 83.1 to 85.6 dB for all
+       of them, a dead servo passed every limit at tt, and process and mismatch were added linearly.
+     - serious
+     - Limits combine process and mismatch by root-sum-square; a second insertion at an input CM of 0.32 V reads
+       ATP1's rise and the in-phase CM gain, which reject the dead servo; planted defects for a missing IREF unit
+       and an open TM_OPEN pull-down. Tester CMRR rejects none, and stays as the specification's headline
+       figure (``doc/tester.md``).
+     - ``make tester-coverage`` at tt, ss_cold and ff_hot (ten planted defects in ``tests/faults/tester/``,
+       table in ``doc/tester.md``); ``tests/test_tester_tools.py``

@@ -56,16 +56,16 @@ without mismatch are printed by `make`.
 | Passband gain at 10 Hz, typical | -0.5 to 0.5 dB | -0.13 dB | | -0.10 dB | met |
 | Passband gain at 10 Hz | -1.5 to 1.5 dB | | -0.88 dB (ff_hot), +0.30 dB (ss_cold) | -0.85 dB (ff_hot), +0.34 dB (ss_cold) | met |
 | CMRR at 50 Hz, worst of 10 samples | at least 55 dB | 68.6 dB | 66.6 dB (ff_hot) | 64.4 dB (ff_hot) | met |
-| Output CM gain rise with TM_OPEN high, read at ATP2 | at least 10 dB | 24.5 dB | | | met |
+| Output CM gain rise with TM_OPEN high, read at ATP2 | at least 10 dB | 23.6 dB | | | met |
 | THD at 50 mVpp, 50 Hz | at most 1 % | 0.078 % | 0.092 % (ss_cold) | 0.092 % (ss_cold) | met |
 | Input-referred noise, 0.5 to 150 Hz | at most 50 uV | 43.0 uV | | | met |
 | -3 dB bandwidth | 90 to 300 Hz | 154.1 Hz | 132.6 Hz (ss_cold), 181.6 Hz (ff_hot) | 134.8 Hz (ss_cold), 185.3 Hz (ff_hot) | met |
-| Output CM shift from the test-mode block, 70 C | at most 5 mV | 0.1 uV | 0.2 uV (ss_cold) | | met |
-| Supply power | at most 85 nW | 78.1 nW | | | met |
-| Overshoot after a 10 mV differential step | at most 10 % | 0.0004 % | 0.0004 % (tt) | | met |
-| Overshoot after a charge step into both outputs | at most 10 % | 0.0011 % | 0.0024 % (ss_cold) | | met |
-| Start-up after a 100 us VDD ramp | at most 50 ms | 5.3 ms | 6.3 ms (ss_cold) | | met |
-| Model THD at 50 mVpp against the extracted value (model bench) | within 25 % | 13.5 % | | | met |
+| Output CM shift from the test-mode block, 70 C | at most 5 mV | 0.4 uV | 0.4 uV (tt) | | met |
+| Supply power | at most 85 nW | 80.2 nW | | | met |
+| Overshoot after a 10 mV differential step | at most 10 % | 0.0021 % | 0.0021 % (tt) | | met |
+| Overshoot after a charge step into both outputs | at most 10 % | 0.0010 % | 0.0015 % (ff_hot) | | met |
+| Start-up after a 100 us VDD ramp | at most 50 ms | 5.3 ms | 36.5 ms (ff_hot) | | met |
+| Model THD at 50 mVpp against the extracted value (model bench) | within 25 % | 11.7 % | | | met |
 | CMRR, typical (stretch) | at least 70 dB | 68.6 dB | | 67.3 dB | missed; 64.3 dB over 100 samples |
 | THD at 80 mVpp (stretch) | at most 1 % | 0.20 % | | 0.20 % | met |
 | Core alone: CMRR of the extracted core (`signoff/slabdcm_core.toml`) | at least 55 dB | 68.6 dB | | | met |
@@ -75,28 +75,36 @@ where marked, at 0, 27 and 70 C:
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| Capacitance at INP, 50 Hz; 0, 27, 70 C | at most 60 pF | 4.97 pF (ss_cold, 0 C) | met |
-| Real part of VC / input CM at 2 Hz (vc_cm_gain); 0, 27, 70 C | -0.9 to -1.1 | -1.013 (ff_hot, 27 C) to -0.961 (ss_cold, 70 C) | met |
-| The same, 30 mismatch samples at tt (vc_cm_ratio_mismatch) | -0.9 to -1.1 | -1.048 to -0.981 | met |
-| Crossover of the control-well servo; 0, 27, 70 C | at most 0.1 Hz | 0.058 Hz (ff_hot, 70 C) | met |
-| Phase margin of the control-well servo; 0, 27, 70 C | at least 45 degrees | 90.2 degrees (ff_hot, 0 C) | met |
-| Edge of the VC response to the input CM; 0, 27, 70 C | at least 300 Hz | 4072 Hz (ss_cold, 27 C) | met |
+| Capacitance at INP, 50 Hz; 0, 27, 70 C | at most 60 pF | 5.12 pF (ss_cold, 0 C) | met |
+| Real part of VC / input CM at 2 Hz (vc_cm_gain); 0, 27, 70 C | -0.9 to -1.1 | -1.018 (tt, 27 C) to -0.983 | met |
+| The same with gmin at 1e-14 S (vc_cm_gain_gmin); 0, 27, 70 C | -0.9 to -1.1 | -1.009 to -0.980 (ss_cold, 70 C) | met |
+| The same, 30 mismatch samples at tt (vc_cm_ratio_mismatch) | -0.9 to -1.1 | -1.065 to -0.982 | met |
+| Crossover of the control-well servo, gmin 1e-14 S (servo_crossover); 0, 27, 70 C | 0.02 to 0.1 Hz | 0.046 to 0.080 Hz (ff_hot, 0 C) | met |
+| Its phase margin, gmin 1e-14 S; 0, 27, 70 C | at least 45 degrees | 89.5 degrees (ff_hot, 0 C) | met |
+| Crossover at the default gmin over that at 1e-14 S (servo_gmin_ratio); 0, 27, 70 C | 0.8 to 1.25 | 1.065 to 1.169 (ss_cold, 27 C) | met |
+| Time until VC - VCM is back within 1 mV after a 10 mV input CM step, gmin 1e-14 S (cm_step_settle); 0, 27, 70 C | at most 30 s | 10.5 s (ss_cold, 0 C) | met |
+| VC - VCM 1 s after a 2 s VDD dropout, less its value before (power_cycle) | within 2 mV | -1.44 mV (ff_hot) | met |
+| The same with gmin at 1e-14 S (power_cycle_gmin) | within 2 mV | -0.76 mV (ff_hot) to +0.73 mV | met |
+| Supply power at input CM 0.22 and 0.32 V, tt (power_input_cm) | at most 85 nW | 80.2 nW (0.22 V) | met |
+| Edge of the VC response to the input CM; 0, 27, 70 C | at least 300 Hz | 3321 Hz (ss_cold, 27 C) | met |
 | CMRR, worst of 30 samples | at least 55 dB | 63.3 dB (ff_hot) | met |
-| Output CM gain rise with TM_OPEN high, worst of 30 samples | at least 10 dB | 13.3 dB (ff_hot) | met |
+| Output CM gain rise with TM_OPEN high, worst of 30 samples | at least 10 dB | 13.8 dB (ff_hot) | met |
 | Gain of the ATP1 and ATP2 followers with TM_OBS high | at least 0.8 | 0.945 (ff_hot) | met |
-| Gain from input CM to VOCM | at most -40 dB | -87.9 dB (tt) | met |
-| Overshoot of each servo with loop gain above 1 after a 100 pA step | at most 10 % | 1.09 % (ff_hot) | met |
+| Gain from input CM to VOCM | at most -40 dB | -88.0 dB (tt) | met |
+| Overshoot of each servo with loop gain above 1 after a 100 pA step | at most 10 % | 1.44 % (ff_hot) | met |
 | Conductance on each output beside GM2's, in % of GM2's; 0, 27, 70 C | at most 10 % | 35.5 to 45.5 % (ff_hot, 0 C) | open |
-| Least saturation margin of any conducting device; 0, 27, 70 C | at least 0 mV | 16.9 mV (ff_hot, 70 C) | met |
+| Least saturation margin of any conducting device; 0, 27, 70 C | at least 0 mV | 3.4 mV (ff_hot, 70 C) | met |
 | Gate servos' distance from their rails; 0, 27, 70 C | at least 0.1 V | 0.125 V (ss_cold, 0 C) | met |
 | Well junction current of the bulk-driven devices; 0, 27, 70 C | at most 1 % of drain current | 0.29 % (ss_cold, 70 C) | met |
-| Model's 1 % THD amplitude at 50 Hz (model bench) | at least 50 mVpp | 178.6 mVpp (ss_cold) | met |
-| Model gain at 10 Hz less the function bench's, tt (model bench) | -0.3 to 0.3 dB | +0.0005 dB | met |
-| Model -3 dB frequency against the bandwidth bench's, tt (model bench) | -5 to 5 % | -0.03 % | met |
-| Model CMRR at 50 Hz less the cmrr bench's without mismatch, tt (model bench) | -3 to 3 dB | -0.07 dB (85.20 against 85.27 dB) | met |
-| Difference of the two GM2 half-pairs' fitted transconductances (model bench) | at most 5 % | under 0.0001 % at every corner | met |
+| Model's 1 % THD amplitude at 50 Hz (model bench) | at least 50 mVpp | MODEL_LIN | met |
+| Model gain at 10 Hz less the function bench's, tt (model bench) | -0.3 to 0.3 dB | MODEL_GAIN | met |
+| Model -3 dB frequency against the bandwidth bench's, tt (model bench) | -5 to 5 % | MODEL_F3DB | met |
+| Model CMRR at 50 Hz less the cmrr bench's without mismatch, tt (model bench) | -3 to 3 dB | MODEL_CMRR | met |
+| The same on each of the cmrr row's ten mismatch samples at tt (model_cmrr_mismatch_error) | -3 to 3 dB | MODEL_CMRR_MM | met |
+| Model band noise against the noise bench's, tt (model_noise_error) | -10 to 10 % | MODEL_NOISE | met |
+| Difference of the two GM2 half-pairs' fitted transconductances (model bench) | at most 5 % | MODEL_GM2 | met |
 | A floating test pin with 100 pA of pad leakage (pins bench) | at most 50 mV | 3.3 mV (ss_cold) | met |
-| Production test: sixteen tester figures at the insertion, 0.65 V, 27 C, pins at 1.8 V (`doc/tester.md`) | per figure | every figure inside its limit, for example CMRR 84.8 dB (ss) against at least 59 dB | met at the three process corners |
+| Production test: eighteen tester figures at two insertions from power-up, 0.65 V, 27 C, pins at 1.8 V, outputs at 50 pF probe pads (`doc/tester.md`) | per figure | TESTER_SUMMARY | met at the three process corners |
 
 The drawn core is 263.765 by 125.18 um as measured on the GDS (signoff reports 33,018 um² of area). It has zero
 DRC errors in Magic and in the kit's KLayout deck, and LVS matches (`signoff run signoff/slabdcm_core.toml`,
@@ -107,27 +115,23 @@ crossings are in `doc/design_notes.md`.
 ![slabdcm_core layout](doc/slabdcm_core.png)
 
 The datasheet (`doc/datasheet.md`) gives the electrical table with min, typ and max over the corners and the
-mismatch samples, and its plots. The production test of the test pins, with its limits, is in `doc/tester.md`.
-The Verilog-A model (`model/slabdcm.va`) takes its parameters from block benches of the extracted core at each
-corner, including the input wells' admittance, and the model bench compares it with the function, bandwidth,
-cmrr and thd benches run beside it: at tt its gain is within 0.0005 dB, its -3 dB edge within 0.032 %, its CMRR
-without mismatch within 0.07 dB, and its THD at 50 mVpp reads 13.5 % below the transistors' (model bench,
-extracted core, with GM2, bias and test-mode schematics).
+mismatch samples, and its plots. The production test, with its wait after power-up, its limits and the planted
+defects that each limit rejects at tt, ss_cold and ff_hot, is in `doc/tester.md`. The Verilog-A model
+(`model/slabdcm.va`) takes its parameters from block benches of the extracted core, and one generated card a
+corner is committed in `model/cards/` (`make cards`). The model bench compares it with the function, bandwidth,
+cmrr, noise and thd benches run beside it, and on each of the cmrr row's ten mismatch samples at tt with that
+sample's own fit: at tt its gain is within 0.013 dB, its -3 dB edge within 0.032 %, its CMRR within 0.04 dB
+without mismatch and within 0.56 dB on every sample, its band noise within 0.14 %, and its THD at 50 mVpp reads
+11.7 % below the transistors' (`make cards` and the model bench with ten samples, 2026-12-25, extracted core, with
+GM2, bias and test-mode schematics; design notes, section Model).
 
 Open items, with their reasons and attempts, are listed in `signoff/pending`, and the design notes explain them:
-the output node's conductance budget (a row of our own, three attempts recorded), the aim of 70 dB CMRR at every
-corner (missed at tt and ff_hot, and so the stretch row), and the control-well servo's slowness when cold in
-silicon, whose pseudo-resistors give it a time constant of minutes at 27 C and hours at 0 C after the
-fast-settling window.
+the output node's conductance budget (a row of our own, three attempts recorded) and the aim of 70 dB CMRR at
+every corner (missed at tt and ff_hot, and so the stretch row).
 
 ## Status
 
-CI (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took 20 min 2 s on 2026-12-25 (at 82ca38d)
-and ended with SIGNOFF OPEN for the channel and SIGNOFF PASS for the core. The channel's report: 49 of 50 spec
-items and 4 of 4 planted faults passed; the one open item is output_node_budget, a row of our own that is on the
-pending list. Every binding row of the specification is met on the extracted core, with GM2, bias and test-mode
-schematics. The model agrees with the transistors' gain, -3 dB edge and CMRR at tt within the rows of our own,
-and its THD within 13.5 %. The channel is not released while a pending row stands.
+STATUS_TEXT
 
 ## Use
 
@@ -144,18 +148,22 @@ make test     # measurement tests, then the whole sign-off run of both configura
 | `make mismatch` | 100 fixed-seed samples at each corner of CMRR, of the CM compensation (wells bench) and of the production test at its insertion |
 | `make mismatch-tester` | 100 fixed-seed samples of the production test sequence at the insertion (0.65 V, 27 C, pins at 1.8 V) at each process corner, into `build/tester/` |
 | `make tester-limits` | derives the tester limits from those runs (`tools/tester_limits.py`) and checks them against `signoff/slabdcm.toml` |
-| `make tester-coverage` | applies each planted defect of `tests/faults/tester/` to a copy, runs the tester bench at tt at the insertion and prints the limits that reject it (`tools/tester_coverage.py`) |
+| `make tester-coverage` | applies each planted defect of `tests/faults/tester/` to a copy, runs the tester bench at tt, ss_cold and ff_hot at the insertion and prints the limits that reject it at each (`tools/tester_coverage.py`) |
 | `make model` | compiles `model/slabdcm.va` with OpenVAF into `build/model/slabdcm.osdi` |
-| `make sweeps` | the model bench at the three corners and at tt, 0 and 70 C |
+| `make cards` | the model bench at the three corners, then one generated card a corner in `model/cards/` (`tools/model_cards.py`) |
+| `make sweeps` | the model bench at the three corners, with the mismatch row's ten samples at each, and at tt, 0 and 70 C without samples |
 | `make datasheet` | the datasheet's runs into `build/datasheet/` (corners, THD amplitudes, IREF at 4 and 6 nA, power, offset and PSRR over 30 samples a corner), then its tables and plots in `doc/`; it reads the CMRR runs of `make mismatch` and the model run of `make sweeps`, so run those first after a design change |
 | `make characterize` | `doc/devices.md`, the DC tables of every device unit at the three corners |
 
 The sign-off tool `signoff` must be on the PATH. It is the project's sign-off: `make test` runs it on
 `signoff/slabdcm.toml` (the channel, kind models) and `signoff/slabdcm_core.toml` (the drawn core, kind analog),
 and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list, which `make test` prints. The other tools are ngspice (45), OpenVAF, Magic, Netgen, KLayout, a Python
-with the klayout module for the layout script (`$PYTHON_EXE`), Python 3 with NumPy and pytest, and GNU make. The
-device models come from the SKY130 kit under `$PDK_ROOT`, which signoff includes itself.
+pending list, which `make test` prints. `signoff run --release` holds the release bars, where nothing may be
+open. The other tools are ngspice (45), OpenVAF, Magic, Netgen, KLayout, a Python with the klayout module for
+the layout script (`$PYTHON_EXE`), Python 3.11 or later (the tools read TOML with `tomllib`) with NumPy, pytest
+and, for `make datasheet` and its tests, matplotlib, and GNU make. `.ci/run` builds its own virtual environment
+with those packages in `build/ci-python`. The device models come from the SKY130 kit under `$PDK_ROOT`, which
+signoff includes itself.
 
 ## Layout of the repository
 

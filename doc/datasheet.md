@@ -211,10 +211,13 @@ Routing factor of the drawn core: 2.34.
 ### Start-up
 
 The start-up line in the table is the time from the start of a 100 us VDD ramp until both outputs stay within
-1 mV of their final levels. For the first 50 ms (ff_hot) to 170 ms (ss_cold) after power-up the control-well
-servo compares VC with the input CM directly, so the electrodes should be connected and at their common mode
-by then. After that window the servo follows a change of the input CM with a time constant of minutes at 27 C
-and hours at 0 C (Design notes, section The control-well servo).
+1 mV of their final levels. At every VDD rise, also after a dropout, the control-well servo runs for about half a
+second in its power-up window, in which it acquires the input CM up to two hundred times faster than afterwards;
+at ff_hot the output CM follows the servo there and settles last. The electrodes should be connected and at their
+common mode by then. After the window the servo follows a change of the input CM within seconds: its crossover is
+0.046 to 0.080 Hz, and after a 10 mV step of the input CM VC - VCM is back within 1 mV after at most 10.5 s at
+every corner and temperature (Design notes, section The control-well servo). The production test waits 2 s after
+power-up (`doc/tester.md`).
 
 ### Input common mode
 

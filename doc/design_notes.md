@@ -385,6 +385,29 @@ loop's split independent of the input CM, so the range is now set by headroom.
   the mismatch row's ten samples, and every sample stopped: a sample takes GM2's shape from the 27 C card, and the
   bench refuses a card fitted at another temperature. Fix: the temperature sweep runs with `--samples 0`.
 
+- **A production test that assumed a settled part.** The tester bench started from a settled operating point;
+  from a 100 us VDD ramp the same sequence read tester CMRR 62.6 dB and a CM gain to ATP1 of -0.909 at tt
+  (design review, T4). Fix: the bench powers the part up from a discharged state (ngspice's optran) and waits 2 s
+  before each insertion; at 0.5 s the in-phase gain to ATP1 still read -1.14 at tt and -1.86 at ss.
+- **A wait stepped too coarsely.** With wait steps of at most 2 ms, tt mismatch sample 50 left VC 94 mV below the
+  input CM at the second insertion (ATP1 rise -53 mV). With 1, 0.5 or 0.2 ms steps, or a plain transient from a
+  100 us ramp, VC ended within 0.001 mV of the same level. The servo's acquisition in the window is a large-signal
+  swing (VC about +-280 mV for about 0.3 s in that sample), which a 2 ms step follows wrongly. Fix: 0.5 ms steps in
+  the tester's wait. The powercycle bench steps at 2 ms; run with 0.5 ms steps (scratch copy of the deck,
+  schematic, 2026-12-26) it read -1.066, -0.842 and -1.437 mV at the default gmin and +0.713, +0.532 and -0.760 mV
+  at 1e-14 S at tt, ss_cold and ff_hot, within 0.01 mV of the bench's figures, so the bench keeps 2 ms.
+- **Outputs read through pads.** The tester read OUTP and OUTN through 1 pF, but the outputs have no pad; with
+  50 pF each, as a probe pad and tester channel add, a nominal tt part failed the roll-off limit (-5.91 dB against
+  -4.85 dB). Fix: the outputs are read at probe pads of 50 pF, which the bench carries, and the limits are taken
+  with them (the edge moves from 154 to 87 Hz at tt).
+- **A dead servo hidden at the nominal input CM.** With VCR tied to VCQ every tester figure passed at tt at 0.27 V,
+  because VCQ is near 0.27 V there. Fix: a second insertion at 0.32 V with TM_OBS alone, whose ATP1 rise and
+  in-phase CM gain reject it at every corner.
+- **Limits added linearly.** Process and mismatch were added at 4.5 sigma each. Fix: root-sum-square; the ATP1
+  rise between the insertions spreads by only 0.07 mV against the tester's 3 mV, so its limit is widened by the
+  accuracy instead of tightened, which the limit tool allows only for figures that the specification does not
+  bound.
+
 ## Crossings
 
 `make crossings JOBS=8` (2026-12-25, extracted core, with GM2, bias and test-mode schematics) runs the function, op
