@@ -146,7 +146,7 @@ inside the recovery band for 10 ms at the end of the record, and a missing recor
 - **Pin currents.** The current into TM_OBS feeds the followers, their bias and the pin's pull-down; the
   current into TM_OPEN is its pull-down alone.
 - **Second insertion.** ATP1 at 0.32 V of input CM less ATP1 with TM_OBS high at the first insertion is the
-  servo's DC tracking through one follower: VC follows the input CM, and ATP1 rises by about 48.6 of the 50 mV.
+  servo's DC tracking through one follower: VC follows the input CM, and ATP1 rises by about 48.5 of the 50 mV.
   A dead servo leaves VC where the fast CM loop puts it, which opposes the input CM, so ATP1 falls instead. The
   in-phase gain to ATP1 at 0.32 V shows that the compensation holds at the top of the CM range, where the
   servo must set the replica wells (VCR) about 54 mV higher than at 0.27 V.
@@ -200,37 +200,38 @@ no cut, because with the pads it no longer reads the specified bandwidth (below)
 the accuracy and rounded inward. CMRR and the rise keep the specification's end where it is the tighter one,
 and CMRR has no upper limit. Recovery and the ATP1 tone with TM_OPEN high have only an upper limit.
 
-The mismatch runs are `make mismatch-tester JOBS=3` (2026-12-25 23:22 to 2026-12-26 00:37 UTC, 75 min,
-build/tester/tester_tt, tester_ss_cold and tester_ff_hot). All 303 cases gave every figure. The target exited
-non-zero because its runs were held to the rows of the configuration before these limits were written into
+The mismatch runs are `make mismatch-tester JOBS=7` (2026-12-26, 01:24 to 01:58 UTC, 34 min, on the servo of
+e1fbc46, build/tester/tester_tt, tester_ss_cold and tester_ff_hot). All 303 cases gave every figure. The target
+exited non-zero because its runs were held to the rows of the configuration before these limits were written into
 them. `tools/tester_limits.py` derives the limits from the three runs, given in the order tt, ss_cold, ff_hot.
 It prints the table below and fails when a limit differs from its row in `signoff/slabdcm.toml`, or when a run
 is missing, a case lacks a figure, a line of a post.log cannot be read, a corner has fewer than 100 samples or a
 limit has no room between its ends. `make tester-limits` runs it on the folders that `make mismatch-tester`
-writes, and on these runs it reproduces every limit below (`make tester-limits`, 2026-12-26). One case of the
+writes, and on these runs it reproduces every limit below (`make tester-limits`, 2026-12-26, after the rows were
+updated to it). One case of the
 bench takes 53 s at tt (`signoff sim signoff/slabdcm.toml tester --corner tt --samples 0 --at vdd=0.65 --at
 temp=27 --at vtm=1.8 -j 1`, 2026-12-26).
 
 | Figure (row) | tt, ss, ff, no mismatch | Sigma, tt, ss, ff | 300 samples | Silicon range | Accuracy | Limit | Samples outside |
 |---|---|---|---|---|---|---|---|
-| Supply current, normal (tester_idd_normal) | 122.5, 118.0, 127.3 nA | 5.6, 5.5, 5.8 nA | 103.4 to 140.3 nA | 97.39 to 149.9 nA | 1 nA | 98.4 to 148.9 nA | 0 |
-| Current rise with TM_OBS (tester_idd_obs_rise) | 2.065, 1.996, 2.139 nA | 0.13, 0.13, 0.14 nA | 1.650 to 2.509 nA | 1.468 to 2.688 nA | 0.3 nA | 1.77 to 2.38 nA | 10 |
+| Supply current, normal (tester_idd_normal) | 123.3, 118.7, 128.2 nA | 5.7, 5.5, 5.8 nA | 104.0 to 141.2 nA | 97.97 to 150.9 nA | 1 nA | 99 to 149.9 nA | 0 |
+| Current rise with TM_OBS (tester_idd_obs_rise) | 2.065, 1.997, 2.139 nA | 0.13, 0.13, 0.14 nA | 1.651 to 2.509 nA | 1.469 to 2.688 nA | 0.3 nA | 1.77 to 2.38 nA | 9 |
 | Current drop with TM_OPEN (tester_idd_open_drop) | 16.15, 15.56, 16.71 nA | 0.89, 0.87, 0.92 nA | 13.53 to 19.66 nA | 12.16 to 20.38 nA | 0.3 nA | 12.5 to 20 nA | 0 |
 | TM_OBS pin current (tester_itm_obs) | 25.18, 22.22, 28.83 nA | 1.6, 1.5, 1.7 nA | 19.30 to 33.41 nA | 17.03 to 34.45 nA | 0.5 nA | 17.6 to 33.9 nA | 0 |
 | TM_OPEN pin current (tester_itm_open) | 5.426, 3.719, 7.715 nA | 0.052, 0.038, 0.069 nA | 3.629 to 7.899 nA | 2.858 to 8.868 nA | 0.3 nA | 3.16 to 8.56 nA | 0 |
-| ATP1, TM_OBS high (tester_atp1_obs) | 473.2, 557.1, 389.6 mV | 4.5, 4.5, 4.5 mV | 377.6 to 570.1 mV | 346.4 to 600.9 mV | 2 mV | 349 to 598 mV | 0 |
+| ATP1, TM_OBS high (tester_atp1_obs) | 474.2, 558.1, 390.7 mV | 4.5, 4.5, 4.5 mV | 378.8 to 571.1 mV | 347.5 to 601.8 mV | 2 mV | 350 to 599 mV | 0 |
 | ATP2, TM_OBS high (tester_atp2_obs) | 431.8, 532.1, 331.7 mV | 18, 18, 18 mV | 296.1 to 583.4 mV | 262.9 to 605.2 mV | 2 mV | 265 to 603 mV | 0 |
 | ATP1, both high (tester_atp1_open) | 473.8, 575.0, 372.6 mV | 5.1, 5.1, 5.1 mV | 358.7 to 586.9 mV | 320.4 to 627.4 mV | 2 mV | 323 to 625 mV | 0 |
-| ATP1 less ATP2, TM_OBS high (tester_atp_difference) | 41.37, 25.08, 57.89 mV | 18, 18, 18 mV | -26.28 to 96.91 mV | -44.71 to 123.3 mV | 3 mV | -41 to 120 mV | 0 |
-| Input CM to ATP1, in phase (tester_atp1_cm_gain) | -0.9480, -0.9482, -0.9457 | 0.021, 0.021, 0.021 | -1.012 to -0.8940 | -1.047 to -0.8567 | 0.01 | -1.036 to -0.867 | 0 |
-| ATP1 tone, both high (tester_atp1_tone_open) | 0.05876, 0.05986, 0.09955 mV | 0.0033, 0.0036, 0.0053 mV | 0.05266 to 0.1170 mV | 0.04380 to 0.1245 mV | 0.02 mV | at most 0.104 mV | 19 |
-| Output-CM gain rise at ATP2 (tester_ocm_gain_rise) | 22.39, 24.55, 20.95 dB | 2.5, 4.6, 1.9 dB | 17.24 to 49.92 dB | 11.92 to 44.33 dB | 3 dB | 15 to 41.3 dB | 2 |
-| Gain at 10 Hz (tester_gain_10hz) | -0.1594, 0.1962, -0.6918 dB | 0.15, 0.15, 0.16 dB | -1.221 to 0.6027 dB | -1.256 to 0.7143 dB | 0.05 dB | -1.2 to 0.66 dB | 1 |
-| Roll-off, 150 Hz less 10 Hz (tester_rolloff_150hz) | -5.964, -6.611, -5.229 dB | 0.32, 0.34, 0.3 dB | -7.581 to -4.595 dB | -7.784 to -4.217 dB | 0.1 dB | -7.68 to -4.32 dB | 0 |
-| CMRR at 50 Hz (tester_cmrr) | 85.20, 85.19, 85.30 dB | 7.1, 6.8, 7.9 dB | 63.71 to 116.0 dB | 45.40 to 113.1 dB | 4 dB | at least 59 dB | 0 |
-| Recovery (tester_recovery) | 0.000, 0.2091, 0.000 ms | 0.075, 0.014, 0 ms | 0.000 to 0.2389 ms | -0.2856 to 0.3916 ms | 0.1 ms | at most 0.29 ms | 0 |
-| ATP1 rise from 0.27 to 0.32 V of input CM (tester_atp1_cm_shift) | 48.61, 48.67, 48.53 mV | 0.067, 0.058, 0.076 mV | 48.32 to 48.82 mV | 48.24 to 48.90 mV | 3 mV | 45 to 52 mV | 0 |
-| Input CM to ATP1, in phase, at 0.32 V (tester_atp1_cm_gain_high_cm) | -0.9353, -0.9358, -0.9333 | 0.02, 0.02, 0.02 | -0.9984 to -0.8853 | -1.030 to -0.8484 | 0.01 | -1.019 to -0.859 | 0 |
+| ATP1 less ATP2, TM_OBS high (tester_atp_difference) | 42.38, 26.05, 58.92 mV | 18, 18, 18 mV | -25.20 to 97.91 mV | -43.76 to 124.4 mV | 3 mV | -40 to 121 mV | 0 |
+| Input CM to ATP1, in phase (tester_atp1_cm_gain) | -0.9573, -0.9575, -0.9547 | 0.021, 0.022, 0.021 | -1.021 to -0.9015 | -1.058 to -0.8644 | 0.01 | -1.048 to -0.875 | 0 |
+| ATP1 tone, both high (tester_atp1_tone_open) | 0.05857, 0.05965, 0.09917 mV | 0.0033, 0.0036, 0.0053 mV | 0.05250 to 0.1165 mV | 0.04368 to 0.1240 mV | 0.02 mV | at most 0.103 mV | 20 |
+| Output-CM gain rise at ATP2 (tester_ocm_gain_rise) | 23.54, 26.30, 21.83 dB | 2.8, 4.7, 2.1 dB | 17.75 to 43.12 dB | 11.63 to 46.20 dB | 3 dB | 14.7 to 43.1 dB | 1 |
+| Gain at 10 Hz (tester_gain_10hz) | -0.1606, 0.1951, -0.6931 dB | 0.15, 0.15, 0.16 dB | -1.222 to 0.6017 dB | -1.257 to 0.7132 dB | 0.05 dB | -1.2 to 0.66 dB | 1 |
+| Roll-off, 150 Hz less 10 Hz (tester_rolloff_150hz) | -5.964, -6.611, -5.229 dB | 0.32, 0.34, 0.3 dB | -7.580 to -4.595 dB | -7.784 to -4.217 dB | 0.1 dB | -7.68 to -4.32 dB | 0 |
+| CMRR at 50 Hz (tester_cmrr) | 85.20, 85.16, 85.33 dB | 7.2, 6.8, 7.8 dB | 63.67 to 115.0 dB | 45.15 to 112.7 dB | 4 dB | at least 59 dB | 0 |
+| Recovery (tester_recovery) | 0.000, 0.2099, 0.000 ms | 0.077, 0.014, 0 ms | 0.000 to 0.2392 ms | -0.2849 to 0.4080 ms | 0.1 ms | at most 0.3 ms | 0 |
+| ATP1 rise from 0.27 to 0.32 V of input CM (tester_atp1_cm_shift) | 48.54, 48.60, 48.46 mV | 0.068, 0.056, 0.077 mV | 48.25 to 48.75 mV | 48.17 to 48.84 mV | 3 mV | 45 to 52 mV | 0 |
+| Input CM to ATP1, in phase, at 0.32 V (tester_atp1_cm_gain_high_cm) | -0.9434, -0.9438, -0.9411 | 0.02, 0.021, 0.02 | -1.007 to -0.8918 | -1.040 to -0.8552 | 0.01 | -1.029 to -0.866 | 0 |
 
 The ATP1 rise between the insertions spreads by less than 0.08 mV (one sigma) at every corner, far less than
 the tester's 3 mV, so no limit tightened by the accuracy fits inside its silicon range. Its limit is the
@@ -238,15 +239,15 @@ silicon range widened by the accuracy instead (`guard` "out" in `tools/tester_li
 that the specification bounds). It is a screen for a servo that does not track the input CM, which reads a
 fall of about 35 mV (below), and does not hold the silicon range.
 
-Thirty-two of the 300 samples lie outside a limit. All but two lie inside the silicon range and are lost to the
-guard band; the two ss samples of the output-CM gain rise lie above it:
+Thirty-one of the 300 samples lie outside a limit, every one inside the silicon range and lost to the guard
+band:
 
 | Limit | tt | ss_cold | ff_hot | Why |
 |---|---|---|---|---|
-| Current rise with TM_OBS, 1.77 to 2.38 nA | 3 | 3 | 4 | the accuracy of 0.3 nA is 2.3 of the rise's mismatch sigmas |
-| ATP1 tone with TM_OPEN high, at most 0.104 mV | 0 | 0 | 19 | the ff mean is 0.0996 mV, and the accuracy of 0.02 mV is four of its sigmas |
-| Output-CM gain rise, 15 to 41.3 dB | 0 | 2 | 0 | two ss samples read 45 to 50 dB, where ATP2 carries almost no 50 Hz with TM_OPEN low |
-| Gain at 10 Hz, -1.2 to 0.66 dB | 0 | 0 | 1 | -1.221 dB at ff |
+| Current rise with TM_OBS, 1.77 to 2.38 nA | 3 | 2 | 4 | the accuracy of 0.3 nA is 2.3 of the rise's mismatch sigmas |
+| ATP1 tone with TM_OPEN high, at most 0.103 mV | 0 | 0 | 20 | the ff mean is 0.0992 mV, and the accuracy of 0.02 mV is four of its sigmas |
+| Output-CM gain rise, 14.7 to 43.1 dB | 0 | 1 | 0 | one ss sample reads 43.12 dB, where ATP2 carries almost no 50 Hz with TM_OPEN low |
+| Gain at 10 Hz, -1.2 to 0.66 dB | 0 | 0 | 1 | -1.222 dB at ff |
 
 Recovery reads 0 where the outputs never leave their 1 mV band, which with the pads is the case in two thirds of the
 samples at tt and every one at ff, because the pads divide the charge kicked into the outputs at the release. Its limit
