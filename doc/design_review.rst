@@ -205,7 +205,7 @@ marked *project* are rows of our own configuration, not of the specification.
      - serious
      - GM2 is fitted from both halves, and their transconductances must agree within 5 %. The fault
        ``tests/faults/gm2_outn_slip.patch`` (one TU missing from the OUTN tail) replaces the old one.
-     - *project* row model_gm2_halves, and the fault on it
+     - *project* row model_gm2_halves (bench modelgm2), and the fault on it
    * - M4
      - The GM2 fit spanned a nearly straight part of the tanh, so amplitude and slope traded, and i2 read 38.7 nA
        against a 24 nA tail.

@@ -43,6 +43,21 @@ MODEL_NAMES = ("gin", "fwell", "cin", "gix", "cix", "i1", "n1", "vos1", "vicm", 
 
 # PARAMETERS
 
+def half_conductance(n, centre, level, vocr, tail, temp_c):
+    """Output conductance of one GM2 half-pair (tanh fit of n and centre, tail current of both halves)
+    with its output at level against VOCR."""
+    a2 = (n - 1) / (n * 2 * fit.thermal_voltage(temp_c))
+    return tail / 2 * a2 / math.cosh(a2 * (level - vocr - centre)) ** 2
+
+
+def gm2_halves(halves, tail, levels, vocr, temp_c):
+    """Conductances of the OUTP and OUTN half-pairs, each at its own output level, and their
+    difference over their mean in %."""
+    g2 = [half_conductance(half["n"], half["centre"], level, vocr, tail, temp_c)
+          for half, level in zip(halves, levels)]
+    return g2, 100 * abs(g2[0] - g2[1]) / (sum(g2) / 2)
+
+
 def channel_parameters(channel, gm1, gm1_cm, halves, tail, noise, temp_c):
     """Model parameters from the transistor runs of one corner.
 
@@ -52,21 +67,14 @@ def channel_parameters(channel, gm1, gm1_cm, halves, tail, noise, temp_c):
     noise: white and flicker input noise densities.
     Returns (parameters, derived figures).
     """
-    ut = fit.thermal_voltage(temp_c)
     outp, outn, vocr = channel["outp_v"], channel["outn_v"], channel["vocr_v"]
     vocm = (outp + outn) / 2
 
     # GM2 from both halves, each at its own output level
-    def conductance(n, centre, level):
-        a2 = (n - 1) / (n * 2 * ut)
-        return tail / 2 * a2 / math.cosh(a2 * (level - vocr - centre)) ** 2
-
-    g2_halves = [conductance(half["n"], half["centre"], level)
-                 for half, level in zip(halves, (outp, outn))]
-    halves_pct = 100 * abs(g2_halves[0] - g2_halves[1]) / (sum(g2_halves) / 2)
+    g2_halves, halves_pct = gm2_halves(halves, tail, (outp, outn), vocr, temp_c)
     n2 = sum(half["n"] for half in halves) / 2
     vos2 = sum(half["centre"] for half in halves) / 2
-    g2 = conductance(n2, vos2, vocm)
+    g2 = half_conductance(n2, vos2, vocm, vocr, tail, temp_c)
 
     # output node
     gpar = channel["gout_s"] - g2
@@ -270,13 +278,34 @@ def write_card(directory, env, seed, parameters, figures):
     (directory / "card.json").write_text(json.dumps(card, indent=1, sort_keys=True) + "\n")
 
 
+def gm2_runs(env, channel):
+    """GM2's two half-pairs swept at the channel's output levels: their tanh fits and the tail current."""
+    directory, temp = env["dir"], env["temp"]
+    write_settings(directory, env["header"],
+                   params={"vout_p": channel["outp_v"], "vout_n": channel["outn_v"]})
+    tail = printed(simulate(directory, BENCH / "model_gm2.sp", "gm2"), ("itail",), "gm2")["itail"]
+    halves = []
+    for half in ("gm2p", "gm2n"):
+        columns = read_wrdata(directory / f"{half}.txt")
+        with prefixed(directory / f"{half}.txt"):
+            halves.append(fit.half_pair_fit(column(columns, "well"), column(columns, "iout"), temp,
+                                            tail, -1, GM2_N_RANGE))
+    return halves, tail
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.model")
-    parser.parse_args(argv)
+    parser.add_argument("--gm2", action="store_true",
+                        help="GM2's half-pairs alone at the channel's operating point, for model_gm2_halves")
+    args = parser.parse_args(argv)
 
     with failures("model"):
-        env = environment()
         seed = sample_seed()
+        if args.gm2 and seed is not None:
+            # The GM2 deck holds GM2 and the bias block alone, whose draws would not be the channel's.
+            raise MeasureError("--gm2 runs the nominal case only: the GM2 deck cannot take the channel's "
+                               "mismatch sample")
+        env = environment()
         directory = env["dir"]
         temp = env["temp"]
         (directory / ".spiceinit").write_text(SPICEINIT + f"osdi {OSDI}\n")
@@ -288,6 +317,13 @@ def main(argv=None):
         channel = printed(values, (
             "outp_v", "outn_v", "vocr_v", "vicm_v", "gain_dc", "inn_g_s", "inn_c_f", "cm_g_s", "cm_c_f",
             "gout_s", "cdm_f", "ccm_f"), "channel")
+        if args.gm2:
+            # GM2's half-pairs at the channel's output levels, with none of the fit's other runs
+            halves, tail = gm2_runs(env, channel)
+            g2, halves_pct = gm2_halves(halves, tail, (channel["outp_v"], channel["outn_v"]),
+                                        channel["vocr_v"], temp)
+            report({"g2_outp_ns": 1e9 * g2[0], "g2_outn_ns": 1e9 * g2[1], "gm2_halves_pct": halves_pct})
+            return
         noise = read_wrdata(directory / "channel_noise.txt")
         with prefixed(directory / "channel_noise.txt"):
             noise_fit = fit.noise_fit(column(noise, "frequency"), column(noise, "inoise_spectrum"),
@@ -304,17 +340,7 @@ def main(argv=None):
 
         if seed is None:
             gm1 = fit.loaded_fit(directory / "gm1.txt", directory / "node.txt", temp, 1, GM1_N_RANGE)
-
-            # GM2, both halves at the measured tail
-            write_settings(directory, env["header"],
-                           params={"vout_p": channel["outp_v"], "vout_n": channel["outn_v"]})
-            tail = printed(simulate(directory, BENCH / "model_gm2.sp", "gm2"), ("itail",), "gm2")["itail"]
-            halves = []
-            for half in ("gm2p", "gm2n"):
-                columns = read_wrdata(directory / f"{half}.txt")
-                with prefixed(directory / f"{half}.txt"):
-                    halves.append(fit.half_pair_fit(column(columns, "well"), column(columns, "iout"), temp,
-                                                    tail, -1, GM2_N_RANGE))
+            halves, tail = gm2_runs(env, channel)
         else:
             # The GM2 deck holds GM2 and the bias block alone, so ngspice would hand its devices other
             # draws than the channel's: a sample keeps the card's GM2 and takes its output conductance whole

@@ -67,6 +67,20 @@ def test_parameters_halves_disagree_in_both_orders():
     assert parameters(halves=(weak, HALF))[1]["gm2_halves_pct"] == pytest.approx(expected, rel=1e-9)
 
 
+def test_gm2_halves_known_answer_in_both_orders():
+    # the --gm2 bench's figure: the same conductances and difference as the full fit's
+    a2 = (HALF["n"] - 1) / (HALF["n"] * 2 * UT)
+    g2 = 24e-9 / 2 * a2 / math.cosh(a2 * (0.24 - 0.25 + 0.01)) ** 2
+    assert model.half_conductance(HALF["n"], HALF["centre"], 0.24, 0.25, 24e-9, 27) == pytest.approx(g2, rel=1e-12)
+    weak = dict(HALF)
+    weak["n"] = 1 / (1 - 2 * UT * a2 * 11 / 12)
+    expected = 100 * (1 / 12) / (1 - 1 / 24)
+    for halves in ((HALF, weak), (weak, HALF)):
+        conductances, pct = model.gm2_halves(halves, 24e-9, (0.24, 0.24), 0.25, 27)
+        assert pct == pytest.approx(expected, rel=1e-9)
+        assert min(conductances) == pytest.approx(max(conductances) * 11 / 12, rel=1e-9)
+
+
 def test_parameters_halves_at_their_own_outputs():
     # equal devices at unequal output levels carry unequal conductances
     derived = parameters(channel_figures(outp_v=0.20, outn_v=0.26))[1]
@@ -160,6 +174,14 @@ def test_model_bench_without_its_run_folder_fails(monkeypatch, capsys):
         model.main([])
     assert exit_info.value.code not in (0, None)
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+def test_gm2_bench_refuses_a_mismatch_sample(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    with pytest.raises(SystemExit) as exit_info:
+        model.main(["--gm2"])
+    assert exit_info.value.code not in (0, None)
+    assert "nominal case only" in capsys.readouterr().err
 
 
 def test_model_card_lists_every_parameter():

@@ -102,7 +102,7 @@ where marked, at 0, 27 and 70 C:
 | Model CMRR at 50 Hz less the cmrr bench's without mismatch, tt (model bench) | -3 to 3 dB | MODEL_CMRR | met |
 | The same on each of the cmrr row's ten mismatch samples at tt (model_cmrr_mismatch_error) | -3 to 3 dB | MODEL_CMRR_MM | met |
 | Model band noise against the noise bench's, tt (model_noise_error) | -10 to 10 % | MODEL_NOISE | met |
-| Difference of the two GM2 half-pairs' fitted transconductances (model bench) | at most 5 % | MODEL_GM2 | met |
+| Difference of the two GM2 half-pairs' fitted transconductances (modelgm2 bench) | at most 5 % | MODEL_GM2 | met |
 | A floating test pin with 100 pA of pad leakage (pins bench) | at most 50 mV | 3.3 mV (ss_cold) | met |
 | Production test: eighteen tester figures at two insertions from power-up, 0.65 V, 27 C, pins at 1.8 V, outputs at 50 pF probe pads (`doc/tester.md`) | per figure | TESTER_SUMMARY | met at the three process corners |
 

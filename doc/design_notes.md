@@ -479,8 +479,10 @@ currents at 50 Hz and the output node's admittance. `model_gm1.sp` gives GM1's t
 its own level, less the output node's own current, and gcm, ccm and GM1's transconductance at 50 Hz.
 `model_gm2.sp` sweeps each GM2 half-pair in turn from the bias block and reads the tail current from GM2's own
 supply. i2 is that tail, and only n2 and vos2 are fitted, half by half; the two halves' transconductances at their
-own output levels must agree within 5 % (row model_gm2_halves). `channel_parameters` turns these figures into the
-model card. The same command then runs the function, bandwidth, cmrr, noise and thd benches themselves on the
+own output levels must agree within 5 % (row model_gm2_halves). That row reads the bench `modelgm2`, which is
+the same command with `--gm2`: the channel deck for the output levels, then the GM2 sweeps and fits alone (about
+25 s a corner against the whole fit's 250 s), so that the fault on it does not run the whole fit at three corners
+in turn. `channel_parameters` turns these figures into the model card. The same command then runs the function, bandwidth, cmrr, noise and thd benches themselves on the
 corner's netlist, and the model decks (`model_ac.sp`, `model_cmrr.sp`, `model_thd.sp`, `model_noise.sp`) through
 the same electrodes and loads (`bench/network.sp`). The model's gain is compared with its sign, so a model whose
 GM1 is reversed fails.
