@@ -407,6 +407,14 @@ loop's split independent of the input CM, so the range is now set by headroom.
   rise between the insertions spreads by only 0.07 mV against the tester's 3 mV, so its limit is widened by the
   accuracy instead of tightened, which the limit tool allows only for figures that the specification does not
   bound.
+- **The core's configuration without the n-well diode.** The servo of 3f7c1ee put the kit's n-well diode on VCR
+  (bias block), which the combined model library leaves out; the channel's configuration includes the wrapper
+  `netlist/kit_ps2nw.spice`, the core's did not, and every run of core_cmrr stopped at an unknown subcircuit in
+  the clean-clone CI run. Fix: the core's configuration includes the same file; core_cmrr then read 68.55 to
+  87.47 dB over its ten samples at tt (`signoff sim signoff/slabdcm_core.toml core --corner tt`, extracted core).
+- **CI over 30 minutes.** The same CI run took 1930 s; the faults took 775 s, which was the model_gm2_halves fault
+  running the whole model fit (about 250 s a corner) at three corners in turn. Fix: the row reads a bench of its own,
+  `modelgm2`, which runs GM2's sweeps alone (38 s for the three corners, three at once).
 
 ## Crossings
 
