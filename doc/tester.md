@@ -304,27 +304,27 @@ to a copy of the tree under build/tester/coverage, redraws the core where the pa
 tester bench at the insertion at tt, ss_cold and ff_hot at once (one ngspice job a corner), and reads the row
 verdicts that signoff prints. It first runs the tree without a patch, which must meet every tester row at every
 corner, and it fails when a patch does not open with its description or does not apply, the layout cannot be
-built or a row has no verdict. `make tester-coverage` (2026-12-26, 10 min 23 s, on the tree with these limits)
+built or a row has no verdict. `make tester-coverage` (2026-12-26, 02:40 to 02:50 UTC, 9 min 55 s, on the servo of e1fbc46 with these limits)
 rejected all ten defects at every corner, with these rows and readings:
 
 | Defect | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ATP1 follower open (atp1_follower_open) | itm_obs (16.9 nA), atp1_obs (1264 mV), atp_difference (832 mV), atp1_open (1281 mV), atp1_cm_gain (0.417), atp1_tone_open (0.935 mV), atp1_cm_shift (5e-05 mV), atp1_cm_gain_high_cm (0.417) | itm_obs (14.5 nA), atp1_obs (1246 mV), atp_difference (714 mV), atp1_open (1264 mV), atp1_cm_gain (0.447), atp1_tone_open (0.984 mV), atp1_cm_shift (3e-05 mV), atp1_cm_gain_high_cm (0.447) | atp1_obs (1281 mV), atp_difference (950 mV), atp1_open (1298 mV), atp1_cm_gain (0.39), atp1_tone_open (0.888 mV), atp1_cm_shift (-3e-05 mV), atp1_cm_gain_high_cm (0.39) |
-| CM-amplifier boost off (boost_off) | idd_open_drop (4 nA), atp1_obs (228 mV), atp_difference (-204 mV), atp1_cm_gain (-0.0144), ocm_gain_rise (0.735 dB), gain_10hz (-7.23 dB), rolloff_150hz (-2.21 dB), recovery (0.437 ms), atp1_cm_shift (-0.448 mV), atp1_cm_gain_high_cm (-0.0105) | idd_open_drop (3.82 nA), atp1_obs (324 mV), atp_difference (-208 mV), atp1_cm_gain (-0.0189), ocm_gain_rise (0.776 dB), gain_10hz (-4.62 dB), rolloff_150hz (-3.73 dB), recovery (0.591 ms), atp1_cm_shift (-0.621 mV), atp1_cm_gain_high_cm (-0.0136) | idd_open_drop (4.17 nA), atp1_obs (136 mV), atp_difference (-196 mV), atp1_cm_gain (-0.0102), ocm_gain_rise (0.597 dB), gain_10hz (-9.82 dB), rolloff_150hz (-1.22 dB), atp1_cm_shift (-0.3 mV), atp1_cm_gain_high_cm (-0.00756) |
-| CM-amplifier gain device open (cm_gain_open) | idd_open_drop (2.16 nA), atp1_obs (835 mV), atp_difference (423 mV), atp1_cm_gain (-0.0001), ocm_gain_rise (-4.26 dB), gain_10hz (0.887 dB), recovery (2.92 ms), atp1_cm_shift (0.0005 mV), atp1_cm_gain_high_cm (-0.0001) | every row: no figure (the post script refused the record) | idd_open_drop (3.4 nA), atp1_obs (750 mV), atp_difference (427 mV), atp1_cm_gain (-0.0001), ocm_gain_rise (4.38 dB), recovery (1.73 ms), atp1_cm_shift (0.0005 mV), atp1_cm_gain_high_cm (-0.0001) |
+| ATP1 follower open (atp1_follower_open) | itm_obs (16.9 nA), atp1_obs (1264 mV), atp_difference (832 mV), atp1_open (1281 mV), atp1_cm_gain (0.417), atp1_tone_open (0.935 mV), atp1_cm_shift (5.08e-05 mV), atp1_cm_gain_high_cm (0.417) | itm_obs (14.5 nA), atp1_obs (1246 mV), atp_difference (714 mV), atp1_open (1264 mV), atp1_cm_gain (0.447), atp1_tone_open (0.984 mV), atp1_cm_shift (3.45e-05 mV), atp1_cm_gain_high_cm (0.447) | atp1_obs (1281 mV), atp_difference (950 mV), atp1_open (1298 mV), atp1_cm_gain (0.39), atp1_tone_open (0.888 mV), atp1_cm_shift (-4.95e-05 mV), atp1_cm_gain_high_cm (0.39) |
+| CM-amplifier boost off (boost_off) | idd_open_drop (4 nA), atp1_obs (228 mV), atp_difference (-204 mV), atp1_cm_gain (-0.0144), ocm_gain_rise (0.734 dB), gain_10hz (-7.23 dB), rolloff_150hz (-2.21 dB), recovery (0.437 ms), atp1_cm_shift (-0.448 mV), atp1_cm_gain_high_cm (-0.0105) | idd_open_drop (3.82 nA), atp1_obs (324 mV), atp_difference (-208 mV), atp1_cm_gain (-0.0189), ocm_gain_rise (0.774 dB), gain_10hz (-4.62 dB), rolloff_150hz (-3.73 dB), recovery (0.591 ms), atp1_cm_shift (-0.621 mV), atp1_cm_gain_high_cm (-0.0136) | idd_open_drop (4.17 nA), atp1_obs (136 mV), atp_difference (-196 mV), atp1_cm_gain (-0.0102), ocm_gain_rise (0.596 dB), gain_10hz (-9.83 dB), rolloff_150hz (-1.21 dB), atp1_cm_shift (-0.299 mV), atp1_cm_gain_high_cm (-0.00756) |
+| CM-amplifier gain device open (cm_gain_open) | idd_open_drop (2.16 nA), atp1_obs (835 mV), atp_difference (423 mV), atp1_cm_gain (-0.000126), ocm_gain_rise (-4.26 dB), gain_10hz (0.887 dB), recovery (2.92 ms), atp1_cm_shift (0.000504 mV), atp1_cm_gain_high_cm (-0.000128) | every row: no figure (the post script refused the record) | idd_open_drop (3.4 nA), atp1_obs (750 mV), atp_difference (427 mV), atp1_cm_gain (-0.000109), ocm_gain_rise (4.38 dB), recovery (1.73 ms), atp1_cm_shift (0.000517 mV), atp1_cm_gain_high_cm (-0.000108) |
 | Control-well servo dead, replica wells on VCQ (dead_servo) | atp1_cm_shift (-34.9 mV), atp1_cm_gain_high_cm (-0.443) | atp1_obs (601 mV), atp1_cm_gain (-1.41), ocm_gain_rise (6.94 dB), atp1_cm_shift (-48.5 mV), atp1_cm_gain_high_cm (-0.554) | atp1_cm_gain (-0.752), atp1_tone_open (0.112 mV), ocm_gain_rise (11.3 dB), atp1_cm_shift (-26.7 mV), atp1_cm_gain_high_cm (-0.365) |
 | One GM1 input-tail unit missing (gm1_tail_unit) | gain_10hz (-1.58 dB) | gain_10hz (-1.24 dB) | gain_10hz (-2.08 dB) |
-| Half of the GM2 tail on OUTP (gm2_half_tail) | atp_difference (181 mV) | atp_difference (175 mV) | atp2_obs (204 mV), atp_difference (186 mV), gain_10hz (-1.63 dB) |
-| One IREF diode unit missing (iref_diode_unit) | idd_normal (152 nA), idd_obs_rise (2.57 nA), idd_open_drop (20.1 nA) | idd_obs_rise (2.48 nA) | idd_normal (158 nA), idd_obs_rise (2.66 nA), idd_open_drop (20.8 nA), rolloff_150hz (-4.1 dB) |
+| Half of the GM2 tail on OUTP (gm2_half_tail) | atp_difference (182 mV) | atp_difference (176 mV) | atp2_obs (204 mV), atp_difference (187 mV), gain_10hz (-1.63 dB) |
+| One IREF diode unit missing (iref_diode_unit) | idd_normal (153 nA), idd_obs_rise (2.57 nA), idd_open_drop (20.1 nA) | idd_obs_rise (2.48 nA) | idd_normal (159 nA), idd_obs_rise (2.66 nA), idd_open_drop (20.8 nA), rolloff_150hz (-4.1 dB) |
 | TM_OPEN pull-down open (tm_open_pulldown_open) | itm_open (0.00617 nA) | itm_open (0.00599 nA) | itm_open (0.00642 nA) |
-| TM_OPEN switches stuck on (tm_open_stuck_on) | idd_open_drop (-6e-05 nA), atp1_cm_gain (-0.859), atp1_tone_open (17.5 mV), ocm_gain_rise (0.0968 dB) | idd_open_drop (1e-05 nA), atp1_tone_open (18.3 mV), ocm_gain_rise (0.183 dB) | idd_open_drop (-6e-05 nA), atp1_cm_gain (-0.781), atp1_tone_open (15.8 mV), ocm_gain_rise (0.0426 dB) |
-| VC shorted to VCQ (vc_vcq_short) | atp1_cm_gain (-0.134), ocm_gain_rise (1.14 dB), atp1_cm_shift (26.4 mV), atp1_cm_gain_high_cm (-0.0109) | atp1_cm_gain (-0.248), ocm_gain_rise (2.27 dB), atp1_cm_shift (41.2 mV), atp1_cm_gain_high_cm (-0.0199) | atp1_cm_gain (-0.054), ocm_gain_rise (0.434 dB), atp1_cm_shift (10.9 mV), atp1_cm_gain_high_cm (-0.00962) |
+| TM_OPEN switches stuck on (tm_open_stuck_on) | idd_open_drop (-5.38e-05 nA), atp1_cm_gain (-0.869), atp1_tone_open (17.7 mV), ocm_gain_rise (0.103 dB) | idd_open_drop (-7.92e-05 nA), atp1_tone_open (18.5 mV), ocm_gain_rise (0.19 dB) | idd_open_drop (-6.02e-05 nA), atp1_cm_gain (-0.792), atp1_tone_open (16 mV), ocm_gain_rise (0.0392 dB) |
+| VC shorted to VCQ (vc_vcq_short) | atp1_cm_gain (-0.135), ocm_gain_rise (1.15 dB), atp1_cm_shift (25.8 mV), atp1_cm_gain_high_cm (-0.0131) | atp1_cm_gain (-0.246), ocm_gain_rise (2.25 dB), atp1_cm_shift (36.7 mV), atp1_cm_gain_high_cm (-0.0343) | atp1_cm_gain (-0.0646), ocm_gain_rise (0.524 dB), atp1_cm_shift (13.4 mV), atp1_cm_gain_high_cm (-0.01) |
 
 The dead servo is rejected at tt only by the second insertion. At 0.27 V of input CM, VCQ, where the dead
 servo leaves the replica wells, lies close to where the servo would put them: ATP1 reads 478.9 against
-473.2 mV and the in-phase gain -1.000 against -0.948, and every figure of the first insertion passes. At
+474.2 mV and the in-phase gain -1.000 against -0.957, and every figure of the first insertion passes. At
 0.32 V the replica wells stay near VCQ, about 50 mV below where the servo puts them, ATP1 falls by 35 mV where
-it should rise by 49 mV, and the in-phase gain to ATP1 reads -0.44. At ss and ff, where VCQ lies near the ends
+it should rise by 48.5 mV, and the in-phase gain to ATP1 reads -0.44. At ss and ff, where VCQ lies near the ends
 of the input CM range, the first insertion rejects it as well.
 
 At ss the open CM-amplifier gain device leaves the outputs settling for more than 11 ms after the test modes,
