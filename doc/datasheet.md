@@ -217,7 +217,10 @@ at ff_hot the output CM follows the servo there and settles last. The electrodes
 common mode by then. After the window the servo follows a change of the input CM within seconds: its crossover is
 0.046 to 0.080 Hz, and after a 10 mV step of the input CM VC - VCM is back within 1 mV after at most 10.5 s at
 every corner and temperature (Design notes, section The control-well servo). The production test waits 2 s after
-power-up (`doc/tester.md`).
+power-up (`doc/tester.md`). A dropout of 2 s leaves VC - VCM within 1.5 mV of its level 1 s after VDD returns
+(row power_cycle), and one of 200 ms within 0.72 mV after 2 s; after a dropout of only 10 ms with a 50 mV step of
+the input CM, VC - VCM was still 4.97 mV off at ss_cold after 2 s (testerwait bench, `doc/tester.md`), and
+dropouts between 10 and 200 ms were not run.
 
 ### Input common mode
 

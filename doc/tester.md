@@ -19,46 +19,52 @@ made without `--at`, print every row at temp=27 vdd=0.65 vtm=1.8.
 
 After every VDD rise the control-well servo runs in its power-up window: SET follows VDD up through its
 capacitor, and while it is high a second tail makes the servo up to two hundred times faster, so that it acquires the
-input CM in 0.1 to 0.3 s. The window closes as SET discharges, and the servo then finishes settling with its
-own time constant of 2 to 3 s. While the window is open the CM loop does not read at ATP1 and ATP2 as it does
-afterwards (table below). At the insertion SET discharges slowest at ss, where it is still at 0.12 V after 2 s.
+input CM in 0.05 to 0.1 s (design notes, section Checks of the servo). The window closes as SET discharges in
+about half a second, and the servo then finishes settling with its own time constant of 2 to 3.5 s (crossover
+0.046 to 0.080 Hz). While the window is open the CM loop does not read at ATP1 and ATP2 as it does
+afterwards (table below). At the insertion SET discharges slowest at ss, where it is still at 0.125 V after 1 s
+and gone at 2 s.
 
 The wait is 2 s. `bench/testerwait.sp` records the servo after the tester's power-up and after its dropout
 between the insertions (`signoff sim signoff/slabdcm.toml testerwait --corner tt,ss_cold,ff_hot --samples 0
---at vdd=0.65 --at temp=27 --at vtm=1.8 --at t_off=10m,200m`, 2026-12-26, build/tester/wait). VC - VCM is
+--at vdd=0.65 --at temp=27 --at vtm=1.8 --at t_off=10m,200m`, 2026-12-26, on the servo of e1fbc46,
+build/tester/wait). VC - VCM is
 taken against its value at the end of a 10 s dwell at each input CM:
 
 | Corner | SET at 1 s | SET at 2 s | VC - VCM at 1 s | VC - VCM at 2 s | VC - VCM 2 s after a 200 ms dropout, at 0.32 V | The same after a 10 ms dropout |
 |---|---|---|---|---|---|---|
-| tt | 0.245 V | 0.2 mV | -0.47 mV | -0.25 mV | -0.17 mV | -0.22 mV |
-| ss_cold | 0.370 V | 0.120 V | -0.40 mV | -0.22 mV | -0.12 mV | -1.81 mV |
-| ff_hot | 0.074 V | 0 | -0.37 mV | -0.22 mV | -0.16 mV | -0.15 mV |
+| tt | 0.2 mV | 0 | -1.08 mV | -0.69 mV | -0.60 mV | -1.20 mV |
+| ss_cold | 0.125 V | 0 | -1.19 mV | -0.82 mV | -0.72 mV | -4.97 mV |
+| ff_hot | 0 | 0 | -0.91 mV | -0.53 mV | -0.46 mV | -0.48 mV |
 
 The tester's own figures settle with the window. The tester bench with the wait varied
 (`signoff sim signoff/slabdcm.toml tester --corner tt,ss_cold,ff_hot --samples 0 --at vdd=0.65 --at temp=27
---at vtm=1.8 --at t_wait=0.5,1,1.5,2,3,5`, 2026-12-26, build/tester/waits) reads:
+--at vtm=1.8 --at t_wait=0.5,1,1.5,2,3,5`, 2026-12-26, on the servo of e1fbc46, build/tester/waits) reads:
 
 | Wait | In-phase gain to ATP1, tt / ss / ff | Output-CM gain rise, tt / ss / ff | CMRR, tt / ss / ff | In-phase gain to ATP1 at 0.32 V, tt / ss / ff |
 |---|---|---|---|---|
-| 0.5 s | -1.136 / -1.861 / -0.954 | 10.95 / -4.05 / 20.70 dB | 79.9 / 78.4 / 83.7 dB | -1.608 / -2.255 / -1.031 |
-| 1 s | -0.947 / -0.964 / -0.944 | 22.17 / 21.99 / 20.85 dB | 85.2 / 84.9 / 85.3 dB | -0.936 / -0.998 / -0.932 |
-| 1.5 s | -0.947 / -0.948 / -0.945 | 22.34 / 24.38 / 20.89 dB | 85.2 / 85.2 / 85.3 dB | -0.935 / -0.936 / -0.933 |
-| 2 s | -0.948 / -0.948 / -0.946 | 22.39 / 24.55 / 20.95 dB | 85.2 / 85.2 / 85.3 dB | -0.935 / -0.936 / -0.933 |
-| 3 s | -0.949 / -0.949 / -0.946 | 22.49 / 24.66 / 21.00 dB | 85.2 / 85.2 / 85.3 dB | -0.936 / -0.936 / -0.934 |
-| 5 s | -0.950 / -0.950 / -0.947 | 22.55 / 24.77 / 21.08 dB | 85.2 / 85.2 / 85.3 dB | -0.937 / -0.937 / -0.934 |
+| 0.5 s | -0.952 / -0.954 / -0.949 | 22.88 / 24.86 / 21.35 dB | 85.2 / 84.8 / 85.3 dB | -0.939 / -0.973 / -0.936 |
+| 1 s | -0.954 / -0.954 / -0.952 | 23.15 / 25.67 / 21.55 dB | 85.2 / 85.2 / 85.3 dB | -0.940 / -0.941 / -0.938 |
+| 1.5 s | -0.956 / -0.956 / -0.953 | 23.36 / 26.01 / 21.72 dB | 85.2 / 85.2 / 85.3 dB | -0.942 / -0.943 / -0.940 |
+| 2 s | -0.957 / -0.958 / -0.955 | 23.54 / 26.30 / 21.83 dB | 85.2 / 85.2 / 85.3 dB | -0.943 / -0.944 / -0.941 |
+| 3 s | -0.960 / -0.960 / -0.957 | 23.80 / 26.77 / 22.00 dB | 85.2 / 85.2 / 85.3 dB | -0.945 / -0.946 / -0.943 |
+| 5 s | -0.962 / -0.963 / -0.958 | 24.07 / 27.32 / 22.17 dB | 85.2 / 85.2 / 85.3 dB | -0.947 / -0.948 / -0.944 |
 
-With a wait of 1 s the window is still partly open at ss, and the output-CM gain rise reads 22.0 dB instead of
-24.6 dB, and the gain to ATP1 at 0.32 V -0.998 instead of -0.936. From 2 to 5 s the nominal figures move by
-less than a tenth of their accuracies. Ten mismatch samples at ss, where the window closes last, moved by at
-most 0.0045 in the in-phase gains to ATP1 (accuracy 0.01), 0.49 mV in ATP1, 0.07 mV in its rise between the
-insertions and 0.03 dB in CMRR, and by 2.1 dB in the output-CM gain rise of a sample that reads 33.6 dB, where
-ATP2's 50 Hz with TM_OPEN low is near a null (`signoff sim signoff/slabdcm.toml tester --corner ss_cold
---samples 10 --at vdd=0.65 --at temp=27 --at vtm=1.8 --at t_wait=2,5`, 2026-12-26, build/tester/waitmm). The
-limits are taken at the same wait of 2 s, so this drift is part of the spread that they cover.
+With a wait of 0.5 s the window is still open at ss, and the in-phase gain to ATP1 at 0.32 V reads -0.973
+instead of -0.944. From 2 to 5 s the nominal figures keep moving with the servo's own settling: by at most 0.005
+in the in-phase gains to ATP1 (accuracy 0.01), 1.0 dB in the output-CM gain rise (accuracy 3 dB) and not at all
+in CMRR. Ten mismatch samples at ss, where the window closes last, moved by at most 0.0078 in the in-phase gains
+to ATP1, 0.83 mV in ATP1, 0.055 mV in its rise between the insertions and 0.06 dB in CMRR
+(`signoff sim signoff/slabdcm.toml tester --corner ss_cold --samples 10 --at vdd=0.65 --at temp=27 --at vtm=1.8
+--at t_wait=2,5`, 2026-12-26, on the servo of e1fbc46, build/tester/waitmm). The output-CM gain rise moved by at
+most 2.1 dB, except in sample 10, where ATP2's 50 Hz with TM_OPEN low is near a null: it reads 40.4 dB at 2 s
+and 51.2 dB at 5 s, which is above the upper limit of 43.1 dB. The limits are taken at the same wait of 2 s, so
+this drift is part of the spread that they cover, and the tester must hold the wait at 2 s.
 
 Between the insertions VDD is held at 0 V for at least 200 ms. After a dropout of 10 ms, with the input CM moved
-to 0.32 V meanwhile, VC was still 1.81 mV below its settled level at ss 2 s after VDD returned, against 0.12 mV
-after a dropout of 200 ms (table above). The whole test takes 4.45 s of tester time per part:
+to 0.32 V meanwhile, VC was still 4.97 mV below its settled level at ss 2 s after VDD returned, against 0.72 mV
+after a dropout of 200 ms (table above). Why the short dropout leaves more was not traced; the test holds VDD
+off for 200 ms, and the row power_cycle is for a 2 s dropout. The whole test takes 4.45 s of tester time per part:
 
 | Step | Time |
 |---|---|
