@@ -66,7 +66,7 @@ without mismatch are printed by `make`.
 | Overshoot after a charge step into both outputs | at most 10 % | 0.0010 % | 0.0015 % (ff_hot) | | met |
 | Start-up after a 100 us VDD ramp | at most 50 ms | 5.3 ms | 36.5 ms (ff_hot) | | met |
 | Model THD at 50 mVpp against the extracted value (model bench) | within 25 % | 11.7 % | | | met |
-| CMRR, typical (stretch) | at least 70 dB | 68.6 dB | | 67.3 dB | missed; 64.3 dB over 100 samples |
+| CMRR, typical (stretch) | at least 70 dB | 68.6 dB | | 67.3 dB | missed; 64.5 dB over 100 samples |
 | THD at 80 mVpp (stretch) | at most 1 % | 0.20 % | | 0.20 % | met |
 | Core alone: CMRR of the extracted core (`signoff/slabdcm_core.toml`) | at least 55 dB | 68.6 dB | | | met |
 
@@ -108,8 +108,8 @@ where marked, at 0, 27 and 70 C:
 
 The drawn core is 263.765 by 125.18 um as measured on the GDS (signoff reports 33,018 um² of area). It has zero
 DRC errors in Magic and in the kit's KLayout deck, and LVS matches (`signoff run signoff/slabdcm_core.toml`,
-SIGNOFF PASS). The 100-sample mismatch run (CMRR 64.3, 68.7 and 61.6 dB at worst at tt, ss_cold and ff_hot,
-every sample of the compensation ratio within -1.065 to -0.946) and the supply, temperature and input-CM
+SIGNOFF PASS). The 100-sample mismatch run (CMRR 64.5, 68.5 and 61.8 dB at worst at tt, ss_cold and ff_hot,
+every sample of the compensation ratio within -1.097 to -0.921; 2026-12-26, on the servo of e1fbc46) and the supply, temperature and input-CM
 crossings are in `doc/design_notes.md`.
 
 ![slabdcm_core layout](doc/slabdcm_core.png)

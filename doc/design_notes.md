@@ -440,29 +440,29 @@ and so it does now.
 
 ## Mismatch
 
-`make mismatch JOBS=8` (2026-12-25, extracted core, with GM2, bias and test-mode schematics) runs 100 fixed-seed
-samples at each corner of the cmrr bench, of the wells bench at the corner's own temperature, and of the tester
-bench (signoff's default seed, so the first ten and thirty samples are the sign-off run's):
+The cmrr and wells parts of `make mismatch`, run as its own `signoff sim` commands (2026-12-26, 02:39 to 03:10
+UTC, five ngspice jobs, on the servo of e1fbc46, extracted core, with GM2, bias and test-mode schematics), give
+100 fixed-seed samples at each corner of the cmrr bench and of the wells bench at the corner's own temperature;
+its tester part is `make mismatch-tester` (Production test, section Limits). signoff's default seed makes the
+first ten and thirty samples the sign-off run's:
 
-| Corner | CMRR worst | mean | sigma | under 65 dB | under 70 dB | Real part of VC/VCM at 2 Hz | sigma |
-|---|---|---|---|---|---|---|---|
-| tt | 64.3 dB | 78.1 dB | 6.9 dB | 2 | 14 | -1.065 to -0.963 | 0.019 |
-| ss_cold | 68.7 dB | 81.6 dB | 5.7 dB | 0 | 1 | -1.057 to -0.946 | 0.021 |
-| ff_hot | 61.6 dB | 77.0 dB | 8.2 dB | 4 | 24 | -1.053 to -0.965 | 0.017 |
+| Corner | CMRR worst | mean | sigma | under 65 dB | under 70 dB | Real part of VC/VCM at 2 Hz | sigma | The same, gmin 1e-14 S |
+|---|---|---|---|---|---|---|---|---|
+| tt | 64.5 dB | 78.0 dB | 6.8 dB | 2 | 13 | -1.096 to -0.944 | 0.027 | -1.088 to -0.950 |
+| ss_cold | 68.5 dB | 81.4 dB | 5.5 dB | 0 | 1 | -1.097 to -0.936 | 0.028 | -1.094 to -0.944 |
+| ff_hot | 61.8 dB | 77.0 dB | 8.2 dB | 4 | 24 | -1.079 to -0.921 | 0.031 | -1.084 to -0.936 |
 
-Every CMRR sample meets the specification's 55 dB, and every sample of the compensation lies within -1.1 to -0.9.
-Before the servo and the redraw the same run gave CMRR worst of 67.8, 58.2 and 58.0 dB. The redrawn core orders
+Every CMRR sample meets the specification's 55 dB, and every sample of the compensation lies within -1.1 to -0.9,
+the worst 0.003 inside at ss_cold. The Gm-C servo spreads the compensation more than the pseudo-resistor servo did
+(sigma 0.017 to 0.021 in the same run on 2026-12-25). The cause was not separated in a run; the servo pair's
+offset moves VC - VCM directly, and the ratio by about 1.7 % per mV. The worst CMRR moved by at most 0.2 dB from
+that run (64.3, 68.7 and 61.6 dB). Before that servo and
+the redraw the same run gave CMRR worst of 67.8, 58.2 and 58.0 dB. The redrawn core orders
 its devices differently, so the samples are new draws, and the change of 10.5 dB at ss_cold and 3.6 dB at ff_hot
 is not all the servo's. The CMRR spread still comes from each tail's CM current split by its own pair's
 mismatch, which the compensation does not cancel. The aim of 70 dB at the worst of ten samples at every corner is
 met at ss_cold only (signoff run: 68.6 dB at tt, 73.9 dB at ss_cold, 66.6 dB at ff_hot). The sigma is a plain
 standard deviation of the dB values.
-
-The CMRR part was run again after the test-pin pull-downs and the cmrr bench's 10 nV tolerance, with the target's
-own commands (`signoff sim signoff/slabdcm.toml cmrr --corner CORNER --samples 100`, 2026-12-25), and gave the
-same worst, mean, sigma and counts to the digits of the table. The wells samples were not run again. The tester
-samples of this run were taken under the earlier procedure; the tester's limits now come from `make
-mismatch-tester` at the insertion (`doc/tester.md`).
 
 ## Model
 
