@@ -126,8 +126,9 @@ without mismatch and within 0.56 dB on every sample, its band noise within 0.14 
 GM2, bias and test-mode schematics; design notes, section Model).
 
 Open items, with their reasons and attempts, are listed in `signoff/pending`, and the design notes explain them:
-the output node's conductance budget (a row of our own, three attempts recorded) and the aim of 70 dB CMRR at
-every corner (missed at tt and ff_hot, and so the stretch row).
+the output node's conductance budget (a row of our own, three attempts recorded), the aim of 70 dB CMRR at
+every corner (missed at tt and ff_hot, and so the stretch row), and the CM compensation at an input CM of 0.22 V
+at ss_cold and 70 C, -0.896 against -0.9 (`make crossings`, a case that the CI corners leave out).
 
 ## Status
 

@@ -418,25 +418,29 @@ loop's split independent of the input CM, so the range is now set by headroom.
 
 ## Crossings
 
-`make crossings JOBS=8` (2026-12-25, extracted core, with GM2, bias and test-mode schematics) runs the function, op
-and wells benches at two supply and temperature crossings, and the function, op, wells, testmode and cmrr benches
-with ten mismatch samples at both ends of the input CM range at the three corners:
+`make crossings JOBS=8` (2026-12-26, 03:17 to 03:30 UTC, on the servo of e1fbc46, extracted core, with GM2, bias
+and test-mode schematics) runs the function, op and wells benches at two supply and temperature crossings, and the
+function, op, wells, testmode and cmrr benches with ten mismatch samples at both ends of the input CM range at the
+three corners. The compensation column spans the wells bench at 0, 27 and 70 C and its 30 mismatch samples:
 
-| Case | Passband gain | Real part of VC/VCM at 2 Hz, 0/27/70 C and 30 samples | TM_OPEN rise, worst of 10 | CMRR, worst of 10 |
-|---|---|---|---|---|
-| ss_cold at 0.70 V | +0.39 dB | -1.057 to -0.974 | not run | not run |
-| ff_hot at 0.60 V | -0.92 dB | -1.015 to -0.953 | not run | not run |
-| input CM 0.22 V, tt / ss_cold / ff_hot | +0.34 / +0.81 / -0.55 dB | -1.045 to -0.901 (ss_cold, 70 C) | 23.9 / 19.3 / 10.5 dB | 68.0 / 73.8 / 62.9 dB |
-| input CM 0.32 V, tt / ss_cold / ff_hot | -0.58 / -0.18 / -1.26 dB | -1.015 to -0.945 | 19.7 / 22.8 / 18.1 dB | 68.9 / 73.9 / 67.9 dB |
+| Case | Passband gain | Real part of VC/VCM at 2 Hz | The same, gmin 1e-14 S, 0/27/70 C | TM_OPEN rise, worst of 10 | CMRR, worst of 10 |
+|---|---|---|---|---|---|
+| ss_cold at 0.70 V | +0.39 dB | -1.071 to -0.980 | -1.014 to -0.984 | not run | not run |
+| ff_hot at 0.60 V | -0.92 dB | -1.054 to -0.945 | -0.999 to -0.994 | not run | not run |
+| input CM 0.22 V, tt / ss_cold / ff_hot | +0.34 / +0.81 / -0.55 dB | -1.066 to **-0.896** (ss_cold, 70 C) | -1.014 to **-0.887** (ss_cold, 70 C) | 21.4 / 17.6 / 10.7 dB | 68.0 / 73.8 / 62.8 dB |
+| input CM 0.32 V, tt / ss_cold / ff_hot | -0.58 / -0.18 / -1.26 dB | -1.057 to -0.956 | -1.013 to -0.990 | 19.1 / 24.5 / 17.0 dB | 68.8 / 74.0 / 67.9 dB |
 
-Every specification row and every project row of these benches is met at every crossing, except
-output_node_budget (35 to 46 %, open) and function_typical, a tt row that `--corner` brings to the other
-corners. At an input CM of 0.22 V two rows are close to their limits: the real part of VC/VCM is -0.901 at
-ss_cold and 70 C, where the control pair's forward well junctions lower the fast loop's gain most, and the
-TM_OPEN rise is 10.5 dB at ff_hot. The saturation margin is at least 15.9 mV and the gate servos stay at least
-0.110 V from the rails in every case. The first design's boost devices left saturation at 0.22 V and ss_cold;
-with VC held at the input CM they no longer do. `make crossings` exits non-zero while a project row is missed,
-and so it does now.
+At an input CM of 0.22 V, ss_cold and 70 C the compensation misses the architecture's bound of 0.1: the real
+part of VC/VCM is -0.896 at the default gmin and -0.887 at gmin 1e-14 S (rows vc_cm_gain and vc_cm_gain_gmin at
+that crossing). With the pseudo-resistor servo the same case read -0.901. There the control pair's forward well
+junctions lower the fast loop's gain most, and the servo's fixed offset, n U_T ln(26/20), no longer makes up for
+L/(1 + L). It is listed in `signoff/pending` (vc_cm_crossing); no attempt has been made on this servo yet. Every
+other specification and project row of these benches is met at every crossing, except output_node_budget (35 to
+46 %, open) and function_typical, a tt row that `--corner` brings to the other corners. The TM_OPEN rise is 10.7 dB
+at ff_hot and 0.22 V, near its 10 dB. The saturation margin is at least 2.4 mV (ff_hot at 0.60 V, 70 C) and the
+gate servos stay at least 0.110 V from the rails in every case. The function bench's mismatch samples, which no
+row judges, reach -1.55 dB of passband gain at ff_hot and 0.32 V. `make crossings` exits non-zero while a project
+row is missed, and so it does now.
 
 ## Mismatch
 
