@@ -104,7 +104,7 @@ where marked, at 0, 27 and 70 C:
 | Model band noise against the noise bench's, tt (model_noise_error) | -10 to 10 % | MODEL_NOISE | met |
 | Difference of the two GM2 half-pairs' fitted transconductances (modelgm2 bench) | at most 5 % | MODEL_GM2 | met |
 | A floating test pin with 100 pA of pad leakage (pins bench) | at most 50 mV | 3.3 mV (ss_cold) | met |
-| Production test: eighteen tester figures at two insertions from power-up, 0.65 V, 27 C, pins at 1.8 V, outputs at 50 pF probe pads (`doc/tester.md`) | per figure | TESTER_SUMMARY | met at the three process corners |
+| Production test: eighteen tester figures at two insertions from power-up, 0.65 V, 27 C, pins at 1.8 V, outputs at 50 pF probe pads (`doc/tester.md`) | per figure | every figure inside its limits at tt, ss_cold and ff_hot without mismatch; ten of ten planted defects rejected at each corner; 31 of 300 mismatch samples (3 tt, 3 ss_cold, 25 ff_hot) outside a limit and inside the silicon range | met at the three process corners |
 
 The drawn core is 263.765 by 125.18 um as measured on the GDS (signoff reports 33,018 um² of area). It has zero
 DRC errors in Magic and in the kit's KLayout deck, and LVS matches (`signoff run signoff/slabdcm_core.toml`,
