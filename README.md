@@ -48,14 +48,15 @@ simulates the Magic extraction of slabdcm_core (devices and wiring capacitance) 
 bias block and the test-mode block as schematics with estimated wire loads: extracted core, with GM2, bias and
 test-mode schematics. Corners are tt (0.65 V, 27 C), ss_cold (0.60 V, 0 C) and ff_hot (0.70 V, 70 C), and CMRR
 is the worst of ten mismatch samples at each corner. The schematic column is the same benches with
-`--schematic` (run `build/schematic`, ten samples a corner), at tt for the rows held at typical. Typical figures
+`--schematic` (`signoff sim signoff/slabdcm.toml function cmrr thd bandwidth --schematic`, 2026-12-26, ten
+samples a corner), at tt for the rows held at typical. Typical figures
 without mismatch are printed by `make`.
 
 | Row | Limit | Extracted, tt | Extracted, worst corner | Schematic, worst corner | Status |
 |---|---|---|---|---|---|
 | Passband gain at 10 Hz, typical | -0.5 to 0.5 dB | -0.13 dB | | -0.10 dB | met |
 | Passband gain at 10 Hz | -1.5 to 1.5 dB | | -0.88 dB (ff_hot), +0.30 dB (ss_cold) | -0.85 dB (ff_hot), +0.34 dB (ss_cold) | met |
-| CMRR at 50 Hz, worst of 10 samples | at least 55 dB | 68.6 dB | 66.6 dB (ff_hot) | 64.4 dB (ff_hot) | met |
+| CMRR at 50 Hz, worst of 10 samples | at least 55 dB | 68.6 dB | 66.6 dB (ff_hot) | 64.1 dB (ff_hot) | met |
 | Output CM gain rise with TM_OPEN high, read at ATP2 | at least 10 dB | 23.6 dB | | | met |
 | THD at 50 mVpp, 50 Hz | at most 1 % | 0.078 % | 0.092 % (ss_cold) | 0.092 % (ss_cold) | met |
 | Input-referred noise, 0.5 to 150 Hz | at most 50 uV | 43.0 uV | | | met |
@@ -66,7 +67,7 @@ without mismatch are printed by `make`.
 | Overshoot after a charge step into both outputs | at most 10 % | 0.0010 % | 0.0015 % (ff_hot) | | met |
 | Start-up after a 100 us VDD ramp | at most 50 ms | 5.3 ms | 36.5 ms (ff_hot) | | met |
 | Model THD at 50 mVpp against the extracted value (model bench) | within 25 % | 11.7 % | | | met |
-| CMRR, typical (stretch) | at least 70 dB | 68.6 dB | | 67.3 dB | missed; 64.5 dB over 100 samples |
+| CMRR, typical (stretch) | at least 70 dB | 68.6 dB | | 67.1 dB | missed; 64.5 dB over 100 samples |
 | THD at 80 mVpp (stretch) | at most 1 % | 0.20 % | | 0.20 % | met |
 | Core alone: CMRR of the extracted core (`signoff/slabdcm_core.toml`) | at least 55 dB | 68.6 dB | | | met |
 

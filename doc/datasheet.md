@@ -76,15 +76,15 @@ sample N is the same draw in every run.
 <!-- runs: written by tools/datasheet.py -->
 | Run | Target | Command | Finished |
 |---|---|---|---|
-| corners | `make datasheet` | `signoff sim signoff/slabdcm.toml function bandwidth power offset thd noise startup --corner tt,ss_cold,ff_hot --samples 0 --out build/datasheet/corners` | 2026-12-25 14:32 |
-| amplitudes | `make datasheet` | `signoff sim signoff/slabdcm.toml thd --corner tt --at vidpp=0.02,0.08,0.15 --samples 0 --out build/datasheet/amplitudes` | 2026-12-25 14:33 |
-| iref | `make datasheet` | `signoff sim signoff/slabdcm.toml function bandwidth power offset --corner tt,ss_cold,ff_hot --at iref=4n,6n --samples 0 --out build/datasheet/iref` | 2026-12-25 14:34 |
-| mismatch | `make datasheet` | `signoff sim signoff/slabdcm.toml power offset psrr --corner tt,ss_cold,ff_hot --samples 30 --out build/datasheet/mismatch` | 2026-12-25 14:39 |
-| iref_cmrr | `make datasheet` | `signoff sim signoff/slabdcm.toml cmrr --corner tt,ss_cold,ff_hot --at iref=4n,6n --samples 10 --out build/datasheet/iref_cmrr` | 2026-12-25 14:41 |
-| cmrr_tt | `make mismatch` | `signoff sim signoff/slabdcm.toml cmrr --corner tt --samples 100 --out build/mismatch/tt` | 2026-12-25 14:19 |
-| cmrr_ss_cold | `make mismatch` | `signoff sim signoff/slabdcm.toml cmrr --corner ss_cold --samples 100 --out build/mismatch/ss_cold` | 2026-12-25 14:25 |
-| cmrr_ff_hot | `make mismatch` | `signoff sim signoff/slabdcm.toml cmrr --corner ff_hot --samples 100 --out build/mismatch/ff_hot` | 2026-12-25 14:29 |
-| sweeps | `make sweeps` | `signoff sim signoff/slabdcm.toml model --corner tt,ss_cold,ff_hot --out build/sweeps/model` | 2026-12-25 14:18 |
+| corners | `make datasheet` | `signoff sim signoff/slabdcm.toml function bandwidth power offset thd noise startup --corner tt,ss_cold,ff_hot --samples 0 --out build/datasheet/corners` | 2026-12-26 03:26 |
+| amplitudes | `make datasheet` | `signoff sim signoff/slabdcm.toml thd --corner tt --at vidpp=0.02,0.08,0.15 --samples 0 --out build/datasheet/amplitudes` | 2026-12-26 03:28 |
+| iref | `make datasheet` | `signoff sim signoff/slabdcm.toml function bandwidth power offset --corner tt,ss_cold,ff_hot --at iref=4n,6n --samples 0 --out build/datasheet/iref` | 2026-12-26 03:28 |
+| mismatch | `make datasheet` | `signoff sim signoff/slabdcm.toml power offset psrr --corner tt,ss_cold,ff_hot --samples 30 --out build/datasheet/mismatch` | 2026-12-26 03:34 |
+| iref_cmrr | `make datasheet` | `signoff sim signoff/slabdcm.toml cmrr --corner tt,ss_cold,ff_hot --at iref=4n,6n --samples 10 --out build/datasheet/iref_cmrr` | 2026-12-26 03:38 |
+| cmrr_tt | `make mismatch` | `signoff sim signoff/slabdcm.toml cmrr --corner tt --samples 100 --out build/mismatch/tt` | 2026-12-26 02:47 |
+| cmrr_ss_cold | `make mismatch` | `signoff sim signoff/slabdcm.toml cmrr --corner ss_cold --samples 100 --out build/mismatch/ss_cold` | 2026-12-26 02:54 |
+| cmrr_ff_hot | `make mismatch` | `signoff sim signoff/slabdcm.toml cmrr --corner ff_hot --samples 100 --out build/mismatch/ff_hot` | 2026-12-26 03:01 |
+| sweeps | `make sweeps` | `signoff sim signoff/slabdcm.toml model --corner tt,ss_cold,ff_hot --out build/sweeps/model` | 2026-12-25 23:59 |
 <!-- end of runs -->
 
 A run finished when its log was last written (UTC). `make datasheet` repeats the runs of its own target and
@@ -100,17 +100,17 @@ only samples.
 <!-- electrical: written by tools/datasheet.py -->
 | Figure | Condition | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| Passband gain | 20 mVpp differential at 10 Hz through the electrodes | -0.8805 (ff_hot) | -0.1344 | 0.3012 (ss_cold) | dB | -1.5 to 1.5; -0.5 to 0.5 (tt) | corners |
+| Passband gain | 20 mVpp differential at 10 Hz through the electrodes | -0.8791 (ff_hot) | -0.1339 | 0.3009 (ss_cold) | dB | -1.5 to 1.5; -0.5 to 0.5 (tt) | corners |
 | -3 dB bandwidth | differential | 132.6 (ss_cold) | 154.1 | 181.6 (ff_hot) | Hz | 90 to 300 | corners |
-| CMRR at 50 Hz | 20 mV CM sine, one lead doubled, 100 samples a corner | 61.59 (ff_hot sample 82) | 77.78 | 99.11 (ss_cold sample 98) | dB | at least 55 | cmrr_tt, cmrr_ss_cold, cmrr_ff_hot |
-| PSRR at 50 Hz | 10 mV on VDD, 30 samples a corner | 56.27 (ss_cold sample 18) | 75.8 | 107.1 (ff_hot sample 11) | dB |  | mismatch |
-| Supply to output CM gain at 50 Hz | 10 mV on VDD, 30 samples a corner | -32.32 (ff_hot sample 10) | -27.9 | -16.28 (ss_cold sample 20) | dB |  | mismatch |
-| Input-referred offset | 30 samples a corner | -8.653 (ff_hot sample 20) | 0.9264 | 10.99 (ff_hot sample 18) | mV |  | mismatch |
+| CMRR at 50 Hz | 20 mV CM sine, one lead doubled, 100 samples a corner | 61.76 (ff_hot sample 82) | 77.68 | 102.6 (ff_hot sample 39) | dB | at least 55 | cmrr_tt, cmrr_ss_cold, cmrr_ff_hot |
+| PSRR at 50 Hz | 10 mV on VDD, 30 samples a corner | 56.3 (ss_cold sample 18) | 75.8 | 105.2 (ff_hot sample 11) | dB |  | mismatch |
+| Supply to output CM gain at 50 Hz | 10 mV on VDD, 30 samples a corner | -32.29 (ff_hot sample 10) | -27.88 | -16.27 (ss_cold sample 20) | dB |  | mismatch |
+| Input-referred offset | 30 samples a corner | -8.651 (ff_hot sample 20) | 0.9265 | 10.99 (ff_hot sample 18) | mV |  | mismatch |
 | Output CM level | inputs at 0.27 V, corners and 30 samples a corner | 150.1 (ff_hot sample 21) | 237.9 | 300.9 (ss_cold sample 16) | mV |  | corners, mismatch |
-| Supply power | IREF excluded, corners and 30 samples a corner | 57.53 (ss_cold sample 5) | 78.12 | 108.9 (ff_hot sample 28) | nW | at most 85 (tt) | corners, mismatch |
-| THD | 50 mVpp differential at 50 Hz | 0.07006 (ff_hot) | 0.0784 | 0.09166 (ss_cold) | % | at most 1 | corners |
-| Input-referred noise | 0.5 to 150 Hz, from .noise | 40.35 (ss_cold) | 42.99 | 47.17 (ff_hot) | uVrms | at most 50 (tt) | corners |
-| Start-up | outputs within 1 mV after a 100 us VDD ramp | 4.892 (ff_hot) | 5.292 | 6.303 (ss_cold) | ms | at most 50 | corners |
+| Supply power | IREF excluded, corners and 30 samples a corner | 59.75 (ss_cold sample 5) | 80.17 | 101.2 (ff_hot sample 28) | nW | at most 85 (tt) | corners, mismatch |
+| THD | 50 mVpp differential at 50 Hz | 0.0701 (ff_hot) | 0.07842 | 0.09164 (ss_cold) | % | at most 1 | corners |
+| Input-referred noise | 0.5 to 150 Hz, from .noise | 40.35 (ss_cold) | 42.99 | 47.16 (ff_hot) | uVrms | at most 50 (tt) | corners |
+| Start-up | outputs within 1 mV after a 100 us VDD ramp | 5.346 (tt) | 5.346 | 36.5 (ff_hot) | ms | at most 50 | corners |
 <!-- end of electrical -->
 
 The limits come from the specification. Power, noise and the tighter gain limit are specified at tt only, and
@@ -134,21 +134,21 @@ first ten samples of the CMRR runs of `make mismatch`, which are the same draws 
 <!-- reference: written by tools/datasheet.py -->
 | Figure | IREF | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Passband gain | 5 nA | -0.8805 (ff_hot) | -0.1344 | 0.3012 (ss_cold) | dB | corners |
-| Passband gain | 4 nA | -1.071 (ff_hot iref=4n) | -0.3132 | 0.1265 (ss_cold iref=4n) | dB | iref |
-| Passband gain | 6 nA | -0.7292 (ff_hot iref=6n) | 0.008851 | 0.4371 (ss_cold iref=6n) | dB | iref |
+| Passband gain | 5 nA | -0.8791 (ff_hot) | -0.1339 | 0.3009 (ss_cold) | dB | corners |
+| Passband gain | 4 nA | -1.069 (ff_hot iref=4n) | -0.3129 | 0.1257 (ss_cold iref=4n) | dB | iref |
+| Passband gain | 6 nA | -0.7279 (ff_hot iref=6n) | 0.00971 | 0.4371 (ss_cold iref=6n) | dB | iref |
 | -3 dB bandwidth | 5 nA | 132.6 (ss_cold) | 154.1 | 181.6 (ff_hot) | Hz | corners |
 | -3 dB bandwidth | 4 nA | 108.6 (ss_cold iref=4n) | 126.1 | 149.5 (ff_hot iref=4n) | Hz | iref |
 | -3 dB bandwidth | 6 nA | 156.1 (ss_cold iref=6n) | 181.6 | 213.1 (ff_hot iref=6n) | Hz | iref |
-| Supply power | 5 nA | 64.29 (ss_cold) | 78.12 | 103.8 (ff_hot) | nW | corners |
-| Supply power | 4 nA | 51.9 (ss_cold iref=4n) | 63.23 | 86.4 (ff_hot iref=4n) | nW | iref |
-| Supply power | 6 nA | 76.56 (ss_cold iref=6n) | 92.92 | 121.1 (ff_hot iref=6n) | nW | iref |
+| Supply power | 5 nA | 66.99 (ss_cold) | 80.17 | 95.75 (ff_hot) | nW | corners |
+| Supply power | 4 nA | 54.03 (ss_cold iref=4n) | 64.56 | 77.47 (ff_hot iref=4n) | nW | iref |
+| Supply power | 6 nA | 79.83 (ss_cold iref=6n) | 95.68 | 113.9 (ff_hot iref=6n) | nW | iref |
 | Output CM level | 5 nA | 180.3 (ff_hot) | 237.9 | 276.4 (ss_cold) | mV | corners |
 | Output CM level | 4 nA | 173.1 (ff_hot iref=4n) | 231.3 | 271.2 (ss_cold iref=4n) | mV | iref |
 | Output CM level | 6 nA | 186.3 (ff_hot iref=6n) | 243.3 | 280.5 (ss_cold iref=6n) | mV | iref |
-| CMRR at 50 Hz, 10 samples a corner | 5 nA | 66.64 (ff_hot sample 2) | 77.23 | 89.84 (ff_hot sample 5) | dB | cmrr_tt, cmrr_ss_cold, cmrr_ff_hot |
-| CMRR at 50 Hz, 10 samples a corner | 4 nA | 66.58 (ff_hot iref=4n sample 2) | 77.13 | 89.92 (ff_hot iref=4n sample 5) | dB | iref_cmrr |
-| CMRR at 50 Hz, 10 samples a corner | 6 nA | 66.68 (ff_hot iref=6n sample 2) | 77.34 | 89.74 (ff_hot iref=6n sample 5) | dB | iref_cmrr |
+| CMRR at 50 Hz, 10 samples a corner | 5 nA | 66.64 (ff_hot sample 2) | 77.21 | 89.56 (ff_hot sample 5) | dB | cmrr_tt, cmrr_ss_cold, cmrr_ff_hot |
+| CMRR at 50 Hz, 10 samples a corner | 4 nA | 66.59 (ff_hot iref=4n sample 2) | 77.13 | 89.7 (ff_hot iref=4n sample 5) | dB | iref_cmrr |
+| CMRR at 50 Hz, 10 samples a corner | 6 nA | 66.68 (ff_hot iref=6n sample 2) | 77.31 | 89.29 (ff_hot iref=6n sample 5) | dB | iref_cmrr |
 <!-- end of reference -->
 
 Power scales with IREF, and with IREF 20 % high the power at tt exceeds the 85 nW that the specification sets at
@@ -174,10 +174,10 @@ the bias block if their wiring stays below metal 3, which the estimate does not 
 |---|---|---|---|---|
 | slabdcm_core | 14083 | | 33018 | GDS, 263.765 x 125.18 um |
 | slabdcm_gm2 | 1654 | 0 | 3878 | estimate |
-| slabdcm_bias | 3619 | 31510 | 39996 | estimate |
+| slabdcm_bias | 6106 | 78587 | 92902 | estimate |
 | slabdcm_testmode | 517 | 0 | 1213 | estimate |
 | slabdcm_filter | 0 | 16384 | 16384 | estimate |
-| channel | | | 94489 | estimate |
+| channel | | | 147395 | estimate |
 
 Routing factor of the drawn core: 2.34.
 <!-- end of area -->
@@ -195,8 +195,7 @@ Routing factor of the drawn core: 2.34.
 - **Inputs.** INP and INN are bare n-wells, the bodies of the bulk-driven pairs. A well junction forward-biases
   if the pin is driven below the p+ sources in that well, or below VSS through the well-to-substrate junction,
   and the input then draws current. The input is about 5 pF (row input_well_cap, README section Results), and at
-  DC only reverse-biased junctions and the control-well servo's pseudo-resistors (about 8e11 ohm at 70 C and far
-  more when cold) load it. With the CM loop working, the model bench reads each input's CM conductance at
+  DC only reverse-biased junctions load it, since the control-well servo senses INP and INN on nfet gates. With the CM loop working, the model bench reads each input's CM conductance at
   50 Hz as 0.13 to 0.54 nS over the corners (gin). The protection must not add a leakage of that order at 70 C,
   which a full-size ESD diode pair to VDD and VSS can exceed. We suggest a series resistor on the
   pad side (the electrode networks already present 51 and 102 kOhm) and small diodes whose leakage at 70 C is
