@@ -33,7 +33,7 @@ signoff: deps layout model
 # LAYOUT
 layout: build/gds/slabdcm_core.gds
 
-build/gds/slabdcm_core.gds: layout/slabdcm_core.py
+build/gds/slabdcm_core.gds: layout/slabdcm_core.py layout/units.py
 	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { \
 		echo "layout: $(KLAYOUT_PYTHON) has no klayout module; set PYTHON_EXE to a Python that has it" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/slabdcm_core.py $@

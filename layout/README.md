@@ -1,8 +1,8 @@
 # Core layout
 
 The cell slabdcm_core holds GM1, the common-mode extractor and the common-mode amplifier of
-`netlist/slabdcm_core.spice`. It is drawn by `slabdcm_core.py` from plain klayout.db shapes, one function per
-device kind. Every transistor is a unit of the schematic, and every wire is drawn where the script places it.
+`netlist/slabdcm_core.spice`. It is drawn by `slabdcm_core.py` from plain klayout.db shapes. The device, row and
+spine functions that every block's script shares are in `units.py`, one function per device kind. Every transistor is a unit of the schematic, and every wire is drawn where the script places it.
 There is no router and no generator library (sky130A's KLayout PCells need gdsfactory, which is not installed).
 
 ```
