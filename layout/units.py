@@ -253,17 +253,19 @@ class Row:
                    [one.moved(dx, dy) for one in self.islands])
 
     def reach(self, cell, spines, ends=None):
-        """Run each track from the row's left end to its net's met3 spine at x (nm), with a via2 there.
+        """Run each track from the row's left end to the farthest of its net's met3 spines at x (nm), with a via2
+        at each of them.
 
-        ends may give a net's tracks a farther end (nm) than its spine.
+        ends may give a net's tracks a farther end (nm) than its spines.
         """
         for net, ys in self.tracks.items():
-            end = max(self.right, spines[net] + 300, (ends or {}).get(net, 0))
+            end = max(self.right, max(spines[net]) + 300, (ends or {}).get(net, 0))
             for y in ys:
                 box(cell, MET2, self.left, y - TRACK // 2, end, y + TRACK // 2)
-                box(cell, VIA2, spines[net] - VIA2_CUT // 2, y - VIA2_CUT // 2, spines[net] + VIA2_CUT // 2, y + VIA2_CUT // 2)
-                square(cell, MET2, spines[net], y, VIA2_MET2)
-                square(cell, MET3, spines[net], y, VIA2_MET3)
+                for x in spines[net]:
+                    box(cell, VIA2, x - VIA2_CUT // 2, y - VIA2_CUT // 2, x + VIA2_CUT // 2, y + VIA2_CUT // 2)
+                    square(cell, MET2, x, y, VIA2_MET2)
+                    square(cell, MET3, x, y, VIA2_MET3)
 
 
 def _via1(cell, x, y):
@@ -282,7 +284,8 @@ def row(cell, slots, tracks, gate):
     """Place devices left to right, the row's rings starting at the origin, each slot a (Device, nets) or None.
 
     nets maps "source", "drain", "gate" and "well" to net names. Devices share one island while their wells
-    are on one net, and a None slot starts a new island. tracks names the met2 tracks over the strips, top
+    are on one net, and a None slot starts a new island. An integer slot widens the gap before the next
+    island by that many nm. tracks names the met2 tracks over the strips, top
     first, and a net may have several. The track over the gate straps carries gate. A slot with every
     terminal on one net is a dummy, whose gate strap is tied to one of its own strips.
     """
@@ -290,13 +293,18 @@ def row(cell, slots, tracks, gate):
     y = RING + RING_GAP - first.core.bottom
     if any((one.tracks, one.gate_track) != (first.tracks, first.gate_track) or len(one.tracks) != len(tracks) for one, _ in filter(None, slots)):
         raise ValueError("the devices of a row must share their track rows")
-    islands, fresh = [], True
+    islands, spacers, fresh, extra = [], [], True, 0
     for slot in slots:
         if slot is None:
             fresh = True
             continue
+        if isinstance(slot, int):
+            fresh, extra = True, extra + slot
+            continue
         if fresh or islands[-1][0][1]["well"] != slot[1]["well"]:
             islands.append([])
+            spacers.append(extra)
+            extra = 0
         islands[-1].append(slot)
         fresh = False
 
@@ -304,7 +312,8 @@ def row(cell, slots, tracks, gate):
     for net, offset in zip(tracks, first.tracks):
         track_y.setdefault(net, []).append(y + offset)
     placed, extents, cursor = [], [], 0
-    for members in islands:
+    for members, spacer in zip(islands, spacers):
+        cursor += spacer
         offsets, core, start = [], db.Box(), cursor + RING + RING_GAP
         for one, _ in members:
             offsets.append(start - one.core.left)
@@ -349,16 +358,20 @@ def row(cell, slots, tracks, gate):
     return Row(extent, found, extent.left + WELL, extent.right - WELL, centres, extents)
 
 
-def unit_row(layout, name, unit, order, units, tracks, gate, alone=None, ties=None):
+def unit_row(layout, name, unit, order, units, tracks, gate, alone=None, ties=None, spacer=0):
     """A row of one unit in its own cell, from an order string of unit letters.
 
     units maps each letter to the unit's source, drain and well nets. A space starts a new island, and "-" is a
-    dummy unit with every terminal on its island's well net, or on alone in an island of its own. ties names
-    the net of a p-tap ring around the islands and between them.
+    dummy unit with every terminal on its island's well net, or on alone in an island of its own. A "|" widens
+    the gap between two islands by spacer (um). ties names the net of a p-tap ring around the islands and
+    between them.
     """
     cell = layout.create_cell(name)
     slots, letters = [], []
     for part in order.split():
+        if part == "|":
+            slots.append(nm(spacer))
+            continue
         wells = {units[letter]["well"] for letter in part if letter != "-"} or {alone}
         if len(wells) != 1 or None in wells:
             raise ValueError(f"the island {part} of {name} has the well nets {sorted(wells)}")
@@ -377,28 +390,33 @@ def unit_row(layout, name, unit, order, units, tracks, gate, alone=None, ties=No
 def spines(cell, rows, order, matched=(), texts=None, gap=2.0, pitch=1.0, width=0.5):
     """A vertical met3 spine for each net right of the rows, in the given order, joined to its tracks and labelled at its top.
 
-    A None in order leaves a place empty. The spines of each pair of nets in matched start at the same height,
-    and the tracks of both end at the farther spine, so the two nets cross the same wires. texts may give a
-    spine's label another text than its net.
+    A None in order leaves a place empty, and a net named twice gets a second spine, a shield joined to the same
+    tracks. The spines of each group of nets in matched start at the same height, and their tracks end at the
+    group's farthest spine, so the nets cross the same wires. texts may give a spine's label another text than
+    its net.
     """
     missing = {net for one in rows for net in one.tracks} - set(order)
     if missing:
         raise ValueError(f"no spine is given for {sorted(missing)}")
     right = max(one.right for one in rows) + nm(gap)
-    places = {net: right + nm(pitch) * index for index, net in enumerate(order) if net}
+    places = {}
+    for index, net in enumerate(order):
+        if net:
+            places.setdefault(net, []).append(right + nm(pitch) * index)
     bottom = {net: min(track for one in rows for track in one.tracks.get(net, [])) for net in places}
     ends = {}
-    for pair in matched:
-        for net in pair:
-            bottom[net] = min(bottom[other] for other in pair)
-            ends[net] = max(places[other] for other in pair) + 300
+    for group in matched:
+        for net in group:
+            bottom[net] = min(bottom[other] for other in group)
+            ends[net] = max(max(places[other]) for other in group) + 300
     for one in rows:
         one.reach(cell, places, ends)
     ceiling = max(one.box.top for one in rows) + 1000
     half = nm(width) // 2
-    for net, x in places.items():
-        box(cell, MET3, x - half, bottom[net] - half, x + half, ceiling + half)
-        shapes(cell, MET3_LABEL).insert(db.Text((texts or {}).get(net, net), db.Trans(x, ceiling)))
+    for net, xs in places.items():
+        for x in xs:
+            box(cell, MET3, x - half, bottom[net] - half, x + half, ceiling + half)
+        shapes(cell, MET3_LABEL).insert(db.Text((texts or {}).get(net, net), db.Trans(xs[0], ceiling)))
     return places
 
 
