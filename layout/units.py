@@ -21,6 +21,12 @@ VIA1 = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+VIA4 = (71, 44)
+MET5 = (72, 20)
+CAPM = (89, 44)
+CAP2M = (97, 44)
 MET3_LABEL = (70, 5)  # signoff and Magic read texts of purpose 5 on a metal as net names
 
 # DEVICE RULES (nm)
@@ -52,6 +58,18 @@ WELL = 180              # n-well beyond diffusion and tap
 UNIT_GAP = 400          # diffusion to diffusion between units in one island
 ISLAND_GAP = 1630       # ring to ring between islands, for 1.27 um of n-well spacing
 TIE_GAP = (ISLAND_GAP - 2 * WELL - RING) // 2  # n-well to a p-tap stripe in the middle between islands
+
+# MIM RULES (nm)
+MIM_MAX = 30000         # Magic's cap_mim generator stops at 30 um, inside the KLayout deck's 40 um (capm.6)
+MIM_MIN = 2000
+PLATE = 200             # bottom and middle plates beyond capm, 140 for capm.3 and cap2m.3
+VIA3_CUT = 200
+VIA3_SPACE = 200
+VIA3_INSET = 260        # capm around a via3 cut, 140 in Magic's capm.4
+VIA4_CUT = 800
+VIA4_SPACE = 800
+VIA4_INSET = 400        # cap2m and met5 around a via4 cut, 200 for cap2m.4 and 310 for met5.3
+MIM_CLEAR = 1340        # capm or cap2m to unrelated met3 or met4 (capm.11, cap2m.11)
 
 MODELS = {
     ("p", False): "sky130_fd_pr__pfet_01v8",
@@ -179,6 +197,48 @@ def pfet(layout, w, l, nf=1, lvt=False, tracks=3, drain_ends=True, contact_pitch
 def nfet(layout, w, l, nf=1, lvt=True, tracks=3, drain_ends=False, contact_pitch=None):
     """nfet_01v8_lvt (or plain with lvt False) in the p-substrate."""
     return _mos(layout, "n", w, l, nf, lvt, tracks, drain_ends, contact_pitch)
+
+
+@dataclasses.dataclass
+class Mim:
+    cell: db.Cell
+    capm: db.Box
+    bottom: db.Box       # met3
+    top: db.Box          # met4, the second capacitor's bottom plate when stacked
+    cap2m: db.Box = None
+    top2: db.Box = None  # met5
+
+
+def _cuts(cell, layer, area, size, space):
+    for x in spread(area.left, area.right, size, space):
+        for y in spread(area.bottom, area.top, size, space):
+            box(cell, layer, x, y, x + size, y + size)
+
+
+def mim(layout, w, l, stacked=False):
+    """cap_mim_m3_1 of w by l um in a cell of its own, its capm at the origin, and over it a cap_mim_m3_2 of the
+    same size when stacked.
+
+    A full via3 array joins capm to the met4 plate. Stacked, that plate is also the bottom plate of the second
+    capacitor, whose cap2m has a full via4 array to a met5 plate of its own size. The met3 and met4 plates reach
+    0.2 um beyond capm. Wires of other nets on met3 or met4 must keep 1.34 um from capm, and met2 and via2 must
+    keep 1.2 um from it, because the kit's KLayout deck checks its capm rules against them.
+    """
+    w, l = nm(w), nm(l)
+    if not (MIM_MIN <= w <= MIM_MAX and MIM_MIN <= l <= MIM_MAX) or w % GRID or l % GRID:
+        raise ValueError(f"a MIM unit of {w} by {l} nm is outside 2 to 30 um or off the grid; draw an array of units")
+    cell = layout.create_cell(f"slabdcm_cap_mim_w{w}_l{l}{'_stacked' if stacked else ''}")
+    capm = box(cell, CAPM, 0, 0, w, l)
+    plate = capm.enlarged(PLATE, PLATE)
+    shapes(cell, MET3).insert(plate)
+    shapes(cell, MET4).insert(plate)
+    _cuts(cell, VIA3, capm.enlarged(-VIA3_INSET, -VIA3_INSET), VIA3_CUT, VIA3_SPACE)
+    made = Mim(cell, capm, db.Box(plate), db.Box(plate))
+    if stacked:
+        made.cap2m = box(cell, CAP2M, 0, 0, w, l)
+        made.top2 = box(cell, MET5, 0, 0, w, l)
+        _cuts(cell, VIA4, capm.enlarged(-VIA4_INSET, -VIA4_INSET), VIA4_CUT, VIA4_SPACE)
+    return made
 
 
 # TAPS
