@@ -31,15 +31,21 @@ signoff: deps layout model
 	@cat signoff/pending
 
 # LAYOUT
-layout: build/gds/slabdcm_core.gds
+layout: build/gds/slabdcm_core.gds build/gds/slabdcm_bias.gds
 
 build/gds/slabdcm_core.gds: layout/slabdcm_core.py layout/units.py
 	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { \
 		echo "layout: $(KLAYOUT_PYTHON) has no klayout module; set PYTHON_EXE to a Python that has it" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/slabdcm_core.py $@
 
+build/gds/slabdcm_bias.gds: layout/slabdcm_bias.py layout/units.py
+	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { \
+		echo "layout: $(KLAYOUT_PYTHON) has no klayout module; set PYTHON_EXE to a Python that has it" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/slabdcm_bias.py $@
+
 picture: layout
 	$(KLAYOUT_PYTHON) layout/slabdcm_core.py build/gds/slabdcm_core.gds --png doc/slabdcm_core.png
+	$(KLAYOUT_PYTHON) layout/slabdcm_bias.py build/gds/slabdcm_bias.gds --png doc/slabdcm_bias.png
 
 # MODEL
 .PHONY: model sweeps

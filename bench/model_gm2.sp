@@ -9,7 +9,7 @@ vdd2 VDD2 0 {vdd}
 iref 0 IREF {iref}
 
 * The control-well servo's inputs sit on VCQ, where it rests; GM2 sees none of it.
-xbias VDD 0 IREF VBP VBPC VG1 VG2 VOCM VOCR VCQ VCQ VCQ VCQ slabdcm_bias
+xbias VDD 0 IREF VBP VBPC VG1 VG2 VOCM VOCR VCQ VCQ VCQ VCQ VCR slabdcm_bias
 xgm2 VDD2 0 OUTP OUTN VOCR VG2 VBP slabdcm_gm2
 
 * OUTPUTS

@@ -6,7 +6,7 @@
 iloop1 0 xdut.xfilter.vg1 dc 0 ac {ag1}
 iloop2 0 xdut.xfilter.vg2 dc 0 ac {ag2}
 iloopcm 0 xdut.vc dc 0 ac {acm}
-iloopcr 0 xdut.xfilter.xbias.vcr dc 0 ac {acr}
+iloopcr 0 xdut.xfilter.vcr dc 0 ac {acr}
 cloop1 xdut.xfilter.xbias.vr1 0 {hold1}
 cloop2 xdut.xfilter.xbias.vr2 0 {hold2}
 cloopcm xdut.xfilter.xcore.ve 0 {holdcm}

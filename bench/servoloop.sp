@@ -18,13 +18,13 @@ alterparam acr=1
 reset
 option gmin=1e-14
 ac dec 20 1m 100
-let vcr_free = v(xdut.xfilter.xbias.vcr)
+let vcr_free = v(xdut.xfilter.vcr)
 set servofree = $curplot
 alterparam holdvc=1
 reset
 option gmin=1e-14
 ac dec 20 1m 100
-let servo_return = v(xdut.xfilter.xbias.vcr)/{$servofree}.vcr_free - 1
+let servo_return = v(xdut.xfilter.vcr)/{$servofree}.vcr_free - 1
 let servo_mag = mag(servo_return)
 let servo_phase = 180/pi*cph(servo_return)
 meas ac servo_crossover_hz when servo_mag=1 fall=1
@@ -36,12 +36,12 @@ set crossover14 = "$&servo_crossover_hz"
 alterparam holdvc=0
 reset
 ac dec 20 1m 100
-let vcr_free = v(xdut.xfilter.xbias.vcr)
+let vcr_free = v(xdut.xfilter.vcr)
 set servofree = $curplot
 alterparam holdvc=1
 reset
 ac dec 20 1m 100
-let servo_return = v(xdut.xfilter.xbias.vcr)/{$servofree}.vcr_free - 1
+let servo_return = v(xdut.xfilter.vcr)/{$servofree}.vcr_free - 1
 let servo_mag = mag(servo_return)
 meas ac servo_crossover_default_hz when servo_mag=1 fall=1
 let servo_gmin_ratio = servo_crossover_default_hz/$crossover14

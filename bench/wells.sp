@@ -12,7 +12,7 @@ vsn SN CM dc 0 ac {acn}
 .include probes.sp
 
 .control
-save sp inp xdut.vc xdut.xfilter.xbias.vcr
+save sp inp xdut.vc xdut.xfilter.vcr
 
 * INPUT ADMITTANCE
 ac lin 1 50 50

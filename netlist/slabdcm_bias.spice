@@ -1,7 +1,6 @@
 * slabdcm_bias
-.include slabdcm_wires.spice
 
-.subckt slabdcm_bias VDD VSS IREF VBP VBPC VG1 VG2 VOCM VOCR VCQ INP INN VC
+.subckt slabdcm_bias VDD VSS IREF VBP VBPC VG1 VG2 VOCM VOCR VCQ INP INN VC VCR
 * MIRROR TREE
 * nfet unit NU: 2/8 at 1 nA. pfet unit TU: pfet_01v8_lvt 4/8 at 2 nA, long and wide enough to stay in weak inversion with VSD >= 0.14 V
 xn0a IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; IREF diode, 5 NU for 5 nA
@@ -148,11 +147,7 @@ xix2 VCR X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 
 xix3 EX EX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; VSG above 4 U_T at ff_hot
 xix4 VCR EX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xcx1 X VCR sky130_fd_pr__cap_mim_m3_1 w=187 l=187   ; 70 pF
-xcx2 X VCR sky130_fd_pr__cap_mim_m3_2 w=187 l=187   ; 70 pF stacked over it
-
-* REPLICA WELLS
-* The kit's MOS models carry no well-to-substrate junction; two PU wells of about 410 um2 each
-xdvcr VSS VCR sky130_fd_pr__model__parasitic__diode_ps2nw area=820 pj=200
+xcx2 VCR X sky130_fd_pr__cap_mim_m3_2 w=187 l=187   ; 70 pF stacked over it; top plate (met5) on VCR, as its bottom plate is xcx1's top plate (met4) on X
 
 * ACQUISITION AFTER POWER-UP
 * SET follows VDD up through C_T and is then discharged by one 0.42/20 unit on VN (about 8 pA), so a window
@@ -163,9 +158,6 @@ xwt WT IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=8 as=2.9 ad=2.9 ps=20.58 
 xws ST SET WT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xct SET VDD sky130_fd_pr__cap_mim_m3_1 w=71 l=71   ; 10 pF
 xts SET VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42   ; about 8 pA
-
-* ESTIMATED WIRE LOADS
-xwires VSS VBP VBPC VG1 VG2 VR1 VR2 VOCM VOCR VCQ VCR X Q SET slabdcm_bias_wires
 .ends
 
 * SEVEN-UNIT DIVIDER

@@ -4,7 +4,13 @@
 .subckt slabdcm_filter VDD VSS INP INN OUTP OUTN IREF VC VCQ VBP VBPC
 xcore VDD VSS INP INN VG1 VBP VBPC VOCM VC OUTP OUTN slabdcm_core
 xgm2 VDD VSS OUTP OUTN VOCR VG2 VBP slabdcm_gm2
-xbias VDD VSS IREF VBP VBPC VG1 VG2 VOCM VOCR VCQ INP INN VC slabdcm_bias
+xbias VDD VSS IREF VBP VBPC VG1 VG2 VOCM VOCR VCQ INP INN VC VCR slabdcm_bias
+
+* REPLICA WELLS
+* The drawn wells of the VG1 servo's two PU replicas in xbias meet the substrate in a junction that the kit's
+* MOS models leave out and that extraction does not produce, so it is modelled here: two wells of about
+* 410 um2 each
+xdvcr VSS VCR sky130_fd_pr__model__parasitic__diode_ps2nw area=820 pj=200
 
 * FILTER CAPACITORS
 * C_D = 4 x 7.2 pF between the outputs. With G2 near 60 nS a side this puts the pole near 170 Hz.
