@@ -154,6 +154,10 @@ Sizes are in um. `tracks` sets how many met2 tracks cross the strips. A narrow d
 below its diffusion to make room for them. `contact_pitch=1.0` spaces the contacts along the PU, TU and LU
 columns 1 um apart (see Checking).
 
+With `series=True` the fingers are devices in series on one diffusion, contacted only at its two ends (drain
+left, source right), and they share the gate strap. The bias block draws its loads, dividers and Q and X stacks
+this way, so the inner nodes of a string need no tracks.
+
 ## Rows, tracks and spines
 
 `unit_row()` turns an order string into a row cell. A space starts a new island, and a dummy takes its island's
@@ -161,6 +165,12 @@ well net, or the given net when it is alone. `row()` places the devices, draws t
 each strip to every track of its net. An island's met1 ring is joined to its well net's tracks at both sides. A
 dummy's gate strap is tied on met1 to the strip nearest its middle, so a dummy may sit anywhere in an island.
 Islands on different nets are 1.63 um apart, ring to ring, for the 1.27 um n-well spacing.
+
+A row may have several gate nets: `gate` is then a list, whose tracks are stacked upwards from the gate
+straps, one track pitch apart, and a unit whose gate is on a higher track reaches it with a met1 riser inside
+its island. The unit table gives such a unit's gate net. A diode unit whose gate is not a row gate has its gate
+strap tied on met1 to its own drain (or source) strip, and `unit_row()` may take a device per letter for rows of
+mixed units that share their track rows.
 
 `substrate()` draws the pair row's p-tap stripes and ring on tap, li and met1, with contacts like those of an
 island's ring, and joins them to the VSS tracks. The row's tracks then start at the ring's left side.
