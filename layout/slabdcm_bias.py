@@ -9,18 +9,26 @@ from units import (MET3, MET4, MET5, MIM_CLEAR, PLATE, VIA3, VIA4, box, mim, nfe
                    snapshot, spines, unit_row)
 
 # BIAS PARAMETERS
+# Width and length in um, and the fingers of a device of several
 NU = (2, 8)
 TU = (4, 8)
 LU = (15, 20)
 SU = (0.42, 20)
 PU = (40, 0.21, 10)
-STRING = (0.84, 20)          # the unit of the servo's loads and dividers
+STRING = (0.84, 20)          # the unit of the servo's loads, dividers and Q and X stacks
+VH_DIODE = (10, 20, 10)      # xh2
+GM2_FINGER = (8, 4)          # xr2
+PAIR_FINGER = (1.4, 4)       # xsv, xsp, xsn
+TAIL = (0.84, 16)            # xst
+SWITCH = (0.42, 2)           # xws, nfet_01v8
+INTEGRATOR = (8, 2)          # xix1, xix2
+INTEGRATOR_LOAD = (4, 20)    # xix3, xix4
 CONTACT_PITCH = 1.0
 ROW_GAP = 2.0
 
 # MIRROR ROWS
-# The reference and every output of several units share one centroid. Five units of an odd count cannot all
-# sit symmetrically, so the NU row has a dummy in its middle and IREF and WT are spread unevenly about it.
+# The reference and every output of several units share one centroid. Fourteen NU with five on IREF and five
+# on WT can share one only on a slot, so a dummy takes the middle slot and IREF and WT stand unevenly about it.
 NU_ORDER = "-ICWPWIW-IWIPICW-"
 NU_UNITS = {
     "I": {"source": "VSS", "drain": "IREF", "well": "VSS"},   # xn0a-e, the reference
@@ -51,7 +59,8 @@ TU_UNITS = {
 }
 TU_TRACKS = ["VDD", "VBP", "VOCM", "VOCR", "VCQ", "VR1", "VG1", "VR2", "VG2", "VN", "VH", "VBPC"]
 
-# Largest distance in um from each output's centroid to the reference's, by drain net
+# Largest distance in um from each output's centroid to the reference's, by drain net. A single unit can only
+# stand beside the reference, one TU pitch (8.98 um) a place.
 MIRROR_CENTROIDS = {
     "nu": ("IREF", {"VBP": 0.005, "VBPC": 0.005, "WT": 0.005}),
     "tu": ("VBP", {"VCQ": 0.005, "VOCR": 0.005, "VOCM": 9.0, "VR1": 9.0, "VG1": 18.0, "VG2": 27.0, "VR2": 27.0,
@@ -66,6 +75,7 @@ LU_UNITS = {
     "Q": {"source": "VSS", "drain": "VCQ", "gate": "VCQ", "well": "VSS"},    # xn4a-b
 }
 LU_TRACKS = ["VSS", "VOCM", "VOCR", "VCQ", "VSS"]
+VH_ORDER = "H"
 VH_UNITS = {"H": {"source": "VSS", "drain": "VH", "well": "VSS"}}  # xh2, ten fingers
 VH_TRACKS = ["VSS", "VH"]
 
@@ -89,7 +99,8 @@ SENSE_GATES = ["VR1", "VR2", "VN", "SET"]
 
 # CONTROL-WELL SERVO
 # Input pair: p and n are the INP and INN fingers, v the VC fingers. The n fingers are the p fingers mirrored
-# about the middle dummy, and the p fingers are placed so that their centroid is the middle.
+# about the middle dummy, and the p fingers are placed so that their centroid is the middle. The gate tracks
+# run VC, INP, INN and a VC shield upwards, so each input lies between VC and the other input.
 PAIR_ORDER = "-vnpvnpvnvpvnpvvpvnpvnvp-nvpvnpvnvvnpvnvpvnpvnpv-"
 PAIR_UNITS = {
     "p": {"source": "ST", "drain": "PA", "gate": "INP", "well": "VSS"},  # xsp, 13 fingers
@@ -97,7 +108,7 @@ PAIR_UNITS = {
     "v": {"source": "ST", "drain": "PB", "gate": "VC", "well": "VSS"},   # xsv, 20 fingers
 }
 PAIR_TRACKS = ["VSS", "PA", "ST", "PB", "VSS"]
-PAIR_GATES = ["VC", "INP", "INN"]
+PAIR_GATES = ["VC", "INP", "INN", "VC"]
 PAIR_CENTROIDS = {("INP", "INN"): 0.005, ("VC", "INP INN"): 0.005}  # by gate net, um
 
 # The Q and X stacks, six units in series each, mirrored about the tail xst
@@ -121,8 +132,9 @@ MIRROR_UNITS = {
 }
 MIRROR_TRACKS = ["VDD", "EX", "VCR"]
 
-# Loads and dividers: a string is one diffusion of units in series, drain on the left. The PA side (upper
-# case on the right) and the PB side are mirror images in every row, and they change sides in the middle row.
+# Loads and dividers: a string is one diffusion of units in series, drain on the left. The PA and PB sides
+# are mirror images in every row and change places in the middle row, whose strings (upper case) have their
+# ends exchanged.
 LOAD_ORDERS = ["ab", "BA", "ab"]
 LOAD_UNITS = {
     "a": {"drain": "VDD", "source": "PA", "gate": "PA", "well": "VDD"},  # xla1-3
@@ -147,6 +159,7 @@ MIRRORED = [("PA", "PB"), ("Q", "X"), ("DQ1", "DX1"), ("DQ2", "DX2")]
 COUNTS = {
     "nu": {"I": 5, "P": 2, "C": 2, "W": 5},
     "vn": {"N": 20},
+    "vh": {"H": 1},
     "tu": {"V": 1, "c": 1, "M": 1, "R": 2, "Q": 5, "1": 1, "G": 1, "2": 1, "g": 1, "N": 1, "H": 1},
     "lu": {"M": 1, "R": 2, "Q": 2},
     "pu": {"R": 2},
@@ -160,7 +173,7 @@ COUNTS = {
 
 # SPINES
 # Ports first, in the schematic's order, then the inner nets with the mirrored pairs about PA and PB
-SPINE_ORDER = ["VDD", "VSS", "IREF", "VBP", "VBPC", "VG1", "VG2", "VOCM", "VOCR", "VCQ", None, "INP", "INN", None, "VC",
+SPINE_ORDER = ["VDD", "VSS", "IREF", "VBP", "VBPC", "VG1", "VG2", "VOCM", "VOCR", "VCQ", "VC", None, "INP", "INN", None, "VC",
                "VR1", "VR2", "VN", "WT", "SET", "ST", "EX", "VH", "VCR", "DX1", "DX2", "X", "PB", "PA", "Q", "DQ2", "DQ1"]
 MATCHED_SPINES = [("INP", "INN"), ("PA", "PB"), ("Q", "X"), ("DQ2", "DX2"), ("DQ1", "DX1")]
 
@@ -172,7 +185,8 @@ CX = (7, 26.715)             # units a side, unit size in um: 49 units of 713.7 
 CT = (3, 23.665)             # 9 units for 71 by 71 um
 CAP_GAP = 1.2                # capm to capm
 CAP_MARGIN = 6.0             # met3 plate below the array, where the landings are
-CAP_SPACE = 10.0             # rows to the caps' plates, and C_X to C_T
+CAP_SPACE = 10.0             # C_X to C_T
+LEVEL_PITCH = 2.0            # the met4 levels between the rows and the caps, one a net
 
 
 def _counted(kind, orders):
@@ -218,7 +232,7 @@ def _check_mirror(name, made, placed):
 def bias(layout, name):
     """The slabdcm bias block: mirror tree, gate servos and control-well servo, rows stacked under C_X and C_T."""
     top = layout.create_cell(name)
-    for kind, order in (("nu", NU_ORDER), ("vn", VN_ORDER), ("tu", TU_ORDER), ("lu", LU_ORDER), ("pu", PU_ORDER),
+    for kind, order in (("nu", NU_ORDER), ("vn", VN_ORDER), ("vh", VH_ORDER), ("tu", TU_ORDER), ("lu", LU_ORDER), ("pu", PU_ORDER),
                         ("gm2", GM2_ORDER), ("sense", SENSE_ORDER), ("pair", PAIR_ORDER), ("stack", STACK_ORDER),
                         ("integrator", INTEGRATOR_ORDER), ("mirror", MIRROR_ORDER)):
         _counted(kind, [order])
@@ -230,17 +244,17 @@ def bias(layout, name):
     vn = nfet(layout, *NU, tracks=len(VN_TRACKS))
     tu = pfet(layout, *TU, lvt=True, tracks=len(TU_TRACKS), drain_ends=False, contact_pitch=CONTACT_PITCH)
     lu = nfet(layout, *LU, tracks=len(LU_TRACKS), contact_pitch=CONTACT_PITCH)
-    vh = nfet(layout, 10, 20, 10, tracks=len(VH_TRACKS), contact_pitch=CONTACT_PITCH)
+    vh = nfet(layout, *VH_DIODE, tracks=len(VH_TRACKS), contact_pitch=CONTACT_PITCH)
     width, length, fingers = PU
     pu = pfet(layout, width, length, fingers, tracks=len(PU_TRACKS), contact_pitch=CONTACT_PITCH)
-    gm2 = pfet(layout, 8, 4, lvt=True, tracks=len(GM2_TRACKS), drain_ends=False, contact_pitch=CONTACT_PITCH)
+    gm2 = pfet(layout, *GM2_FINGER, lvt=True, tracks=len(GM2_TRACKS), drain_ends=False, contact_pitch=CONTACT_PITCH)
     su = nfet(layout, *SU, tracks=len(SENSE_TRACKS))
-    switch = nfet(layout, 0.42, 2, lvt=False, tracks=len(SENSE_TRACKS))
-    pair = nfet(layout, 1.4, 4, tracks=len(PAIR_TRACKS))
+    switch = nfet(layout, *SWITCH, lvt=False, tracks=len(SENSE_TRACKS))
+    pair = nfet(layout, *PAIR_FINGER, tracks=len(PAIR_TRACKS))
     stack = nfet(layout, *STRING, 6, tracks=len(STACK_TRACKS), series=True)
-    tail = nfet(layout, 0.84, 16, tracks=len(STACK_TRACKS))
-    integrator = nfet(layout, 8, 2, tracks=len(INTEGRATOR_TRACKS), contact_pitch=CONTACT_PITCH)
-    mirror = pfet(layout, 4, 20, lvt=True, tracks=len(MIRROR_TRACKS), drain_ends=False, contact_pitch=CONTACT_PITCH)
+    tail = nfet(layout, *TAIL, tracks=len(STACK_TRACKS))
+    integrator = nfet(layout, *INTEGRATOR, tracks=len(INTEGRATOR_TRACKS), contact_pitch=CONTACT_PITCH)
+    mirror = pfet(layout, *INTEGRATOR_LOAD, lvt=True, tracks=len(MIRROR_TRACKS), drain_ends=False, contact_pitch=CONTACT_PITCH)
     string = pfet(layout, *STRING, 5, lvt=True, tracks=len(LOAD_TRACKS), series=True)
     divider = pfet(layout, *STRING, 7, lvt=True, tracks=len(DIVIDER_TRACKS[0]), series=True)
     sense = {"1": su, "2": su, "t": su, "-": su, "w": switch}
@@ -248,7 +262,7 @@ def bias(layout, name):
     # ROWS, BOTTOM UP
     specs = [
         ("lu", lu, LU_ORDER, LU_UNITS, LU_TRACKS, []),
-        ("vh", vh, "H", VH_UNITS, VH_TRACKS, "VH"),
+        ("vh", vh, VH_ORDER, VH_UNITS, VH_TRACKS, "VH"),
         ("vn", vn, VN_ORDER, VN_UNITS, VN_TRACKS, "VN"),
         ("nu", nu, NU_ORDER, NU_UNITS, NU_TRACKS, "IREF"),
         ("sense", sense, SENSE_ORDER, SENSE_UNITS, SENSE_TRACKS, SENSE_GATES),
@@ -290,9 +304,9 @@ def bias(layout, name):
     for kind in ["stack"] + [f"divider{index}" for index in (1, 2, 3)] + [f"load{index}" for index in (1, 2, 3)]:
         _check_mirror(kind, *rows[kind])
 
-    places = spines(top, [one for one, _ in rows.values()], SPINE_ORDER, MATCHED_SPINES)
-    made = [one for one, _ in rows.values()]
-    capacitors(layout, top, min(one.box.left for one in made), max(one.box.top for one in made) + nm(1.0), places)
+    drawn = [made for made, _ in rows.values()]
+    places = spines(top, drawn, SPINE_ORDER, MATCHED_SPINES)
+    capacitors(layout, top, min(made.box.left for made in drawn), max(made.box.top for made in drawn) + nm(1.0), places)
     return top
 
 
@@ -325,10 +339,10 @@ def _landing(top, capm, x, up):
 
 def capacitors(layout, top, left, ceiling, places):
     """C_X from the rows' left end and C_T right of it, each plate run on met4 to the top of its net's spine."""
-    gap = nm(CAP_SPACE)
-    bottom = ceiling + 2000 * 5 + gap
+    pitch = nm(LEVEL_PITCH)
+    bottom = ceiling + 5 * pitch + nm(CAP_MARGIN)
     cx = _array(layout, top, *CX, True, left, bottom)
-    ct = _array(layout, top, *CT, False, cx.right + PLATE + gap, bottom)
+    ct = _array(layout, top, *CT, False, cx.right + PLATE + nm(CAP_SPACE), bottom)
 
     # LANDINGS, LEFT TO RIGHT
     # Each net runs down on met4 from its landing, then right on a met4 level of its own to its spine, and the
@@ -341,7 +355,7 @@ def capacitors(layout, top, left, ceiling, places):
     if max(landing.right for _, landing in landings) + 1000 > min(x for xs in places.values() for x in xs):
         raise ValueError("the capacitors' landings must lie left of the spines")
     for index, (net, landing) in enumerate(landings):
-        level = ceiling + 2000 * (index + 1)
+        level = ceiling + pitch * (index + 1)
         spine = places[net][0]
         box(top, MET4, landing.left, level - 500, landing.right, landing.top)
         box(top, MET4, landing.left, level - 500, spine + 500, level + 500)
