@@ -31,12 +31,17 @@ signoff: deps layout model
 	@cat signoff/pending
 
 # LAYOUT
-layout: build/gds/slabdcm_core.gds
+layout: build/gds/slabdcm_core.gds build/gds/slabdcm_gm2.gds
 
 build/gds/slabdcm_core.gds: layout/slabdcm_core.py layout/units.py
 	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { \
 		echo "layout: $(KLAYOUT_PYTHON) has no klayout module; set PYTHON_EXE to a Python that has it" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/slabdcm_core.py $@
+
+build/gds/slabdcm_gm2.gds: layout/slabdcm_gm2.py layout/units.py
+	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { \
+		echo "layout: $(KLAYOUT_PYTHON) has no klayout module; set PYTHON_EXE to a Python that has it" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/slabdcm_gm2.py $@
 
 picture: layout
 	$(KLAYOUT_PYTHON) layout/slabdcm_core.py build/gds/slabdcm_core.gds --png doc/slabdcm_core.png

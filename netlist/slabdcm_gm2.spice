@@ -1,5 +1,4 @@
 * slabdcm_gm2
-.include slabdcm_wires.spice
 
 .subckt slabdcm_gm2 VDD VSS OUTP OUTN VOCR VG2 VBP
 * HALF-PAIR ON OUTP
@@ -44,7 +43,4 @@ xtn9 SN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 
 xtn10 SN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xtn11 SN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xtn12 SN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-
-* ESTIMATED WIRE LOADS
-xwires VSS SP SN OUTP OUTN VOCR slabdcm_gm2_wires
 .ends
