@@ -289,9 +289,10 @@ def row(cell, slots, tracks, gate):
     first, and a net may have several. The track over the gate straps carries gate. A slot with every
     terminal on one net is a dummy, whose gate strap is tied to one of its own strips.
     """
-    first = next(slot for slot in slots if slot)[0]
+    devices = [slot for slot in slots if isinstance(slot, tuple)]
+    first = devices[0][0]
     y = RING + RING_GAP - first.core.bottom
-    if any((one.tracks, one.gate_track) != (first.tracks, first.gate_track) or len(one.tracks) != len(tracks) for one, _ in filter(None, slots)):
+    if any((one.tracks, one.gate_track) != (first.tracks, first.gate_track) or len(one.tracks) != len(tracks) for one, _ in devices):
         raise ValueError("the devices of a row must share their track rows")
     islands, spacers, fresh, extra = [], [], True, 0
     for slot in slots:
