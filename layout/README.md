@@ -14,23 +14,23 @@ PNG. The script takes about a second.
 
 ## Floorplan
 
-The cell is 263.765 um wide and 125.18 um high, as measured on the GDS (the top cell's bounding box in
-klayout.db runs from (0, 0.055) to (263.765, 125.235)). That is 33,018 um², the area that signoff reports
-too. Seven rows of units are stacked and centred on one axis, nfets at the bottom.
+The cell is 264.765 um wide and 148.2 um high, as measured on the GDS (the top cell's bounding box in
+klayout.db runs from (0, 0.055) to (264.765, 148.255)). That is 39,238 um², the area that signoff reports
+too. Eight rows of units are stacked and centred on one axis, nfets at the bottom.
 
 | Row (bottom up) | Units | Order, left to right | Gate |
 |---|---|---|---|
 | gain | 6 SU, drains on VC | `-GGGGGG-` | VE |
-| load1, load2, load3 | 24 LU, 12 on OUTP (P) and 12 on OUTN (N) | `-PNNPPNNP-`, `-NPPNNPPN-`, `-PNNPPNNP-` | VOCM |
-| pair | 28 PU | `- C A B D B A C D C D B A f a D b f B A C D B A C C A B D -` | VG1 |
+| load1 to load4 | 24 LU, 12 on OUTP (P) and 12 on OUTN (N) | `-PNNPPN-`, `-NPPNNP-`, `-NPPNNP-`, `-PNNPPN-` | VOCM |
+| pair | 28 PU | `- C A B D D B A C A B D C f a b f C D B \| A C A B D D B A C -` | VG1 |
 | boost | 6 TU on VC (C), 2 extractor tail TU on VE (E) | `-CCCEECCC-` | VBPC |
 | tail | 6 TU on S1 (1), 6 on S2 (2) | `-122112211221-` | VBP |
 
 In the pair row, A and B are the input pair (wells INP and INN), C and D the control pair (wells VC, drains OUTP
 and OUTN), a and b the extractor units (wells INP and INN) and f the two units of the CM amplifier's feedback
-device (well VC). A `-` is a dummy unit with its four terminals on one net, which LVS drops. The unit counts,
-sizes, orders and track lists are parameters at the top of the script's core section, and the script refuses
-orders that do not hold the counts given there.
+device (well VC). A `-` is a dummy unit with its four terminals on one net, which LVS drops, and `|` widens the
+p-tap stripe between two islands by 2 um. The unit sizes, orders and track lists are parameters at the top of the
+script's core section.
 
 Each row's met2 tracks run horizontally across all of its units. Right of the rows, every net has a vertical
 met3 spine, 0.5 um wide on a 1 um pitch, starting 2 um right of the widest row (the pair row with its tap ring).
@@ -41,84 +41,59 @@ nets meet and where the ports are labelled.
 
 The pair row is built for the input pair and its replica:
 
-- The INP wells (the six A and a) and the INN wells (the six B and b) share one centroid, 0.59 um right of
-  the row's middle.
-- Every A and every B has one VC well (C, D or f) and one well of the other input beside it. Five of the six A
-  lie between C and B and five of the six B between A and D, so the inputs see the same neighbours with OUTP
-  and OUTN exchanged. The sixth A and the sixth B each stand beside a feedback unit.
-- The extractor sits in `f a D b f` next to the middle. The feedback units flank a and b, so f shares their
-  centroid exactly.
-- The two input units (A and B together) have their centroid on the middle, and the OUTN drains (A and D) do
-  too. The OUTP drains (B and C) lie 1.37 um from it.
+- Every A has a C and a B beside it, and every B an A and a D, so the inputs see the same neighbours with OUTP
+  and OUTN exchanged.
+- The extractor sits in `f a b f` in the middle, so the feedback units share its centroid exactly.
+- A and B share their centroid within 0.33 um, and the INP wells (the six A and a) and the INN wells (the six B
+  and b) within 0.89 um.
 
-The inputs cannot share their centroid in the middle. Because every A and B has exactly one neighbour of the
-other input, they form six adjacent A B pairs, and each pair moves the INP centroid against the INN centroid
-by one island pitch over seven (8.2 / 7 = 1.17 um). Six pairs give an even multiple of that, so a and b, placed
-side by side, would leave the two sets 1.17 um apart. With one unit between a and b the difference can be
-cancelled, which puts A 1.37 um right and B 1.37 um left of the middle. C and D then lie 1.37 um left of it.
+With every island on one pitch (8.2 um), A and B can share a centroid only if their slot numbers add up alike,
+and a and b, which cannot share an island, then put the two well sets at least 8.2 / 7 = 1.17 um apart. The
+p-tap stripe at `|` is therefore 2 um wider than the others. It lies with one more A than B on its right, which
+moves A 2 / 6 = 0.33 um right of B and brings the INP wells to (2 - 8.2) / 7 = -0.89 um from the INN wells.
 
-The script checks the order and stops if an edit breaks any of these:
+Before it draws anything, the script reads `netlist/slabdcm_core.spice` and the blocks it includes, flattens them,
+and checks that the rows' units, taken by model, size and the nets on their four terminals, are exactly the
+schematic's devices. It then checks the pair row's centroids, with the units grouped by their nets:
 
 | Centroids compared | Limit | This order |
 |---|---|---|
-| INP wells (A, a) and INN wells (B, b) | 1.0 um | 0.000 um |
-| a and b | 16.5 um | 16.4 um |
-| f and the extractor (a, b) | 5 nm | 0 |
-| the extractor and the row's middle | 4.2 um | 4.1 um |
-| A, B, C and D, each with the row's middle | 1.5 um | 1.367 um |
+| units with their well on INP and on INN | 1.0 um | 0.886 um |
+| the input pair: source S1 with the well on INP and on INN | 0.5 um | 0.333 um |
+| the control pair: well VC with the drain on OUTP and on OUTN | 0.5 um | 0 |
+| every unit with its drain on OUTP and on OUTN | 0.5 um | 0.167 um |
+| the feedback units (source VE, well VC) and the extractor (source VE, well INP or INN) | 5 nm | 0 |
+| the extractor and the row's middle | 1.5 um | 1.0 um |
+| each half of the input and control pairs and the row's middle | 1.5 um | 0.333 um at most |
 
-It also checks that every A and B has one VC well and one well of the other input beside it. The groups are
-taken by unit letter. With the old order (`a f` at the left end, `f b` at the right) the first check stops the
-script at 31.629 um.
+It also checks that every input-pair unit has one VC well and one well of the other input beside it.
+`tests/test_layout.py` runs copies of the script: the order as drawn passes; one A exchanged with its B fails on
+the input wells' centroids; the extractor units one slot apart fail on a centroid; xa with its well on INN fails
+the comparison with the schematic; and garbled orders fail.
 
 Wells and taps follow the same rule for every unit:
 
 - Each PU sits alone in an n-well island with its own n-tap ring, on its own well net. All 30 islands have the
-  same size and the same 1.63 um ring-to-ring spacing (1.27 um of n-well spacing).
-- A VSS p-tap stripe, 0.34 um wide, runs down the middle of every gap between islands, 0.465 um from both
-  wells. The stripes are joined by a p-tap ring of the same width around the whole pair row, 0.465 um outside
-  the wells, so the row has a tap above and below as well. Every stripe and both sides of the ring are joined
-  by via1 to the row's two VSS tracks. Each input well therefore has a VSS tap on each side, and neighbouring
-  wells do not face each other across bare substrate.
+  same size and the same 1.63 um ring-to-ring spacing (1.27 um of n-well spacing), except the 2 um wider gap.
+- A VSS p-tap stripe, 0.34 um wide (2.34 um at the wider gap), runs down the middle of every gap between
+  islands, 0.465 um from both wells. The stripes are joined by a p-tap ring of the same width around the whole
+  pair row, 0.465 um outside the wells, so the row has a tap above and below as well. Every stripe and both sides
+  of the ring are joined by via1 to the row's two VSS tracks. Each input well therefore has a VSS tap on each
+  side, and neighbouring wells do not face each other across bare substrate.
+- The tail and boost rows' n-wells have a VSS p-tap ring of their own, joined to a VSS track at the bottom of
+  each row.
 - A full-size dummy PU on VDD closes each end of the pair row. The other rows end in a dummy unit tied to the
   island's well net (VDD or VSS).
 - The tails of S1 and S2 are interleaved in one row. The loads form a two-dimensional common centroid over
-  three rows, whose middle row has P and N exchanged.
+  four rows, whose middle two have P and N exchanged.
 
 Routing follows the same symmetry. In the pair row the tracks are, top first, VSS, INP, OUTN, S1, OUTP, INN, VSS,
 VE, S2, VC and VDD, so the inputs and outputs are mirrored about S1 between two VSS shields. The tail rows carry
-VDD, S1 (or VC), VDD, S2 (or VE) and VDD. The load rows carry VSS, OUTP, VSS, OUTN and VSS in load1 and load3,
-and VSS, OUTN, VSS, OUTP and VSS in load2. The track next to the gate track thus goes to OUTP in two rows and to
-OUTN in one, and load2 is load1 with OUTP and OUTN exchanged in its units and its tracks alike. An exact balance
-would need an even number of load rows. The spines of INP, OUTN, OUTP and INN are in that mirrored order, with an
-empty place on each side, and each matched pair starts at one height with its tracks ending at the farther
-spine of the two.
-
-The wiring capacitance below (in fF) was read from the netlist that `signoff run signoff/slabdcm_core.toml -j 3`
-extracted from the layout drawn by this script.
-
-| Net | To VSS | To S1 | To VC | To VE | To VG1 | To VOCM | Total |
-|---|---|---|---|---|---|---|---|
-| INP | 351.3 | 6.67 | 2.48 | 2.21 | 16.23 | 1.18 | 490.0 |
-| INN | 352.2 | 6.62 | 2.46 | 2.21 | 15.90 | 0.27 | 489.5 |
-| OUTP | 167.1 | 385.0 | 75.35 | 3.87 | 85.83 | 24.75 | 1229.1 |
-| OUTN | 164.8 | 385.1 | 75.40 | 3.88 | 85.95 | 26.25 | 1228.6 |
-
-INP to OUTN is 98.83 fF and INN to OUTP 98.78 fF. The largest differences between the two sides are 2.3 fF to
-VSS (OUTP has more) and 1.5 fF to VOCM (OUTN has more), about 0.2% of either output's total. We traced them with
-`signoff extract` on variants of the script in a scratch copy of the project:
-
-- Giving the inner load track to one output in all three rows, and then to the other, moves the VOCM
-  difference by 1.1 fF per row. The inner track couples more to VOCM, so the order drawn gives OUTP 0.55 fF
-  more, and the 2.05 fF that OUTN has more comes from elsewhere.
-- Below the pair row the INP and INN spines are absent, so the OUTN spine faces the VOCM spine and the OUTP
-  spine the VSS spine across an empty place. Extending the input spines down to the load rows brought the
-  outputs within 0.6 fF of each other, but added 12 fF to each input and left INP 4 fF more than INN to VOCM.
-  The spines therefore stay as they are, since the inputs matter more.
-
-`signoff extract` on the previous script (p-tap only in the load rows' rings) gave INP 15.48 fF to VC and
-12.84 fF to INN. With the stripes between the wells these are 2.48 fF and 1.73 fF, and INP has 45 fF more to
-VSS, so its total rose from 471.7 to 490.0 fF (INN from 471.3 to 489.5 fF).
+VDD, S1 (or VC), VDD, S2 (or VE), VDD and VSS. The load rows carry VSS, OUTP, VSS, OUTN and VSS in load1 and
+load4, and VSS, OUTN, VSS, OUTP and VSS in load2 and load3, so each output takes the track next to the gate track
+in two rows. The spines of INP, OUTN, OUTP and INN are in that mirrored order between two VSS spines, and all four
+run down to the lowest output track, so each output has the other output and one input beside it over its whole
+height.
 
 ## Ports and labels
 
@@ -235,8 +210,9 @@ Every other active PU gives the same figures, averaged over the units of its gro
 
 ## Layout fault
 
-`tests/faults/layout_well_slip.patch` draws the extractor unit xa with its n-well on INN instead of INP, a
-one-word slip in the unit table. The script still runs, because its checks go by unit letters, and the layout
-still passes DRC. LVS fails, since the layout then has two VE-to-VSS units in INN wells and none in an INP
-well. `signoff/slabdcm_core.toml` plants it with `build = "make layout"` and expects lvs to fail. In the run
-above, lvs reported "pfet_01v8: 6 in the layout, 7 in the schematic (parallel ones as one)".
+The slip that the old layout fault planted, xa with its n-well on INN, now stops the script itself, because the
+rows no longer match the schematic's nets (tests/test_layout.py). `tests/faults/layout_label_slip.patch` plants
+a slip that only the labels show: the INP and INN spines carry each other's text. The script still runs and the
+layout still passes DRC, and LVS fails. `signoff/slabdcm_core.toml` plants it with `build = "make layout"` and
+expects lvs to fail; `signoff run signoff/slabdcm_core.toml --only faults -j 2` (2026-12-26) reported "devices
+wired differently in the layout: pfet_01v8 on xgm1/s1 vg1 outn, pfet_01v8 on xgm1/s1 vg1 outp".
