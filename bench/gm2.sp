@@ -7,7 +7,7 @@
 .param iref=5n
 vdd VDD 0 {vdd}
 iref 0 IREF {iref}
-xbias VDD 0 IREF VBP VBPC VG1 VG2 VOCM VOCR VCQ VCQ VCQ VCQ slabdcm_bias
+xbias VDD 0 IREF VBP VBPC VG1 VG2 VOCM VOCR VCQ VCQ VCQ VCQ VCR slabdcm_bias
 xdut VDD 0 OUTP OUTN VOCR VG2 VBP slabdcm_gm2
 
 * OUTPUTS

@@ -147,7 +147,7 @@ xix2 VCR X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 
 xix3 EX EX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; VSG above 4 U_T at ff_hot
 xix4 VCR EX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xcx1 X VCR sky130_fd_pr__cap_mim_m3_1 w=187 l=187   ; 70 pF
-xcx2 VCR X sky130_fd_pr__cap_mim_m3_2 w=187 l=187   ; 70 pF stacked over it; top plate (met5) on VCR, as its bottom plate is xcx1's top plate (met4) on X
+xcx2 VCR X sky130_fd_pr__cap_mim_m3_2 w=187 l=187   ; 70 pF stacked over it. Its top plate (met5) is on VCR, because its bottom plate is xcx1's top plate (met4, on X).
 
 * ACQUISITION AFTER POWER-UP
 * SET follows VDD up through C_T and is then discharged by one 0.42/20 unit on VN (about 8 pA), so a window

@@ -8,8 +8,7 @@ xbias VDD VSS IREF VBP VBPC VG1 VG2 VOCM VOCR VCQ INP INN VC VCR slabdcm_bias
 
 * REPLICA WELLS
 * The drawn wells of the VG1 servo's two PU replicas in xbias meet the substrate in a junction that the kit's
-* MOS models leave out and that extraction does not produce, so it is modelled here: two wells of about
-* 410 um2 each
+* MOS models leave out and that Magic does not extract, so it is modelled here, for two wells of about 410 um2.
 xdvcr VSS VCR sky130_fd_pr__model__parasitic__diode_ps2nw area=820 pj=200
 
 * FILTER CAPACITORS
