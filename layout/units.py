@@ -69,6 +69,7 @@ VIA3_INSET = 260        # capm around a via3 cut, 140 in Magic's capm.4
 VIA4_CUT = 800
 VIA4_SPACE = 800
 VIA4_INSET = 400        # cap2m and met5 around a via4 cut, 200 for cap2m.4 and 310 for met5.3
+RIM = 1000              # the met4 ring of an unstacked unit, inside capm
 MIM_CLEAR = 1340        # capm or cap2m to unrelated met3 or met4 (capm.11, cap2m.11)
 
 MODELS = {
@@ -209,20 +210,25 @@ class Mim:
     top2: db.Box = None  # met5
 
 
-def _cuts(cell, layer, area, size, space):
+def _cuts(cell, layer, area, size, space, hole=None):
     for x in spread(area.left, area.right, size, space):
         for y in spread(area.bottom, area.top, size, space):
-            box(cell, layer, x, y, x + size, y + size)
+            cut = db.Box(x, y, x + size, y + size)
+            if not (hole and cut.overlaps(hole)):
+                shapes(cell, layer).insert(cut)
 
 
 def mim(layout, w, l, stacked=False):
     """cap_mim_m3_1 of w by l um in a cell of its own, its capm at the origin, and over it a cap_mim_m3_2 of the
     same size when stacked.
 
-    A full via3 array joins capm to the met4 plate. Stacked, that plate is also the bottom plate of the second
-    capacitor, whose cap2m has a full via4 array to a met5 plate of its own size. The met3 and met4 plates reach
-    0.2 um beyond capm. Wires of other nets on met3 or met4 must keep 1.34 um from capm, and met2 and via2 must
-    keep 1.2 um from it, because the kit's KLayout deck checks its capm rules against them.
+    The met3 plate and the outline of the met4 plate reach 0.2 um beyond capm. Alone, the met4 plate is a ring
+    whose inner edge is 1 um inside capm, with two rows of via3 to capm. Magic counts met4 over met3 as wiring
+    even across capm, whose top electrode shields them in silicon, so a full plate would add 84 aF/um2 that is
+    not there. Stacked, the met4 plate is whole, with a full via3 array, and is the bottom plate of the second
+    capacitor, whose cap2m has a full via4 array to a met5 plate of its own size. Wires of other nets on met3 or
+    met4 must keep 1.34 um from capm, and met2 and via2 must keep 1.2 um from it, because the kit's KLayout deck
+    checks its capm rules against them.
     """
     w, l = nm(w), nm(l)
     if not (MIM_MIN <= w <= MIM_MAX and MIM_MIN <= l <= MIM_MAX) or w % GRID or l % GRID:
@@ -231,8 +237,9 @@ def mim(layout, w, l, stacked=False):
     capm = box(cell, CAPM, 0, 0, w, l)
     plate = capm.enlarged(PLATE, PLATE)
     shapes(cell, MET3).insert(plate)
-    shapes(cell, MET4).insert(plate)
-    _cuts(cell, VIA3, capm.enlarged(-VIA3_INSET, -VIA3_INSET), VIA3_CUT, VIA3_SPACE)
+    hole = None if stacked else capm.enlarged(-RIM, -RIM)
+    shapes(cell, MET4).insert(db.Region(plate) - db.Region(hole) if hole else plate)
+    _cuts(cell, VIA3, capm.enlarged(-VIA3_INSET, -VIA3_INSET), VIA3_CUT, VIA3_SPACE, hole and hole.enlarged(140, 140))
     made = Mim(cell, capm, db.Box(plate), db.Box(plate))
     if stacked:
         made.cap2m = box(cell, CAP2M, 0, 0, w, l)
