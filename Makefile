@@ -31,15 +31,19 @@ signoff: deps layout model
 	@cat signoff/pending
 
 # LAYOUT
-layout: build/gds/slabdcm_core.gds
+layout: build/gds/slabdcm_core.gds build/gds/slabdcm_cd.gds
 
 build/gds/slabdcm_core.gds: layout/slabdcm_core.py layout/units.py
 	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { \
 		echo "layout: $(KLAYOUT_PYTHON) has no klayout module; set PYTHON_EXE to a Python that has it" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/slabdcm_core.py $@
 
+build/gds/slabdcm_cd.gds: layout/slabdcm_cd.py layout/units.py
+	$(KLAYOUT_PYTHON) layout/slabdcm_cd.py $@
+
 picture: layout
 	$(KLAYOUT_PYTHON) layout/slabdcm_core.py build/gds/slabdcm_core.gds --png doc/slabdcm_core.png
+	$(KLAYOUT_PYTHON) layout/slabdcm_cd.py build/gds/slabdcm_cd.gds --png doc/slabdcm_cd.png
 
 # MODEL
 .PHONY: model sweeps

@@ -1,17 +1,12 @@
 * slabdcm_filter
 .include slabdcm_wires.spice
+.include slabdcm_cd.spice
 
 .subckt slabdcm_filter VDD VSS INP INN OUTP OUTN IREF VC VCQ VBP VBPC
 xcore VDD VSS INP INN VG1 VBP VBPC VOCM VC OUTP OUTN slabdcm_core
 xgm2 VDD VSS OUTP OUTN VOCR VG2 VBP slabdcm_gm2
 xbias VDD VSS IREF VBP VBPC VG1 VG2 VOCM VOCR VCQ INP INN VC slabdcm_bias
-
-* FILTER CAPACITORS
-* C_D = 4 x 7.2 pF between the outputs. With G2 near 60 nS a side this puts the pole near 170 Hz.
-xcd1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-xcd2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-xcd3 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-xcd4 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcd OUTP OUTN VSS slabdcm_cd
 
 * ESTIMATED WIRE LOADS
 xwires VSS INP INN OUTP OUTN VC VG1 VG2 VBP VBPC VOCM VOCR VCQ slabdcm_filter_wires

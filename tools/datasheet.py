@@ -293,7 +293,7 @@ def area_table(size_path):
     total = width * height
     lines = ["| Block | Transistors (um2) | Capacitors (um2) | Area (um2) | Source |", "|---" * 5 + "|",
              f"| slabdcm_core | {core:.0f} | | {total:.0f} | GDS, {width:g} x {height:g} um |"]
-    for name in ("gm2", "bias", "testmode", "filter"):
+    for name in ("gm2", "bias", "testmode", "filter", "cd"):
         mos, capacitors = device_area(ROOT / "netlist" / f"slabdcm_{name}.spice")
         total += factor * mos + capacitors
         lines.append(f"| slabdcm_{name} | {mos:.0f} | {capacitors:.0f} | {factor * mos + capacitors:.0f} | estimate |")
