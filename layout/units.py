@@ -45,6 +45,7 @@ GATE_METAL = (175, 475) # gate met1 strap, above the diffusion
 TRACK = 320             # met2 track width
 TRACK_PITCH = 600
 GATE_VIA_SPACE = 850
+RISER_END = 160         # a riser beyond the centre of its via1, for 85 of met1 at the via's end
 VIA2_CUT = 200
 VIA2_MET2 = 370         # met2 pad, 85 around the cut
 VIA2_MET3 = 490         # met3 pad, a square of the minimum area
@@ -132,14 +133,14 @@ class Device:
 
 
 # DEVICES
-def _mos(layout, kind, w, l, nf, lvt, tracks, drain_ends, contact_pitch):
+def _mos(layout, kind, w, l, nf, lvt, tracks, drain_ends, contact_pitch, series=False):
     w, l = nm(w), nm(l)
     pitch = nm(contact_pitch) if contact_pitch else 0
     licon_space, mcon_space = max(CONTACT_SPACE, pitch - CONTACT), max(MCON_SPACE, pitch - CONTACT)
     if nf < 1 or w < 420 or l < 150:
         raise ValueError(f"no sky130 device has w = {w} nm, l = {l} nm and nf = {nf}")
     model = MODELS[kind, lvt]
-    cell = layout.create_cell(f"slabdcm_{model.split('__')[1]}_w{w}_l{l}_nf{nf}_t{tracks}{'_d' if drain_ends else '_s'}{f'_c{pitch}' if pitch else ''}")
+    cell = layout.create_cell(f"slabdcm_{model.split('__')[1]}_w{w}_l{l}_nf{nf}_t{tracks}{'_d' if drain_ends else '_s'}{f'_c{pitch}' if pitch else ''}{'_series' if series else ''}")
     finger, length = l + SD, nf * l + (nf + 1) * SD
     top = w + STRIP_TOP
 
@@ -166,6 +167,8 @@ def _mos(layout, kind, w, l, nf, lvt, tracks, drain_ends, contact_pitch):
     strip_low = min(top - TRACK_PITCH * tracks, rows[0])
     columns = []
     for column in range(nf + 1):
+        if series and 0 < column < nf:
+            continue
         left = column * finger
         inset = left + (SD - CONTACT) // 2
         for y in rows:
@@ -177,7 +180,8 @@ def _mos(layout, kind, w, l, nf, lvt, tracks, drain_ends, contact_pitch):
         for y in cuts:
             box(cell, MCON, inset, y, inset + CONTACT, y + CONTACT)
         strip_low = min(strip_low, cuts[0] - 60)
-        columns.append((left + SD // 2, "d" if (column % 2 == 0) == drain_ends else "s"))
+        role = ("d" if column == 0 else "s") if series else "d" if (column % 2 == 0) == drain_ends else "s"
+        columns.append((left + SD // 2, role))
     for x, _ in columns:
         core += box(cell, MET1, x - STRIP // 2, strip_low, x + STRIP // 2, top)
 
@@ -185,19 +189,20 @@ def _mos(layout, kind, w, l, nf, lvt, tracks, drain_ends, contact_pitch):
     return Device(cell, kind, w, columns, gate, track_rows, w + sum(GATE_METAL) // 2, core, diffusion, lvt)
 
 
-def pfet(layout, w, l, nf=1, lvt=False, tracks=3, drain_ends=True, contact_pitch=None):
+def pfet(layout, w, l, nf=1, lvt=False, tracks=3, drain_ends=True, contact_pitch=None, series=False):
     """pfet_01v8 (or _lvt) of nf fingers of w by l um, drains at both ends unless drain_ends is False.
 
     Source and drain strips on met1 run under the row's met2 tracks, and the gates' poly strap is on met1
     above the diffusion. contact_pitch (um) spaces the contacts along each source and drain column, by
-    default as close as the rules allow.
+    default as close as the rules allow. With series, the fingers are nf devices in series on one diffusion,
+    contacted only at its ends, the drain on the left and the source on the right.
     """
-    return _mos(layout, "p", w, l, nf, lvt, tracks, drain_ends, contact_pitch)
+    return _mos(layout, "p", w, l, nf, lvt, tracks, drain_ends, contact_pitch, series)
 
 
-def nfet(layout, w, l, nf=1, lvt=True, tracks=3, drain_ends=False, contact_pitch=None):
+def nfet(layout, w, l, nf=1, lvt=True, tracks=3, drain_ends=False, contact_pitch=None, series=False):
     """nfet_01v8_lvt (or plain with lvt False) in the p-substrate."""
-    return _mos(layout, "n", w, l, nf, lvt, tracks, drain_ends, contact_pitch)
+    return _mos(layout, "n", w, l, nf, lvt, tracks, drain_ends, contact_pitch, series)
 
 
 @dataclasses.dataclass
@@ -339,12 +344,18 @@ def _via1(cell, x, y):
     box(cell, VIA1, x - 75, y - 75, x + 75, y + 75)
 
 
-def _tie_gate(cell, device, offset, y):
-    """Join a dummy's gate strap on met1 to the source or drain strip nearest its middle."""
+def _tie_gate(cell, device, offset, y, roles="sd"):
+    """Join a dummy's or a diode's gate strap on met1 to the strip of the given roles nearest its middle."""
     strap = device.gate.moved(offset, y)
-    x = min((offset + column for column, _ in device.columns), key=lambda one: abs(one - strap.center().x))
+    x = min((offset + column for column, role in device.columns if role in roles), key=lambda one: abs(one - strap.center().x))
     box(cell, MET1, x - STRIP // 2, y + device.w, x + STRIP // 2, strap.top)
     box(cell, MET1, min(x - STRIP // 2, strap.left), strap.bottom, max(x + STRIP // 2, strap.right), strap.top)
+
+
+def _riser(device, index):
+    """The met1 riser from a device's gate strap to the index-th gate track above it, in the device's frame."""
+    x = snap(device.gate.center().x)
+    return db.Box(x - STRIP // 2, device.gate.bottom, x + STRIP // 2, device.gate_track + index * TRACK_PITCH + RISER_END)
 
 
 def row(cell, slots, tracks, gate):
@@ -353,9 +364,12 @@ def row(cell, slots, tracks, gate):
     nets maps "source", "drain", "gate" and "well" to net names. Devices share one island while their wells
     are on one net, and a None slot starts a new island. An integer slot widens the gap before the next
     island by that many nm. tracks names the met2 tracks over the strips, top
-    first, and a net may have several. The track over the gate straps carries gate. A slot with every
-    terminal on one net is a dummy, whose gate strap is tied to one of its own strips.
+    first, and a net may have several. The track over the gate straps carries gate. gate may also be a list
+    of nets, whose tracks are stacked upwards from the straps, and a unit whose gate is higher up reaches its
+    track with a met1 riser. A slot with every terminal on one net is a dummy, and a diode whose gate is not
+    a row gate has its gate strap tied to its own drain or source strip.
     """
+    gates = [gate] if isinstance(gate, str) else list(gate)
     first = next(slot for slot in slots if slot)[0]
     y = RING + RING_GAP - first.core.bottom
     if any((one.tracks, one.gate_track) != (first.tracks, first.gate_track) or len(one.tracks) != len(tracks) for one, _ in filter(None, slots)):
@@ -382,9 +396,11 @@ def row(cell, slots, tracks, gate):
     for members, spacer in zip(islands, spacers):
         cursor += spacer
         offsets, core, start = [], db.Box(), cursor + RING + RING_GAP
-        for one, _ in members:
+        for one, nets in members:
             offsets.append(start - one.core.left)
             core += one.core.moved(offsets[-1], y)
+            if nets["gate"] in gates[1:]:
+                core += _riser(one, gates.index(nets["gate"])).moved(offsets[-1], y)
             start = offsets[-1] + one.diffusion.right + UNIT_GAP
         lvt = [one.diffusion.moved(offset, y) for (one, _), offset in zip(members, offsets) if one.lvt]
         ring = island(cell, core, members[0][0].kind, lvt)
@@ -402,14 +418,20 @@ def row(cell, slots, tracks, gate):
                 raise ValueError(f"no track carries {net}")
             for track in track_y[net]:
                 _via1(cell, offset + column, track)
-        if nets["gate"] == gate:
+        if nets["gate"] in gates[:1]:
             strap = device.gate.moved(offset, y)
             for left in spread(strap.left + 85, strap.right - 85, 150, GATE_VIA_SPACE):
                 _via1(cell, left + 75, y + device.gate_track)
+        elif nets["gate"] in gates:
+            riser = _riser(device, gates.index(nets["gate"])).moved(offset, y)
+            shapes(cell, MET1).insert(riser)
+            _via1(cell, riser.center().x, riser.top - RISER_END)
         elif len(set(nets.values())) == 1:
             _tie_gate(cell, device, offset, y)
+        elif nets["gate"] in (nets["source"], nets["drain"]):
+            _tie_gate(cell, device, offset, y, "s" if nets["gate"] == nets["source"] else "d")
         else:
-            raise ValueError(f"the gate net {nets['gate']} is neither the row's gate {gate} nor the dummy's only net")
+            raise ValueError(f"the gate net {nets['gate']} is neither a row gate {gates} nor the unit's own drain or source")
     for ring in {id(one[3]): one[3] for one in placed}.values():
         net = next(nets["well"] for _, nets, _, other in placed if other is ring)
         if net not in track_y:
@@ -419,7 +441,8 @@ def row(cell, slots, tracks, gate):
                 _via1(cell, side.center().x, track)
 
     found = {net: list(ys) for net, ys in track_y.items()}
-    found.setdefault(gate, []).append(y + first.gate_track)
+    for index, net in enumerate(gates):
+        found.setdefault(net, []).append(y + first.gate_track + index * TRACK_PITCH)
     centres = [offset + device.diffusion.center().x for device, _, offset, _ in placed]
     extent = sum(extents, db.Box())
     return Row(extent, found, extent.left + WELL, extent.right - WELL, centres, extents)
@@ -428,11 +451,13 @@ def row(cell, slots, tracks, gate):
 def unit_row(layout, name, unit, order, units, tracks, gate, alone=None, ties=None, spacer=0):
     """A row of one unit in its own cell, from an order string of unit letters.
 
-    units maps each letter to the unit's source, drain and well nets. A space starts a new island, and "-" is a
-    dummy unit with every terminal on its island's well net, or on alone in an island of its own. A "|" widens
-    the gap between two islands by spacer (um). ties names the net of a p-tap ring around the islands and
-    between them.
+    units maps each letter to the unit's source, drain and well nets, and to its gate net where that is not the
+    row's (first) gate. unit may also map each letter, "-" included, to a device of its own. A space starts a
+    new island, and "-" is a dummy unit with every terminal on its island's well net, or on alone in an island
+    of its own. A "|" widens the gap between two islands by spacer (um). ties names the net of a p-tap ring
+    around the islands and between them.
     """
+    default = gate if isinstance(gate, str) else next(iter(gate), None)
     cell = layout.create_cell(name)
     slots, letters = [], []
     for part in order.split():
@@ -445,8 +470,8 @@ def unit_row(layout, name, unit, order, units, tracks, gate, alone=None, ties=No
         well = wells.pop()
         slots.append(None)
         for letter in part:
-            nets = dict.fromkeys(("source", "drain", "gate", "well"), well) if letter == "-" else {**units[letter], "gate": gate}
-            slots.append((unit, nets))
+            nets = dict.fromkeys(("source", "drain", "gate", "well"), well) if letter == "-" else {"gate": default, **units[letter]}
+            slots.append((unit[letter] if isinstance(unit, dict) else unit, nets))
             letters.append(letter)
     made = row(cell, slots, tracks, gate)
     if ties:
