@@ -31,7 +31,7 @@ signoff: deps layout model
 	@cat signoff/pending
 
 # LAYOUT
-layout: build/gds/slabdcm_core.gds build/gds/slabdcm_cd.gds
+layout: build/gds/slabdcm_core.gds build/gds/slabdcm_cd.gds build/gds/slabdcm_testmode.gds
 
 build/gds/slabdcm_core.gds: layout/slabdcm_core.py layout/units.py
 	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { \
@@ -41,9 +41,13 @@ build/gds/slabdcm_core.gds: layout/slabdcm_core.py layout/units.py
 build/gds/slabdcm_cd.gds: layout/slabdcm_cd.py layout/units.py
 	$(KLAYOUT_PYTHON) layout/slabdcm_cd.py $@
 
+build/gds/slabdcm_testmode.gds: layout/slabdcm_testmode.py layout/units.py
+	$(KLAYOUT_PYTHON) layout/slabdcm_testmode.py $@
+
 picture: layout
 	$(KLAYOUT_PYTHON) layout/slabdcm_core.py build/gds/slabdcm_core.gds --png doc/slabdcm_core.png
 	$(KLAYOUT_PYTHON) layout/slabdcm_cd.py build/gds/slabdcm_cd.gds --png doc/slabdcm_cd.png
+	$(KLAYOUT_PYTHON) layout/slabdcm_testmode.py build/gds/slabdcm_testmode.gds --png doc/slabdcm_testmode.png
 
 # MODEL
 .PHONY: model sweeps

@@ -1,5 +1,4 @@
 * slabdcm_testmode
-.include slabdcm_wires.spice
 
 .subckt slabdcm_testmode VDD VSS TM_OPEN TM_OBS VC VCQ VBPC VBP OUTP OUTN ATP1 ATP2
 * TM_OPEN
@@ -61,7 +60,4 @@ xpdb5 PB4 VDD PB5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps
 xpdb6 PB5 VDD PB6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpdb7 PB6 VDD PB7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpdb8 PB7 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-
-* ESTIMATED WIRE LOADS
-xwires VSS VBN VBT F1 F2 ATP1 ATP2 slabdcm_testmode_wires
 .ends
