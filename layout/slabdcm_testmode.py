@@ -64,14 +64,15 @@ TU_CENTROIDS = {("F1", "VBT"): 0.005, ("F2", "VBT"): 0.005}   # um, by drain net
 VC_ORDER = "-f-"
 VC_UNITS = {"f": {"source": "F1", "drain": "VSS", "well": "F1"}}   # xf1
 VC_TRACKS = ["VSS", "F1"]
-# xf2 and xf3 stand side by side in one well between two dummies, mirrored about the row's middle
+# xf2 and xf3 stand side by side in one well between two dummies, mirrored about the row's middle. The OUTP
+# and OUTN gate tracks lie between two F2 tracks, so each has F2 on one side and the other output on the other.
 OUT_ORDER = "-23-"
 OUT_UNITS = {
     "2": {"source": "F2", "drain": "VSS", "well": "F2"},                  # xf2
     "3": {"source": "F2", "drain": "VSS", "gate": "OUTN", "well": "F2"},  # xf3
 }
-OUT_TRACKS = ["VSS", "F2"]
-OUT_GATES = ["OUTP", "OUTN"]
+OUT_TRACKS = ["F2", "VSS"]
+OUT_GATES = ["OUTP", "OUTN", "F2"]
 OUT_SYMMETRY = 0.005         # um, the two halves' centres about the row's middle
 
 # unit letter: instance count in the schematic
@@ -124,7 +125,7 @@ def check(rows, units):
 
     made, letters = rows["out"]
     gated = {letter: {**nets, "gate": nets.get("gate", OUT_GATES[0])} for letter, nets in units["out"].items()}
-    first, second = OUT_GATES
+    first, second = OUT_GATES[:2]
     offset = abs(_centre(made, letters, gated, "gate", first) + _centre(made, letters, gated, "gate", second) - 2 * made.box.center().x) / 1000
     if offset > OUT_SYMMETRY:
         raise ValueError(f"the {first} and {second} followers are not mirrored about the row's middle ({offset:.3f} um off)")
