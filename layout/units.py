@@ -367,13 +367,21 @@ def row(cell, slots, tracks, gate):
     first, and a net may have several. The track over the gate straps carries gate. gate may also be a list
     of nets, whose tracks are stacked upwards from the straps, and a unit whose gate is higher up reaches its
     track with a met1 riser. A slot with every terminal on one net is a dummy, and a diode whose gate is not
-    a row gate has its gate strap tied to its own drain or source strip.
+    a row gate has its gate strap tied to its own drain or source strip. Devices of different widths are
+    aligned at their tops, where their strips, gate straps and tracks lie.
     """
     gates = [gate] if isinstance(gate, str) else list(gate)
     devices = [slot for slot in slots if isinstance(slot, tuple)]
     first = devices[0][0]
-    y = RING + RING_GAP - first.core.bottom
-    if any((one.tracks, one.gate_track) != (first.tracks, first.gate_track) or len(one.tracks) != len(tracks) for one, _ in devices):
+
+    def lift(one):
+        return first.w - one.w
+
+    def frame(one):
+        return [track - one.w for track in one.tracks], one.gate_track - one.w
+
+    y = RING + RING_GAP - min(one.core.bottom + lift(one) for one, _ in devices)
+    if any(frame(one) != frame(first) or len(one.tracks) != len(tracks) for one, _ in devices):
         raise ValueError("the devices of a row must share their track rows")
     islands, spacers, fresh, extra = [], [], True, 0
     for slot in slots:
@@ -399,20 +407,21 @@ def row(cell, slots, tracks, gate):
         offsets, core, start = [], db.Box(), cursor + RING + RING_GAP
         for one, nets in members:
             offsets.append(start - one.core.left)
-            core += one.core.moved(offsets[-1], y)
+            core += one.core.moved(offsets[-1], y + lift(one))
             if nets["gate"] in gates[1:]:
-                core += _riser(one, gates.index(nets["gate"])).moved(offsets[-1], y)
+                core += _riser(one, gates.index(nets["gate"])).moved(offsets[-1], y + lift(one))
             start = offsets[-1] + one.diffusion.right + UNIT_GAP
-        lvt = [one.diffusion.moved(offset, y) for (one, _), offset in zip(members, offsets) if one.lvt]
+        lvt = [one.diffusion.moved(offset, y + lift(one)) for (one, _), offset in zip(members, offsets) if one.lvt]
         ring = island(cell, core, members[0][0].kind, lvt)
         for (one, nets), offset in zip(members, offsets):
-            cell.insert(db.CellInstArray(one.cell.cell_index(), db.Trans(offset, y)))
+            cell.insert(db.CellInstArray(one.cell.cell_index(), db.Trans(offset, y + lift(one))))
             placed.append((one, nets, offset, ring))
         extents.append(ring.outer.enlarged(WELL, WELL))
         cursor = ring.outer.right + ISLAND_GAP
 
     # VIAS
     for device, nets, offset, ring in placed:
+        bottom = y + lift(device)
         for column, role in device.columns:
             net = nets["source" if role == "s" else "drain"]
             if net not in track_y:
@@ -420,17 +429,17 @@ def row(cell, slots, tracks, gate):
             for track in track_y[net]:
                 _via1(cell, offset + column, track)
         if nets["gate"] in gates[:1]:
-            strap = device.gate.moved(offset, y)
+            strap = device.gate.moved(offset, bottom)
             for left in spread(strap.left + 85, strap.right - 85, 150, GATE_VIA_SPACE):
-                _via1(cell, left + 75, y + device.gate_track)
+                _via1(cell, left + 75, bottom + device.gate_track)
         elif nets["gate"] in gates:
-            riser = _riser(device, gates.index(nets["gate"])).moved(offset, y)
+            riser = _riser(device, gates.index(nets["gate"])).moved(offset, bottom)
             shapes(cell, MET1).insert(riser)
             _via1(cell, riser.center().x, riser.top - RISER_END)
         elif len(set(nets.values())) == 1:
-            _tie_gate(cell, device, offset, y)
+            _tie_gate(cell, device, offset, bottom)
         elif nets["gate"] in (nets["source"], nets["drain"]):
-            _tie_gate(cell, device, offset, y, "s" if nets["gate"] == nets["source"] else "d")
+            _tie_gate(cell, device, offset, bottom, "s" if nets["gate"] == nets["source"] else "d")
         else:
             raise ValueError(f"the gate net {nets['gate']} is neither a row gate {gates} nor the unit's own drain or source")
     for ring in {id(one[3]): one[3] for one in placed}.values():
