@@ -94,9 +94,10 @@ xvn19 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 
 xvn20 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xvn21 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* Input pair on 21 pA, fingers of 1.4 um on both sides. The VC side has 20 fingers against 26, so VC settles
-* n U_T ln(1.3) above the input CM and the fast loop's L/(1 + L) is made up.
-xsv PB VC ST VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=4 nf=20 as=4.3 ad=4.3 ps=62 pd=62
+* Input pair on 21 pA. The VC side is 20/26 of the inputs' width, so VC settles n U_T ln(1.3) above the input
+* CM and the fast loop's L/(1 + L) is made up. Each side has 26 fingers, so that PA and PB carry as many
+* drain junctions, and their junction and gmin currents cancel once each finger is a device of its own.
+xsv PB VC ST VSS sky130_fd_pr__nfet_01v8_lvt w=28.08 l=4 nf=26 as=8.14 ad=8.14 ps=71.2 pd=71.2   ; fingers of 1.08 um
 xsp PA INP ST VSS sky130_fd_pr__nfet_01v8_lvt w=18.2 l=4 nf=13 as=2.8 ad=2.8 ps=40 pd=40
 xsn PA INN ST VSS sky130_fd_pr__nfet_01v8_lvt w=18.2 l=4 nf=13 as=2.8 ad=2.8 ps=40 pd=40
 xst ST VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=16 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   ; 0.21 NU on VN, 21 pA

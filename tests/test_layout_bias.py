@@ -30,7 +30,7 @@ def test_drawn_orders_pass(tmp_path):
 
 
 def test_input_finger_swapped_fails(tmp_path):
-    result = draw(tmp_path, 'PAIR_ORDER = "-vnpvnp', 'PAIR_ORDER = "-vpnvnp')
+    result = draw(tmp_path, 'PAIR_ORDER = "-pvpn', 'PAIR_ORDER = "-nvpp')
     assert result.returncode != 0
     assert "the centroids of the INP and INN fingers are" in result.stderr
 
