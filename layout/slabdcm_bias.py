@@ -18,8 +18,8 @@ PU = (40, 0.21, 10)
 STRING = (0.84, 20)          # the unit of the servo's loads, dividers and Q and X stacks
 VH_DIODE = (10, 20, 10)      # xh2
 GM2_FINGER = (8, 4)          # xr2
-PAIR_FINGER = (1.4, 4)       # xsp, xsn
-VC_FINGER = (1.08, 4)        # xsv
+PAIR_FINGER = (9.1, 4)       # xsp, xsn
+VC_FINGER = (7, 4)           # xsv
 TAIL = (0.84, 16)            # xst
 SWITCH = (0.42, 2)           # xws, nfet_01v8
 INTEGRATOR = (8, 2)          # xix1, xix2
@@ -99,16 +99,16 @@ SENSE_TRACKS = ["VSS", "VG1", "VG2", "SET", "ST", "WT"]
 SENSE_GATES = ["VR1", "VR2", "VN", "SET"]
 
 # CONTROL-WELL SERVO
-# Input pair: p and n are the INP and INN fingers, v the VC fingers. The n fingers are the p fingers mirrored
-# about the middle dummy, and the p fingers are placed so that their centroid is the middle. The gate tracks
-# run VC, INP, INN and a VC shield upwards, so each input lies between VC and the other input. PA and PB
-# carry 26 fingers each, so their junction and gmin currents match, and the narrower v fingers keep the VC
-# side's width at 20/26 of the inputs'.
-PAIR_ORDER = "-pvpnvnvnpnvvpvvnvpvvnvpvpv-vnvnvpvvnvpvvnvvpnpvpvpnvn-"
+# Input pair: p and n are the INP and INN fingers, v the VC fingers, and the n fingers are the p fingers
+# mirrored about the middle. The gate tracks run VC, INP, INN and a VC shield upwards, so each input lies
+# between VC and the other input. Every finger is a device of its own once extracted, and ngspice puts gmin
+# on each, so the pair has few wide fingers: ST then carries ten finger sources rather than 48, and PA and PB
+# carry four drains each. The v fingers are 20/26 as wide as the others.
+PAIR_ORDER = "-vpnvvnpv-"
 PAIR_UNITS = {
-    "p": {"source": "ST", "drain": "PA", "gate": "INP", "well": "VSS"},  # xsp, 13 fingers
-    "n": {"source": "ST", "drain": "PA", "gate": "INN", "well": "VSS"},  # xsn, 13 fingers
-    "v": {"source": "ST", "drain": "PB", "gate": "VC", "well": "VSS"},   # xsv, 26 fingers
+    "p": {"source": "ST", "drain": "PA", "gate": "INP", "well": "VSS"},  # xsp, 2 fingers
+    "n": {"source": "ST", "drain": "PA", "gate": "INN", "well": "VSS"},  # xsn, 2 fingers
+    "v": {"source": "ST", "drain": "PB", "gate": "VC", "well": "VSS"},   # xsv, 4 fingers
 }
 PAIR_TRACKS = ["VSS", "PA", "ST", "PB", "VSS"]
 PAIR_GATES = ["VC", "INP", "INN", "VC"]
@@ -168,7 +168,7 @@ COUNTS = {
     "pu": {"R": 2},
     "gm2": {"r": 1},
     "sense": {"1": 1, "2": 1, "t": 1, "w": 1},
-    "pair": {"p": 13, "n": 13, "v": 26},
+    "pair": {"p": 2, "n": 2, "v": 4},
     "stack": {"q": 1, "s": 1, "x": 1},
     "integrator": {"1": 1, "2": 1},
     "mirror": {"3": 1, "4": 1},
@@ -253,8 +253,9 @@ def bias(layout, name):
     gm2 = pfet(layout, *GM2_FINGER, lvt=True, tracks=len(GM2_TRACKS), drain_ends=False, contact_pitch=CONTACT_PITCH)
     su = nfet(layout, *SU, tracks=len(SENSE_TRACKS))
     switch = nfet(layout, *SWITCH, lvt=False, tracks=len(SENSE_TRACKS))
-    finger = nfet(layout, *PAIR_FINGER, tracks=len(PAIR_TRACKS))
-    pair = {"p": finger, "n": finger, "-": finger, "v": nfet(layout, *VC_FINGER, tracks=len(PAIR_TRACKS))}
+    finger = nfet(layout, *PAIR_FINGER, tracks=len(PAIR_TRACKS), contact_pitch=CONTACT_PITCH)
+    vc_finger = nfet(layout, *VC_FINGER, tracks=len(PAIR_TRACKS), contact_pitch=CONTACT_PITCH)
+    pair = {"p": finger, "n": finger, "v": vc_finger, "-": vc_finger}
     stack = nfet(layout, *STRING, 6, tracks=len(STACK_TRACKS), series=True)
     tail = nfet(layout, *TAIL, tracks=len(STACK_TRACKS))
     integrator = nfet(layout, *INTEGRATOR, tracks=len(INTEGRATOR_TRACKS), contact_pitch=CONTACT_PITCH)
@@ -305,6 +306,9 @@ def bias(layout, name):
         distance = abs(_centre(placed, first, "gate") - _centre(placed, second, "gate")) / 1000
         if distance > limit:
             raise ValueError(f"the centroids of the {first} and {second} fingers are {distance:.3f} um apart, more than {limit} um")
+    drains = [nets["drain"] for nets, _, _ in placed]
+    if drains.count("PA") != drains.count("PB"):
+        raise ValueError(f"PA has {drains.count('PA')} fingers and PB {drains.count('PB')}, so their gmin currents differ")
     for kind in ["stack"] + [f"divider{index}" for index in (1, 2, 3)] + [f"load{index}" for index in (1, 2, 3)]:
         _check_mirror(kind, *rows[kind])
 

@@ -95,11 +95,13 @@ xvn20 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 
 xvn21 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * Input pair on 21 pA. The VC side is 20/26 of the inputs' width, so VC settles n U_T ln(1.3) above the input
-* CM and the fast loop's L/(1 + L) is made up. Each side has 26 fingers, so that PA and PB carry as many
-* drain junctions, and their junction and gmin currents cancel once each finger is a device of its own.
-xsv PB VC ST VSS sky130_fd_pr__nfet_01v8_lvt w=28.08 l=4 nf=26 as=8.14 ad=8.14 ps=71.2 pd=71.2   ; fingers of 1.08 um
-xsp PA INP ST VSS sky130_fd_pr__nfet_01v8_lvt w=18.2 l=4 nf=13 as=2.8 ad=2.8 ps=40 pd=40
-xsn PA INN ST VSS sky130_fd_pr__nfet_01v8_lvt w=18.2 l=4 nf=13 as=2.8 ad=2.8 ps=40 pd=40
+* CM and the fast loop's L/(1 + L) is made up. Each finger is drawn as a device of its own, and ngspice puts
+* gmin on each finger's junctions once extracted. The pair therefore has few wide fingers, because gmin on the
+* tail node adds to the 21 pA tail (48 fingers of 1.4 um put 9 pA there and made the servo 1.4 times faster at
+* the default gmin). PA and PB have four fingers each, so their junction and gmin currents cancel.
+xsv PB VC ST VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=4 nf=4 as=8.12 ad=8.12 ps=58.32 pd=58.32   ; fingers of 7 um
+xsp PA INP ST VSS sky130_fd_pr__nfet_01v8_lvt w=18.2 l=4 nf=2 as=5.278 ad=5.278 ps=37.56 pd=37.56   ; fingers of 9.1 um
+xsn PA INN ST VSS sky130_fd_pr__nfet_01v8_lvt w=18.2 l=4 nf=2 as=5.278 ad=5.278 ps=37.56 pd=37.56
 xst ST VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=16 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   ; 0.21 NU on VN, 21 pA
 
 * Loads: three strings of five 0.84/20 pfet_01v8_lvt in series, the unit of the dividers below, so the

@@ -30,9 +30,15 @@ def test_drawn_orders_pass(tmp_path):
 
 
 def test_input_finger_swapped_fails(tmp_path):
-    result = draw(tmp_path, 'PAIR_ORDER = "-pvpn', 'PAIR_ORDER = "-nvpp')
+    result = draw(tmp_path, 'PAIR_ORDER = "-vpnv', 'PAIR_ORDER = "-vnpv')
     assert result.returncode != 0
     assert "the centroids of the INP and INN fingers are" in result.stderr
+
+
+def test_unequal_drain_fingers_fail(tmp_path):
+    result = draw(tmp_path, '"p": {"source": "ST", "drain": "PA"', '"p": {"source": "ST", "drain": "PB"')
+    assert result.returncode != 0
+    assert "PA has 2 fingers and PB 6" in result.stderr
 
 
 def test_mirror_unit_swapped_fails(tmp_path):
