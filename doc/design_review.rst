@@ -203,9 +203,10 @@ marked *project* are rows of our own configuration, not of the specification.
    * - M3
      - The model fault failed model_thd through the transistors' THD, and GM2 was fitted from the OUTP half only.
      - serious
-     - GM2 is fitted from both halves, and their transconductances must agree within 5 %. The fault
-       ``tests/faults/gm2_outn_slip.patch`` (one TU missing from the OUTN tail) replaces the old one.
-     - *project* row model_gm2_halves (bench modelgm2), and the fault on it
+     - GM2 is fitted from both halves, and their transconductances must agree within 5 %. The fault that
+       left one TU out of the OUTN tail was dropped once GM2 was drawn, because the GM2 script refuses that
+       drawing (design notes, section Model).
+     - *project* row model_gm2_halves (bench modelgm2); ``tests/test_layout_gm2.py``
    * - M4
      - The GM2 fit spanned a nearly straight part of the tanh, so amplitude and slope traded, and i2 read 38.7 nA
        against a 24 nA tail.

@@ -571,10 +571,13 @@ model_thd 13.3 and 1.7 %.
 The model fault `tests/faults/model_gcm_zero.patch` zeroes gcm in the model. On a patched copy (helper run on the
 servo of 3f7c1ee, `signoff sim signoff/slabdcm.toml model --corner tt --samples 10 -j 1` after `make -B model`)
 model_cmrr_mismatch_error read -2.60 to +18.02 dB, 7 of 10 samples outside, while model_cmrr_error stayed at
--0.042 dB. The model fault `tests/faults/gm2_outn_slip.patch` leaves eleven of the twelve TU on GM2's OUTN
-half-pair; on a copy at tt the two halves fit at 48.3 and 43.8 nS and model_gm2_halves reads 9.8 %, and the same
-run reads model_gain_error -0.34 dB and model_cmrr_error -0.64 dB, because the symmetric model cannot show the
-offset that the slip puts between the outputs.
+-0.042 dB. The model fault `gm2_outn_slip` left eleven of the twelve TU on GM2's OUTN half-pair; on a copy at tt
+the two halves fit at 48.3 and 43.8 nS and model_gm2_halves read 9.8 %. It was a schematic edit, and once GM2 was
+drawn it could no longer be planted: the channel simulates GM2's extraction, and the GM2 script refuses any
+drawing with one OUTN tail unit missing, because the tail centroids then lie 0.556 um or more apart against its
+0.5 um (tried on copies of the script at each place). The fault was therefore dropped from the channel's
+configuration; `tests/test_layout_gm2.py` shows the script refusing a swapped tail unit, and model_gm2_halves
+stays as a row without a planted fault of its own.
 
 ## Open items
 
