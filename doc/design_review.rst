@@ -337,3 +337,32 @@ marked *project* are rows of our own configuration, not of the specification.
        figure (``doc/tester.md``).
      - ``make tester-coverage`` at tt, ss_cold and ff_hot (ten planted defects in ``tests/faults/tester/``,
        table in ``doc/tester.md``); ``tests/test_tester_tools.py``
+   * - L1
+     - The input pair was not common-centroid by itself: A sat 1.367 um right and B 1.367 um left of the pair
+       row's middle, and the OUTP and OUTN drains 1.37 um apart.
+     - serious
+     - A new pair order with one p-tap stripe 2 um wider puts A 0.33 um from B and the INP wells 0.89 um from the
+       INN wells; the control pair and the extractor share the middle (``layout/README.md``, section Matching).
+     - the core script's centroid checks (0.5 um for A and B, 1 um for the input wells); ``signoff run
+       signoff/slabdcm_core.toml`` (drc, lvs)
+   * - L2
+     - The layout checks could not fail on a swap: the test drew its own copy of the order, and the checks
+       grouped units by letter, so a well slip passed the script and pytest and only LVS caught it.
+     - serious
+     - The script checks its rows' units, by model, size and terminal nets, against the flattened schematic, and
+       groups its centroids by net; the test runs copies of the script itself.
+     - ``tests/test_layout.py`` (one INP unit swapped with one INN unit fails, the well slip fails, the extractor
+       apart fails); the core's LVS fault is now a label slip (``tests/faults/layout_label_slip.patch``)
+   * - L3
+     - Below y = 101.6 um OUTN faced VOCM 3 um away for about 83 um while OUTP faced VSS, and OUTP took the load
+       rows' inner track in two of three rows.
+     - serious
+     - The INP, OUTN, OUTP and INN spines run down together between two VSS shield spines, and four load rows
+       give each output the inner track twice.
+     - ``layout/README.md`` (floorplan and routing); the extraction of ``signoff run signoff/slabdcm_core.toml``
+   * - L4
+     - The tail and boost rows had no substrate tie of their own; the tail well was 10.4 to 16.7 um from the
+       nearest one.
+     - minor
+     - A VSS p-tap ring around each of the two rows, on a VSS track of its own.
+     - ``signoff run signoff/slabdcm_core.toml`` (drc, lvs)
