@@ -594,9 +594,9 @@ stays as a row without a planted fault of its own.
   tails as 8/16 units (the TU's W/L at twice its length), to halve their output conductance. On the schematic
   (`signoff sim signoff/slabdcm.toml cmrr --corner tt,ss_cold,ff_hot --samples 10 --schematic`, 2026-12-26) the
   worst of ten read 66.6, 68.3 and 64.8 dB against 67.1, 71.4 and 64.1 dB with the 4/8 tails, and the passband
-  gain fell by 1.9 to 3.4 dB, because the longer units carry less current from the 4/8 reference. Not kept: the
-  CMRR spread is set by each pair's mismatch acting on its tail's CM current, and the tail conductance is not
-  its main term.
+  gain fell by 1.9 to 3.4 dB, because the longer units carry less current from the 4/8 reference. Not kept. The
+  run does not separate the tails' conductance from their lower current, so it does not show which term sets
+  the spread.
 - **Servo when cold.** Closed by the Gm-C servo: its crossover is 0.046 to 0.080 Hz at gmin 1e-14 S at every
   corner and temperature, so it follows a change of the input CM within seconds in silicon as in simulation.
 - **Servo offset spread.** The servo's pA units (0.84/20) are small, so the mismatch spread of the compensation
