@@ -23,7 +23,7 @@ set wr_singlescale
 save outp outn sp sn cms cm
 
 * DIFFERENTIAL
-tran 20u 80m 0 50u
+tran 20u 80m 0 100u
 linearize
 let vod = v(outp) - v(outn)
 let vid = v(sp) - v(sn)
@@ -33,7 +33,7 @@ wrdata dm.txt vod vid
 alterparam adm=0
 alterparam acm=20m
 reset
-tran 20u 80m 0 50u
+tran 20u 80m 0 100u
 linearize
 let vod = v(outp) - v(outn)
 let vcm = v(cms) - v(cm)

@@ -15,7 +15,7 @@ set wr_singlescale
 save outp outn atp1 atp2 cms cm xdut.vc xdut.xfilter.vocm
 
 * OUTPUTS, TM_OBS LOW
-tran 50u 200m 0 100u
+tran 50u 120m 0 100u
 linearize
 let ocm = (v(outp) + v(outn))/2
 let vic = v(cms) - v(cm)
@@ -24,7 +24,7 @@ wrdata closed.txt ocm vic vocm
 
 alterparam tm_open=1
 reset
-tran 50u 200m 0 100u
+tran 50u 120m 0 100u
 linearize
 let ocm = (v(outp) + v(outn))/2
 let vic = v(cms) - v(cm)
@@ -36,7 +36,7 @@ wrdata open.txt ocm vic
 alterparam tm_open=0
 alterparam tm_obs=1
 reset
-tran 50u 200m 0 100u
+tran 50u 120m 0 100u
 linearize
 let vic = v(cms) - v(cm)
 let ocm = (v(outp) + v(outn))/2
@@ -47,7 +47,7 @@ wrdata observe_closed.txt atp1 atp2 vc ocm vic
 
 alterparam tm_open=1
 reset
-tran 50u 200m 0 100u
+tran 50u 120m 0 100u
 linearize
 let vic = v(cms) - v(cm)
 let ocm = (v(outp) + v(outn))/2

@@ -414,7 +414,13 @@ loop's split independent of the input CM, so the range is now set by headroom.
   87.47 dB over its ten samples at tt (`signoff sim signoff/slabdcm_core.toml core --corner tt`, extracted core).
 - **CI over 30 minutes.** The same CI run took 1930 s; the faults took 775 s, which was the model_gm2_halves fault
   running the whole model fit (about 250 s a corner) at three corners in turn. Fix: the row reads a bench of its own,
-  `modelgm2`, which runs GM2's sweeps alone (38 s for the three corners, three at once).
+  `modelgm2`, which runs GM2's sweeps alone (38 s for the three corners, three at once). The next clean-clone run
+  still took 1807 s (spec 1295 s, faults 409 s), because the cmrr and testmode benches, which run 30 mismatch
+  samples at each corner for the rows cmrr_30 and test_open_gain_corners, held two thirds of the spec's CPU time.
+  Fix: the cmrr bench's largest step went from 50 to 100 us, which moved CMRR by at most 0.07 dB over the ten
+  samples at each corner, and the testmode bench's four transients from 200 to 120 ms, which moved the TM_OPEN
+  rise by at most 0.08 dB at tt and ff_hot and 0.42 dB at ss_cold, where it reads 20 dB or more and still drifts
+  with the servo (`signoff sim` on copies of both decks against the CI run's own cases, extracted core).
 
 ## Crossings
 
