@@ -43,7 +43,7 @@ measured on the GDS).
 
 ## Results
 
-The extracted columns come from `signoff run signoff/slabdcm.toml` in CI on a clean clone (2026-12-25), which
+The extracted columns come from `signoff run signoff/slabdcm.toml` in CI on a clean clone (2026-12-26, at 1df290f), which
 simulates the Magic extraction of slabdcm_core (devices and wiring capacitance) inside the channel, with GM2, the
 bias block and the test-mode block as schematics with estimated wire loads: extracted core, with GM2, bias and
 test-mode schematics. Corners are tt (0.65 V, 27 C), ss_cold (0.60 V, 0 C) and ff_hot (0.70 V, 70 C), and CMRR
@@ -56,7 +56,7 @@ without mismatch are printed by `make`.
 |---|---|---|---|---|---|
 | Passband gain at 10 Hz, typical | -0.5 to 0.5 dB | -0.13 dB | | -0.10 dB | met |
 | Passband gain at 10 Hz | -1.5 to 1.5 dB | | -0.88 dB (ff_hot), +0.30 dB (ss_cold) | -0.85 dB (ff_hot), +0.34 dB (ss_cold) | met |
-| CMRR at 50 Hz, worst of 10 samples | at least 55 dB | 68.6 dB | 66.6 dB (ff_hot) | 64.1 dB (ff_hot) | met |
+| CMRR at 50 Hz, worst of 10 samples | at least 55 dB | 68.5 dB | 66.6 dB (ff_hot) | 64.1 dB (ff_hot) | met |
 | Output CM gain rise with TM_OPEN high, read at ATP2 | at least 10 dB | 23.6 dB | | | met |
 | THD at 50 mVpp, 50 Hz | at most 1 % | 0.078 % | 0.092 % (ss_cold) | 0.092 % (ss_cold) | met |
 | Input-referred noise, 0.5 to 150 Hz | at most 50 uV | 43.0 uV | | | met |
@@ -67,9 +67,9 @@ without mismatch are printed by `make`.
 | Overshoot after a charge step into both outputs | at most 10 % | 0.0010 % | 0.0015 % (ff_hot) | | met |
 | Start-up after a 100 us VDD ramp | at most 50 ms | 5.3 ms | 36.5 ms (ff_hot) | | met |
 | Model THD at 50 mVpp against the extracted value (model bench) | within 25 % | 11.7 % | | | met |
-| CMRR, typical (stretch) | at least 70 dB | 68.6 dB | | 67.1 dB | missed; 64.5 dB over 100 samples |
+| CMRR, typical (stretch) | at least 70 dB | 68.5 dB | | 67.1 dB | missed; 64.5 dB over 100 samples |
 | THD at 80 mVpp (stretch) | at most 1 % | 0.20 % | | 0.20 % | met |
-| Core alone: CMRR of the extracted core (`signoff/slabdcm_core.toml`) | at least 55 dB | 68.6 dB | | | met |
+| Core alone: CMRR of the extracted core (`signoff/slabdcm_core.toml`) | at least 55 dB | 68.5 dB | | | met |
 
 Rows of our own, from the design reviews (`doc/design_review.rst`), on the extracted core at each corner and,
 where marked, at 0, 27 and 70 C:
@@ -97,13 +97,13 @@ where marked, at 0, 27 and 70 C:
 | Least saturation margin of any conducting device; 0, 27, 70 C | at least 0 mV | 3.4 mV (ff_hot, 70 C) | met |
 | Gate servos' distance from their rails; 0, 27, 70 C | at least 0.1 V | 0.125 V (ss_cold, 0 C) | met |
 | Well junction current of the bulk-driven devices; 0, 27, 70 C | at most 1 % of drain current | 0.29 % (ss_cold, 70 C) | met |
-| Model's 1 % THD amplitude at 50 Hz (model bench) | at least 50 mVpp | MODEL_LIN | met |
-| Model gain at 10 Hz less the function bench's, tt (model bench) | -0.3 to 0.3 dB | MODEL_GAIN | met |
-| Model -3 dB frequency against the bandwidth bench's, tt (model bench) | -5 to 5 % | MODEL_F3DB | met |
-| Model CMRR at 50 Hz less the cmrr bench's without mismatch, tt (model bench) | -3 to 3 dB | MODEL_CMRR | met |
-| The same on each of the cmrr row's ten mismatch samples at tt (model_cmrr_mismatch_error) | -3 to 3 dB | MODEL_CMRR_MM | met |
-| Model band noise against the noise bench's, tt (model_noise_error) | -10 to 10 % | MODEL_NOISE | met |
-| Difference of the two GM2 half-pairs' fitted transconductances (modelgm2 bench) | at most 5 % | MODEL_GM2 | met |
+| Model's 1 % THD amplitude at 50 Hz (model bench) | at least 50 mVpp | 178.2 mVpp (ss_cold) | met |
+| Model gain at 10 Hz less the function bench's, tt (model bench) | -0.3 to 0.3 dB | -0.012 dB | met |
+| Model -3 dB frequency against the bandwidth bench's, tt (model bench) | -5 to 5 % | -0.032 % | met |
+| Model CMRR at 50 Hz less the cmrr bench's without mismatch, tt (model bench) | -3 to 3 dB | +0.12 dB | met |
+| The same on each of the cmrr row's ten mismatch samples at tt (model_cmrr_mismatch_error) | -3 to 3 dB | -0.50 to +0.55 dB (sample 6) | met |
+| Model band noise against the noise bench's, tt (model_noise_error) | -10 to 10 % | -0.13 % | met |
+| Difference of the two GM2 half-pairs' fitted transconductances (modelgm2 bench) | at most 5 % | 2.5e-6 % (ff_hot) | met |
 | A floating test pin with 100 pA of pad leakage (pins bench) | at most 50 mV | 3.3 mV (ss_cold) | met |
 | Production test: eighteen tester figures at two insertions from power-up, 0.65 V, 27 C, pins at 1.8 V, outputs at 50 pF probe pads (`doc/tester.md`) | per figure | every figure inside its limits at tt, ss_cold and ff_hot without mismatch; ten of ten planted defects rejected at each corner; 31 of 300 mismatch samples (3 tt, 3 ss_cold, 25 ff_hot) outside a limit and inside the silicon range | met at the three process corners |
 
@@ -133,7 +133,11 @@ at ss_cold and 70 C, -0.896 against -0.9 (`make crossings`, a case that the CI c
 
 ## Status
 
-STATUS_TEXT
+CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 23 min 4 s on 2026-12-26 at 1df290f, with two
+layout workers of the next issue running beside it for its first minutes. It installed its Python packages, passed
+every pytest test, and ended SIGNOFF OPEN for the channel (59 of 60 rows; the open row is output_node_budget, on
+the pending list) and SIGNOFF PASS for the drawn core; the faults were caught, six of six and one of one.
+RELEASE_TEXT
 
 ## Use
 
