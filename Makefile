@@ -31,39 +31,18 @@ signoff: deps layout model
 	@cat signoff/pending
 
 # LAYOUT
-layout: build/gds/slabdcm_core.gds build/gds/slabdcm_gm2.gds build/gds/slabdcm_bias.gds build/gds/slabdcm_cd.gds build/gds/slabdcm_testmode.gds
+DRAWN := slabdcm_core slabdcm_gm2 slabdcm_bias slabdcm_cd slabdcm_testmode
+layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/slabdcm_core.gds: layout/slabdcm_core.py layout/units.py
+build/gds/%.gds: layout/%.py layout/units.py
 	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { \
 		echo "layout: $(KLAYOUT_PYTHON) has no klayout module; set PYTHON_EXE to a Python that has it" >&2; exit 1; }
-	$(KLAYOUT_PYTHON) layout/slabdcm_core.py $@
-
-build/gds/slabdcm_gm2.gds: layout/slabdcm_gm2.py layout/units.py
-	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { \
-		echo "layout: $(KLAYOUT_PYTHON) has no klayout module; set PYTHON_EXE to a Python that has it" >&2; exit 1; }
-	$(KLAYOUT_PYTHON) layout/slabdcm_gm2.py $@
-
-build/gds/slabdcm_bias.gds: layout/slabdcm_bias.py layout/units.py
-	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { \
-		echo "layout: $(KLAYOUT_PYTHON) has no klayout module; set PYTHON_EXE to a Python that has it" >&2; exit 1; }
-	$(KLAYOUT_PYTHON) layout/slabdcm_bias.py $@
-
-build/gds/slabdcm_cd.gds: layout/slabdcm_cd.py layout/units.py
-	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { \
-		echo "layout: $(KLAYOUT_PYTHON) has no klayout module; set PYTHON_EXE to a Python that has it" >&2; exit 1; }
-	$(KLAYOUT_PYTHON) layout/slabdcm_cd.py $@
-
-build/gds/slabdcm_testmode.gds: layout/slabdcm_testmode.py layout/units.py
-	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { \
-		echo "layout: $(KLAYOUT_PYTHON) has no klayout module; set PYTHON_EXE to a Python that has it" >&2; exit 1; }
-	$(KLAYOUT_PYTHON) layout/slabdcm_testmode.py $@
+	$(KLAYOUT_PYTHON) layout/$*.py $@
 
 picture: layout
-	$(KLAYOUT_PYTHON) layout/slabdcm_core.py build/gds/slabdcm_core.gds --png doc/slabdcm_core.png
-	$(KLAYOUT_PYTHON) layout/slabdcm_gm2.py build/gds/slabdcm_gm2.gds --png doc/slabdcm_gm2.png
-	$(KLAYOUT_PYTHON) layout/slabdcm_bias.py build/gds/slabdcm_bias.gds --png doc/slabdcm_bias.png
-	$(KLAYOUT_PYTHON) layout/slabdcm_cd.py build/gds/slabdcm_cd.gds --png doc/slabdcm_cd.png
-	$(KLAYOUT_PYTHON) layout/slabdcm_testmode.py build/gds/slabdcm_testmode.gds --png doc/slabdcm_testmode.png
+	@for block in $(DRAWN); do \
+		$(KLAYOUT_PYTHON) layout/$$block.py build/gds/$$block.gds --png doc/$$block.png || exit 1; \
+	done
 
 # MODEL
 .PHONY: model sweeps

@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
-import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-from units import (MET3, MET4, MET5, MIM_CLEAR, PLATE, VIA3, VIA4, box, mim, nfet, nm, pfet, snap,
-                   snapshot, spines, unit_row)
+from units import (MET3, MET4, MET5, MIM_CLEAR, PLATE, VIA3, VIA4, box, command, mim, nfet, nm, pfet, snap,
+                   spines, unit_row)
 
 # BIAS PARAMETERS
 # Width and length in um, and the fingers of a device of several
@@ -364,22 +362,5 @@ def capacitors(layout, top, left, ceiling, places):
             box(top, VIA3, spine - 100, cut, spine + 100, cut + 200)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the slabdcm bias block.")
-    parser.add_argument("gds", help="GDS to write; its file name without .gds names the top cell")
-    parser.add_argument("--png", help="picture of the layout to write")
-    args = parser.parse_args(argv)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    gds = Path(args.gds)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    bias(layout, gds.stem)
-    layout.write(str(gds))
-    if args.png:
-        Path(args.png).parent.mkdir(parents=True, exist_ok=True)
-        snapshot(gds, args.png)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command(bias, "Draw the slabdcm bias block."))

@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
-import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-from units import MET3, MET3_LABEL, MET4, MIM_CLEAR, VIA3, box, mim, nm, snapshot
+from units import MET3, MET3_LABEL, MET4, MIM_CLEAR, VIA3, box, command, mim, nm
 
 # FILTER CAPACITOR PARAMETERS
 UNIT = 30            # capm side in um; each 60 um device of the schematic is four units
@@ -187,22 +185,5 @@ def cd(layout, name):
     return top
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the slabdcm filter capacitor.")
-    parser.add_argument("gds", help="GDS to write; its file name without .gds names the top cell")
-    parser.add_argument("--png", help="picture of the layout to write")
-    args = parser.parse_args(argv)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    gds = Path(args.gds)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    cd(layout, gds.stem)
-    layout.write(str(gds))
-    if args.png:
-        Path(args.png).parent.mkdir(parents=True, exist_ok=True)
-        snapshot(gds, args.png)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command(cd, "Draw the slabdcm filter capacitor."))

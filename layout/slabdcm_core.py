@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
-import argparse
 import collections
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
-from units import nm, nfet, pfet, snap, snapshot, spines, unit_row
+from units import command, nfet, pfet, spines, stack, unit_row
 
 # CORE PARAMETERS
 PU = (40, 0.21, 10)          # finger width and length in um, fingers
@@ -217,14 +214,7 @@ def core(layout, name):
     specs += [(f"{name}_pair", pair_unit, PAIR_ORDER, PAIR_UNITS, PAIR_TRACKS, "VG1", PAIR_DUMMY_NET, PAIR_TIES, PAIR_SPACER),
               (f"{name}_boost", tail, BOOST_ORDER, BOOST_UNITS, BOOST_TRACKS, "VBPC", None, TAIL_TIES),
               (f"{name}_tail", tail, TAIL_ORDER, TAIL_UNITS, TAIL_TRACKS, "VBP", None, TAIL_TIES)]
-    built = [unit_row(layout, *spec) for spec in specs]
-    middle = max(made.box.width() for _, made, _ in built) // 2
-    rows, y = {}, 0
-    for cell, made, letters in built:
-        dx, dy = snap(middle - made.box.center().x), y - made.box.bottom
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
-        rows[cell.name] = (made.moved(dx, dy), letters)
-        y = rows[cell.name][0].box.top + nm(ROW_GAP)
+    rows = stack(top, [unit_row(layout, *spec) for spec in specs], ROW_GAP)
 
     # MATCHING
     # A hand edit of the pair order can break these.
@@ -239,22 +229,5 @@ def core(layout, name):
     return top
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the slabdcm core.")
-    parser.add_argument("gds", help="GDS to write; its file name without .gds names the top cell")
-    parser.add_argument("--png", help="picture of the layout to write")
-    args = parser.parse_args(argv)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    gds = Path(args.gds)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    core(layout, gds.stem)
-    layout.write(str(gds))
-    if args.png:
-        Path(args.png).parent.mkdir(parents=True, exist_ok=True)
-        snapshot(gds, args.png)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command(core, "Draw the slabdcm core."))

@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
-import argparse
 import sys
-from pathlib import Path
 
-import klayout.db as db
-
-from units import nm, pfet, snap, snapshot, spines, unit_row
+from units import command, pfet, spines, stack, unit_row
 
 # GM2 PARAMETERS
 HALF = (8, 4, 3)             # finger width and length in um, fingers
@@ -106,14 +102,7 @@ def gm2(layout, name):
              for index, (order, tracks) in enumerate(zip(PAIR_ORDERS, PAIR_TRACKS))]
     specs += [(f"{name}_tail{index + 1}", tail, order, TAIL_UNITS, tracks, "VBP")
               for index, (order, tracks) in enumerate(zip(TAIL_ORDERS, TAIL_TRACKS))]
-    built = [unit_row(layout, *spec) for spec in specs]
-    middle = max(made.box.width() for _, made, _ in built) // 2
-    rows, y = {}, 0
-    for cell, made, letters in built:
-        dx, dy = snap(middle - made.box.center().x), y - made.box.bottom
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
-        rows[cell.name] = (made.moved(dx, dy), letters)
-        y = rows[cell.name][0].box.top + nm(ROW_GAP)
+    rows = stack(top, [unit_row(layout, *spec) for spec in specs], ROW_GAP)
 
     # MATCHING
     # A hand edit of an order or a unit table can break these.
@@ -132,22 +121,5 @@ def gm2(layout, name):
     return top
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw slabdcm's GM2.")
-    parser.add_argument("gds", help="GDS to write; its file name without .gds names the top cell")
-    parser.add_argument("--png", help="picture of the layout to write")
-    args = parser.parse_args(argv)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    gds = Path(args.gds)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    gm2(layout, gds.stem)
-    layout.write(str(gds))
-    if args.png:
-        Path(args.png).parent.mkdir(parents=True, exist_ok=True)
-        snapshot(gds, args.png)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command(gm2, "Draw slabdcm's GM2."))

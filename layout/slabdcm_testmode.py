@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
-import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-from units import nfet, nm, pfet, snap, snapshot, spines, unit_row
+from units import command, nfet, nm, pfet, snap, spines, unit_row
 
 # TEST-MODE PARAMETERS
 TU = (4, 8)
@@ -180,22 +178,5 @@ def testmode(layout, name):
     return top
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the slabdcm test-mode block.")
-    parser.add_argument("gds", help="GDS to write; its file name without .gds names the top cell")
-    parser.add_argument("--png", help="picture of the layout to write")
-    args = parser.parse_args(argv)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    gds = Path(args.gds)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    testmode(layout, gds.stem)
-    layout.write(str(gds))
-    if args.png:
-        Path(args.png).parent.mkdir(parents=True, exist_ok=True)
-        snapshot(gds, args.png)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command(testmode, "Draw the slabdcm test-mode block."))

@@ -1,3 +1,4 @@
+import argparse
 import dataclasses
 import os
 from pathlib import Path
@@ -529,3 +530,36 @@ def snapshot(gds, png, width=900):
     view.resize(width, height)
     view.zoom_box(extent.enlarged(0.02 * extent.width(), 0.02 * extent.height()))
     view.save_image(str(png), width, height)
+
+
+def stack(top, built, gap):
+    """Place unit rows (cell, row, letters) bottom up in top, centred on one axis and gap um apart.
+
+    Returns each row, moved to its place, with its letters, by cell name.
+    """
+    middle = max(made.box.width() for _, made, _ in built) // 2
+    rows, y = {}, 0
+    for cell, made, letters in built:
+        dx, dy = snap(middle - made.box.center().x), y - made.box.bottom
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
+        rows[cell.name] = (made.moved(dx, dy), letters)
+        y = rows[cell.name][0].box.top + nm(gap)
+    return rows
+
+
+def command(block, description, argv=None):
+    """A block script's command line: draw the block into the GDS given, whose file name names the top cell."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("gds", help="GDS to write; its file name without .gds names the top cell")
+    parser.add_argument("--png", help="picture of the layout to write")
+    args = parser.parse_args(argv)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    gds = Path(args.gds)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    block(layout, gds.stem)
+    layout.write(str(gds))
+    if args.png:
+        Path(args.png).parent.mkdir(parents=True, exist_ok=True)
+        snapshot(gds, args.png)
+    return 0

@@ -1,13 +1,7 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "layout" / "slabdcm_core.py"
-PYTHON = os.environ.get("KLAYOUT_PYTHON") or os.environ.get("PYTHON_EXE") or sys.executable
+from layout_copy import draw_copy
+
 ORDER = 'PAIR_ORDER = "- C A B D D B A C A B D C f a b f C D B | A C A B D D B A C -"'
 
 # One INP unit exchanged with one INN unit of the input pair, in the first A B of the row
@@ -19,18 +13,7 @@ WELL_SLIP = ('"a": {"source": "VE", "drain": "VSS", "well": "INP"}', '"a": {"sou
 
 
 def draw(tmp_path, *edits):
-    """Run a copy of the script with each (old, new) text edit applied once."""
-    text = SCRIPT.read_text()
-    for old, new in edits:
-        assert text.count(old) == 1, old
-        text = text.replace(old, new)
-    (tmp_path / "layout").mkdir()
-    (tmp_path / "netlist").symlink_to(ROOT / "netlist")
-    script = tmp_path / "layout" / SCRIPT.name
-    script.write_text(text)
-    environment = {**os.environ, "PYTHONPATH": str(ROOT / "layout")}
-    return subprocess.run([PYTHON, str(script), str(tmp_path / "slabdcm_core.gds")], capture_output=True,
-                          text=True, timeout=120, env=environment)
+    return draw_copy(tmp_path, "slabdcm_core", *edits)
 
 
 def test_drawn_order_passes(tmp_path):

@@ -1,26 +1,15 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+from layout_copy import draw_copy
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "slabdcm_bias.py"
-PYTHON = os.environ.get("KLAYOUT_PYTHON") or os.environ.get("PYTHON_EXE") or sys.executable
 
 
 def draw(tmp_path, old=None, new=None):
-    """Run a copy of the script, with old replaced by new, into a GDS in tmp_path."""
-    text = SCRIPT.read_text()
-    if old is not None:
-        assert text.count(old) == 1, f"{old!r} is not in the script exactly once"
-        text = text.replace(old, new)
-    copy = tmp_path / "slabdcm_bias.py"
-    copy.write_text(text)
-    environment = {**os.environ, "PYTHONPATH": str(ROOT / "layout")}
-    return subprocess.run([PYTHON, str(copy), str(tmp_path / "slabdcm_bias.gds")], capture_output=True, text=True,
-                          timeout=300, env=environment)
+    return draw_copy(tmp_path, "slabdcm_bias", *([(old, new)] if old is not None else []))
 
 
 def test_drawn_orders_pass(tmp_path):

@@ -1,13 +1,6 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "layout" / "slabdcm_gm2.py"
-PYTHON = os.environ.get("KLAYOUT_PYTHON") or os.environ.get("PYTHON_EXE") or sys.executable
+from layout_copy import draw_copy
 
 # One SP tail unit exchanged with its SN neighbour, and one half of xop with one half of xon
 TAIL_SWAP = ('TAIL_ORDERS = ["-PNNPPNNPPNNP-"', 'TAIL_ORDERS = ["-NPNPPNNPPNNP-"')
@@ -16,16 +9,7 @@ REFERENCE_SWAP = ('PAIR_ORDERS = ["- P pn N -"', 'PAIR_ORDERS = ["- P np N -"')
 
 
 def draw(tmp_path, *edits):
-    """Run a copy of the script with each (old, new) text edit applied once."""
-    text = SCRIPT.read_text()
-    for old, new in edits:
-        assert text.count(old) == 1, old
-        text = text.replace(old, new)
-    script = tmp_path / SCRIPT.name
-    script.write_text(text)
-    environment = {**os.environ, "PYTHONPATH": str(ROOT / "layout")}
-    return subprocess.run([PYTHON, str(script), str(tmp_path / "slabdcm_gm2.gds")], capture_output=True,
-                          text=True, timeout=120, env=environment)
+    return draw_copy(tmp_path, "slabdcm_gm2", *edits)
 
 
 def test_drawn_order_passes(tmp_path):

@@ -1,29 +1,13 @@
-import os
-import shutil
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-PYTHON = os.environ.get("KLAYOUT_PYTHON") or os.environ.get("PYTHON_EXE") or sys.executable
+from layout_copy import draw_copy
 
 TU = 'TU_ORDER = "-122p112- r"'
 OUT = 'OUT_ORDER = "-23-"'
 
 
 def draw(tmp_path, old=None, new=None):
-    """Run a copy of the script, with old replaced by new, into a GDS in tmp_path."""
-    for name in ("slabdcm_testmode.py", "units.py"):
-        shutil.copy(ROOT / "layout" / name, tmp_path / name)
-    script = tmp_path / "slabdcm_testmode.py"
-    if old is not None:
-        text = script.read_text()
-        assert text.count(old) == 1
-        script.write_text(text.replace(old, new))
-    return subprocess.run([PYTHON, str(script), str(tmp_path / "slabdcm_testmode.gds")], capture_output=True,
-                          text=True, timeout=120)
+    return draw_copy(tmp_path, "slabdcm_testmode", *([(old, new)] if old is not None else []))
 
 
 def test_drawn_orders_pass(tmp_path):
