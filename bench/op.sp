@@ -15,6 +15,21 @@ vsn SN CM 0
 iop 0 OUTP dc 0 ac {aod}
 ion 0 OUTN dc 0 ac {-aod}
 
+* GM2 ALONE
+* A second GM2 on copies of the channel's VG2, VOCR and VBP, its outputs held at copies of the channel's. Its
+* devices are extracted and cannot be probed by name, so its bulk transconductance is read as the current into
+* its OUTP per volt of ac on its VOCR: the reference device's bulk transconductance, divided between the two
+* source conductances, which the matched output device equals at the operating point.
+.param ag2t=0
+eg2t G2T 0 xdut.xfilter.vg2 0 1
+eocrt OCRT0 0 xdut.xfilter.vocr 0 1
+vocrt OCRT OCRT0 dc 0 ac {ag2t}
+ebpt BPT 0 xdut.vbp 0 1
+eopt OPT0 0 OUTP 0 1
+vopt OPT OPT0 dc 0
+eont ONT 0 OUTN 0 1
+xg2t VDD 0 OPT ONT OCRT G2T BPT slabdcm_gm2
+
 .control
 set width=300
 
@@ -26,12 +41,14 @@ let vc_v = v(xdut.vc)
 print vdd vg1_v vg2_v vc_v
 show m : vds vdsat vbs id ibs
 
-* GM2 TRANSCONDUCTANCE ON OUTP
-* The half-pair returns the output device's gmb, divided between the two source conductances
-let gsop = @m.xdut.xfilter.xgm2.xop.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xfilter.xgm2.xop.msky130_fd_pr__pfet_01v8_lvt[gmbs] + @m.xdut.xfilter.xgm2.xop.msky130_fd_pr__pfet_01v8_lvt[gds]
-let gsrp = @m.xdut.xfilter.xgm2.xrp.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xfilter.xgm2.xrp.msky130_fd_pr__pfet_01v8_lvt[gmbs] + @m.xdut.xfilter.xgm2.xrp.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g2 = @m.xdut.xfilter.xgm2.xop.msky130_fd_pr__pfet_01v8_lvt[gmbs]*gsrp/(gsop + gsrp)
+* GM2 ON OUTP
+* The in-phase current into the copy's OUTP per volt on its VOCR, at 0.1 Hz
+alterparam ag2t=1
+reset
+ac lin 1 0.1 0.1
+let g2 = real(i(vopt))
 set g2 = "$&g2"
+alterparam ag2t=0
 
 * LOOP GAINS
 * Each run keeps the operating point; the sources and capacitors act in ac only.
