@@ -414,7 +414,13 @@ loop's split independent of the input CM, so the range is now set by headroom.
   87.47 dB over its ten samples at tt (`signoff sim signoff/slabdcm_core.toml core --corner tt`, extracted core).
 - **CI over 30 minutes.** The same CI run took 1930 s; the faults took 775 s, which was the model_gm2_halves fault
   running the whole model fit (about 250 s a corner) at three corners in turn. Fix: the row reads a bench of its own,
-  `modelgm2`, which runs GM2's sweeps alone (38 s for the three corners, three at once).
+  `modelgm2`, which runs GM2's sweeps alone (38 s for the three corners, three at once). The next clean-clone run
+  still took 1807 s (spec 1295 s, faults 409 s), because the cmrr and testmode benches, which run 30 mismatch
+  samples at each corner for the rows cmrr_30 and test_open_gain_corners, held two thirds of the spec's CPU time.
+  Fix: the cmrr bench's largest step went from 50 to 100 us, which moved CMRR by at most 0.07 dB over the ten
+  samples at each corner, and the testmode bench's four transients from 200 to 120 ms, which moved the TM_OPEN
+  rise by at most 0.08 dB at tt and ff_hot and 0.42 dB at ss_cold, where it reads 20 dB or more and still drifts
+  with the servo (`signoff sim` on copies of both decks against the CI run's own cases, extracted core).
 
 ## Crossings
 
@@ -571,10 +577,13 @@ model_thd 13.3 and 1.7 %.
 The model fault `tests/faults/model_gcm_zero.patch` zeroes gcm in the model. On a patched copy (helper run on the
 servo of 3f7c1ee, `signoff sim signoff/slabdcm.toml model --corner tt --samples 10 -j 1` after `make -B model`)
 model_cmrr_mismatch_error read -2.60 to +18.02 dB, 7 of 10 samples outside, while model_cmrr_error stayed at
--0.042 dB. The model fault `tests/faults/gm2_outn_slip.patch` leaves eleven of the twelve TU on GM2's OUTN
-half-pair; on a copy at tt the two halves fit at 48.3 and 43.8 nS and model_gm2_halves reads 9.8 %, and the same
-run reads model_gain_error -0.34 dB and model_cmrr_error -0.64 dB, because the symmetric model cannot show the
-offset that the slip puts between the outputs.
+-0.042 dB. The model fault `gm2_outn_slip` left eleven of the twelve TU on GM2's OUTN half-pair; on a copy at tt
+the two halves fit at 48.3 and 43.8 nS and model_gm2_halves read 9.8 %. It was a schematic edit, and once GM2 was
+drawn it could no longer be planted: the channel simulates GM2's extraction, and the GM2 script refuses any
+drawing with one OUTN tail unit missing, because the tail centroids then lie 0.556 um or more apart against its
+0.5 um (tried on copies of the script at each place). The fault was therefore dropped from the channel's
+configuration; `tests/test_layout_gm2.py` shows the script refusing a swapped tail unit, and model_gm2_halves
+stays as a row without a planted fault of its own.
 
 ## Open items
 
@@ -587,8 +596,13 @@ offset that the slip puts between the outputs.
   gain stays within -0.88 to +0.30 dB. Attempts: (1) GM2 on pfet_01v8_lvt (junction share taken off the
   outputs); (2) pair units at L = 0.5 um, 23 to 30 %, but VG1 fell to 7 to 74 mV and railed the servo at every
   corner; (3) each load as two LU in series, 31 to 40 %, with the lower device in triode.
-- **CMRR aim.** The worst of ten samples misses 70 dB at tt and ff_hot (Mismatch, above). Longer tail units
-  would lower the tails' output conductance, but they were not tried, because they redraw the tail row.
+- **CMRR aim.** The worst of ten samples misses 70 dB at tt and ff_hot (Mismatch, above). One attempt: the GM1
+  tails as 8/16 units (the TU's W/L at twice its length), to halve their output conductance. On the schematic
+  (`signoff sim signoff/slabdcm.toml cmrr --corner tt,ss_cold,ff_hot --samples 10 --schematic`, 2026-12-26) the
+  worst of ten read 66.6, 68.3 and 64.8 dB against 67.1, 71.4 and 64.1 dB with the 4/8 tails, and the passband
+  gain fell by 1.9 to 3.4 dB, because the longer units carry less current from the 4/8 reference. Not kept. The
+  run does not separate the tails' conductance from their lower current, so it does not show which term sets
+  the spread.
 - **Servo when cold.** Closed by the Gm-C servo: its crossover is 0.046 to 0.080 Hz at gmin 1e-14 S at every
   corner and temperature, so it follows a change of the input CM within seconds in silicon as in simulation.
 - **Servo offset spread.** The servo's pA units (0.84/20) are small, so the mismatch spread of the compensation
