@@ -135,8 +135,10 @@ The servo lives in the bias block. Its integrator drives VCR, the wells of the g
 weakens the replica, the gate servo lowers VG1, and the CM loop then raises VC by about twice as much
 (k = dVC/dVCR = 2). The integrator compares VC with the input CM:
 
-- **Input pair.** nfet_01v8_lvt devices, the VC side of 20 fingers of 1.4/4 um and the CM side of two halves of 13
-  fingers on INP and INN, so the gates average the input CM and no pseudo-resistor sits at the input. The tail is
+- **Input pair.** nfet_01v8_lvt devices, the VC side 28/4 um in four fingers of 7 um and the CM side two halves of
+  18.2/4 um in two fingers of 9.1 um on INP and INN, so the gates average the input CM and no pseudo-resistor sits
+  at the input. The widths stand 20 to 26; the fingers are few and wide because each drawn finger brings its own
+  junctions onto the tail node (Failures met on the way). The tail is
   one 0.84/16 device on VN, a line of one TU into twenty NU (0.4 nA a square), about 21 pA. The tail bounds the
   pair's current over the input CM range.
 - **Division.** Each side's load is three strings of five pfet_01v8_lvt 0.84/20 units; a divider of 21 such units
@@ -351,7 +353,16 @@ loop's split independent of the input CM, so the range is now set by headroom.
   the one at 1e-14 S. Fix: 21 units of 0.84 um at 2 pA, with the tail at 21 pA and C_X at 140 pF; the ratio is now
   1.07 to 1.18.
 - **Finger width.** VC side and CM side of the servo's pair with fingers of 7 and 4.55 um differed by 8 mV of VT,
-  which ate the designed 9 mV. Fix: 1.4 um fingers on both sides, 20 against 26.
+  which ate the designed 9 mV. Fix: 1.4 um fingers on both sides, 20 against 26, later replaced by few wide
+  fingers (next item), where 7 against 9.1 um needs 0.5 to 1.1 mV more VGS on the VC side over the corners
+  (single devices swept at 0.33 pA/um, 2026-12-26).
+- **The servo's speed on gmin once extracted.** With the bias block extracted, servo_gmin_ratio read 1.36 to 1.46
+  against 1.25 at tt. Extraction makes each finger a device with junctions of its own, and ngspice puts gmin on
+  each: the tail node ST carried 48 finger sources at about 0.2 V, so gmin drew about 9 pA beside the 21 pA tail.
+  Cancelling gmin on ST alone in a copy of the extracted deck brought the ratio from 1.437 to 1.025 at tt and 27 C,
+  while balancing PA and PB (26 fingers a side) changed nothing. Fix: the pair as four fingers of 7 um against two
+  and two of 9.1 um, so ST carries 10 junctions; the ratio now reads 1.089 to 1.183 extracted, and power_cycle,
+  which had missed at -3.33 mV, reads -0.28 to +0.25 mV.
 - **A stack out of saturation.** A tail of 20 NU in series at 50 pA left its drain unit at 0.10 V against 4 U_T.
   Fix: a single device on the low-density line VN.
 - **X held at Q.** With X held at Q instead of a quiet level, the signal on Q entered VCR in proportion, and the
