@@ -28,9 +28,34 @@ a capacitor. The headline figure is CMRR at 50 Hz.
   TM_OPEN, TM_OBS -> slabdcm_testmode: VC to VCQ and CM amplifier off; followers on TM_OBS to ATP1 (VC), ATP2 (output CM)
 ```
 
-`slabdcm_core` holds GM1, the extractor and the CM amplifier, and is drawn (`layout/`, 263.765 x 125.18 um as
-measured on the GDS).
-`slabdcm_filter` adds GM2, the bias block and the filter capacitors, and `slabdcm` adds the test-mode block.
+Every leaf block is drawn by a klayout.db script of its own in `layout/` and has a sign-off configuration of its
+own. `slabdcm_filter` joins the core, GM2, the bias block and the filter capacitors, and `slabdcm` adds the
+test-mode block; neither assembly is drawn yet, so the wires between the blocks are estimated
+(`netlist/slabdcm_wires.spice`). Sizes are the top cells' bounding boxes as measured on the GDS:
+
+| Block | Holds | Size (um) | Area (um²) |
+|---|---|---|---|
+| `slabdcm_core` | GM1, the CM extractor, the CM amplifier | 264.765 x 148.2 | 39,238 |
+| `slabdcm_gm2` | GM2's two half-pairs and their tails | 139.08 x 44.17 | 6,143 |
+| `slabdcm_bias` | mirror tree, gate servos, diodes, control-well servo with C_X (140 pF) and C_T | 321.0 x 423.585 | 135,971 |
+| `slabdcm_cd` | the filter capacitors C_D, 4 x 7.2 pF, as 16 MIM units with a ring of dummies | 196.45 x 216.45 | 42,522 |
+| `slabdcm_testmode` | test switches, ATP followers, pin pull-downs | 144.315 x 60.845 | 8,781 |
+| sum | | | 232,655 |
+
+A floorplan for the channel, not drawn yet, puts the bias block's capacitors on the far side from the inputs:
+
+```
++--------------------------------+  +------------------------+
+|  slabdcm_bias                  |  |  slabdcm_cd            |
+|  C_X (7 x 7 MIM units) and C_T |  |  C_D, 4 x 4 + dummies  |
+|                                |  +------------------------+
+|                                |  +------------------------+
+|  mirror tree, servos           |  |  slabdcm_core          |  <- INP, INN
++--------------------------------+  +------------------------+
+      +-------------------+  +--------------+
+      |  slabdcm_testmode |  |  slabdcm_gm2 |  -> OUTP, OUTN
+      +-------------------+  +--------------+
+```
 
 | Pin | Kind | Use |
 |---|---|---|
@@ -107,13 +132,16 @@ where marked, at 0, 27 and 70 C:
 | A floating test pin with 100 pA of pad leakage (pins bench) | at most 50 mV | 3.3 mV (ss_cold) | met |
 | Production test: eighteen tester figures at two insertions from power-up, 0.65 V, 27 C, pins at 1.8 V, outputs at 50 pF probe pads (`doc/tester.md`) | per figure | every figure inside its limits at tt, ss_cold and ff_hot without mismatch; ten of ten planted defects rejected at each corner; 31 of 300 mismatch samples (3 tt, 3 ss_cold, 25 ff_hot) outside a limit and inside the silicon range | met at the three process corners |
 
-The drawn core is 263.765 by 125.18 um as measured on the GDS (signoff reports 33,018 um² of area). It has zero
-DRC errors in Magic and in the kit's KLayout deck, and LVS matches (`signoff run signoff/slabdcm_core.toml`,
-SIGNOFF PASS). The 100-sample mismatch run (CMRR 64.5, 68.5 and 61.8 dB at worst at tt, ss_cold and ff_hot,
+Each drawn block has zero DRC errors in Magic and in the kit's KLayout deck, its LVS matches and its own row holds
+at every corner (`signoff run signoff/slabdcm_<block>.toml`, SIGNOFF PASS; BLOCK_RUNS). The 100-sample mismatch run (CMRR 64.5, 68.5 and 61.8 dB at worst at tt, ss_cold and ff_hot,
 every sample of the compensation ratio within -1.097 to -0.921; 2026-12-26, on the servo of e1fbc46) and the supply, temperature and input-CM
 crossings are in `doc/design_notes.md`.
 
 ![slabdcm_core layout](doc/slabdcm_core.png)
+![slabdcm_bias layout](doc/slabdcm_bias.png)
+![slabdcm_cd layout](doc/slabdcm_cd.png)
+![slabdcm_gm2 layout](doc/slabdcm_gm2.png)
+![slabdcm_testmode layout](doc/slabdcm_testmode.png)
 
 The datasheet (`doc/datasheet.md`) gives the electrical table with min, typ and max over the corners and the
 mismatch samples, and its plots. The production test, with its wait after power-up, its limits and the planted
