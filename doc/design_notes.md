@@ -432,6 +432,25 @@ loop's split independent of the input CM, so the range is now set by headroom.
   samples at each corner, and the testmode bench's four transients from 200 to 120 ms, which moved the TM_OPEN
   rise by at most 0.08 dB at tt and ff_hot and 0.42 dB at ss_cold, where it reads 20 dB or more and still drifts
   with the servo (`signoff sim` on copies of both decks against the CI run's own cases, extracted core).
+- **Drawing the other blocks.** Met while GM2, the bias block, the filter capacitors and the test-mode block were
+  drawn (each block's own `signoff run signoff/slabdcm_<block>.toml -j 2`, 2026-12-26):
+  - The C_D array's OUTP-to-VSS over OUTN-to-VSS capacitance read 1.033 with the OUTP spine beside the VSS spine,
+    and 0.986 with the bottom channel's met3 bus facing the dummy row while the top one faced nothing. Fix: spines
+    VSS, OUTP, OUTN, VSS, and the channels mirrored about the middle (0.9974).
+  - Magic counts met4 over met3 as wiring right across a MIM, which put the extracted C_D 5.7 % above 28.8 pF.
+    Fix: an unstacked unit's met4 top plate is a 1.2 um ring over its capm. The stacked C_X keeps full plates and
+    extracts about 4 % high, which the servo's crossover includes.
+  - In the test-mode block OUTP had 3.5 fF more to VSS than OUTN, because its gate track sat next to a VSS track.
+    Fix: F2 tracks on both sides (18.80 and 18.82 fF).
+  - In the bias block the via1 at the top of each gate riser had 55 nm of met1 on two edges (via.5a, 34 in the
+    KLayout deck and 136 in Magic), the MIM landings were off grid, and a row of tied diodes alone crashed the row
+    builder. Fixes: risers 160 nm past the via, landings snapped, the builder fixed. The servo's INP and INN read
+    104.0 against 94.8 fF until a VC shield track and VC spines on both sides brought them to 104.3 and 106.3 fF.
+  - The kit's n-well diode on VCR has no device in Magic's extraction, so it moved from the bias block into
+    `slabdcm_filter`, on a new VCR port of the bias block, and models the drawn replica wells there.
+  - The op bench read GM2's bulk transconductance from its devices by name, which extraction renumbers. Fix: a
+    copy of GM2 on the channel's bias, driven on its VOCR; on the schematic it reads 44.62 against 44.82 nS from
+    the device probe at tt and 27 C.
 
 ## Crossings
 
