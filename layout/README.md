@@ -1,4 +1,4 @@
-# Core layout
+# Layout
 
 The cell slabdcm_core holds GM1, the common-mode extractor and the common-mode amplifier of
 `netlist/slabdcm_core.spice`. It is drawn by `slabdcm_core.py` from plain klayout.db shapes. The device, row and
@@ -226,3 +226,20 @@ a slip that only the labels show: the INP and INN spines carry each other's text
 layout still passes DRC, and LVS fails. `signoff/slabdcm_core.toml` plants it with `build = "make layout"` and
 expects lvs to fail; `signoff run signoff/slabdcm_core.toml --only faults -j 2` (2026-12-26) reported "devices
 wired differently in the layout: pfet_01v8 on xgm1/s1 vg1 outn, pfet_01v8 on xgm1/s1 vg1 outp".
+
+## The other blocks
+
+GM2, the bias block, the filter capacitors and the test-mode block are drawn by `slabdcm_gm2.py`,
+`slabdcm_bias.py`, `slabdcm_cd.py` and `slabdcm_testmode.py` with the same functions. Each has a configuration
+of kind analog in `signoff/`, with one row on the block alone and one planted fault, and a test in `tests/` that
+runs copies of its script. Every matching check groups units by net and stops the script when it fails.
+
+| Block | Rows, bottom up | Matching the script checks | Own row | Fault |
+|---|---|---|---|---|
+| slabdcm_gm2 | two pair rows, `- P pn N -` and its mirror, each GM2 device as two halves of three 8/4 fingers; two tail rows of 24 TU interleaved | SP and SN tails, the two half-pairs and the two output devices share their centroids within 0.5 um (0 as drawn) | gm2_conductance, each half's output conductance at VOCM, 40 to 60 nS | reference drain on VDD (LVS) |
+| slabdcm_bias | LU diodes, VH, VN, NU mirror row `-ICWPWIW-IWIPICW-`, sense devices, integrator, Q and X stacks, the servo pair `-vpnvvnpv-`, PU replicas, TU row, dividers and loads mirrored, then C_X (7 x 7 stacked MIM units) and C_T (3 x 3) | each mirror output's units on the reference's centroid (5 nm) or within its stated pitch, INP and INN fingers on one centroid with the VC fingers on it, PA and PB with as many fingers, Q and X sides mirrored | bias_mirror, a test TU's current on VBP and VBPC over its 2 nA share, 0.85 to 1.15 | VBPC diode's gate on VBP (LVS) |
+| slabdcm_cd | 6 x 6 MIM units of 30 x 30 um, `-PNPN-` and `-NPNP-` alternating inside a ring of dummies | OUTP-top and OUTN-top units on one centroid (5 nm), every unit between units of the other half | cd_balance, OUTP to VSS over OUTN to VSS, 0.97 to 1.03 | one corner unit left out |
+| slabdcm_testmode | pull-down strings, switches, access switches, NU and TU bias rows, the VC follower, the OUTP and OUTN followers `-23-` | F1 and F2 bias units on the VBT diode's centroid, the OUTP and OUTN followers mirrored | tm_leak, the current drawn from VC, OUTP and OUTN at 70 C with the pins low, within 200 pA | TM_OPEN switch's gate on VDD |
+
+The bias block's servo pair is drawn as few wide fingers (four of 7 um against two and two of 9.1 um), because every
+drawn finger puts its own junctions, and ngspice's gmin, on the tail node (design notes, Failures met on the way).
