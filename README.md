@@ -68,74 +68,78 @@ A floorplan for the channel, not drawn yet, puts the bias block's capacitors on 
 
 ## Results
 
-The extracted columns come from `signoff run signoff/slabdcm.toml` in CI on a clean clone (2026-12-26, at 1df290f), which
-simulates the Magic extraction of slabdcm_core (devices and wiring capacitance) inside the channel, with GM2, the
-bias block and the test-mode block as schematics with estimated wire loads: extracted core, with GM2, bias and
-test-mode schematics. Corners are tt (0.65 V, 27 C), ss_cold (0.60 V, 0 C) and ff_hot (0.70 V, 70 C), and CMRR
-is the worst of ten mismatch samples at each corner. The schematic column is the same benches with
-`--schematic` (`signoff sim signoff/slabdcm.toml function cmrr thd bandwidth --schematic`, 2026-12-26, ten
-samples a corner), at tt for the rows held at typical. Typical figures
-without mismatch are printed by `make`.
+The extracted columns come from `signoff run signoff/slabdcm.toml` in the clean-clone CI run of 5daab52 on
+branch draw16 (2026-12-26), which simulates every leaf block from its Magic extraction (devices and wiring
+capacitance), with the wires between the blocks estimated: extracted channel. Corners are tt (0.65 V, 27 C),
+ss_cold (0.60 V, 0 C) and ff_hot (0.70 V, 70 C), and CMRR is the worst of ten mismatch samples at each corner. The
+schematic column is the same benches with `--schematic` (`signoff sim signoff/slabdcm.toml function cmrr thd
+bandwidth --schematic`, 2026-12-26 on main, before the core was redrawn, ten samples a corner), at tt for the rows
+held at typical. Typical figures without mismatch are printed by `make`.
 
 | Row | Limit | Extracted, tt | Extracted, worst corner | Schematic, worst corner | Status |
 |---|---|---|---|---|---|
 | Passband gain at 10 Hz, typical | -0.5 to 0.5 dB | -0.13 dB | | -0.10 dB | met |
-| Passband gain at 10 Hz | -1.5 to 1.5 dB | | -0.88 dB (ff_hot), +0.30 dB (ss_cold) | -0.85 dB (ff_hot), +0.34 dB (ss_cold) | met |
-| CMRR at 50 Hz, worst of 10 samples | at least 55 dB | 68.5 dB | 66.6 dB (ff_hot) | 64.1 dB (ff_hot) | met |
-| Output CM gain rise with TM_OPEN high, read at ATP2 | at least 10 dB | 23.6 dB | | | met |
-| THD at 50 mVpp, 50 Hz | at most 1 % | 0.078 % | 0.092 % (ss_cold) | 0.092 % (ss_cold) | met |
+| Passband gain at 10 Hz | -1.5 to 1.5 dB | | -0.89 dB (ff_hot), +0.30 dB (ss_cold) | -0.85 dB (ff_hot), +0.34 dB (ss_cold) | met |
+| CMRR at 50 Hz, worst of 10 samples | at least 55 dB | 68.2 dB | 66.2 dB (ff_hot) | 64.1 dB (ff_hot) | met |
+| Output CM gain rise with TM_OPEN high, read at ATP2 | at least 10 dB | 19.2 dB | | | met |
+| THD at 50 mVpp, 50 Hz | at most 1 % | 0.078 % | 0.091 % (ss_cold) | 0.092 % (ss_cold) | met |
 | Input-referred noise, 0.5 to 150 Hz | at most 50 uV | 43.0 uV | | | met |
-| -3 dB bandwidth | 90 to 300 Hz | 154.1 Hz | 132.6 Hz (ss_cold), 181.6 Hz (ff_hot) | 134.8 Hz (ss_cold), 185.3 Hz (ff_hot) | met |
-| Output CM shift from the test-mode block, 70 C | at most 5 mV | 0.4 uV | 0.4 uV (tt) | | met |
+| -3 dB bandwidth | 90 to 300 Hz | 152.5 Hz | 131.0 Hz (ss_cold), 180.4 Hz (ff_hot) | 134.8 Hz (ss_cold), 185.3 Hz (ff_hot) | met |
+| Output CM shift from the test-mode block, 70 C | at most 5 mV | | 0.3 uV (ss_cold) | | met |
 | Supply power | at most 85 nW | 80.2 nW | | | met |
-| Overshoot after a 10 mV differential step | at most 10 % | 0.0021 % | 0.0021 % (tt) | | met |
-| Overshoot after a charge step into both outputs | at most 10 % | 0.0010 % | 0.0015 % (ff_hot) | | met |
-| Start-up after a 100 us VDD ramp | at most 50 ms | 5.3 ms | 36.5 ms (ff_hot) | | met |
-| Model THD at 50 mVpp against the extracted value (model bench) | within 25 % | 11.7 % | | | met |
-| CMRR, typical (stretch) | at least 70 dB | 68.5 dB | | 67.1 dB | missed; 64.5 dB over 100 samples |
+| Overshoot after a 10 mV differential step | at most 10 % | | 0.0025 % (ss_cold) | | met |
+| Overshoot after a charge step into both outputs | at most 10 % | 0.0028 % | 0.0028 % (tt) | | met |
+| Start-up after a 100 us VDD ramp | at most 50 ms | 5.4 ms | 47.1 ms (ff_hot) | | met |
+| Model THD at 50 mVpp against the extracted value (model bench) | within 25 % | 11.8 % | | | met |
+| CMRR, typical (stretch) | at least 70 dB | 68.2 dB | | 67.1 dB | missed |
 | THD at 80 mVpp (stretch) | at most 1 % | 0.20 % | | 0.20 % | met |
-| Core alone: CMRR of the extracted core (`signoff/slabdcm_core.toml`) | at least 55 dB | 68.5 dB | | | met |
+| Core alone: CMRR of the extracted core (`signoff/slabdcm_core.toml`) | at least 55 dB | 68.0 dB | | | met |
 
-Rows of our own, from the design reviews (`doc/design_review.rst`), on the extracted core at each corner and,
+Rows of our own, from the design reviews (`doc/design_review.rst`), on the extracted channel at each corner and,
 where marked, at 0, 27 and 70 C:
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| Capacitance at INP, 50 Hz; 0, 27, 70 C | at most 60 pF | 5.12 pF (ss_cold, 0 C) | met |
-| Real part of VC / input CM at 2 Hz (vc_cm_gain); 0, 27, 70 C | -0.9 to -1.1 | -1.018 (tt, 27 C) to -0.983 | met |
-| The same with gmin at 1e-14 S (vc_cm_gain_gmin); 0, 27, 70 C | -0.9 to -1.1 | -1.009 to -0.980 (ss_cold, 70 C) | met |
-| The same, 30 mismatch samples at tt (vc_cm_ratio_mismatch) | -0.9 to -1.1 | -1.065 to -0.982 | met |
-| Crossover of the control-well servo, gmin 1e-14 S (servo_crossover); 0, 27, 70 C | 0.02 to 0.1 Hz | 0.046 to 0.080 Hz (ff_hot, 0 C) | met |
-| Its phase margin, gmin 1e-14 S; 0, 27, 70 C | at least 45 degrees | 89.5 degrees (ff_hot, 0 C) | met |
-| Crossover at the default gmin over that at 1e-14 S (servo_gmin_ratio); 0, 27, 70 C | 0.8 to 1.25 | 1.065 to 1.169 (ss_cold, 27 C) | met |
+| Capacitance at INP, 50 Hz; 0, 27, 70 C | at most 60 pF | 5.22 pF (ss_cold, 0 C) | met |
+| Real part of VC / input CM at 2 Hz (vc_cm_gain); 0, 27, 70 C | -0.9 to -1.1 | -1.007 to -0.971 (ss_cold, 70 C) | met |
+| The same with gmin at 1e-14 S (vc_cm_gain_gmin); 0, 27, 70 C | -0.9 to -1.1 | -1.012 to -0.984 (ss_cold, 70 C) | met |
+| The same, 30 mismatch samples at tt (vc_cm_ratio_mismatch) | -0.9 to -1.1 | -1.065 to -0.958 | met |
+| Crossover of the control-well servo, gmin 1e-14 S (servo_crossover); 0, 27, 70 C | 0.02 to 0.1 Hz | 0.046 to 0.081 Hz (ff_hot, 70 C) | met |
+| Its phase margin, gmin 1e-14 S; 0, 27, 70 C | at least 45 degrees | 89.3 degrees (ff_hot, 0 C) | met |
+| Crossover at the default gmin over that at 1e-14 S (servo_gmin_ratio); 0, 27, 70 C | 0.8 to 1.25 | 1.089 to 1.183 (ss_cold, 27 C) | met |
 | Time until VC - VCM is back within 1 mV after a 10 mV input CM step, gmin 1e-14 S (cm_step_settle); 0, 27, 70 C | at most 30 s | 10.5 s (ss_cold, 0 C) | met |
-| VC - VCM 1 s after a 2 s VDD dropout, less its value before (power_cycle) | within 2 mV | -1.44 mV (ff_hot) | met |
-| The same with gmin at 1e-14 S (power_cycle_gmin) | within 2 mV | -0.76 mV (ff_hot) to +0.73 mV | met |
+| VC - VCM 1 s after a 2 s VDD dropout, less its value before (power_cycle) | within 2 mV | -0.28 mV (ff_hot) to +0.25 mV | met |
+| The same with gmin at 1e-14 S (power_cycle_gmin) | within 2 mV | -0.62 mV to +0.98 mV (tt) | met |
 | Supply power at input CM 0.22 and 0.32 V, tt (power_input_cm) | at most 85 nW | 80.2 nW (0.22 V) | met |
-| Edge of the VC response to the input CM; 0, 27, 70 C | at least 300 Hz | 3321 Hz (ss_cold, 27 C) | met |
-| CMRR, worst of 30 samples | at least 55 dB | 63.3 dB (ff_hot) | met |
-| Output CM gain rise with TM_OPEN high, worst of 30 samples | at least 10 dB | 13.8 dB (ff_hot) | met |
-| Gain of the ATP1 and ATP2 followers with TM_OBS high | at least 0.8 | 0.945 (ff_hot) | met |
-| Gain from input CM to VOCM | at most -40 dB | -88.0 dB (tt) | met |
-| Overshoot of each servo with loop gain above 1 after a 100 pA step | at most 10 % | 1.44 % (ff_hot) | met |
-| Conductance on each output beside GM2's, in % of GM2's; 0, 27, 70 C | at most 10 % | 35.5 to 45.5 % (ff_hot, 0 C) | open |
-| Least saturation margin of any conducting device; 0, 27, 70 C | at least 0 mV | 3.4 mV (ff_hot, 70 C) | met |
+| Edge of the VC response to the input CM; 0, 27, 70 C | at least 300 Hz | 3390 Hz (ss_cold, 27 C) | met |
+| CMRR, worst of 30 samples | at least 55 dB | 66.2 dB (ff_hot) | met |
+| Output CM gain rise with TM_OPEN high, worst of 30 samples | at least 10 dB | 13.0 dB (ff_hot) | met |
+| Gain of the ATP1 and ATP2 followers with TM_OBS high | at least 0.8 | 0.936 (ff_hot) | met |
+| Gain from input CM to VOCM | at most -40 dB | -85.5 dB (tt) | met |
+| Overshoot of each servo with loop gain above 1 after a 100 pA step | at most 10 % | 1.43 % (ff_hot) | met |
+| Conductance on each output beside GM2's, in % of GM2's; 0, 27, 70 C | at most 10 % | 37.1 to 45.7 % (ff_hot, 0 C) | open |
+| Least saturation margin of any conducting device; 0, 27, 70 C | at least 0 mV | 3.2 mV (ff_hot, 70 C) | met |
 | Gate servos' distance from their rails; 0, 27, 70 C | at least 0.1 V | 0.125 V (ss_cold, 0 C) | met |
-| Well junction current of the bulk-driven devices; 0, 27, 70 C | at most 1 % of drain current | 0.29 % (ss_cold, 70 C) | met |
-| Model's 1 % THD amplitude at 50 Hz (model bench) | at least 50 mVpp | 178.2 mVpp (ss_cold) | met |
-| Model gain at 10 Hz less the function bench's, tt (model bench) | -0.3 to 0.3 dB | -0.012 dB | met |
-| Model -3 dB frequency against the bandwidth bench's, tt (model bench) | -5 to 5 % | -0.032 % | met |
-| Model CMRR at 50 Hz less the cmrr bench's without mismatch, tt (model bench) | -3 to 3 dB | +0.12 dB | met |
-| The same on each of the cmrr row's ten mismatch samples at tt (model_cmrr_mismatch_error) | -3 to 3 dB | -0.50 to +0.55 dB (sample 6) | met |
+| Well junction current of the bulk-driven devices; 0, 27, 70 C | at most 1 % of drain current | 0.36 % (ss_cold, 70 C) | met |
+| Model's 1 % THD amplitude at 50 Hz (model bench) | at least 50 mVpp | 177.9 mVpp (ss_cold) | met |
+| Model gain at 10 Hz less the function bench's, tt (model bench) | -0.3 to 0.3 dB | -0.013 dB | met |
+| Model -3 dB frequency against the bandwidth bench's, tt (model bench) | -5 to 5 % | -0.025 % | met |
+| Model CMRR at 50 Hz less the cmrr bench's without mismatch, tt (model bench) | -3 to 3 dB | -0.08 dB | met |
+| The same on each of the cmrr row's ten mismatch samples at tt (model_cmrr_mismatch_error) | -3 to 3 dB | -0.36 to +1.12 dB (sample 6) | met |
 | Model band noise against the noise bench's, tt (model_noise_error) | -10 to 10 % | -0.13 % | met |
-| Difference of the two GM2 half-pairs' fitted transconductances (modelgm2 bench) | at most 5 % | 2.5e-6 % (ff_hot) | met |
+| Difference of the two GM2 half-pairs' fitted transconductances (modelgm2 bench) | at most 5 % | 1.7e-6 % (tt) | met |
 | A floating test pin with 100 pA of pad leakage (pins bench) | at most 50 mV | 3.3 mV (ss_cold) | met |
-| Production test: eighteen tester figures at two insertions from power-up, 0.65 V, 27 C, pins at 1.8 V, outputs at 50 pF probe pads (`doc/tester.md`) | per figure | every figure inside its limits at tt, ss_cold and ff_hot without mismatch; ten of ten planted defects rejected at each corner; 31 of 300 mismatch samples (3 tt, 3 ss_cold, 25 ff_hot) outside a limit and inside the silicon range | met at the three process corners |
+| Production test: eighteen tester figures at two insertions from power-up, 0.65 V, 27 C, pins at 1.8 V, outputs at 50 pF probe pads (`doc/tester.md`) | per figure | every figure inside its limits at tt, ss_cold and ff_hot without mismatch except recovery, 0.55 to 2.02 ms against 0.3 ms | recovery open; the limits were derived before the other blocks were drawn |
 
-Each drawn block has zero DRC errors in Magic and in the kit's KLayout deck, its LVS matches and its own row holds
-at every corner (`signoff run signoff/slabdcm_<block>.toml`, SIGNOFF PASS; BLOCK_RUNS). The 100-sample mismatch run (CMRR 64.5, 68.5 and 61.8 dB at worst at tt, ss_cold and ff_hot,
-every sample of the compensation ratio within -1.097 to -0.921; 2026-12-26, on the servo of e1fbc46) and the supply, temperature and input-CM
-crossings are in `doc/design_notes.md`.
+Each drawn block has zero DRC errors in Magic and in the kit's KLayout deck, its LVS matches, its own row holds at
+every corner and its planted fault is caught (`signoff run signoff/slabdcm_<block>.toml -j 8` on the clean clone
+of 5daab52, 2026-12-26, SIGNOFF PASS for each): core_cmrr 68.0 dB, gm2_conductance 45.5 nS at worst,
+bias_mirror 0.937 to 1.120, cd_balance 0.9974 and tm_leak 0.075 pA at 70 C. In the core the input pair's A and B
+units share their centroid within 0.33 um, and the INP and INN wells within 0.89 um (`layout/README.md`). The
+100-sample mismatch run (CMRR 64.5, 68.5 and 61.8 dB at worst at tt, ss_cold and ff_hot, every sample of the
+compensation ratio within -1.097 to -0.921) and the supply, temperature and input-CM crossings in
+`doc/design_notes.md` were run on the channel with the core alone extracted, before the core was redrawn, and
+have not been run again on the extracted channel.
 
 ![slabdcm_core layout](doc/slabdcm_core.png)
 ![slabdcm_bias layout](doc/slabdcm_bias.png)
@@ -144,7 +148,8 @@ crossings are in `doc/design_notes.md`.
 ![slabdcm_testmode layout](doc/slabdcm_testmode.png)
 
 The datasheet (`doc/datasheet.md`) gives the electrical table with min, typ and max over the corners and the
-mismatch samples, and its plots. The production test, with its wait after power-up, its limits and the planted
+mismatch samples, and its plots; its tables and plots come from `make datasheet` on the channel with the core alone
+extracted, before the other blocks were drawn, and have not been made again. The production test, with its wait after power-up, its limits and the planted
 defects that each limit rejects at tt, ss_cold and ff_hot, is in `doc/tester.md`. The Verilog-A model
 (`model/slabdcm.va`) takes its parameters from block benches of the extracted core, and one generated card a
 corner is committed in `model/cards/` (`make cards`). The model bench compares it with the function, bandwidth,
@@ -156,8 +161,10 @@ GM2, bias and test-mode schematics; design notes, section Model).
 
 Open items, with their reasons and attempts, are listed in `signoff/pending`, and the design notes explain them:
 the output node's conductance budget (a row of our own, three attempts recorded), the aim of 70 dB CMRR at
-every corner (missed at tt and ff_hot, and so the stretch row), and the CM compensation at an input CM of 0.22 V
-at ss_cold and 70 C, -0.896 against -0.9 (`make crossings`, a case that the CI corners leave out).
+every corner (missed at tt and ff_hot, and so the stretch row; one attempt recorded), the CM compensation at an
+input CM of 0.22 V at ss_cold and 70 C, -0.896 against -0.9 (`make crossings` before the blocks were drawn, a case
+that the CI corners leave out), and the tester's recovery limit, which the extracted channel misses until the
+tester limits are derived again.
 
 ## Status
 
