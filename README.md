@@ -137,7 +137,9 @@ CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 23 min 4 s on 2
 layout workers of the next issue running beside it for its first minutes. It installed its Python packages, passed
 every pytest test, and ended SIGNOFF OPEN for the channel (59 of 60 rows; the open row is output_node_budget, on
 the pending list) and SIGNOFF PASS for the drawn core; the faults were caught, six of six and one of one.
-RELEASE_TEXT
+`signoff run --release` on the tree after it (cb24b18, 2026-12-26, `-j 8`) ended SIGNOFF OPEN for the channel,
+with output_node_budget failed as out of reach (35.5 to 45.5 %, three attempts recorded in `doc/attempts/`) and
+every other row and fault passing, and SIGNOFF PASS for the drawn core.
 
 ## Use
 
