@@ -134,7 +134,7 @@ at ss_cold and 70 C, -0.896 against -0.9 (`make crossings`, a case that the CI c
 ## Status
 
 CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 23 min 10 s on 2026-12-26 at bd10b84 (23 min 4 s
-at 1df290f, whose figures the tables above give; the commits between them changed records and documents only).
+at 1df290f, whose figures the tables above give; the commits between them gave output_node_budget its out_of_reach records and changed documents only).
 It installed its Python packages, passed every pytest test, and ended SIGNOFF OPEN for the channel (59 of 60 rows;
 the open row is output_node_budget, failed as out of reach and on the pending list) and SIGNOFF PASS for the drawn
 core; the faults were caught, six of six and one of one.
