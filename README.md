@@ -168,14 +168,17 @@ tester limits are derived again.
 
 ## Status
 
-CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 23 min 10 s on 2026-12-26 at bd10b84 (23 min 4 s
-at 1df290f, whose figures the tables above give; the commits between them gave output_node_budget its out_of_reach records and changed documents only).
-It installed its Python packages, passed every pytest test, and ended SIGNOFF OPEN for the channel (59 of 60 rows;
-the open row is output_node_budget, failed as out of reach and on the pending list) and SIGNOFF PASS for the drawn
-core; the faults were caught, six of six and one of one.
-`signoff run --release` on the tree after it (cb24b18, 2026-12-26, `-j 8`) ended SIGNOFF OPEN for the channel,
-with output_node_budget failed as out of reach (35.5 to 45.5 %, three attempts recorded in `doc/attempts/`) and
-every other row and fault passing, and SIGNOFF PASS for the drawn core.
+Every block is drawn (issue 16, in progress). CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) of
+5daab52 took 24 min 51 s on 2026-12-26 and stopped after the channel: SIGNOFF FAIL, 58 of 60 rows, with
+output_node_budget (out of reach, pending) and tester_recovery missed, and the five faults caught. tester_recovery
+has since been put on the pending list until the tester limits are derived again on the extracted channel. The
+five block configurations, which that CI run did not reach, each ended SIGNOFF PASS in the same clone
+(`signoff run signoff/slabdcm_<block>.toml -j 8`, 2 min 23 s together). CI has not yet been run on the tree with
+tester_recovery pending.
+
+Before the blocks were drawn, CI of bd10b84 (main, the channel with the core alone extracted) took 23 min 10 s and
+ended SIGNOFF OPEN for the channel (59 of 60 rows, output_node_budget out of reach) and SIGNOFF PASS for the core,
+and `signoff run --release` of cb24b18 ended SIGNOFF OPEN for the channel and SIGNOFF PASS for the core.
 
 ## Use
 
