@@ -25,8 +25,9 @@ common mode. There is no trim, so every figure below is untrimmed.
   TM_OPEN, TM_OBS -> slabdcm_testmode: VC to VCQ and CM amplifier off; followers on TM_OBS to ATP1 (VC), ATP2 (output CM)
 ```
 
-GM1, the extractor and the CM amplifier form the drawn cell slabdcm_core (below). GM2, the bias block, the
-test-mode block and the filter capacitors are schematics with estimated wire loads.
+Every block is drawn (README, section Block diagram). The tables and plots below were made by `make datasheet`
+before the other blocks were drawn, on the channel with the core alone extracted and GM2, the bias block, the
+test-mode block and the filter capacitors as schematics with estimated wire loads, and have not been made again.
 
 ![slabdcm_core layout](slabdcm_core.png)
 
