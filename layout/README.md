@@ -186,22 +186,18 @@ Texts on 70/16 and 70/20 are read as well. A text on 70/0 is not.
 LVS with netgen against `netlist/slabdcm_core.spice`, extraction of the wiring capacitance, the row core_cmrr,
 which simulates the extracted core inside the channel, and the layout fault below. `signoff/slabdcm.toml` uses
 the same extraction for every row of the channel. The figures below come from one full run,
-`make layout && signoff run signoff/slabdcm_core.toml -j 3`, on the layout of this script, which ended with
+`signoff run signoff/slabdcm_core.toml -j 8`, on a clean clone of 5daab52 (2026-12-26), which ended with
 SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
 | drc | no violation in the kit's KLayout deck or in Magic's full rules |
 | lvs | 78 devices and 11 ports match |
-| pex | 5,627 fF of wiring capacitance, no resistors (parasitics "c") |
-| spec core_cmrr | 68.57 to 88.52 dB over ten mismatch samples at tt, limit 55 dB |
-| faults | layout_well_slip caught by lvs |
+| pex | 5,832 fF of wiring capacitance, no resistors (parasitics "c") |
+| spec core_cmrr | 68.04 to 90.70 dB over ten mismatch samples at tt, limit 55 dB |
+| faults | layout_label_slip caught by lvs |
 
-Signoff runs the mismatch samples of core_cmrr at tt only. We ran the other two corners twice with
-`signoff sim signoff/slabdcm_core.toml core --corner ss_cold,ff_hot --samples 10 -j 3` on the same extraction,
-and every sample met 55 dB. The worst over both runs were 61.05 dB at ss_cold and 64.98 dB at ff_hot. The
-bench simulates the rest of the channel from its schematics, which were being edited at the time, so these
-figures will move with them.
+Signoff runs the mismatch samples of core_cmrr at tt only; the channel's cmrr row covers the three corners.
 
 Magic's DRC time grows with the contact count, so the long columns have a 1 um contact pitch. On an earlier
 trial cell that cut Magic's time by 2.4 to 3.4 times, at the cost of a few hundred ohms more diffusion in each
