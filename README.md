@@ -169,12 +169,11 @@ tester limits are derived again.
 ## Status
 
 Every block is drawn (issue 16, in progress). CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) of
-5daab52 took 24 min 51 s on 2026-12-26 and stopped after the channel: SIGNOFF FAIL, 58 of 60 rows, with
-output_node_budget (out of reach, pending) and tester_recovery missed, and the five faults caught. tester_recovery
-has since been put on the pending list until the tester limits are derived again on the extracted channel. The
-five block configurations, which that CI run did not reach, each ended SIGNOFF PASS in the same clone
-(`signoff run signoff/slabdcm_<block>.toml -j 8`, 2 min 23 s together). CI has not yet been run on the tree with
-tester_recovery pending.
+1d19342 took 26 min 12 s on 2026-12-26. It passed every pytest test and ended SIGNOFF OPEN for the channel (58 of
+60 rows; output_node_budget, out of reach, and tester_recovery, until the tester limits are derived again on the
+extracted channel, are on the pending list; five of five faults caught) and SIGNOFF PASS for each of the five
+drawn blocks. The run of 5daab52 before it, whose figures the tables above give, differed only in that
+tester_recovery was not yet pending, so it stopped after the channel with SIGNOFF FAIL.
 
 Before the blocks were drawn, CI of bd10b84 (main, the channel with the core alone extracted) took 23 min 10 s and
 ended SIGNOFF OPEN for the channel (59 of 60 rows, output_node_budget out of reach) and SIGNOFF PASS for the core,
