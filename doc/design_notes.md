@@ -478,6 +478,13 @@ gate servos stay at least 0.110 V from the rails in every case. The function ben
 row judges, reach -1.55 dB of passband gain at ff_hot and 0.32 V. `make crossings` exits non-zero while a project
 row is missed, and so it does now.
 
+`make crossings JOBS=6` was run again on the extracted channel (main at d8957e5, 2026-12-26, every block
+extracted). At an input CM of 0.22 V the compensation now reads -0.881 at ss_cold and 70 C (-0.890 at gmin
+1e-14 S), and ff_hot mismatch sample 8 reads -0.890, against -0.9; CMRR there is 61.9 dB at worst (ff_hot). At
+0.32 V and at both supply crossings every row of these benches is met, with the compensation within -1.075 to
+-0.924, CMRR at least 67.6 dB, the TM_OPEN rise at least 11.5 dB (0.22 V, ff_hot) and the saturation margin at
+least 2.3 mV (ff_hot at 0.60 V, 70 C).
+
 ## Mismatch
 
 The cmrr and wells parts of `make mismatch`, run as its own `signoff sim` commands (2026-12-26, 02:39 to 03:10
