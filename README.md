@@ -136,10 +136,10 @@ every corner and its planted fault is caught (`signoff run signoff/slabdcm_<bloc
 of 5daab52, 2026-12-26, SIGNOFF PASS for each): core_cmrr 68.0 dB, gm2_conductance 45.5 nS at worst,
 bias_mirror 0.937 to 1.120, cd_balance 0.9974 and tm_leak 0.075 pA at 70 C. In the core the input pair's A and B
 units share their centroid within 0.33 um, and the INP and INN wells within 0.89 um (`layout/README.md`). The
-100-sample mismatch run (CMRR 64.5, 68.5 and 61.8 dB at worst at tt, ss_cold and ff_hot, every sample of the
-compensation ratio within -1.097 to -0.921) and the supply, temperature and input-CM crossings in
-`doc/design_notes.md` were run on the channel with the core alone extracted, before the core was redrawn, and
-have not been run again on the extracted channel.
+100-sample mismatch run in `doc/design_notes.md` (CMRR 64.5, 68.5 and 61.8 dB at worst at tt, ss_cold and ff_hot,
+every sample of the compensation ratio within -1.097 to -0.921) was run on the channel with the core alone
+extracted, before the core was redrawn, and has not been run again. The supply, temperature and input-CM
+crossings were run again on the extracted channel (design notes, section Crossings).
 
 ![slabdcm_core layout](doc/slabdcm_core.png)
 ![slabdcm_bias layout](doc/slabdcm_bias.png)
@@ -162,7 +162,7 @@ GM2, bias and test-mode schematics; design notes, section Model).
 Open items, with their reasons and attempts, are listed in `signoff/pending`, and the design notes explain them:
 the output node's conductance budget (a row of our own, three attempts recorded), the aim of 70 dB CMRR at
 every corner (missed at tt and ff_hot, and so the stretch row; one attempt recorded), the CM compensation at an
-input CM of 0.22 V at ss_cold and 70 C, -0.896 against -0.9 (`make crossings` before the blocks were drawn, a case
+input CM of 0.22 V at ss_cold and 70 C, -0.881 against -0.9 (`make crossings` on the extracted channel, a case
 that the CI corners leave out), and the tester's recovery limit, which the extracted channel misses until the
 tester limits are derived again.
 
