@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 from units import (MET3, MET4, MET5, MIM_CLEAR, PLATE, VIA3, VIA4, box, command, mim, nfet, nm, pfet, snap,
-                   spines, unit_row)
+                   spines, stack, unit_row)
 
 # BIAS PARAMETERS
 # Width and length in um, and the fingers of a device of several
@@ -254,7 +254,7 @@ def bias(layout, name):
     finger = nfet(layout, *PAIR_FINGER, tracks=len(PAIR_TRACKS), contact_pitch=CONTACT_PITCH)
     vc_finger = nfet(layout, *VC_FINGER, tracks=len(PAIR_TRACKS), contact_pitch=CONTACT_PITCH)
     pair = {"p": finger, "n": finger, "v": vc_finger, "-": vc_finger}
-    stack = nfet(layout, *STRING, 6, tracks=len(STACK_TRACKS), series=True)
+    diode_stack = nfet(layout, *STRING, 6, tracks=len(STACK_TRACKS), series=True)
     tail = nfet(layout, *TAIL, tracks=len(STACK_TRACKS))
     integrator = nfet(layout, *INTEGRATOR, tracks=len(INTEGRATOR_TRACKS), contact_pitch=CONTACT_PITCH)
     mirror = pfet(layout, *INTEGRATOR_LOAD, lvt=True, tracks=len(MIRROR_TRACKS), drain_ends=False, contact_pitch=CONTACT_PITCH)
@@ -270,7 +270,7 @@ def bias(layout, name):
         ("nu", nu, NU_ORDER, NU_UNITS, NU_TRACKS, "IREF"),
         ("sense", sense, SENSE_ORDER, SENSE_UNITS, SENSE_TRACKS, SENSE_GATES),
         ("integrator", integrator, INTEGRATOR_ORDER, INTEGRATOR_UNITS, INTEGRATOR_TRACKS, ["VH", "X"]),
-        ("stack", {"q": stack, "x": stack, "s": tail}, STACK_ORDER, STACK_UNITS, STACK_TRACKS, ["Q", "VN"]),
+        ("stack", {"q": diode_stack, "x": diode_stack, "s": tail}, STACK_ORDER, STACK_UNITS, STACK_TRACKS, ["Q", "VN"]),
         ("pair", pair, PAIR_ORDER, PAIR_UNITS, PAIR_TRACKS, PAIR_GATES),
         ("pu", pu, PU_ORDER, PU_UNITS, PU_TRACKS, "VG1", None, "VSS"),
         ("gm2", gm2, GM2_ORDER, GM2_UNITS, GM2_TRACKS, "VG2"),
@@ -280,15 +280,11 @@ def bias(layout, name):
     specs += [(f"divider{index + 1}", divider, order, units, tracks, ["PA", "PB"])
               for index, (order, units, tracks) in enumerate(zip(DIVIDER_ORDERS, DIVIDER_UNITS, DIVIDER_TRACKS))]
     specs += [(f"load{index + 1}", string, order, LOAD_UNITS, LOAD_TRACKS, []) for index, order in enumerate(LOAD_ORDERS)]
-    built = [(spec[0], spec[1], spec[3], unit_row(layout, f"{name}_{spec[0]}", *spec[1:])) for spec in specs]
-    middle = max(made.box.width() for _, _, _, (_, made, _) in built) // 2
-    rows, y = {}, 0
-    for kind, devices, units, (cell, made, letters) in built:
-        dx, dy = snap(middle - made.box.center().x), y - made.box.bottom
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
-        moved = made.moved(dx, dy)
+    stacked = stack(top, [unit_row(layout, f"{name}_{spec[0]}", *spec[1:]) for spec in specs], ROW_GAP)
+    rows = {}
+    for kind, devices, _, units, *_ in specs:
+        moved, letters = stacked[f"{name}_{kind}"]
         rows[kind] = (moved, _units(moved, letters, units, devices))
-        y = moved.box.top + nm(ROW_GAP)
 
     # MATCHING
     # A hand edit of an order or a unit table can break these.

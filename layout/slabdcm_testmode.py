@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 import sys
 
-import klayout.db as db
-
-from units import command, nfet, nm, pfet, snap, spines, unit_row
+from units import command, nfet, pfet, spines, stack, unit_row
 
 # TEST-MODE PARAMETERS
 TU = (4, 8)
@@ -159,14 +157,9 @@ def testmode(layout, name):
         ("vc", xf1, VC_ORDER, VC_UNITS, VC_TRACKS, "VC"),
         ("out", half, OUT_ORDER, OUT_UNITS, OUT_TRACKS, OUT_GATES),
     ]
-    built = [(spec[0], spec[3], unit_row(layout, f"{name}_{spec[0]}", *spec[1:])) for spec in specs]
-    middle = max(made.box.width() for _, _, (_, made, _) in built) // 2
-    rows, units, y = {}, {}, 0
-    for kind, table, (cell, made, letters) in built:
-        dx, dy = snap(middle - made.box.center().x), y - made.box.bottom
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
-        rows[kind], units[kind] = (made.moved(dx, dy), letters), table
-        y = rows[kind][0].box.top + nm(ROW_GAP)
+    stacked = stack(top, [unit_row(layout, f"{name}_{spec[0]}", *spec[1:]) for spec in specs], ROW_GAP)
+    rows = {spec[0]: stacked[f"{name}_{spec[0]}"] for spec in specs}
+    units = {spec[0]: spec[3] for spec in specs}
 
     # MATCHING
     # A hand edit of an order or a unit table can break these.
