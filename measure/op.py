@@ -117,6 +117,8 @@ def main(argv=None):
     parser.add_argument("--file", default="run.log")
     parser.add_argument("--gates", default="vg1_v,vg2_v")
     parser.add_argument("--temp", type=float, help="degrees C (default: $SIGNOFF_TEMP)")
+    parser.add_argument("--skip", action="append", default=[],
+                        help="leave out the devices whose name starts with this, a bench's own test devices")
     add_dir_argument(parser)
     args = parser.parse_args(argv)
 
@@ -129,7 +131,8 @@ def main(argv=None):
         path = run_dir(args.dir) / args.file
         lines = read_lines(path)
         with prefixed(path):
-            devices = read_show(lines)
+            devices = [device for device in read_show(lines)
+                       if not any(device["name"].startswith(prefix) for prefix in args.skip)]
             margin, weakest = saturation_margin(devices, temp)
             figures = {
                 "sat_margin_mv": 1000 * margin,

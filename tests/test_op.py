@@ -111,6 +111,20 @@ def test_cli(tmp_path, capsys):
     assert figures["junction_pct"] == pytest.approx(0.2)
 
 
+def test_cli_leaves_out_skipped_devices(tmp_path, capsys):
+    # a bench's own copy with a worse margin and a forward-biased well must not set the figures
+    copy = device("m.xg2t.x1.msky130_fd", 0.11, vbs=0.15, current=6e-9, ibs=60e-12)
+    lines = ["vdd = 6.500000e-01", "vg1_v = 1.7e-01", "vg2_v = 2.1e-01"]
+    (tmp_path / "run.log").write_text("\n".join(lines + block([LOAD, SENSE, PAIR, OFF, copy])) + "\n")
+    op.main(["--dir", str(tmp_path), "--temp", "27", "--skip", "m.xg2t."])
+    figures = read_printed(capsys.readouterr().out.splitlines())
+    assert figures["sat_margin_mv"] == pytest.approx(1000 * (0.12 - FOUR_UT_ROOM), abs=1e-3)
+    assert figures["junction_pct"] == pytest.approx(0.2)
+    op.main(["--dir", str(tmp_path), "--temp", "27"])
+    figures = read_printed(capsys.readouterr().out.splitlines())
+    assert figures["sat_margin_mv"] == pytest.approx(1000 * (0.11 - FOUR_UT_ROOM), abs=1e-3)
+
+
 def test_cli_needs_a_temperature(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     log(tmp_path / "run.log")
