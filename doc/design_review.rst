@@ -366,3 +366,8 @@ marked *project* are rows of our own configuration, not of the specification.
      - minor
      - A VSS p-tap ring around each of the two rows, on a VSS track of its own.
      - ``signoff run signoff/slabdcm_core.toml`` (drc, lvs)
+   * - X1
+     - CMRR at ss, 70 C, input CM 0.22 V: 53.3 dB, worst of 60 samples.
+     - serious
+     - Input pair mismatch times forward junctions; three attempts, none kept without breaking other rows.
+     - *project* row cmrr_low_cm_hot (pending); ``doc/attempts``

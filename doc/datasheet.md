@@ -55,8 +55,9 @@ test-mode block and the filter capacitors as schematics with estimated wire load
 | Load on ATP1 and on ATP2 | | 100 pF in parallel with 10 GOhm | | |
 | Test pins high (tester) | 1.62 | 1.8 | 1.98 | V |
 
-The electrodes drive INP through 51 kOhm in parallel with 47 nF and INN through twice that impedance (102 kOhm
-in parallel with 23.5 nF), which is the imbalance under which CMRR is specified. The test pins are driven
+CMRR falls below the specification at the bottom of the input CM range when hot (Electrical characteristics,
+below). The electrodes drive INP through 51 kOhm in parallel with 47 nF and INN through twice that impedance
+(102 kOhm in parallel with 23.5 nF), which is the imbalance under which CMRR is specified. The test pins are driven
 through 1 kOhm and are low in normal operation. Figures are taken at three corners:
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors | Test pins high |
@@ -113,6 +114,14 @@ only samples.
 | Input-referred noise | 0.5 to 150 Hz, from .noise | 40.35 (ss_cold) | 42.99 | 47.16 (ff_hot) | uVrms | at most 50 (tt) | corners |
 | Start-up | outputs within 1 mV after a 100 us VDD ramp | 5.346 (tt) | 5.346 | 36.5 (ff_hot) | ms | at most 50 | corners |
 <!-- end of electrical -->
+
+CMRR is below the specification hot at the bottom of the input CM range. With ss models at 70 C and an input
+CM of 0.22 V the worst of 60 mismatch samples reads 53.3 dB at 0.70 V and 53.7 dB at 0.60 V against at least
+55 dB, and 4 of the 60 samples are below 55 dB at each supply (row cmrr_low_cm_hot, `signoff sim
+signoff/slabdcm.toml cmrr --corner ss_cold --at vdd=0.6,0.7 --at temp=70 --at vicm=0.22 --samples 60` on the
+extracted channel, 2026-12-26). The pairs' well junctions are forward biased most
+there, and each pair's mismatch turns the CM current that they let through into a differential one (Design
+notes, section Failures met on the way).
 
 The limits come from the specification. Power, noise and the tighter gain limit are specified at tt only, and
 the table shows the other corners beside them. PSRR is the differential gain at 50 Hz over the gain from a 10 mV
@@ -227,6 +236,7 @@ dropouts between 10 and 200 ms were not run.
 The channel does not set its input common mode. INP and INN are wells with no DC path inside the channel, so
 the body must be held at 0.22 to 0.32 V, typically 0.27 V, through the electrodes, by the right-leg drive or a
 bias network. Outside that range the channel's headroom runs out (Design notes, section Input common mode).
+Near 0.22 V and hot, CMRR is below the specification (Electrical characteristics).
 
 ## Plots
 

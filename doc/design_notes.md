@@ -451,6 +451,26 @@ loop's split independent of the input CM, so the range is now set by headroom.
   - The op bench read GM2's bulk transconductance from its devices by name, which extraction renumbers. Fix: a
     copy of GM2 on the channel's bias, driven on its VOCR; on the schematic it reads 44.62 against 44.82 nS from
     the device probe at tt and 27 C.
+- **CMRR below 55 dB hot at the bottom of the input CM range (not fixed).** With ss models at 70 C and an input
+  CM of 0.22 V the worst of 60 samples reads 53.3 dB at 0.70 V and 53.7 dB at 0.60 V, four of 60 below 55 dB at
+  each supply (row cmrr_low_cm_hot, extracted channel), and VC/VCM -0.881. VE stands 0.19 V above the wells
+  there, and the pairs' forward junctions (0.72 nS a PU) load VC, which takes the CM loop gain down to 3.2, and
+  make each pair's own CM current large, which its mismatch turns into a differential current that no
+  compensation of VC cancels. A 1 mV source in series with the gates of one group at a time (an AC deck on the
+  cmrr bench's fixture, not committed, schematic with the gain device of attempt 1 below, no mismatch) gives a
+  CMRR at 50 Hz of 58.6 dB for the input pair's A units against its B units, 65.1 dB for the control pair,
+  61.5 dB for the loads and 74 to 75 dB for GM2's devices. Scaled by each group's sigma of VT (0.37 mV between
+  A and B) the input pair's term is 67 dB, the control pair's 74 dB and every other 79 dB or more. The input
+  pair's term is 69.8 dB at tt and 68.0, 64.7 and 58.6 dB at 70 C for an input CM of 0.32, 0.27 and 0.22 V, so
+  the fix must take the pairs' junctions off the forward bias when hot. Three attempts (doc/attempts), none kept:
+  (1) the gain device and the GM1 gate servo's sense device as nfet_01v8 0.84/2, whose VGS is an SU's at ss and
+  0 C and 37 mV lower at 70 C, raised the samples' median by 3 dB and VC/VCM to -0.935, but read 52.5 dB at
+  worst and, 19 mV lower at ff and 70 C, took the passband gain at ff_hot and 0.32 V to -1.51 dB and the TM_OPEN
+  rise at ff_hot and 0.22 V to 9.98 dB (`make crossings`); (2) the same with a CM amplifier of 18 nA met the row
+  at 57.1 dB, but moves the TM_OPEN current drop to 22.3 nA, outside its tester limit; (3) a gain device twice as
+  wide read 54.1 dB and left VG1 at 0.092 V at ss_cold. VE is held from both sides: at 0 C VG1 and the tails
+  need it where it is, and when hot the pairs' drain headroom and, at ff, the passband gain. The row stays open
+  (signoff/pending).
 
 ## Crossings
 
