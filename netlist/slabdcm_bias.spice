@@ -154,9 +154,10 @@ xcx2 VCR X sky130_fd_pr__cap_mim_m3_2 w=187 l=187   ; 70 pF stacked over it. Its
 
 * ACQUISITION AFTER POWER-UP
 * SET follows VDD up through C_T and is then discharged by one 0.42/20 unit on VN (about 8 pA), so a window
-* of about half a second opens at every VDD rise, also after a dropout, because C_T takes SET down with VDD. While
-* SET is high a second tail of 5 nA runs the pair, which multiplies the servo's transconductance and slew
-* rate by up to two hundred; at ss_cold and an input CM of 0.22 V the tail runs out of room and does less.
+* of about half a second opens at a fast VDD rise (a 100 us ramp), also after a dropout, because C_T takes SET
+* down with VDD. A slow rise (a 1 s ramp) opens none. While SET is high a second tail of 5 nA runs the pair,
+* which multiplies the servo's transconductance and slew rate by up to two hundred; at ss_cold and an input CM
+* of 0.22 V the tail runs out of room and does less.
 xwt WT IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58   ; five NU, 5 nA
 xws ST SET WT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xct SET VDD sky130_fd_pr__cap_mim_m3_1 w=71 l=71   ; 10 pF

@@ -24,7 +24,7 @@ a capacitor. The headline figure is CMRR at 50 Hz.
                                                                           |
   IREF 5 nA -> slabdcm_bias: mirror tree VBP/VBPC, gate servos VG1/VG2, diodes VOCM, VOCR, VCQ,
                control-well servo (Gm-C: VC against (INP + INN)/2 at DC, onto the VG1 servo's replica wells VCR;
-               power-up window on every VDD rise)
+               power-up window on a fast VDD rise)
   TM_OPEN, TM_OBS -> slabdcm_testmode: VC to VCQ and CM amplifier off; followers on TM_OBS to ATP1 (VC), ATP2 (output CM)
 ```
 

@@ -204,8 +204,11 @@ Routing factor of the drawn core: 2.34.
   and TM_OBS 22 to 29 nA with its followers (tester bench, `doc/tester.md`).
 - **Inputs.** INP and INN are bare n-wells, the bodies of the bulk-driven pairs. A well junction forward-biases
   if the pin is driven below the p+ sources in that well, or below VSS through the well-to-substrate junction,
-  and the input then draws current. The input is about 5 pF (row input_well_cap, README section Results), and at
-  DC only reverse-biased junctions load it, since the control-well servo senses INP and INN on nfet gates. With the CM loop working, the model bench reads each input's CM conductance at
+  and the input then draws current. The input is about 5 pF (row input_well_cap, README section Results). At
+  DC the forward-biased source-to-well junctions of the input pair and the extractor push a current out of INP
+  and INN into whatever holds them, 6.1 pA from each at tt (op bench deck with `op` alone, extracted channel,
+  input CM 0.27 V, 2026-12-26). It grows steeply when hot and at the bottom of the CM range, so the bias network
+  must sink it. With the CM loop working, the model bench reads each input's CM conductance at
   50 Hz as 0.13 to 0.54 nS over the corners (gin). The protection must not add a leakage of that order at 70 C,
   which a full-size ESD diode pair to VDD and VSS can exceed. We suggest a series resistor on the
   pad side (the electrode networks already present 51 and 102 kOhm) and small diodes whose leakage at 70 C is
@@ -220,21 +223,24 @@ Routing factor of the drawn core: 2.34.
 ### Start-up
 
 The start-up line in the table is the time from the start of a 100 us VDD ramp until both outputs stay within
-1 mV of their final levels. At every VDD rise, also after a dropout, the control-well servo runs for about half a
-second in its power-up window, in which it acquires the input CM up to two hundred times faster than afterwards;
-at ff_hot the output CM follows the servo there and settles last. The electrodes should be connected and at their
-common mode by then. After the window the servo follows a change of the input CM within seconds: its crossover is
+1 mV of their final levels. After a VDD rise as fast as the start-up bench's 100 us ramp, also after a dropout,
+the control-well servo runs for about half a second in its power-up window, in which it acquires the input CM
+up to two hundred times faster than afterwards; at ff_hot the output CM follows the servo there and settles
+last. The electrodes should be connected and at their common mode by then. A slow rise (a 1 s ramp) opens no
+window, and the servo then acquires at its own rate, over seconds. After the window the servo follows a change of the input CM within seconds: its crossover is
 0.046 to 0.080 Hz, and after a 10 mV step of the input CM VC - VCM is back within 1 mV after at most 10.5 s at
 every corner and temperature (Design notes, section The control-well servo). The production test waits 2 s after
 power-up (`doc/tester.md`). A dropout of 2 s leaves VC - VCM within 1.5 mV of its level 1 s after VDD returns
-(row power_cycle), and one of 200 ms within 0.72 mV after 2 s; after a dropout of only 10 ms with a 50 mV step of
-the input CM, VC - VCM was still 4.97 mV off at ss_cold after 2 s (testerwait bench, `doc/tester.md`), and
-dropouts between 10 and 200 ms were not run.
+(row power_cycle). At the tester's insertion (ss models, 0.65 V, 27 C) one of 200 ms leaves it within 0.72 mV
+after 2 s, and after a dropout of only 10 ms with a 50 mV step of the input CM VC - VCM was still 4.97 mV off
+after 2 s (testerwait bench, `doc/tester.md`); dropouts between 10 and 200 ms were not run. At ss_cold itself
+(0.60 V, 0 C) a dropout with the input CM moved leaves VC tens of millivolts off after 2 s, and at the top of
+the CM range acquisition from power-up takes seconds.
 
 ### Input common mode
 
-The channel does not set its input common mode. INP and INN are wells with no DC path inside the channel, so
-the body must be held at 0.22 to 0.32 V, typically 0.27 V, through the electrodes, by the right-leg drive or a
+The channel does not set its input common mode. INP and INN are wells with no DC path inside the channel but
+their junctions' current out of the pins (Pins and ESD domains), so the body must be held at 0.22 to 0.32 V, typically 0.27 V, through the electrodes, by the right-leg drive or a
 bias network. Outside that range the channel's headroom runs out (Design notes, section Input common mode).
 Near 0.22 V and hot, CMRR is below the specification (Electrical characteristics).
 

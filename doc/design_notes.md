@@ -147,10 +147,12 @@ weakens the replica, the gate servo lowers VG1, and the CM loop then raises VC b
 - **Integrator.** A two-device amplifier holds X at VH, and C_X (two stacked MIM capacitors, 140 pF) closes the
   integrator from X to VCR. VH is one TU into an nfet_01v8_lvt diode of Q's density, so X and Q sit within a few
   tens of mV of each other and carry the same devices, and their junction and gmin currents cancel.
-- **Window.** C_T (10 pF) from SET to VDD takes SET up with VDD at every VDD rise, also after a dropout, and one
-  0.42/20 device on VN discharges it in about half a second. While SET is high, a second tail of 5 nA runs the
-  pair, so the servo acquires its level in 0.05 to 0.1 s (Checks of the servo, below). The same capacitor takes SET below VSS when VDD falls,
-  so nothing keeps a stale window state.
+- **Window.** C_T (10 pF) from SET to VDD takes SET up with VDD at a VDD rise as fast as the start-up bench's
+  100 us ramp, also after a dropout, and one 0.42/20 device on VN discharges it in about half a second. While
+  SET is high, a second tail of 5 nA runs the pair, so the servo acquires its level in 0.05 to 0.1 s at an input
+  CM of 0.27 V (Checks of the servo, below). A slow rise (a 1 s ramp) opens no window, and the servo then
+  acquires at its own rate, over seconds. The same capacitor takes SET below VSS when VDD falls, so nothing
+  keeps a stale window state.
 - **Replica wells.** VCR carries the kit's n-well diode for the replica's two PU wells, because the MOS models
   have none.
 
@@ -200,7 +202,7 @@ the row is held so:
   before the dropout at the default gmin and within -0.76 to +0.71 mV at gmin 1e-14 S (powercycle bench). C_X keeps
   its charge through the dropout at 0 C and 27 C; at 70 C it loses part of it, and the window restores it.
 - **Power-up.** From a 100 us VDD ramp VC - VCM is within 2 mV of its settled value after 0.05 s at tt and 0.1 s
-  at ss_cold and ff_hot.
+  at ss_cold and ff_hot, at an input CM of 0.27 V.
 - **Start-up of the outputs.** The row startup reads 5.3 ms at tt and 36.5 ms at ff_hot, against 50 ms (`signoff run
   signoff/slabdcm.toml`, 2026-12-25, extracted core, with GM2, bias and test-mode schematics); with the
   pseudo-resistor servo it was 6.3 ms at worst. At ff_hot the output CM comes up 15 mV low and follows VCR, through
