@@ -172,11 +172,12 @@ states that CMRR there is below the specification.
 ## Status
 
 Every block is drawn (issue 16, in progress). CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) of
-1d19342 took 26 min 12 s on 2026-12-26. It passed every pytest test and ended SIGNOFF OPEN for the channel (58 of
-60 rows; output_node_budget, out of reach, and tester_recovery, until the tester limits are derived again on the
-extracted channel, are on the pending list; five of five faults caught) and SIGNOFF PASS for each of the five
-drawn blocks. The run of 5daab52 before it, whose figures the tables above give, differed only in that
-tester_recovery was not yet pending, so it stopped after the channel with SIGNOFF FAIL.
+247915a took 32 min 9 s on 2026-12-26. It passed every pytest test (312) and ended SIGNOFF OPEN for the channel
+(58 of 61 rows; output_node_budget and cmrr_low_cm_hot, both unmet after three attempts, and tester_recovery,
+until the tester limits are derived again on the extracted channel, are on the pending list; five of five faults
+caught) and SIGNOFF PASS for each of the five drawn blocks. The row cmrr_low_cm_hot reads 53.3 dB there; with
+its 120 runs CI took 6 minutes longer than that of 1d19342 (26 min 12 s, the same verdicts otherwise). The
+circuits are those of 1d19342 and of 5daab52, whose figures the tables above give.
 
 Before the blocks were drawn, CI of bd10b84 (main, the channel with the core alone extracted) took 23 min 10 s and
 ended SIGNOFF OPEN for the channel (59 of 60 rows, output_node_budget out of reach) and SIGNOFF PASS for the core,
