@@ -282,7 +282,8 @@ marked *project* are rows of our own configuration, not of the specification.
        ss_cold.
      - serious
      - The window capacitor hangs from VDD, so a falling VDD pulls SET down with it, and a transistor on VN
-       discharges it; a VDD rise as fast as the start-up bench's opens the window again. C_X holds the servo's state through the dropout.
+       discharges it; a VDD rise as fast as the start-up bench's opens the window again. C_X holds the servo's
+       state through the dropout.
      - *project* rows power_cycle (default gmin) and power_cycle_gmin (gmin 1e-14 S), both within 2 mV,
        powercycle bench, every corner
    * - S4

@@ -56,8 +56,8 @@ test-mode block and the filter capacitors as schematics with estimated wire load
 | Test pins high (tester) | 1.62 | 1.8 | 1.98 | V |
 
 CMRR falls below the specification at the bottom of the input CM range when hot (Electrical characteristics,
-below). The electrodes drive INP through 51 kOhm in parallel with 47 nF and INN through twice that impedance
-(102 kOhm in parallel with 23.5 nF), which is the imbalance under which CMRR is specified. The test pins are driven
+below). The electrodes drive INP through 51 kOhm in parallel with 47 nF and INN through twice that impedance (102
+kOhm in parallel with 23.5 nF), which is the imbalance under which CMRR is specified. The test pins are driven
 through 1 kOhm and are low in normal operation. Figures are taken at three corners:
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors | Test pins high |
@@ -115,13 +115,12 @@ only samples.
 | Start-up | outputs within 1 mV after a 100 us VDD ramp | 5.346 (tt) | 5.346 | 36.5 (ff_hot) | ms | at most 50 | corners |
 <!-- end of electrical -->
 
-CMRR is below the specification hot at the bottom of the input CM range. With ss models at 70 C and an input
-CM of 0.22 V the worst of 60 mismatch samples reads 53.3 dB at 0.70 V and 53.7 dB at 0.60 V against at least
-55 dB, and 4 of the 60 samples are below 55 dB at each supply (row cmrr_low_cm_hot, `signoff sim
-signoff/slabdcm.toml cmrr --corner ss_cold --at vdd=0.6,0.7 --at temp=70 --at vicm=0.22 --samples 60` on the
-extracted channel, 2026-12-26). The pairs' well junctions are forward biased most
-there, and each pair's mismatch turns the CM current that they let through into a differential one (Design
-notes, section Failures met on the way).
+CMRR is below the specification hot at the bottom of the input CM range. With ss models at 70 C and an input CM of
+0.22 V the worst of 60 mismatch samples reads 53.3 dB at 0.70 V and 53.7 dB at 0.60 V against at least 55 dB, and 4
+of the 60 samples are below 55 dB at each supply (row cmrr_low_cm_hot, `signoff sim signoff/slabdcm.toml cmrr
+--corner ss_cold --at vdd=0.6,0.7 --at temp=70 --at vicm=0.22 --samples 60` on the extracted channel, 2026-12-26).
+The pairs' well junctions are forward biased most there, and each pair's mismatch turns the CM current that they
+let through into a differential one (Design notes, section Failures met on the way).
 
 The limits come from the specification. Power, noise and the tighter gain limit are specified at tt only, and
 the table shows the other corners beside them. PSRR is the differential gain at 50 Hz over the gain from a 10 mV
@@ -222,27 +221,28 @@ Routing factor of the drawn core: 2.34.
 
 ### Start-up
 
-The start-up line in the table is the time from the start of a 100 us VDD ramp until both outputs stay within
-1 mV of their final levels. After a VDD rise as fast as the start-up bench's 100 us ramp, also after a dropout,
-the control-well servo runs for about half a second in its power-up window, in which it acquires the input CM
-up to two hundred times faster than afterwards; at ff_hot the output CM follows the servo there and settles
-last. The electrodes should be connected and at their common mode by then. A slow rise (a 1 s ramp) opens no
-window, and the servo then acquires at its own rate, over seconds. After the window the servo follows a change of the input CM within seconds: its crossover is
-0.046 to 0.080 Hz, and after a 10 mV step of the input CM VC - VCM is back within 1 mV after at most 10.5 s at
-every corner and temperature (Design notes, section The control-well servo). The production test waits 2 s after
-power-up (`doc/tester.md`). A dropout of 2 s leaves VC - VCM within 1.5 mV of its level 1 s after VDD returns
-(row power_cycle). At the tester's insertion (ss models, 0.65 V, 27 C) one of 200 ms leaves it within 0.72 mV
-after 2 s, and after a dropout of only 10 ms with a 50 mV step of the input CM VC - VCM was still 4.97 mV off
-after 2 s (testerwait bench, `doc/tester.md`); dropouts between 10 and 200 ms were not run. At ss_cold itself
-(0.60 V, 0 C) a dropout with the input CM moved leaves VC tens of millivolts off after 2 s, and at the top of
-the CM range acquisition from power-up takes seconds.
+The start-up line in the table is the time from the start of a 100 us VDD ramp until both outputs stay within 1 mV
+of their final levels. After a VDD rise as fast as the start-up bench's 100 us ramp, also after a dropout, the
+control-well servo runs for about half a second in its power-up window, in which it acquires the input CM up to two
+hundred times faster than afterwards; at ff_hot the output CM follows the servo there and settles last. The
+electrodes should be connected and at their common mode by then. A slow rise (a 1 s ramp) opens no window, and the
+servo then acquires at its own rate, over seconds. After the window the servo follows a change of the input CM
+within seconds: its crossover is 0.046 to 0.080 Hz, and after a 10 mV step of the input CM VC - VCM is back within
+1 mV after at most 10.5 s at every corner and temperature (Design notes, section The control-well servo). The
+production test waits 2 s after power-up (`doc/tester.md`). A dropout of 2 s leaves VC - VCM within 1.5 mV of its
+level 1 s after VDD returns (row power_cycle). At the tester's insertion (ss models, 0.65 V, 27 C) one of 200 ms
+leaves it within 0.72 mV after 2 s, and after a dropout of only 10 ms with a 50 mV step of the input CM VC - VCM
+was still 4.97 mV off after 2 s (testerwait bench, `doc/tester.md`); dropouts between 10 and 200 ms were not run.
+At ss_cold itself (0.60 V, 0 C) a dropout with the input CM moved leaves VC tens of millivolts off after 2 s, and
+at the top of the CM range acquisition from power-up takes seconds.
 
 ### Input common mode
 
-The channel does not set its input common mode. INP and INN are wells with no DC path inside the channel but
-their junctions' current out of the pins (Pins and ESD domains), so the body must be held at 0.22 to 0.32 V, typically 0.27 V, through the electrodes, by the right-leg drive or a
-bias network. Outside that range the channel's headroom runs out (Design notes, section Input common mode).
-Near 0.22 V and hot, CMRR is below the specification (Electrical characteristics).
+The channel does not set its input common mode. INP and INN are wells with no DC path inside the channel but their
+junctions' current out of the pins (Pins and ESD domains), so the body must be held at 0.22 to 0.32 V, typically
+0.27 V, through the electrodes, by the right-leg drive or a bias network. Outside that range the channel's headroom
+runs out (Design notes, section Input common mode). Near 0.22 V and hot, CMRR is below the specification
+(Electrical characteristics).
 
 ## Plots
 

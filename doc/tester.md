@@ -20,11 +20,11 @@ made without `--at`, print every row at temp=27 vdd=0.65 vtm=1.8.
 After a VDD rise as fast as the start-up bench's 100 us ramp the control-well servo runs in its power-up window:
 SET follows VDD up through its capacitor, and while it is high a second tail makes the servo up to two hundred
 times faster, so that it acquires an input CM of 0.27 V in 0.05 to 0.1 s (design notes, section Checks of the
-servo). A slow rise (a 1 s ramp) opens no window, and the servo then acquires at its own rate, over seconds, so
-the tester must ramp VDD fast. The window closes as SET discharges in about half a second, and the servo then
-finishes settling with its own time constant of 2 to 3.5 s (crossover 0.046 to 0.080 Hz). While the window is open the CM loop does not read at ATP1 and ATP2 as it does
-afterwards (table below). At the insertion SET discharges slowest at ss, where it is still at 0.125 V after 1 s
-and gone at 2 s.
+servo). A slow rise (a 1 s ramp) opens no window, and the servo then acquires at its own rate, over seconds, so the
+tester must ramp VDD fast. The window closes as SET discharges in about half a second, and the servo then finishes
+settling with its own time constant of 2 to 3.5 s (crossover 0.046 to 0.080 Hz). While the window is open the CM
+loop does not read at ATP1 and ATP2 as it does afterwards (table below). At the insertion SET discharges slowest at
+ss, where it is still at 0.125 V after 1 s and gone at 2 s.
 
 The wait is 2 s. `bench/testerwait.sp` records the servo after the tester's power-up and after its dropout
 between the insertions (`signoff sim signoff/slabdcm.toml testerwait --corner tt,ss_cold,ff_hot --samples 0

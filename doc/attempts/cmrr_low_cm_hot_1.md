@@ -6,9 +6,9 @@ servo's sense device (one SU) became GU units (nfet_01v8 0.84/2). At 2 nA with s
 0 C (0.458 V) and 37 mV lower at 70 C (0.371 against 0.408 V), so VG1 keeps its margin when cold and the
 junctions are less forward biased when hot.
 
-At ss, 70 C, 0.70 V and an input CM of 0.22 V (wells bench, extracted channel, no mismatch) the input conductance
-fell from 6.2 to 3.3 nS, the CM loop gain rose from 3.2 to 4.4 and the real part of VC/VCM at 2 Hz moved from
--0.881 to -0.935. The row's 60 samples (`signoff sim signoff/slabdcm.toml cmrr --corner ss_cold --at
+At ss, 70 C and an input CM of 0.22 V (wells bench, extracted channel, no mismatch; 0.60 V before, 0.70 V
+with the GU) the input conductance fell from 6.2 to 3.3 nS, the CM loop gain rose from 3.2 to 4.4 and the real
+part of VC/VCM at 2 Hz moved from -0.881 to -0.935. The row's 60 samples (`signoff sim signoff/slabdcm.toml cmrr --corner ss_cold --at
 vdd=0.6,0.7 --at temp=70 --at vicm=0.22 --samples 60`, extracted channel, 2026-12-26) read:
 
 | Design | Worst, 0.60 V | Worst, 0.70 V | Below 55 dB | Median | RMS-equivalent |
