@@ -113,7 +113,7 @@ where marked, at 0, 27 and 70 C:
 | Supply power at input CM 0.22 and 0.32 V, tt (power_input_cm) | at most 85 nW | 80.2 nW (0.22 V) | met |
 | Edge of the VC response to the input CM; 0, 27, 70 C | at least 300 Hz | 3390 Hz (ss_cold, 27 C) | met |
 | CMRR, worst of 30 samples | at least 55 dB | 66.2 dB (ff_hot) | met |
-| CMRR with ss models at 70 C, 0.60 and 0.70 V, input CM 0.22 V, worst of 60 samples (cmrr_low_cm_hot) | at least 55 dB | 53.3 dB (0.70 V, sample 51) | open |
+| CMRR with ss models at 70 C, 0.60 and 0.70 V, input CM 0.22 V, worst of 60 samples (cmrr_low_cm_hot) | at least 55 dB | 53.3 dB (0.70 V, sample 51; CI of 247915a) | open |
 | Output CM gain rise with TM_OPEN high, worst of 30 samples | at least 10 dB | 13.0 dB (ff_hot) | met |
 | Gain of the ATP1 and ATP2 followers with TM_OBS high | at least 0.8 | 0.936 (ff_hot) | met |
 | Gain from input CM to VOCM | at most -40 dB | -85.5 dB (tt) | met |
